@@ -1,0 +1,33 @@
+* bias distribution from the bench current
+.subckt bias vdd vss ibias ntail nsink pfold icn icp pd_buf pdb
+* ibias path opened in power-down; a transmission gate because ncas sits near 0.6 V
+* when cold, where an nmos switch alone would be off; the pmos well rides on ibias
+xmsin ncas pdb ibias vss sg13_lv_nmos w=2u l=0.13u
+xmsip ncas pd_buf ibias ibias sg13_lv_pmos w=10u l=0.13u ng=2
+
+* nmos reference, one tail unit at 10 uA (i_f near 4), with a cascode diode on top
+xmbc ncas ncas ntail vss sg13_lv_nmos w=25u l=2u ng=5
+xmbd ntail ntail srcb vss sg13_lv_nmos w=25u l=2u ng=5
+* pmos diode feed, cascoded because pfold sits 0.4 V above ntail
+xmbs1 dbs1 ntail srcb vss sg13_lv_nmos w=25u l=2u ng=5
+xmbk1 pfold ncas dbs1 vss sg13_lv_nmos w=25u l=2u ng=5
+* M3p stack sink, Ib/k with k = 2, plain because icp swings about ntail
+xmbs2 icp ntail srcb vss sg13_lv_nmos w=25u l=2u ng=5
+* footer at the tail footer's current density, 30 uA
+xmfb srcb pdb vss vss sg13_lv_nmos w=5u l=0.13u
+
+* pmos reference, one folding-source unit at 10 uA
+xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xmbp pfold pfold vddb vdd sg13_lv_pmos w=128u l=2.5u ng=16
+* M3n stack source
+xmbq icn pfold vddb vdd sg13_lv_pmos w=128u l=2.5u ng=16
+
+* output sink gate, filtered against kickback from vout
+xrs ntail nsink vss rhigh w=0.5u l=7.5u b=0
+
+* estimated wire loads
+xcw_nt ntail vss cparasitic c=30f
+xcw_ns nsink vss cparasitic c=30f
+xcw_pf pfold vss cparasitic c=30f
+xcw_nc ncas vss cparasitic c=10f
+.ends bias

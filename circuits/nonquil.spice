@@ -1,0 +1,12 @@
+* buffer levels above the leaf blocks
+.subckt nonquil_amp vdd vss vin fb vout ibias pd
+xpd vdd vss pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
+xbias vdd vss ibias ntail nsink pfold cn cp pd_buf pdb bias
+xfc vdd vss vin fb out1 ntail pfold cn cp pd_buf pdb folded_cascode
+xout vdd vss out1 vout nsink pd_buf pdb output_stage
+.ends nonquil_amp
+
+.subckt nonquil vdd vss vin vout ibias pd
+xamp vdd vss vin fb vout ibias pd nonquil_amp
+xfb vout fb vss feedback
+.ends nonquil

@@ -1,0 +1,20 @@
+* pmos common-source output stage with Miller RC compensation
+.subckt output_stage vdd vss out1 vout nsink pd_buf pdb
+* header, 20 mV at 350 uA
+xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
+* M6 short for a V_SG of 0.53 V at slow and 0.42 V at fast_hot, 5 um fingers
+xm6 vout out1 src6 vdd sg13_lv_pmos w=100u l=0.2u ng=20
+* sink, 20 reference units of fingers for 200 uA
+xm7 vout nsink src7 vss sg13_lv_nmos w=500u l=2u ng=100
+xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* Rz near 2/gm6, Cc 10 pF in two units, bottom plate on vout
+xrz out1 nz vss rppd w=2u l=3.8u b=0
+xcc1 nz vout cap_cmim w=57.7u l=57.7u
+xcc2 nz vout cap_cmim w=57.7u l=57.7u
+
+* estimated wire loads
+xcw_vo vout vss cparasitic c=50f
+xcw_s6 src6 vss cparasitic c=20f
+xcw_nz nz vss cparasitic c=10f
+.ends output_stage
