@@ -22,7 +22,7 @@ xmib8 fold_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4
 xmib9 fold_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4
 xmib10 fold_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4
 
-* tail, six reference units for 60 uA, weak inversion for headroom at 0.5 V in
+* tail, six reference units for 60 uA
 xmt1 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
 xmt2 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
 xmt3 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
@@ -31,20 +31,21 @@ xmt5 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
 xmt6 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
 xmft srct pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* folding sources M1p, five reference units a side for 50 uA, i_f near 3.5, 1600 um2 for flicker
+* folding sources M1p, five reference units a side for 50 uA, i_f near 1.7 for headroom,
+* 800 um2 a side for flicker
 xmhf vdd_fold pd_buf vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
-xm1pa1 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pa2 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pa3 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pa4 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pa5 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pb1 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pb2 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pb3 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pb4 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
-xm1pb5 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=2.5u ng=16
+xm1pa1 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pa2 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pa3 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pa4 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pa5 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pb1 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pb2 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pb3 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pb4 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pb5 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
 
-* pmos cascodes M2p, M = 8 units, short for a high folding-node pole
+* pmos cascodes M2p, M = 10 units, short for a high folding-node pole
 xm2pa1 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
 xm2pa2 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
 xm2pa3 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
@@ -53,6 +54,8 @@ xm2pa5 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
 xm2pa6 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
 xm2pa7 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
 xm2pa8 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
+xm2pa9 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
+xm2pa10 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
 xm2pb1 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
 xm2pb2 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
 xm2pb3 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
@@ -61,22 +64,24 @@ xm2pb5 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
 xm2pb6 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
 xm2pb7 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
 xm2pb8 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
+xm2pb9 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
+xm2pb10 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
 
-* M3p, N = 5 series units of the M2p unit, diode on 10 uA
+* M3p, N = 4 series units of the M2p unit, diode on 10 uA
 xm3p1 s3p1 icp vdd_fold vdd sg13_lv_pmos w=4u l=0.5u
 xm3p2 s3p2 icp s3p1 vdd sg13_lv_pmos w=4u l=0.5u
 xm3p3 s3p3 icp s3p2 vdd sg13_lv_pmos w=4u l=0.5u
-xm3p4 s3p4 icp s3p3 vdd sg13_lv_pmos w=4u l=0.5u
-xm3p5 icp icp s3p4 vdd sg13_lv_pmos w=4u l=0.5u
+xm3p4 icp icp s3p3 vdd sg13_lv_pmos w=4u l=0.5u
 
-* nmos mirror M1n, 216 um2 a side, i_f near 4 for headroom; input side is a plain diode
-xm1na1 mir_in mir_in foot_mir vss sg13_lv_nmos w=36u l=3u ng=6
-xm1na2 mir_in mir_in foot_mir vss sg13_lv_nmos w=36u l=3u ng=6
-xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=3u ng=6
-xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=3u ng=6
+* nmos mirror M1n, i_f near 2 for headroom, short enough for its gate load on mir_in;
+* the input side is a plain diode
+xm1na1 mir_in mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
+xm1na2 mir_in mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
+xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
+xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
 xmfm foot_mir pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* output-side cascode M2n, M = 10 units
+* output-side cascode M2n, M = 8 units
 xm2n1 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
 xm2n2 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
 xm2n3 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
@@ -85,8 +90,6 @@ xm2n5 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
 xm2n6 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
 xm2n7 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
 xm2n8 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n9 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n10 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
 
 * M3n, N = 4 series units of the M2n unit, diode on 10 uA
 xm3n1 icn icn s3n1 vss sg13_lv_nmos w=2u l=1u

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design against the specification and the locked rows. Each
+fault below was shown with a failing case, and the plan was changed before any circuit was
+drawn. The last column names the testbench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Noise reached about 22 uVrms at slow, because the folding sources carry 50 uA against
+       30 uA in an input device and the lv PMOS flicker coefficient is about three times the
+       NMOS one. With 100 um2 devices their flicker alone was 14 to 17 uVrms.
+     - serious
+     - Budget redone with real gm ratios. Input devices 400 um2 a side, folding sources
+       1600 um2 a side, M1n 216 um2 a side.
+     - noise row at every corner; the noise testbench prints its largest contributors
+   * - R2
+     - Power-down current of 1.2 to 5 uA at ff, 1.32 V, 125 C, because a long lv device with
+       its gate at its own rail still conducts there (a long NMOS at V_GS = 0 sits near
+       i_f = 0.5).
+     - serious
+     - Every vdd-to-vss path is broken by a minimum-length series switch: footers under the
+       tail, the bias sinks, M1n and M7, headers over the folding sources, the bias PMOS and M6.
+     - powerdown_current row at fast, 125 C; the powerdown testbench prints each path's current
+   * - R3
+     - With M6 biased at a zero-temperature-coefficient current V_SG6 is 0.75 V or more at ss
+       and out1 falls under the NMOS stack. In weak inversion V_SG6 drops to 0.29 V at ff,
+       1.08 V, 125 C and the PMOS stack goes into triode.
+     - serious
+     - M6 is sized from a V_SG table at every corner, short (0.2 um) for its threshold. The
+       corner ff, 1.08 V, 125 C is a CI corner (fast_hot). The sizer uses A = 20 with the
+       5 phi_t margin.
+     - dc_gain row at slow and fast_hot; the headroom testbench prints V_SG6, out1 and both stacks
+   * - R4
+     - A cascode on the input side of the NMOS mirror needs V_GS(M1n) above V_D1 + V_DSsat(M2n),
+       about 0.45 V at 125 C, which the long-channel threshold cannot give. M1n was also missing
+       from the offset budget.
+     - serious
+     - The input side is a plain diode-connected M1n. Only the output side has its cascode M2n,
+       biased by M3n. The drain-voltage difference of the two M1n is systematic offset.
+     - function row at every corner; offset_sigma row; the headroom testbench prints both M1n drains
+   * - R5
+     - Phase margin of 48 to 54 degrees at the fast corner, because the folding-node, fb-node and
+       mirror poles were left out and gm1/Cc was over 20 MHz.
+     - serious
+     - Crossover lowered to about 10 MHz at fast with Cc of 10 pF in two cap_cmim units, every
+       pole named, Rz on the second pole.
+     - phase_margin and gain_margin rows at every corner
+   * - R6
+     - Taking the last sample as final lets a dead buffer (vout stuck at 0 V) pass wake-up and
+       settling in about 0 us, and a creeping output pass in a short run.
+     - serious
+     - The final value must lie in the function window and the wake-up run lasts 10 us after
+       release. Settling first checks that the output step is 150 mV within 1 %.
+     - wakeup and settling rows; the measurement tests with a dead and a short record
+   * - R7
+     - With pd high the ibias pin still sank 10 uA, ten times the power-down limit, and a
+       vdd-only measurement missed it.
+     - moderate
+     - A transmission gate opens the ibias path in power-down. The figure adds the vdd and
+       ibias pin currents.
+     - powerdown_current row
+   * - R8
+     - 150 offset samples fit 30 minutes only as short runs. Reusing the wake-up transient takes
+       15 to 60 minutes.
+     - moderate
+     - The offset testbench is a short run from a settled state. CI prints its wall time.
+     - CI wall time, printed by the CI job and quoted in the README
+   * - R9
+     - A 0.5 V input takes 0.1 V off the tail headroom at slow_cold.
+     - moderate
+     - The tail runs in moderate inversion and the headroom table is printed at 0.5 V input too.
+     - settling row at slow_cold; the headroom testbench at 0.5 V input
