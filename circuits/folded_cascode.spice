@@ -82,20 +82,20 @@ xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
 xmfm foot_mir pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * output-side cascode M2n, M = 8 units
-xm2n1 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n2 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n3 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n4 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n5 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n6 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n7 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
-xm2n8 out1 icn mir_out vss sg13_lv_nmos w=2u l=1u
+xm2n1 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n2 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n3 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n4 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n5 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n6 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n7 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+xm2n8 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
 
 * M3n, N = 4 series units of the M2n unit, diode on 10 uA
-xm3n1 icn icn s3n1 vss sg13_lv_nmos w=2u l=1u
-xm3n2 s3n1 icn s3n2 vss sg13_lv_nmos w=2u l=1u
-xm3n3 s3n2 icn s3n3 vss sg13_lv_nmos w=2u l=1u
-xm3n4 s3n3 icn foot_mir vss sg13_lv_nmos w=2u l=1u
+xm3n1 icn icn s3n1 vss sg13_lv_nmos w=4u l=2u
+xm3n2 s3n1 icn s3n2 vss sg13_lv_nmos w=4u l=2u
+xm3n3 s3n2 icn s3n3 vss sg13_lv_nmos w=4u l=2u
+xm3n4 s3n3 icn foot_mir vss sg13_lv_nmos w=4u l=2u
 
 * estimated wire loads
 xcw_fn fold_n vss cparasitic c=30f
