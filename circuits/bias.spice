@@ -18,9 +18,9 @@ xmfb srcb pdb vss vss sg13_lv_nmos w=5u l=0.13u
 
 * pmos reference, one folding-source unit at 10 uA
 xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xmbp pfold pfold vddb vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xmbp pfold pfold vddb vdd sg13_lv_pmos w=256u l=2.5u ng=32
 * M3n stack source
-xmbq icn pfold vddb vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xmbq icn pfold vddb vdd sg13_lv_pmos w=256u l=2.5u ng=32
 
 * output sink gate, filtered against kickback from vout
 xrs ntail nsink vss rhigh w=0.5u l=7.5u b=0

@@ -31,54 +31,55 @@ xmt5 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
 xmt6 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
 xmft srct pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* folding sources M1p, five reference units a side for 50 uA, i_f near 1.7 for headroom,
-* 800 um2 a side for flicker
+* folding sources M1p, four reference units a side for 40 uA, i_f near 2 for headroom,
+* 2560 um2 a side for flicker
 xmhf vdd_fold pd_buf vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
-xm1pa1 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pa2 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pa3 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pa4 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pa5 fold_n pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pb1 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pb2 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pb3 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pb4 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
-xm1pb5 fold_p pfold vdd_fold vdd sg13_lv_pmos w=128u l=1.25u ng=16
+xm1pa1 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pa2 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pa3 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pa4 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pb1 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pb2 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pb3 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
+xm1pb4 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 
-* pmos cascodes M2p, M = 10 units, short for a high folding-node pole
-xm2pa1 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa2 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa3 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa4 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa5 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa6 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa7 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa8 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa9 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pa10 mir_in icp fold_n vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb1 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb2 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb3 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb4 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb5 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb6 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb7 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb8 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb9 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
-xm2pb10 out1 icp fold_p vdd sg13_lv_pmos w=4u l=0.5u
+* pmos cascodes M2p, M = 12 units on 10 uA
+xm2pa1 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa2 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa3 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa4 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa5 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa6 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa7 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa8 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa9 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa10 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa11 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pa12 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb1 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb2 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb3 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb4 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb5 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb6 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb7 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb8 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb9 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb10 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb11 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
+xm2pb12 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* M3p, N = 4 series units of the M2p unit, diode on 10 uA
-xm3p1 s3p1 icp vdd_fold vdd sg13_lv_pmos w=4u l=0.5u
-xm3p2 s3p2 icp s3p1 vdd sg13_lv_pmos w=4u l=0.5u
-xm3p3 s3p3 icp s3p2 vdd sg13_lv_pmos w=4u l=0.5u
-xm3p4 icp icp s3p3 vdd sg13_lv_pmos w=4u l=0.5u
+* M3p, N = 3 series units of the M2p unit, diode on 10 uA
+xm3p1 s3p1 icp vdd_fold vdd sg13_lv_pmos w=8u l=1u ng=2
+xm3p2 s3p2 icp s3p1 vdd sg13_lv_pmos w=8u l=1u ng=2
+xm3p3 icp icp s3p2 vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* nmos mirror M1n, i_f near 2 for headroom, short enough for its gate load on mir_in;
+* nmos mirror M1n, i_f near 8 so the diode side keeps V_DS when fast and hot;
 * the input side is a plain diode
-xm1na1 mir_in mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
-xm1na2 mir_in mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
-xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
-xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=36u l=1.5u ng=6
+xm1na1 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1na2 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xmfm foot_mir pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * output-side cascode M2n, M = 8 units

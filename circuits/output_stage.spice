@@ -1,8 +1,8 @@
 * pmos common-source output stage with Miller RC compensation
 .subckt output_stage vdd vss out1 vout nsink pd_buf pdb
-* header, 20 mV at 350 uA
+* header, about 3 mV at 350 uA
 xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
-* M6 short for a V_SG of 0.53 V at slow and 0.42 V at fast_hot, 5 um fingers
+* M6 short for its threshold, V_SG of 0.53 V at slow and 0.43 V at fast_hot, 5 um fingers
 xm6 vout out1 src6 vdd sg13_lv_pmos w=100u l=0.2u ng=20
 * sink, 20 reference units of fingers for 200 uA
 xm7 vout nsink src7 vss sg13_lv_nmos w=500u l=2u ng=100

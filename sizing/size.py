@@ -40,10 +40,10 @@ class Stack:
     diode_current: float
 
 
-# budgets: first stage 100 uA, output stage 350 uA, bias 40 uA
+# budgets: first stage 80 uA, output stage 350 uA, bias 40 uA
 REFERENCE = 10e-6
 TAIL = 60e-6
-FOLDING = 50e-6
+FOLDING = 40e-6
 BRANCH = FOLDING - TAIL / 2
 OUTPUT = 350e-6
 
@@ -51,12 +51,12 @@ INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL
                     "400 um2 a side for flicker, i_f near 1.5")
 TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 25, 2, 5, 6, TAIL,
                      "six reference units")
-FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 128, 1.25, 16, 5, FOLDING,
-                        "800 um2 a side for flicker, i_f near 2 for headroom")
-PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 4, 0.5, 1, 10, BRANCH,
-                      "short for a high folding-node pole")
-MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 36, 1.5, 6, 2, BRANCH,
-                "i_f near 2 for headroom, light gate load on mir_in")
+FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32, 4, FOLDING,
+                        "2560 um2 a side for flicker, i_f near 2 for headroom")
+PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 12, BRANCH,
+                      "weak inversion for a low V_DSsat")
+MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 2, BRANCH,
+                "i_f near 8 so the diode keeps its V_DS when fast and hot")
 NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 4, 2, 1, 8, BRANCH,
                       "output side only, the input side is a plain diode")
 
@@ -69,7 +69,7 @@ DEVICES = (
     INPUT_PAIR, TAIL_SOURCE, FOLDING_SOURCE, PMOS_CASCODE, MIRROR, NMOS_CASCODE,
     Device("bias", ("xmbd", "xmbc", "xmbs1", "xmbk1", "xmbs2"), NMOS, 25, 2, 5, 1, REFERENCE,
            "one tail unit at the reference current"),
-    Device("bias", ("xmbp", "xmbq"), PMOS, 128, 1.25, 16, 1, REFERENCE,
+    Device("bias", ("xmbp", "xmbq"), PMOS, 256, 2.5, 32, 1, REFERENCE,
            "one folding-source unit at the reference current"),
     Device("output_stage", ("xm6",), PMOS, 100, 0.2, 20, 1, OUTPUT,
            "short for its threshold, V_SG inside the out1 window"),
@@ -129,9 +129,9 @@ def report(tables, out=sys.stdout):
     diodes = {stack.diode_prefix for stack in STACKS}
     for device in design(tables):
         if device.names[0] in diodes:
-            # N series units act as one device N times as long
-            level = tables.inversion_level(device.device, DESIGN_CORNER, device.w, device.l * device.units,
-                                           device.current)
+            # N series units have N times the unit's inversion level
+            level = device.units * tables.inversion_level(device.device, DESIGN_CORNER, device.w, device.l,
+                                                          device.current)
         else:
             level = inversion(tables, device, DESIGN_CORNER)
         print(f"{device.block:15s} {','.join(device.names):22s} {device.w:7g} {device.l:5g} "

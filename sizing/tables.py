@@ -9,7 +9,7 @@ import numpy
 from sizing import spice
 from sizing.devices import COLUMNS, DEVICES, extract, table_path
 
-LENGTHS = (0.13, 0.2, 0.25, 0.5, 1, 1.25, 1.5, 2, 4, 8)
+LENGTHS = (0.13, 0.2, 0.25, 0.5, 1, 1.25, 1.5, 2, 2.5, 3, 4, 8)
 WIDTH = 4.0
 
 # below 0 V because the NMOS weak-inversion plateau lies at negative V_GS at 125 C
