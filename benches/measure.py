@@ -1,0 +1,257 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FUNCTION_WINDOW = (0.8955, 0.9045)
+
+
+def trapezoid(value, scale):
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(scale)) / 2)
+
+
+class MeasureError(Exception):
+    """The simulator's output is missing, short or unreadable."""
+
+
+class NotEstablished(Exception):
+    """The circuit did not show what the figure needs, so no figure is given."""
+
+
+# wrdata tables
+
+class Table:
+    def __init__(self, names, data):
+        self.names, self.data = names, data
+
+    def __len__(self):
+        return self.data.shape[0]
+
+    def real(self, name):
+        if name not in self.names:
+            raise MeasureError(f"no column {name} (there are {len(self.names)} columns)")
+        return self.data[:, self.names.index(name)]
+
+    def complex(self, name):
+        first = self.names.index(name) if name in self.names else -1
+        if first < 0 or first + 1 >= len(self.names) or self.names[first + 1] != name:
+            raise MeasureError(f"no complex column {name}")
+        return self.data[:, first] + 1j * self.data[:, first + 1]
+
+
+def _names(header, columns):
+    words = header.split()
+    if len(words) == columns:
+        return words
+    # Noise generators of the kit's resistors carry spaces in their names ("nr1_body thermal noise").
+    names = []
+    for word in words:
+        if re.match(r"(frequency|time|[io]noise_)", word) or not names:
+            names.append(word)
+        else:
+            names[-1] += " " + word
+    if len(names) != columns:
+        raise MeasureError(f"the header names {len(names)} columns and the rows hold {columns}")
+    return names
+
+
+def read_table(path, rows=2):
+    """A table written by wrdata with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) < 1 + rows:
+        raise MeasureError(f"{path} holds {max(0, len(lines) - 1)} rows, fewer than {rows}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or any(len(line.split()) != data.shape[1] for line in lines[1:]):
+        raise MeasureError(f"{path} has rows of different lengths")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    table = Table(_names(lines[0], data.shape[1]), data)
+    scale = data[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: {table.names[0]} does not increase")
+    return table
+
+
+# time domain
+
+def crossing(time, value, level, rising, after=-math.inf):
+    """First time after 'after' at which value passes level in the given direction."""
+    above = value > level
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if (above[index] and not above[index - 1]) if rising else (above[index - 1] and not above[index]):
+            t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise NotEstablished(f"the signal never {'rises above' if rising else 'falls below'} {level:.4g} after {after:.4g} s")
+
+
+def value_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    return float(np.interp(when, time, value))
+
+
+def average(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s does not lie in the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    return float(trapezoid(samples, points) / (stop - start))
+
+
+def settling_time(time, value, start, stop, band, quiet=0.2):
+    """Time from start until value stays within band of its value at stop.
+
+    The output must be inside the band for the last share 'quiet' of the window, or the final value is not
+    trusted to be final.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s does not lie in the run")
+    final = value_at(time, value, stop)
+    inside = (time >= start) & (time <= stop)
+    times, errors = time[inside], np.abs(value[inside] - final)
+    if len(times) < 10:
+        raise MeasureError(f"only {len(times)} samples between {start:.4g} and {stop:.4g} s")
+    outside = np.nonzero(errors > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(times):
+        raise NotEstablished(f"the output is still outside the band at {stop:.4g} s")
+    t0, t1, e0, e1 = times[last], times[last + 1], errors[last], errors[last + 1]
+    settled = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    if settled > stop - quiet * (stop - start):
+        raise NotEstablished(f"the output leaves the band at {settled:.4g} s, inside the last {quiet:.0%} of the window, "
+                             "so its final value is not established")
+    return settled - start
+
+
+def check_window(final, window=FUNCTION_WINDOW):
+    low, high = window
+    if not low <= final <= high:
+        raise NotEstablished(f"the final output {final:.5g} V lies outside the function window {low} to {high} V")
+
+
+def check_step(size, expected, tolerance=0.01):
+    if not abs(size - expected) <= tolerance * abs(expected):
+        raise NotEstablished(f"the output step is {size * 1e3:.4g} mV, not {expected * 1e3:.4g} mV within {tolerance:.0%}")
+
+
+def step_settling(time, source, output, band, expected, quiet=0.2):
+    """Settling of an up step and the down step after it, timed from the source's mid level.
+
+    Returns (rising, falling) in seconds. Each final value is the output just before the next edge, or at the end.
+    """
+    middle = (source.max() + source.min()) / 2
+    up = crossing(time, source, middle, True)
+    down = crossing(time, source, middle, False, after=up)
+    before = value_at(time, output, up - 0.01 * (down - up))
+    high = value_at(time, output, down - 0.01 * (down - up))
+    low = value_at(time, output, time[-1])
+    for size in (high - before, high - low):
+        check_step(size, expected)
+    if time[-1] - down < 0.5 * (down - up):
+        raise NotEstablished("the run ends too soon after the down step")
+    rising = settling_time(time, output, up, down - 0.01 * (down - up), band, quiet)
+    falling = settling_time(time, output, down, time[-1], band, quiet)
+    return rising, falling
+
+
+def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2):
+    """From pd falling through vdd/2 to the output staying within band of its final value."""
+    release = crossing(time, pd - vdd / 2, 0.0, False)
+    if time[-1] - release < least_run:
+        raise NotEstablished(f"the run lasts {(time[-1] - release) * 1e6:.3g} us after release, less than {least_run * 1e6:.3g} us")
+    check_window(output[-1], window)
+    return settling_time(time, output, release, time[-1], band, quiet)
+
+
+# loop gain
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios of a double injection."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margins(frequency, gain):
+    """Phase margin in degrees and gain margin in dB of a loop gain that is real and positive at low frequency.
+
+    The phase margin is the least over every crossing of 0 dB. Where the phase never reaches -180 degrees, the
+    gain margin is the largest drop below 0 dB that the sweep shows, and the third value says so.
+    """
+    decibels = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain has a phase of {phase[0]:.3g} degrees at {frequency[0]:.3g} Hz, not near 0")
+    if decibels[0] <= 0:
+        raise NotEstablished(f"the loop gain is {decibels[0]:.3g} dB at {frequency[0]:.3g} Hz, below 0 dB from the start")
+    if decibels[-1] >= 0:
+        raise NotEstablished(f"the loop gain is still {decibels[-1]:.3g} dB at {frequency[-1]:.3g} Hz")
+    logf = np.log10(frequency)
+    found = []
+    for index in np.nonzero(np.diff(np.sign(decibels)) != 0)[0]:
+        share = decibels[index] / (decibels[index] - decibels[index + 1])
+        found.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+    phase_margin = min(found)
+    below = np.nonzero(np.diff(np.sign(phase + 180)) < 0)[0]
+    if not len(below):
+        first = np.nonzero(decibels < 0)[0][0]
+        return phase_margin, float(-decibels[first:].min()), False
+    index = below[0]
+    share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+    at = logf[index] + share * (logf[index + 1] - logf[index])
+    return phase_margin, float(-np.interp(at, logf[index:index + 2], decibels[index:index + 2])), True
+
+
+# noise
+
+def integrated(frequency, density):
+    """rms of a noise density over the sweep, integrated as power against log frequency."""
+    if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise sweep needs two or more rising, positive frequencies")
+    power = density ** 2 * frequency
+    return float(math.sqrt(trapezoid(power, np.log(frequency))))
+
+
+def devices(names):
+    """{device: column} of the noise generators that are whole devices, each listed once."""
+    spectra = [name[len("onoise_"):] for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    found = {}
+    for name in spectra:
+        if not any(name.startswith(other + "_") for other in spectra if other != name):
+            found.setdefault(name, "onoise_" + name)
+    return found
+
+
+def label(device):
+    """The instance path of a device, without the simulator's letter and the kit's inner device."""
+    parts = device.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    return ".".join(parts[:-1] if len(parts) > 1 else parts)
+
+
+def contributors(table):
+    """[(instance, input-referred rms)], largest first, and the input-referred total."""
+    frequency = table.real(table.names[0])
+    output, total = table.real("onoise_spectrum"), table.real("inoise_spectrum")
+    if np.any(total <= 0):
+        raise MeasureError("the input-referred density is zero or negative")
+    gain = output / total
+    found = {}
+    for device, column in devices(table.names).items():
+        found[label(device)] = found.get(label(device), 0) + integrated(frequency, table.real(column) / gain) ** 2
+    whole = integrated(frequency, total)
+    summed = math.sqrt(sum(found.values()))
+    if abs(summed - whole) > 0.02 * whole:
+        raise MeasureError(f"the devices add up to {summed:.4g} Vrms, the total is {whole:.4g} Vrms")
+    return sorted(((name, math.sqrt(power)) for name, power in found.items()), key=lambda item: -item[1]), whole

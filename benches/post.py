@@ -1,0 +1,119 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (MeasureError, NotEstablished, average, check_window, contributors, margins, middlebrook,
+                     read_table, step_settling, value_at, wakeup_time)
+
+SHOWN_CONTRIBUTORS = 8
+
+
+def noise(folder):
+    table = read_table(folder / "noise.dat", rows=20)
+    found, total = contributors(table)
+    print("input-referred noise, 1 kHz to 1 MHz, source resistor noiseless")
+    for name, rms in found[:SHOWN_CONTRIBUTORS]:
+        print(f"{name.removeprefix('xdut.').replace('.', '_')}_uvrms = {rms * 1e6:.4g}")
+    print(f"in_uvrms = {total * 1e6:.5g}")
+
+
+def loop(folder):
+    voltage = read_table(folder / "loop_voltage.dat", rows=20)
+    current = read_table(folder / "loop_current.dat", rows=20)
+    frequency = voltage.real("frequency")
+    if len(current) != len(voltage) or abs(current.real("frequency") - frequency).max() > 1e-6 * frequency.max():
+        raise MeasureError("the two injections were swept at different frequencies")
+
+    # voltage injection: the probe holds v(feedback) - v(amplifier) at 1 V
+    voltage_ratio = -voltage.complex("v(amplifier)") / voltage.complex("v(feedback)")
+
+    # current injection: 1 A into the amplifier side, of which -i(vprobe) flows on into the divider
+    onward = -current.complex("i(vprobe)")
+    current_ratio = (1 - onward) / onward
+
+    phase_margin, gain_margin, crossed = margins(frequency, middlebrook(voltage_ratio, current_ratio))
+    if not crossed:
+        print(f"the phase stays above -180 degrees up to {frequency[-1]:.3g} Hz, "
+              "so the gain margin given is the largest drop below 0 dB in the sweep")
+    print(f"pm_deg = {phase_margin:.4g}")
+    print(f"gm_db = {gain_margin:.4g}")
+
+
+def settle(folder):
+    table = read_table(folder / "settle.dat", rows=100)
+    rising, falling = step_settling(table.real("time"), table.real("v(source)"), table.real("v(vout)"), band=0.15e-3, expected=0.15)
+    print(f"rising_ns = {rising * 1e9:.4g}")
+    print(f"falling_ns = {falling * 1e9:.4g}")
+    print(f"settle_ns = {max(rising, falling) * 1e9:.4g}")
+
+
+def wakeup(folder):
+    table = read_table(folder / "wakeup.dat", rows=100)
+    time, output = table.real("time"), table.real("v(vout)")
+    settled = wakeup_time(time, table.real("v(pd)"), table.real("v(vdd)"), output, band=0.9e-3, least_run=10e-6)
+    print(f"final_v = {output[-1]:.6g}")
+    print(f"wakeup_us = {settled * 1e6:.4g}")
+
+
+def supply(folder):
+    table = read_table(folder / "supply.dat", rows=10)
+    time = table.real("time")
+    start, stop = time[-1] - 2e-6, time[-1]
+    final = average(time, table.real("v(vout)"), start, stop)
+    print(f"vout_v = {final:.6g}")
+    check_window(final)
+    print(f"idd_ma = {-average(time, table.real('i(vdd)'), start, stop) * 1e3:.5g}")
+
+
+POWERDOWN_PATHS = {
+    "fold_header": "@n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids]",
+    "tail_footer": "@n.xdut.xamp.xfc.xmft.nsg13_lv_nmos[ids]",
+    "mirror_footer": "@n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]",
+    "output_header": "@n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids]",
+    "sink_footer": "@n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]",
+    "bias_switch": "@n.xdut.xamp.xbias.xmsi.nsg13_lv_nmos[ids]",
+    "bias_header": "@n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]",
+    "bias_footer": "@n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]",
+}
+
+
+def powerdown(folder):
+    table = read_table(folder / "powerdown.dat", rows=10)
+    time = table.real("time")
+    start, stop = time[-1] - 2e-6, time[-1]
+    if value_at(time, table.real("v(pd)"), start) < 0.9 * value_at(time, table.real("v(vdd)"), start):
+        raise NotEstablished("pd is not high over the measured window")
+    supply_current = -average(time, table.real("i(vdd)"), start, stop)
+    pin_current = average(time, table.real("i(vibias)"), start, stop)
+    for name, vector in POWERDOWN_PATHS.items():
+        print(f"{name}_ua = {average(time, table.real(vector), start, stop) * 1e6:.4g}")
+    print(f"vout_v = {average(time, table.real('v(vout)'), start, stop):.4g}")
+    print(f"vdd_ua = {supply_current * 1e6:.4g}")
+    print(f"ibias_ua = {pin_current * 1e6:.4g}")
+    print(f"ipd_ua = {(supply_current + pin_current) * 1e6:.4g}")
+
+
+BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "supply": supply, "powerdown": powerdown}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](Path(os.environ["SIGNOFF_DIR"]))
+    except MeasureError as error:
+        print(f"{arguments[0]}: cannot measure: {error}", file=sys.stderr)
+        return 1
+    except NotEstablished as reason:
+        print(f"{arguments[0]}: no figure, because {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

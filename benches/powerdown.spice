@@ -1,0 +1,39 @@
+nonquil powerdown: vdd and ibias pin currents with pd asserted from the running state
+
+.include $ROOT/circuits/nonquil.spice
+.param vdd=1.2
+
+* supplies and bench bias
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+iref reference 0 10u
+xmreference reference reference bench bench sg13_lv_pmos w=10u l=2u
+xmbias bias reference bench bench sg13_lv_pmos w=10u l=2u
+vibias bias ibias 0
+
+* input, power-down and load
+vsource source 0 0.6
+rsource source vin 10k
+vpd pdsource 0 pulse(0 {vdd} 2u 2n 2n 1 2)
+rpd pdsource pd 1k
+cload vout 0 10p
+
+xdut vdd 0 vin vout ibias pd nonquil
+
+.options method=gear reltol=1e-4
+
+* switch currents inside the kit's devices are the PSP instances' own ids
+.control
+set wr_vecnames
+set wr_singlescale
+save v(pd) v(vdd) v(vout) i(vdd) i(vibias)
+save @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmft.nsg13_lv_nmos[ids] @n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]
+save @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]
+save @n.xdut.xamp.xbias.xmsi.nsg13_lv_nmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]
+tran 10n 22u
+wrdata powerdown.dat v(pd) v(vdd) v(vout) i(vdd) i(vibias)
++ @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmft.nsg13_lv_nmos[ids] @n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]
++ @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]
++ @n.xdut.xamp.xbias.xmsi.nsg13_lv_nmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]
+.endc
+.end

@@ -1,0 +1,449 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError, NotEstablished  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    out = capsys.readouterr().out
+    figures = {}
+    for line in out.split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return code, figures, out
+
+
+# reading tables
+
+def test_table_reads_real_and_complex_columns(tmp_path):
+    path = write_table(tmp_path / "ac.dat", ["frequency", "v(a)", "v(a)", "i(v1)", "i(v1)"],
+                       [np.array([1.0, 10.0]), np.array([1.0, 0.5]), np.array([0.0, -0.5]), np.array([2.0, 3.0]), np.array([0.0, 1.0])])
+    table = measure.read_table(path, rows=2)
+    assert table.complex("v(a)")[1] == pytest.approx(0.5 - 0.5j)
+    assert table.complex("i(v1)")[1] == pytest.approx(3 + 1j)
+    assert list(table.real("frequency")) == [1.0, 10.0]
+    with pytest.raises(MeasureError):
+        table.real("v(b)")
+    with pytest.raises(MeasureError):
+        table.complex("frequency")
+
+
+def test_table_joins_noise_names_with_spaces():
+    table = measure.read_table(CASES / "noise_names.dat", rows=3)
+    assert table.names == ["frequency", "frequency", "inoise_spectrum", "onoise_n.x1.nr1", "onoise_n.x1.nr1_body thermal noise",
+                           "onoise_n.x1.nr1_end 1 parasitic shot noise", "onoise_spectrum"]
+    assert table.real("onoise_n.x1.nr1_body thermal noise")[2] == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("case", ["empty.dat", "header_only.dat", "garbled.dat", "ragged.dat", "not_finite.dat",
+                                  "time_backwards.dat", "header_short.dat", "absent.dat"])
+def test_table_refuses_bad_files(case):
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / case, rows=2)
+
+
+def test_table_refuses_a_short_run(tmp_path):
+    path = write_table(tmp_path / "short.dat", ["time", "v(vout)"], [np.linspace(0, 1e-6, 5), np.zeros(5)])
+    with pytest.raises(MeasureError):
+        measure.read_table(path, rows=100)
+
+
+# time domain
+
+def test_crossing_finds_each_direction():
+    time = np.linspace(0, 4, 401)
+    value = np.interp(time, [0, 1, 2, 3, 4], [0, 1, 1, 0, 0])
+    assert measure.crossing(time, value, 0.25, True) == pytest.approx(0.25)
+    assert measure.crossing(time, value, 0.25, False) == pytest.approx(2.75)
+    assert measure.crossing(time, value, 0.75, True, after=0.5) == pytest.approx(0.75)
+    with pytest.raises(NotEstablished):
+        measure.crossing(time, value, 0.5, True, after=1.0)
+
+
+def test_average_of_a_ramp_and_a_sine():
+    time = np.linspace(0, 2, 2001)
+    assert measure.average(time, 3 * time, 0.5, 1.5) == pytest.approx(3.0, rel=1e-6)
+    assert measure.average(time, 1 + np.sin(2 * math.pi * time), 0.25, 1.25) == pytest.approx(1.0, abs=1e-5)
+    with pytest.raises(MeasureError):
+        measure.average(time, time, 1.5, 2.5)
+
+
+def exponential_step(tau, start, size=0.15, stop=10e-6, points=20001, base=0.75):
+    time = np.linspace(0, stop, points)
+    value = base + size * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, value
+
+
+def test_settling_time_of_an_exponential():
+    tau = 50e-9
+    time, value = exponential_step(tau, 1e-6)
+    found = measure.settling_time(time, value, 1e-6, time[-1], 0.15e-3)
+    assert found == pytest.approx(tau * math.log(0.15 / 0.15e-3), rel=0.01)
+
+
+def test_settling_time_of_a_slow_output_is_not_established():
+    time, value = exponential_step(3e-6, 1e-6)
+    with pytest.raises(NotEstablished):
+        measure.settling_time(time, value, 1e-6, time[-1], 0.15e-3)
+
+
+def test_settling_time_of_a_ringing_output_takes_the_last_exit():
+    time = np.linspace(0, 10e-6, 40001)
+    after = np.clip(time - 1e-6, 0, None)
+    value = 0.9 - 0.15 * np.exp(-after / 100e-9) * np.cos(2 * math.pi * 20e6 * after)
+    found = measure.settling_time(time, value, 1e-6, time[-1], 0.15e-3)
+    assert 100e-9 * math.log(1000) * 0.9 < found <= 100e-9 * math.log(1000) + 1e-9
+
+
+def two_steps(rise_tau, fall_tau, size=0.15, low=0.75, stop=30e-6, points=60001):
+    time = np.linspace(0, stop, points)
+    source = np.interp(time, [0, 10e-6, 10.002e-6, 20e-6, 20.002e-6, stop], [0.5, 0.5, 0.6, 0.6, 0.5, 0.5])
+    up = np.clip(time - 10e-6, 0, None)
+    down = np.clip(time - 20e-6, 0, None)
+    output = low + size * (1 - np.exp(-up / rise_tau)) * (time < 20e-6)
+    high = low + size * (1 - math.exp(-10e-6 / rise_tau))
+    output = np.where(time >= 20e-6, low + (high - low) * np.exp(-down / fall_tau), output)
+    return time, source, output
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(40e-9, 90e-9), (90e-9, 40e-9)])
+def test_step_settling_gives_both_edges(rise_tau, fall_tau):
+    time, source, output = two_steps(rise_tau, fall_tau)
+    rising, falling = measure.step_settling(time, source, output, 0.15e-3, 0.15)
+    edge = 1e-9
+    assert rising + edge == pytest.approx(rise_tau * math.log(1000), rel=0.02)
+    assert falling + edge == pytest.approx(fall_tau * math.log(1000), rel=0.02)
+
+
+@pytest.mark.parametrize("size", [0.10, 0.30, -0.15, 0.1475])
+def test_step_settling_refuses_a_wrong_step(size):
+    time, source, output = two_steps(50e-9, 50e-9, size=size)
+    with pytest.raises(NotEstablished):
+        measure.step_settling(time, source, output, 0.15e-3, 0.15)
+
+
+def test_step_settling_refuses_a_run_that_ends_at_the_down_step():
+    time, source, output = two_steps(50e-9, 50e-9)
+    keep = time < 21e-6
+    with pytest.raises(NotEstablished):
+        measure.step_settling(time[keep], source[keep], output[keep], 0.15e-3, 0.15)
+
+
+def wakeup_run(tau, final=0.9, stop=12e-6, release=1e-6, points=24001, vdd=1.2):
+    time = np.linspace(0, stop, points)
+    pd = np.interp(time, [0, release, release + 2e-9, stop], [vdd, vdd, 0, 0])
+    output = final * (1 - np.exp(-np.clip(time - release - 1e-9, 0, None) / tau))
+    return time, pd, np.full_like(time, vdd), output
+
+
+def test_wakeup_time_of_an_exponential():
+    time, pd, vdd, output = wakeup_run(200e-9)
+    found = measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
+    assert found == pytest.approx(1e-9 + 200e-9 * math.log(0.9 / 0.9e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("final", [0.0, 0.85, 0.95])
+def test_wakeup_outside_the_function_window_gives_no_figure(final):
+    time, pd, vdd, output = wakeup_run(200e-9, final=final)
+    with pytest.raises(NotEstablished):
+        measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
+
+
+def test_wakeup_in_a_short_run_gives_no_figure():
+    time, pd, vdd, output = wakeup_run(200e-9, stop=8e-6)
+    with pytest.raises(NotEstablished):
+        measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
+
+
+def test_wakeup_that_is_still_moving_gives_no_figure():
+    time, pd, vdd, output = wakeup_run(2e-6)
+    output = output + 0.9 * np.exp(-11e-6 / 2e-6)
+    with pytest.raises(NotEstablished):
+        measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
+
+
+# loop gain
+
+def loop_parts(frequency, gain, poles, output_impedance=200.0, load_impedance=9e3):
+    s = 2j * math.pi * frequency
+    forward = gain / np.prod([1 + s / (2 * math.pi * pole) for pole in poles], axis=0)
+    return forward, output_impedance, load_impedance, forward * load_impedance / (load_impedance + output_impedance)
+
+
+def injections(forward, output_impedance, load_impedance):
+    """What the loop deck's two sweeps see on a loop of a Thevenin amplifier and a loading divider."""
+    ratio = output_impedance / load_impedance
+    feedback = 1 / (1 + forward + ratio)
+    amplifier = feedback - 1
+    node = output_impedance / (1 + forward + ratio)
+    probe_current = -node / load_impedance
+    return amplifier, feedback, probe_current
+
+
+def test_middlebrook_recovers_the_loaded_loop_gain():
+    frequency = np.logspace(0, 9, 200)
+    forward, output_impedance, load_impedance, loop = loop_parts(frequency, 3000, [1e3, 20e6])
+    amplifier, feedback, probe_current = injections(forward, output_impedance, load_impedance)
+    onward = -probe_current
+    found = measure.middlebrook(-amplifier / feedback, (1 - onward) / onward)
+    assert np.allclose(found, loop, rtol=1e-9)
+
+
+def two_pole_margin(gain, first, second):
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+
+def test_margins_of_a_two_pole_loop():
+    frequency = np.logspace(0, 10, 1001)
+    loop = 2000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e6))
+    phase_margin, gain_margin, crossed = measure.margins(frequency, loop)
+    assert phase_margin == pytest.approx(two_pole_margin(2000, 1e3, 3e6), abs=0.2)
+    assert not crossed
+    assert gain_margin == pytest.approx(-20 * math.log10(abs(loop[-1])), abs=0.01)
+
+
+def test_margins_of_three_equal_poles():
+    frequency = np.logspace(3, 9, 3001)
+    loop = 2 / (1 + 1j * frequency / 1e6) ** 3
+    phase_margin, gain_margin, crossed = measure.margins(frequency, loop)
+    crossover = math.sqrt(2 ** (2 / 3) - 1)
+    assert crossed
+    assert phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(crossover)), abs=0.1)
+    assert gain_margin == pytest.approx(20 * math.log10(8 / 2), abs=0.05)
+
+
+def test_margins_of_an_unstable_loop_are_negative():
+    frequency = np.logspace(3, 9, 3001)
+    loop = 20 / (1 + 1j * frequency / 1e6) ** 3
+    phase_margin, gain_margin, crossed = measure.margins(frequency, loop)
+    assert crossed and phase_margin < 0 and gain_margin < 0
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 30.0), (30.0, 60.0)])
+def test_margins_take_the_worst_of_two_crossings(first, second):
+    frequency = np.logspace(0, 4, 401)
+    logf = np.log10(frequency)
+    decibels = np.interp(logf, [0, 1, 2, 3, 4], [40, -10, 10, -10, -40])
+    corners = [0, 0.6, 1.0, 1.3, 1.7, 2.3, 2.7, 3.2, 4]
+    phase = np.interp(logf, corners, [0, first - 180, first - 180, -90, -90, second - 180, second - 180, -170, -170])
+    loop = 10 ** (decibels / 20) * np.exp(1j * np.radians(phase))
+    phase_margin, _, _ = measure.margins(frequency, loop)
+    assert phase_margin == pytest.approx(min(first, second), abs=0.5)
+
+
+def test_margins_of_a_loop_that_never_crosses():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(NotEstablished):
+        measure.margins(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+    with pytest.raises(NotEstablished):
+        measure.margins(frequency, 1e6 / (1 + 1j * frequency / 1e9))
+
+
+def test_margins_refuse_an_inverted_loop():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(MeasureError):
+        measure.margins(frequency, -1000 / (1 + 1j * frequency / 1e3))
+
+
+def test_loop_post_reads_both_sweeps(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 9, 451)
+    forward, output_impedance, load_impedance, loop = loop_parts(frequency, 3000, [1e3, 20e6])
+    amplifier, feedback, probe_current = injections(forward, output_impedance, load_impedance)
+    write_table(tmp_path / "loop_voltage.dat", ["frequency", "v(amplifier)", "v(amplifier)", "v(feedback)", "v(feedback)"],
+                [frequency, amplifier.real, amplifier.imag, feedback.real, feedback.imag])
+    write_table(tmp_path / "loop_current.dat", ["frequency", "i(vprobe)", "i(vprobe)"], [frequency, probe_current.real, probe_current.imag])
+    code, figures, _ = run_post("loop", tmp_path, monkeypatch, capsys)
+    gain = 3000 * load_impedance / (load_impedance + output_impedance)
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(two_pole_margin(gain, 1e3, 20e6), abs=0.3)
+    assert figures["gm_db"] > 40
+
+
+def test_loop_post_fails_without_the_current_sweep(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 9, 100)
+    write_table(tmp_path / "loop_voltage.dat", ["frequency", "v(amplifier)", "v(amplifier)", "v(feedback)", "v(feedback)"],
+                [frequency] + [np.ones(100)] * 4)
+    code, figures, _ = run_post("loop", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+
+
+# noise
+
+def test_integrated_flat_and_flicker_densities():
+    frequency = np.logspace(3, 6, 151)
+    assert measure.integrated(frequency, np.full(151, 10e-9)) == pytest.approx(10e-9 * math.sqrt(999e3), rel=1e-3)
+    assert measure.integrated(frequency, np.sqrt(1e-12 / frequency)) == pytest.approx(math.sqrt(1e-12 * math.log(1000)), rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.integrated(frequency[::-1], np.full(151, 10e-9))
+
+
+def test_labels_drop_the_kit_device():
+    assert measure.label("n.xdut.xamp.xfc.xminp.nsg13_lv_nmos") == "xdut.xamp.xfc.xminp"
+    assert measure.label("n.xdut.xfb.xrf.nr1") == "xdut.xfb.xrf"
+    assert measure.label("n.xmbias.nsg13_lv_pmos") == "xmbias"
+    assert measure.label("r1") == "r1"
+
+
+def noise_table(path, frequency, gain, devices):
+    """devices: {name: {generator suffix: output density}}, the device's total first."""
+    names, columns, total = ["frequency", "frequency"], [frequency, frequency], np.zeros_like(frequency)
+    for device, generators in devices.items():
+        power = sum(density ** 2 for density in generators.values())
+        names.append("onoise_" + device)
+        columns.append(np.sqrt(power))
+        total = total + power
+        for suffix, density in generators.items():
+            names.append(f"onoise_{device}_{suffix}")
+            columns.append(density)
+    names[2:2] = ["inoise_spectrum"]
+    columns[2:2] = [np.sqrt(total) / gain]
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(total))
+    return write_table(path, names, columns)
+
+
+def test_contributors_are_referred_to_the_input(tmp_path):
+    frequency = np.logspace(3, 6, 151)
+    gain = 1.5 / (1 + 1j * frequency / 3e6)
+    path = noise_table(tmp_path / "noise.dat", frequency, np.abs(gain), {
+        "n.xdut.xfb.xrf.nr1": {"body thermal noise": np.full(151, 4.5e-9)},
+        "n.xdut.xamp.xfc.xm1pp.nsg13_lv_pmos": {"flicker": np.sqrt(9e-12 / frequency) * 1.5, "idid": np.full(151, 12e-9)},
+    })
+    found, total = measure.contributors(measure.read_table(path, rows=20))
+    assert [name for name, _ in found] == ["xdut.xamp.xfc.xm1pp", "xdut.xfb.xrf"]
+    pmos = math.sqrt(measure.integrated(frequency, np.sqrt(9e-12 / frequency) * np.abs(1 + 1j * frequency / 3e6)) ** 2
+                     + measure.integrated(frequency, 8e-9 * np.abs(1 + 1j * frequency / 3e6)) ** 2)
+    assert found[0][1] == pytest.approx(pmos, rel=1e-3)
+    assert found[1][1] == pytest.approx(measure.integrated(frequency, 3e-9 * np.abs(1 + 1j * frequency / 3e6)), rel=1e-3)
+    assert total == pytest.approx(math.hypot(found[0][1], found[1][1]), rel=1e-3)
+
+
+def test_contributors_must_add_up(tmp_path):
+    frequency = np.logspace(3, 6, 31)
+    path = noise_table(tmp_path / "noise.dat", frequency, 1.5, {"n.x1.nr1": {"body thermal noise": np.full(31, 4e-9)}})
+    text = path.read_text().split("\n")
+    rows = [line.split() for line in text[1:] if line]
+    doubled = [" ".join(words[:3] + [f"{2 * float(words[3]):.12e}"] + words[4:]) for words in rows]
+    path.write_text("\n".join([text[0]] + doubled) + "\n")
+    with pytest.raises(MeasureError):
+        measure.contributors(measure.read_table(path, rows=20))
+
+
+def test_noise_post_prints_total_and_contributors(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(3, 6, 151)
+    noise_table(tmp_path / "noise.dat", frequency, 1.5, {f"n.xdut.x{k}.nr1": {"body thermal noise": np.full(151, k * 1e-9)} for k in range(1, 8)})
+    code, figures, _ = run_post("noise", tmp_path, monkeypatch, capsys)
+    expected = math.sqrt(sum((k * 1e-9 / 1.5) ** 2 for k in range(1, 8)) * 999e3) * 1e6
+    assert code == 0
+    assert figures["in_uvrms"] == pytest.approx(expected, rel=1e-3)
+    assert figures["x7_uvrms"] == pytest.approx(7e-9 / 1.5 * math.sqrt(999e3) * 1e6, rel=1e-3)
+    assert len([name for name in figures if name != "in_uvrms"]) >= 5
+
+
+# post scripts on whole runs
+
+def test_settle_post_gives_the_later_edge(tmp_path, monkeypatch, capsys):
+    time, source, output = two_steps(40e-9, 90e-9)
+    write_table(tmp_path / "settle.dat", ["time", "v(source)", "v(vout)"], [time, source, output])
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(figures["falling_ns"])
+    assert figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
+
+
+def test_settle_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, capsys):
+    time, source, _ = two_steps(40e-9, 90e-9)
+    write_table(tmp_path / "settle.dat", ["time", "v(source)", "v(vout)"], [time, source, np.zeros_like(time)])
+    code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "settle_ns" not in figures and "no figure" in out
+
+
+@pytest.mark.parametrize("case", ["empty.dat", "garbled.dat", "absent.dat"])
+def test_settle_post_fails_on_a_bad_file(case, tmp_path, monkeypatch, capsys):
+    if (CASES / case).exists():
+        (tmp_path / "settle.dat").write_bytes((CASES / case).read_bytes())
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+
+
+def test_wakeup_post(tmp_path, monkeypatch, capsys):
+    time, pd, vdd, output = wakeup_run(300e-9)
+    write_table(tmp_path / "wakeup.dat", ["time", "v(pd)", "v(vdd)", "v(vout)"], [time, pd, vdd, output])
+    code, figures, _ = run_post("wakeup", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["wakeup_us"] == pytest.approx((1e-9 + 300e-9 * math.log(1000)) * 1e6, rel=0.01)
+
+
+def test_wakeup_post_gives_no_figure_when_the_bias_never_starts(tmp_path, monkeypatch, capsys):
+    time, pd, vdd, _ = wakeup_run(300e-9)
+    write_table(tmp_path / "wakeup.dat", ["time", "v(pd)", "v(vdd)", "v(vout)"], [time, pd, vdd, np.full_like(time, 1e-4)])
+    code, figures, out = run_post("wakeup", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "wakeup_us" not in figures and "function window" in out
+
+
+def test_supply_post_averages_the_end_of_the_run(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 21e-6, 2101)
+    current = -np.where(time > 5e-6, 0.5e-3, 2e-6) - 0.1e-3 * np.sin(2 * math.pi * 1e6 * time)
+    write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.full_like(time, 0.9), current])
+    code, figures, _ = run_post("supply", tmp_path, monkeypatch, capsys)
+    assert code == 0 and figures["idd_ma"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_supply_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 21e-6, 2101)
+    write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.zeros_like(time), np.full_like(time, -2e-6)])
+    code, figures, _ = run_post("supply", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "idd_ma" not in figures
+
+
+def powerdown_table(path, pd_level, vdd_current, pin_current):
+    time = np.linspace(0, 22e-6, 2201)
+    names = ["time", "v(pd)", "v(vdd)", "v(vout)", "i(vdd)", "i(vibias)", *post.POWERDOWN_PATHS.values()]
+    columns = [time, np.full_like(time, pd_level), np.full_like(time, 1.2), np.zeros_like(time),
+               np.full_like(time, -vdd_current), np.full_like(time, pin_current)]
+    columns += [np.full_like(time, k * 1e-9) for k in range(len(post.POWERDOWN_PATHS))]
+    return write_table(path, names, columns)
+
+
+def test_powerdown_post_adds_supply_and_pin(tmp_path, monkeypatch, capsys):
+    powerdown_table(tmp_path / "powerdown.dat", 1.2, 0.3e-6, 0.05e-6)
+    code, figures, _ = run_post("powerdown", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ipd_ua"] == pytest.approx(0.35)
+    assert figures["vdd_ua"] == pytest.approx(0.3) and figures["ibias_ua"] == pytest.approx(0.05)
+    assert figures["tail_footer_ua"] == pytest.approx(0.001)
+
+
+def test_powerdown_post_gives_no_figure_with_pd_low(tmp_path, monkeypatch, capsys):
+    powerdown_table(tmp_path / "powerdown.dat", 0.0, 500e-6, 10e-6)
+    code, figures, _ = run_post("powerdown", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "ipd_ua" not in figures
+
+
+def test_post_refuses_an_unknown_bench_and_a_missing_folder(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    assert post.main(["nobench"]) != 0
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["settle"]) != 0
