@@ -20,20 +20,19 @@ cload vout 0 10p
 
 xdut vdd 0 vin vout ibias pd nonquil
 
-* vds_m1n_v is mir_out against vss, so it includes the drop of the mirror footer
 .control
 op
 let vsg6_v = v(xdut.xamp.xout.src6) - v(xdut.xamp.out1)
 let out1_v = v(xdut.xamp.out1)
 let vsd_m1p_v = v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p)
 let vsd_m2p_v = v(xdut.xamp.xfc.fold_p) - v(xdut.xamp.out1)
-let vds_m1n_v = v(xdut.xamp.xfc.mir_out)
+let vds_m1n_v = v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir)
 let vds_m2n_v = v(xdut.xamp.out1) - v(xdut.xamp.xfc.mir_out)
 let mir_in_v = v(xdut.xamp.xfc.mir_in)
 let mir_out_v = v(xdut.xamp.xfc.mir_out)
 let tail_v = v(xdut.xamp.xfc.tail)
-let cp_v = v(xdut.xamp.xfc.cp)
-let cn_v = v(xdut.xamp.xfc.cn)
+let cp_v = v(xdut.xamp.cp)
+let cn_v = v(xdut.xamp.cn)
 let vout_v = v(vout)
 print vsg6_v out1_v vsd_m1p_v vsd_m2p_v vds_m1n_v vds_m2n_v mir_in_v mir_out_v tail_v cp_v cn_v vout_v
 
@@ -43,7 +42,7 @@ let vsg6_v_lowin = v(xdut.xamp.xout.src6) - v(xdut.xamp.out1)
 let out1_v_lowin = v(xdut.xamp.out1)
 let vsd_m1p_v_lowin = v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p)
 let vsd_m2p_v_lowin = v(xdut.xamp.xfc.fold_p) - v(xdut.xamp.out1)
-let vds_m1n_v_lowin = v(xdut.xamp.xfc.mir_out)
+let vds_m1n_v_lowin = v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir)
 let vds_m2n_v_lowin = v(xdut.xamp.out1) - v(xdut.xamp.xfc.mir_out)
 let mir_in_v_lowin = v(xdut.xamp.xfc.mir_in)
 let mir_out_v_lowin = v(xdut.xamp.xfc.mir_out)

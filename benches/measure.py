@@ -44,7 +44,7 @@ def _names(header, columns):
     words = header.split()
     if len(words) == columns:
         return words
-    # Noise generators of the kit's resistors carry spaces in their names ("nr1_body thermal noise").
+    # the kit's resistors name their noise generators with spaces (nr1_body thermal noise)
     names = []
     for word in words:
         if re.match(r"(frequency|time|[io]noise_)", word) or not names:
@@ -146,18 +146,23 @@ def check_step(size, expected, tolerance=0.01):
         raise NotEstablished(f"the output step is {size * 1e3:.4g} mV, not {expected * 1e3:.4g} mV within {tolerance:.0%}")
 
 
-def step_settling(time, source, output, band, expected, quiet=0.2):
-    """Settling of an up step and the down step after it, timed from the source's mid level.
+def step_edges(time, source, output):
+    """Times of the source's up and down edges at mid level, and the output's size of step up and of step down.
 
-    Returns (rising, falling) in seconds. Each final value is the output just before the next edge, or at the end.
+    Each final value is the output just before the next edge, or at the end of the run.
     """
     middle = (source.max() + source.min()) / 2
     up = crossing(time, source, middle, True)
     down = crossing(time, source, middle, False, after=up)
     before = value_at(time, output, up - 0.01 * (down - up))
     high = value_at(time, output, down - 0.01 * (down - up))
-    low = value_at(time, output, time[-1])
-    for size in (high - before, high - low):
+    return up, down, high - before, high - value_at(time, output, time[-1])
+
+
+def step_settling(time, source, output, band, expected, quiet=0.2):
+    """Settling of an up step and the down step after it, timed from the source's mid level, in seconds."""
+    up, down, *steps = step_edges(time, source, output)
+    for size in steps:
         check_step(size, expected)
     if time[-1] - down < 0.5 * (down - up):
         raise NotEstablished("the run ends too soon after the down step")
@@ -166,9 +171,11 @@ def step_settling(time, source, output, band, expected, quiet=0.2):
     return rising, falling
 
 
-def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2):
+def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2, parked=0.05):
     """From pd falling through vdd/2 to the output staying within band of its final value."""
     release = crossing(time, pd - vdd / 2, 0.0, False)
+    if value_at(time, output, release) > parked:
+        raise NotEstablished(f"the output is {value_at(time, output, release):.4g} V at release, so it was not parked in power-down")
     if time[-1] - release < least_run:
         raise NotEstablished(f"the run lasts {(time[-1] - release) * 1e6:.3g} us after release, less than {least_run * 1e6:.3g} us")
     check_window(output[-1], window)
@@ -191,7 +198,7 @@ def margins(frequency, gain):
     decibels = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) > 45:
-        raise MeasureError(f"the loop gain has a phase of {phase[0]:.3g} degrees at {frequency[0]:.3g} Hz, not near 0")
+        raise NotEstablished(f"the loop gain has a phase of {phase[0]:.3g} degrees at {frequency[0]:.3g} Hz, so the feedback is not negative")
     if decibels[0] <= 0:
         raise NotEstablished(f"the loop gain is {decibels[0]:.3g} dB at {frequency[0]:.3g} Hz, below 0 dB from the start")
     if decibels[-1] >= 0:
@@ -238,6 +245,57 @@ def label(device):
     if len(parts) > 1 and len(parts[0]) == 1:
         parts = parts[1:]
     return ".".join(parts[:-1] if len(parts) > 1 else parts)
+
+
+def instances(text):
+    """{subcircuit: {instance: (cell, nodes, parameters)}} of the x lines of a netlist; the top level is ""."""
+    found, inside, control = {"": {}}, "", False
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        control = first == ".control" or control and first != ".endc"
+        if control:
+            continue
+        if first == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+            found.setdefault(inside, {})
+        elif first == ".ends":
+            inside = ""
+        elif first.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            parameters = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
+            if plain:
+                found[inside][first] = (plain[-1].lower(), tuple(plain[:-1]), parameters)
+    return found
+
+
+def parallel_units(found, netlist):
+    """Contributors with parallel unit instances merged: same cell, nodes and parameters under one parent.
+
+    Returns [(name, rms, units)], largest first. A name that the netlist does not hold stays as it is.
+    """
+    groups = {}
+    for name, rms in found:
+        parts, cell, key = name.split("."), "", None
+        for part in parts:
+            entry = netlist.get(cell, {}).get(part.lower())
+            if entry is None:
+                key = None
+                break
+            cell, key = entry[0], entry
+        group = (".".join(parts[:-1]), key) if key else (name, None)
+        groups.setdefault(group, []).append((name, rms))
+    merged = []
+    for members in groups.values():
+        names = [name.split(".")[-1] for name, _ in members]
+        stem = re.sub(r"\d+$", "", names[0]) if len(members) > 1 else names[0]
+        if not all(name.startswith(stem) for name in names) or not stem:
+            stem = names[0]
+        whole = ".".join(members[0][0].split(".")[:-1] + [stem])
+        merged.append((whole, math.sqrt(sum(rms ** 2 for _, rms in members)), len(members)))
+    return sorted(merged, key=lambda item: -item[1])
 
 
 def contributors(table):

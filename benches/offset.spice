@@ -20,9 +20,16 @@ cload vout 0 10p
 
 xdut vdd 0 vin vout ibias pd nonquil
 
+* a dead or railed output would give a small spread about a large offset, so it gives no figure
 .control
 op
-let vos_mv = 1e3 * (v(vout) - 1.5 * v(vin))
-print vos_mv
+let vout_v = v(vout)
+print vout_v
+if abs(vout_v - 0.9) < 0.1
+  let vos_mv = 1e3 * (v(vout) - 1.5 * v(vin))
+  print vos_mv
+else
+  echo offset: no figure because vout sits at $&vout_v V and not near 0.9 V
+end
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, NotEstablished, average, check_window, contributors, margins, middlebrook,
-                     read_table, step_settling, value_at, wakeup_time)
+                     instances, parallel_units, read_table, step_edges, step_settling, value_at, wakeup_time)
 
 SHOWN_CONTRIBUTORS = 8
 
@@ -13,8 +13,11 @@ SHOWN_CONTRIBUTORS = 8
 def noise(folder):
     table = read_table(folder / "noise.dat", rows=20)
     found, total = contributors(table)
-    print("input-referred noise, 1 kHz to 1 MHz, source resistor noiseless")
-    for name, rms in found[:SHOWN_CONTRIBUTORS]:
+    netlist = instances("\n".join(path.read_text(errors="replace") for path in (folder / "run.sp", folder / "cells.spice") if path.is_file()))
+    print("input-referred noise, 1 kHz to 1 MHz, source resistor noiseless, parallel units merged")
+    for name, rms, units in parallel_units(found, netlist)[:SHOWN_CONTRIBUTORS]:
+        if units > 1:
+            print(f"{name} holds {units} parallel units")
         print(f"{name.removeprefix('xdut.').replace('.', '_')}_uvrms = {rms * 1e6:.4g}")
     print(f"in_uvrms = {total * 1e6:.5g}")
 
@@ -26,10 +29,10 @@ def loop(folder):
     if len(current) != len(voltage) or abs(current.real("frequency") - frequency).max() > 1e-6 * frequency.max():
         raise MeasureError("the two injections were swept at different frequencies")
 
-    # voltage injection: the probe holds v(feedback) - v(amplifier) at 1 V
+    # the probe holds v(feedback) - v(amplifier) at 1 V in the first sweep
     voltage_ratio = -voltage.complex("v(amplifier)") / voltage.complex("v(feedback)")
 
-    # current injection: 1 A into the amplifier side, of which -i(vprobe) flows on into the divider
+    # 1 A goes into the amplifier side in the second sweep, and -i(vprobe) of it flows on into the divider
     onward = -current.complex("i(vprobe)")
     current_ratio = (1 - onward) / onward
 
@@ -43,7 +46,11 @@ def loop(folder):
 
 def settle(folder):
     table = read_table(folder / "settle.dat", rows=100)
-    rising, falling = step_settling(table.real("time"), table.real("v(source)"), table.real("v(vout)"), band=0.15e-3, expected=0.15)
+    time, source, output = table.real("time"), table.real("v(source)"), table.real("v(vout)")
+    _, _, up, down = step_edges(time, source, output)
+    print(f"rising_step_mv = {up * 1e3:.5g}")
+    print(f"falling_step_mv = {down * 1e3:.5g}")
+    rising, falling = step_settling(time, source, output, band=0.15e-3, expected=0.15)
     print(f"rising_ns = {rising * 1e9:.4g}")
     print(f"falling_ns = {falling * 1e9:.4g}")
     print(f"settle_ns = {max(rising, falling) * 1e9:.4g}")
@@ -52,8 +59,8 @@ def settle(folder):
 def wakeup(folder):
     table = read_table(folder / "wakeup.dat", rows=100)
     time, output = table.real("time"), table.real("v(vout)")
-    settled = wakeup_time(time, table.real("v(pd)"), table.real("v(vdd)"), output, band=0.9e-3, least_run=10e-6)
     print(f"final_v = {output[-1]:.6g}")
+    settled = wakeup_time(time, table.real("v(pd)"), table.real("v(vdd)"), output, band=0.9e-3, least_run=10e-6)
     print(f"wakeup_us = {settled * 1e6:.4g}")
 
 
@@ -73,7 +80,8 @@ POWERDOWN_PATHS = {
     "mirror_footer": "@n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]",
     "output_header": "@n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids]",
     "sink_footer": "@n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]",
-    "bias_switch": "@n.xdut.xamp.xbias.xmsi.nsg13_lv_nmos[ids]",
+    "bias_switch_nmos": "@n.xdut.xamp.xbias.xmsin.nsg13_lv_nmos[ids]",
+    "bias_switch_pmos": "@n.xdut.xamp.xbias.xmsip.nsg13_lv_pmos[ids]",
     "bias_header": "@n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]",
     "bias_footer": "@n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]",
 }

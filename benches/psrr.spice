@@ -22,9 +22,16 @@ xdut vdd 0 vin vout ibias pd nonquil
 
 * psrr_db is 20 log10 of |v(vdd)| over |v(vout)|, so it is referred to the output, not the input
 .control
-ac dec 20 1k 10meg
-meas ac ripple_db find vdb(vout) at=100k
-let psrr_db = -ripple_db
-print psrr_db
+op
+let vout_v = v(vout)
+print vout_v
+if abs(vout_v - 0.9) < 0.1
+  ac dec 20 1k 10meg
+  meas ac ripple_db find vdb(vout) at=100k
+  let psrr_db = -ripple_db
+  print psrr_db
+else
+  echo psrr: no figure because vout sits at $&vout_v V and not near 0.9 V
+end
 .endc
 .end

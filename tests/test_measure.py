@@ -169,6 +169,12 @@ def test_wakeup_outside_the_function_window_gives_no_figure(final):
         measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
 
 
+def test_wakeup_that_was_not_parked_gives_no_figure():
+    time, pd, vdd, output = wakeup_run(200e-9)
+    with pytest.raises(NotEstablished):
+        measure.wakeup_time(time, pd, vdd, output + 0.3 * np.exp(-time / 1e-6), 0.9e-3, 10e-6)
+
+
 def test_wakeup_in_a_short_run_gives_no_figure():
     time, pd, vdd, output = wakeup_run(200e-9, stop=8e-6)
     with pytest.raises(NotEstablished):
@@ -263,7 +269,7 @@ def test_margins_of_a_loop_that_never_crosses():
 
 def test_margins_refuse_an_inverted_loop():
     frequency = np.logspace(0, 9, 200)
-    with pytest.raises(MeasureError):
+    with pytest.raises(NotEstablished):
         measure.margins(frequency, -1000 / (1 + 1j * frequency / 1e3))
 
 
@@ -369,6 +375,7 @@ def test_settle_post_gives_the_later_edge(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "settle.dat", ["time", "v(source)", "v(vout)"], [time, source, output])
     code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
     assert code == 0
+    assert figures["rising_step_mv"] == pytest.approx(150, abs=0.01) and figures["falling_step_mv"] == pytest.approx(150, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(figures["falling_ns"])
     assert figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
 
@@ -447,3 +454,42 @@ def test_post_refuses_an_unknown_bench_and_a_missing_folder(monkeypatch):
     assert post.main(["nobench"]) != 0
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main(["settle"]) != 0
+
+
+def test_parallel_units_are_merged_and_series_units_are_not():
+    netlist = measure.instances(NETLIST)
+    found = [("xdut.xamp.xm1pb1", 3e-6), ("xdut.xamp.xm1pb2", 4e-6), ("xdut.xamp.xm6", 1e-6), ("xdut.xamp.xm7", 2e-6),
+             ("xdut.xrf", 5.5e-6), ("xdut.xrg1", 1e-6), ("xdut.xrg2", 1e-6), ("xmbias", 0.5e-6)]
+    merged = measure.parallel_units(found, netlist)
+    assert merged[0] == ("xdut.xrf", 5.5e-6, 1)
+    assert merged[1][0] == "xdut.xamp.xm1pb" and merged[1][1] == pytest.approx(5e-6) and merged[1][2] == 2
+    assert ("xdut.xamp.xm6", 1e-6, 1) in merged and ("xdut.xamp.xm7", 2e-6, 1) in merged
+    assert ("xdut.xrg1", 1e-6, 1) in merged and ("xdut.xrg2", 1e-6, 1) in merged
+    assert ("xmbias", 0.5e-6, 1) in merged
+
+
+def test_parallel_units_without_a_netlist_stay_apart():
+    found = [("xdut.xm1", 3e-6), ("xdut.xm2", 4e-6)]
+    assert measure.parallel_units(found, {}) == [("xdut.xm2", 4e-6, 1), ("xdut.xm1", 3e-6, 1)]
+
+
+NETLIST = """* two levels
+.subckt amp vdd vss in out
+xm1pb1 out in vdd vdd sg13_lv_pmos w=4u l=1u
+xm1pb2 out in vdd
++ vdd sg13_lv_pmos w=4u l=1u
+xm6 out in vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xm7 out in vss vss sg13_lv_nmos w=4u l=1u
+.ends
+.subckt top vdd vss in out
+xamp vdd vss in out amp
+xrf out fb vss rppd w=2u l=20u
+xrg1 fb mid vss rppd w=2u l=20u
+xrg2 mid vss vss rppd w=2u l=20u
+.ends
+xdut vdd 0 in out top
+xmbias bias reference bench bench sg13_lv_pmos w=10u l=2u
+.control
+xdut is not an instance here
+.endc
+"""
