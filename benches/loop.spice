@@ -18,7 +18,7 @@ vpd pdsource 0 0
 rpd pdsource pd 1k
 cload amplifier 0 10p
 
-* probe: vprobe injects in the first sweep, iprobe in the second
+* vprobe injects in the first sweep and iprobe in the second
 xamp vdd 0 vin fb amplifier ibias pd nonquil_amp
 vprobe feedback amplifier dc 0 ac 1
 iprobe 0 amplifier dc 0 ac 0

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 FUNCTION_WINDOW = (0.8955, 0.9045)
+LIVE_WINDOW = (0.8, 1.0)
 
 
 def trapezoid(value, scale):

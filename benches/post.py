@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (MeasureError, NotEstablished, average, check_window, contributors, margins, middlebrook,
+from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_window, contributors, margins, middlebrook,
                      instances, parallel_units, read_table, step_edges, step_settling, value_at, wakeup_time)
 
 SHOWN_CONTRIBUTORS = 8
@@ -70,7 +70,7 @@ def supply(folder):
     start, stop = time[-1] - 2e-6, time[-1]
     final = average(time, table.real("v(vout)"), start, stop)
     print(f"vout_v = {final:.6g}")
-    check_window(final)
+    check_window(final, LIVE_WINDOW)
     print(f"idd_ma = {-average(time, table.real('i(vdd)'), start, stop) * 1e3:.5g}")
 
 

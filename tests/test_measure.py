@@ -410,10 +410,11 @@ def test_wakeup_post_gives_no_figure_when_the_bias_never_starts(tmp_path, monkey
     assert code == 0 and "wakeup_us" not in figures and "function window" in out
 
 
-def test_supply_post_averages_the_end_of_the_run(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("output", [0.9, 0.907])
+def test_supply_post_averages_the_end_of_the_run(output, tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 21e-6, 2101)
     current = -np.where(time > 5e-6, 0.5e-3, 2e-6) - 0.1e-3 * np.sin(2 * math.pi * 1e6 * time)
-    write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.full_like(time, 0.9), current])
+    write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.full_like(time, output), current])
     code, figures, _ = run_post("supply", tmp_path, monkeypatch, capsys)
     assert code == 0 and figures["idd_ma"] == pytest.approx(0.5, rel=1e-3)
 
