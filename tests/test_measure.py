@@ -88,6 +88,25 @@ def test_average_of_a_ramp_and_a_sine():
         measure.average(time, time, 1.5, 2.5)
 
 
+def test_value_at_interpolates_inside_the_run_only():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.value_at(time, np.array([0.0, 2.0, 6.0]), 1.5) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        measure.value_at(time, time, 2.5)
+
+
+def test_windows_and_steps_check_both_sides():
+    measure.check_window(0.9)
+    for final in (0.8954, 0.9046, -0.9):
+        with pytest.raises(NotEstablished):
+            measure.check_window(final)
+    measure.check_step(0.1514, 0.15)
+    measure.check_step(0.1486, 0.15)
+    for size in (0.1516, 0.1484, -0.15, 0.075, 0.30):
+        with pytest.raises(NotEstablished):
+            measure.check_step(size, 0.15)
+
+
 def exponential_step(tau, start, size=0.15, stop=10e-6, points=20001, base=0.75):
     time = np.linspace(0, stop, points)
     value = base + size * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
