@@ -1,0 +1,35 @@
+nonquil offset: vout - 1.5 vin of one mismatch sample
+
+.include $ROOT/circuits/nonquil.spice
+.param vdd=1.2
+
+* supplies and bench bias
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+iref reference 0 10u
+xmreference reference reference bench bench sg13_lv_pmos w=10u l=2u
+xmbias bias reference bench bench sg13_lv_pmos w=10u l=2u
+vibias bias ibias 0
+
+* input, power-down and load
+vsource source 0 0.6
+rsource source vin 10k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+cload vout 0 10p
+
+xdut vdd 0 vin vout ibias pd nonquil
+
+* a dead or railed output would give a small spread about a large offset, so it gives no figure
+.control
+op
+let vout_v = v(vout)
+print vout_v
+if abs(vout_v - 0.9) < 0.1
+  let vos_mv = 1e3 * (v(vout) - 1.5 * v(vin))
+  print vos_mv
+else
+  echo offset: no figure because vout sits at $&vout_v V and not near 0.9 V
+end
+.endc
+.end
