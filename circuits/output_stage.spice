@@ -8,8 +8,9 @@ xm6 vout out1 src6 vdd sg13_lv_pmos w=100u l=0.2u ng=20
 xm7 vout nsink src7 vss sg13_lv_nmos w=500u l=2u ng=100
 xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* Rz near 2/gm6, Cc 10 pF in two units, bottom plate on vout
-xrz out1 nz vss rppd w=2u l=3.8u b=0
+* Rz of 1.5 kOhm puts its zero near crossover, where it offsets the folding and mirror poles;
+* Cc 10 pF in two units, bottom plate on vout
+xrz out1 nz vss rppd w=2u l=11.4u b=0
 xcc1 nz vout cap_cmim w=57.7u l=57.7u
 xcc2 nz vout cap_cmim w=57.7u l=57.7u
 
