@@ -6,13 +6,15 @@ xmsin ncas pdb ibias vss sg13_lv_nmos w=2u l=0.13u
 xmsip ncas pd_buf ibias ibias sg13_lv_pmos w=10u l=0.13u ng=2
 
 * nmos reference, one tail unit at 10 uA (i_f near 4), with a cascode diode on top
-xmbc ncas ncas ntail vss sg13_lv_nmos w=25u l=2u ng=5
-xmbd ntail ntail srcb vss sg13_lv_nmos w=25u l=2u ng=5
+xmbc ncas ncas ntail vss sg13_lv_nmos w=50u l=4u ng=10
+xmbd ntail ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 * pmos diode feed, cascoded because pfold sits 0.4 V above ntail
-xmbs1 dbs1 ntail srcb vss sg13_lv_nmos w=25u l=2u ng=5
-xmbk1 pfold ncas dbs1 vss sg13_lv_nmos w=25u l=2u ng=5
-* M3p stack sink, Ib/k with k = 2, plain because icp swings about ntail
-xmbs2 icp ntail srcb vss sg13_lv_nmos w=25u l=2u ng=5
+xmbs1 dbs1 ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
+xmbk1 pfold ncas dbs1 vss sg13_lv_nmos w=50u l=4u ng=10
+* M3p stack sink, cascoded too, so M3p gets 10 uA when fast and hot; when cold the
+* cascode runs in triode and the sink sits near the reference's own V_DS anyway
+xmbs2 dbs2 ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
+xmbk2 icp ncas dbs2 vss sg13_lv_nmos w=50u l=4u ng=10
 * footer at the tail footer's current density, 30 uA
 xmfb srcb pdb vss vss sg13_lv_nmos w=5u l=0.13u
 

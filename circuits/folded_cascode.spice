@@ -22,13 +22,13 @@ xmib8 fold_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4
 xmib9 fold_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4
 xmib10 fold_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4
 
-* tail, six reference units for 60 uA
-xmt1 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
-xmt2 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
-xmt3 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
-xmt4 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
-xmt5 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
-xmt6 tail ntail srct vss sg13_lv_nmos w=25u l=2u ng=5
+* tail, six reference units for 60 uA, 4 um long so its current holds at 0.45 V drain
+xmt1 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
+xmt2 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
+xmt3 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
+xmt4 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
+xmt5 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
+xmt6 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 xmft srct pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * folding sources M1p, four reference units a side for 40 uA, i_f near 2 for headroom,
@@ -43,7 +43,7 @@ xm1pb2 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 xm1pb3 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 xm1pb4 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 
-* pmos cascodes M2p, M = 12 units on 10 uA
+* pmos cascodes M2p, M = 12 units on 10 uA, weak inversion for a low V_DSsat
 xm2pa1 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pa2 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pa3 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -82,7 +82,7 @@ xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xmfm foot_mir pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* output-side cascode M2n, M = 8 units
+* output-side cascode M2n, M = 8 units, i_f near 3
 xm2n1 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
 xm2n2 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
 xm2n3 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u

@@ -2,10 +2,10 @@
 .subckt output_stage vdd vss out1 vout nsink pd_buf pdb
 * header, about 3 mV at 350 uA
 xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
-* M6 short for its threshold, V_SG of 0.53 V at slow and 0.43 V at fast_hot, 5 um fingers
-xm6 vout out1 src6 vdd sg13_lv_pmos w=100u l=0.2u ng=20
-* sink, 20 reference units of fingers for 200 uA
-xm7 vout nsink src7 vss sg13_lv_nmos w=500u l=2u ng=100
+* M6 short for its threshold, V_SG of 0.56 V at slow and 0.47 V at fast_hot, 5 um fingers
+xm6 vout out1 src6 vdd sg13_lv_pmos w=80u l=0.2u ng=16
+* sink, half the reference length to keep its gate load down, 28 units of W/L
+xm7 vout nsink src7 vss sg13_lv_nmos w=700u l=2u ng=140
 xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * Rz of 1.5 kOhm puts its zero near crossover, where it offsets the folding and mirror poles;

@@ -46,11 +46,12 @@ TAIL = 60e-6
 FOLDING = 40e-6
 BRANCH = FOLDING - TAIL / 2
 OUTPUT = 350e-6
+DIVIDER = 100e-6
 
 INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL / 2,
                     "400 um2 a side for flicker, i_f near 1.5")
-TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 25, 2, 5, 6, TAIL,
-                     "six reference units")
+TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 50, 4, 10, 6, TAIL,
+                     "six reference units, long so the current holds at 0.45 V drain")
 FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32, 4, FOLDING,
                         "2560 um2 a side for flicker, i_f near 2 for headroom")
 PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 12, BRANCH,
@@ -67,14 +68,14 @@ STACKS = (
 
 DEVICES = (
     INPUT_PAIR, TAIL_SOURCE, FOLDING_SOURCE, PMOS_CASCODE, MIRROR, NMOS_CASCODE,
-    Device("bias", ("xmbd", "xmbc", "xmbs1", "xmbk1", "xmbs2"), NMOS, 25, 2, 5, 1, REFERENCE,
+    Device("bias", ("xmbd", "xmbc", "xmbs1", "xmbk1", "xmbs2", "xmbk2"), NMOS, 50, 4, 10, 1, REFERENCE,
            "one tail unit at the reference current"),
     Device("bias", ("xmbp", "xmbq"), PMOS, 256, 2.5, 32, 1, REFERENCE,
            "one folding-source unit at the reference current"),
-    Device("output_stage", ("xm6",), PMOS, 100, 0.2, 20, 1, OUTPUT,
+    Device("output_stage", ("xm6",), PMOS, 80, 0.2, 16, 1, OUTPUT,
            "short for its threshold, V_SG inside the out1 window"),
-    Device("output_stage", ("xm7",), NMOS, 500, 2, 100, 1, 20 * REFERENCE,
-           "twenty reference units of fingers"),
+    Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, OUTPUT - DIVIDER,
+           "28 reference units of W/L at half their length, for a lighter gate load"),
 )
 
 # minimum-length switches, sized by their drop and their leakage
@@ -87,7 +88,7 @@ SWITCHES = (
     Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
     Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
     Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
-    Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, 20 * REFERENCE, "M7 footer"),
+    Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, OUTPUT - DIVIDER, "M7 footer"),
     Device("power_down", ("xmi1p",), PMOS, 0.5, 0.13, 1, 1, 0, "pd inverter"),
     Device("power_down", ("xmi1n",), NMOS, 0.3, 0.13, 1, 1, 0, "pd inverter"),
     Device("power_down", ("xmi2p",), PMOS, 1, 0.13, 1, 1, 0, "pd buffer"),
