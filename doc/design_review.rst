@@ -20,7 +20,8 @@ drawn. The last column names the testbench or run that covers it.
        NMOS one. With 100 um2 devices their flicker alone was 14 to 17 uVrms.
      - serious
      - Budget redone with real gm ratios. Input devices 400 um2 a side, folding sources
-       1600 um2 a side, M1n 216 um2 a side.
+       2560 um2 a side, and the folding current cut to 40 uA so the folding gm stays near the
+       input gm.
      - noise row at every corner; the noise testbench prints its largest contributors
    * - R2
      - Power-down current of 1.2 to 5 uA at ff, 1.32 V, 125 C, because a long lv device with
@@ -51,8 +52,9 @@ drawn. The last column names the testbench or run that covers it.
      - Phase margin of 48 to 54 degrees at the fast corner, because the folding-node, fb-node and
        mirror poles were left out and gm1/Cc was over 20 MHz.
      - serious
-     - Crossover lowered to about 10 MHz at fast with Cc of 10 pF in two cap_cmim units, every
-       pole named, Rz on the second pole.
+     - Crossover held under 9 MHz at fast with Cc of 10 pF in two cap_cmim units. Rz of
+       1.5 kOhm puts the compensation zero near crossover, where it offsets the folding-node
+       and mirror poles.
      - phase_margin and gain_margin rows at every corner
    * - R6
      - Taking the last sample as final lets a dead buffer (vout stuck at 0 V) pass wake-up and

@@ -42,7 +42,31 @@ of 5 thermal voltages. `sizing/acm.py` solves the method's design equation, and
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/nonquil.toml` on the schematic with
+estimated wire loads (no block is drawn yet). Each row is judged at the five locked corners (tt,
+slow, slow_cold, fast, fast_hot), and the worst corner is named.
+
+| Row | Limit | tt | Worst | Worst corner | Source | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_tt, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9001 V | tt | schematic | met |
+| function, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9021 V | fast_hot | schematic | met |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.15 uVrms | 16.24 uVrms | slow | schematic | met |
+| noise_stretch | at most 12 uVrms | 12.15 uVrms | 16.24 uVrms | slow | schematic | missed (stretch) |
+| dc_gain | at least 70 dB | 89.0 dB | 71.3 dB | fast_hot | schematic | met |
+| phase_margin | at least 55 deg | 77.1 deg | 70.5 deg | fast_hot | schematic | met |
+| gain_margin | at least 10 dB | 19.6 dB | 17.8 dB | slow_cold | schematic | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 438 ns | 563 ns | slow | schematic | met |
+| wakeup | at most 5 us | 1.63 us | 1.90 us | slow_cold | schematic | met |
+| offset_sigma, 30 samples | at most 3 mV | 1.21 mV | 1.22 mV | slow_cold | schematic | met |
+| supply_current (tt only) | at most 0.8 mA | 0.492 mA | 0.492 mA | tt | schematic | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.853 uA | fast, 125 C | schematic | met |
+| psrr_stretch, 100 kHz | at least 40 dB | 36.3 dB | 31.4 dB | slow | schematic | missed (stretch) |
+| model_noise | at most 1 dB | | | | model | not built, pending |
+
+The dc_gain, phase_margin, gain_margin and model_noise rows must also be shown with the extracted
+first stage, which is not drawn yet. Everything that is not built or not met stands in
+`signoff/pending`, which CI prints. The last line of the run is SIGNOFF OPEN, because the model
+row is pending.
 
 ## Files
 
