@@ -1,18 +1,18 @@
 * bias distribution from the bench current
 .subckt bias vdd vss ibias ntail nsink pfold icn icp pd_buf pdb
-* ibias path opened in power-down; a transmission gate because ncas sits near 0.6 V
-* when cold, where an nmos switch alone would be off; the pmos well rides on ibias
+* ibias gate, opened in power-down. It is a transmission gate because ncas sits near 0.6 V
+* when cold, where an nmos switch alone would be off. The pmos well rides on ibias.
 xmsin ncas pdb ibias vss sg13_lv_nmos w=2u l=0.13u
 xmsip ncas pd_buf ibias ibias sg13_lv_pmos w=10u l=0.13u ng=2
 
-* nmos reference, one tail unit at 10 uA (i_f near 4), with a cascode diode on top
+* nmos reference, one tail unit at 10 uA (i_f near 4) under a cascode diode
 xmbc ncas ncas ntail vss sg13_lv_nmos w=50u l=4u ng=10
 xmbd ntail ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 * pmos diode feed, cascoded because pfold sits 0.4 V above ntail
 xmbs1 dbs1 ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 xmbk1 pfold ncas dbs1 vss sg13_lv_nmos w=50u l=4u ng=10
-* M3p stack sink, cascoded too, so M3p gets 10 uA when fast and hot; when cold the
-* cascode runs in triode and the sink sits near the reference's own V_DS anyway
+* M3p stack sink, cascoded too, so that M3p gets 10 uA when fast and hot. When cold the
+* cascode runs in triode, and the sink then sits near the reference's own V_DS anyway.
 xmbs2 dbs2 ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 xmbk2 icp ncas dbs2 vss sg13_lv_nmos w=50u l=4u ng=10
 * footer at the tail footer's current density, 30 uA

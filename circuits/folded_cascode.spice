@@ -31,8 +31,8 @@ xmt5 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 xmt6 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 xmft srct pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* folding sources M1p, four reference units a side for 40 uA, i_f near 2 for headroom,
-* 2560 um2 a side for flicker
+* folding sources M1p, four reference units a side for 40 uA, i_f near 2 for headroom
+* and 2560 um2 a side for flicker
 xmhf vdd_fold pd_buf vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xm1pa1 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 xm1pa2 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
@@ -74,8 +74,8 @@ xm3p1 s3p1 icp vdd_fold vdd sg13_lv_pmos w=8u l=1u ng=2
 xm3p2 s3p2 icp s3p1 vdd sg13_lv_pmos w=8u l=1u ng=2
 xm3p3 icp icp s3p2 vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* nmos mirror M1n, i_f near 8 so the diode side keeps V_DS when fast and hot;
-* the input side is a plain diode
+* nmos mirror M1n, i_f near 8 so that the diode keeps its V_DS when fast and hot.
+* The input side is a plain diode.
 xm1na1 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xm1na2 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2

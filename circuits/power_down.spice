@@ -16,7 +16,7 @@ xmcpf pfold pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmccp icp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmco1 out1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* output park, discharges 10 pF in about 1 us
+* output park
 xmcvo vout pd_buf vss vss sg13_lv_nmos w=2u l=0.13u
 
 * estimated wire loads

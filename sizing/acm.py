@@ -1,3 +1,6 @@
+# equation numbers are those of P. Aguirre and F. Silveira, "Bias Circuit Design for Low-Voltage
+# Cascode Transistors", SBCCI 2006, Sections 2 and 3
+
 import math
 import numbers
 from dataclasses import dataclass
