@@ -68,6 +68,10 @@ first stage, which is not drawn yet. Everything that is not built or not met sta
 `signoff/pending`, which CI prints. The last line of the run is SIGNOFF OPEN, because the model
 row is pending.
 
+One circuit fault is planted. `tests/faults/divider_exchanged.patch` exchanges Rf and Rg, and
+`signoff run` checks that function_tt then fails. The buffer contains no synthesised logic, so
+the specification's logic testbench, reset test, slack rows and logic fault do not apply.
+
 ## Files
 
 | Path | Contents |
@@ -90,9 +94,10 @@ make ci
 
 The first command installs the system and Python packages. The second builds the gm/ID
 tables, prints the sizing report, runs the tests (`make test`, pytest), runs the function
-testbench at tt (`make sim`, the main job, which prints vout), runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`. `.ci/run` runs both commands with an
-empty HOME and prints its wall time.
+testbench at tt (`make sim`, the main job, which prints vout), prints the headroom testbench at
+every corner (`make headroom`), runs `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall time. In a
+clean clone on 8 cores it took 98 s.
 
 ## Tools
 
