@@ -74,7 +74,8 @@ drawn. The last column names the testbench or run that covers it.
      - 150 offset samples fit 30 minutes only as short runs. Reusing the wake-up transient takes
        15 to 60 minutes.
      - moderate
-     - The offset testbench is a short run from a settled state. CI prints its wall time.
+     - The offset testbench is one operating point a sample, about 0.4 s each. CI prints its
+       wall time.
      - CI wall time, printed by the CI job and quoted in the README
    * - R9
      - A 0.5 V input takes 0.1 V off the tail headroom at slow_cold.
