@@ -57,6 +57,18 @@ def header(corner, title):
     ])
 
 
+def gate_sweep(corner, title, nmos_drain, pmos_drain):
+    """Deck lines that sweep v(g) for NMOS gates and vdd - v(g) for PMOS gates, with fixed drains."""
+    return [
+        header(corner, title),
+        f"vdd vdd 0 {corner['vdd']}",
+        "vg g 0 0",
+        "eg gp 0 vdd g 1",
+        f"vdn dn 0 {nmos_drain}",
+        f"vdp dp 0 {pmos_drain}",
+    ]
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log."""
     if shutil.which("ngspice") is None:

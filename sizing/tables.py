@@ -29,14 +29,7 @@ def vectors(device, lengths):
 
 def deck(corner, lengths=LENGTHS, width=WIDTH):
     vdd = corner["vdd"]
-    lines = [
-        spice.header(corner, f"gm/id tables at corner {corner['name']}"),
-        f"vdd vdd 0 {vdd}",
-        "vg g 0 0",
-        "eg gp 0 vdd g 1",
-        f"vdn dn 0 {vdd / 2}",
-        f"vdp dp 0 {vdd / 2}",
-    ]
+    lines = spice.gate_sweep(corner, f"gm/id tables at corner {corner['name']}", vdd / 2, vdd / 2)
 
     # the pmos gate follows vdd - v(g), so one sweep drives V_GS and V_SG alike
     for index, l in enumerate(lengths):

@@ -30,14 +30,8 @@ def stack(device, name, units, series, l, width, gate, drain, rail):
 
 def association_deck(corner, vds, lengths, series, parallel, width):
     vdd = corner["vdd"]
-    lines = [
-        spice.header(corner, f"series and parallel unit devices at corner {corner['name']}"),
-        f"vdd vdd 0 {vdd}",
-        "vg g 0 0",
-        "eg gp 0 vdd g 1",
-        f"vdn dn 0 {vds}",
-        f"vdp dp 0 {vdd - vds}",
-    ]
+    title = f"series and parallel unit devices at corner {corner['name']}"
+    lines = spice.gate_sweep(corner, title, vds, vdd - vds)
     probes = []
     for device in DEVICES:
         for index, l in enumerate(lengths):
