@@ -22,7 +22,7 @@ drawn. The last column names the testbench or run that covers it.
      - Budget redone with real gm ratios. Input devices 400 um2 a side, folding sources
        2560 um2 a side, and the folding current cut to 40 uA so the folding gm stays near the
        input gm.
-     - noise row at every corner; the noise testbench prints its largest contributors
+     - noise row at every corner, and the noise testbench, which prints its largest contributors
    * - R2
      - Power-down current of 1.2 to 5 uA at ff, 1.32 V, 125 C, because a long lv device with
        its gate at its own rail still conducts there (a long NMOS at V_GS = 0 sits near
@@ -30,7 +30,7 @@ drawn. The last column names the testbench or run that covers it.
      - serious
      - Every vdd-to-vss path is broken by a minimum-length series switch: footers under the
        tail, the bias sinks, M1n and M7, headers over the folding sources, the bias PMOS and M6.
-     - powerdown_current row at fast, 125 C; the powerdown testbench prints each path's current
+     - powerdown_current row at fast, 125 C, and the powerdown testbench, which prints each path's current
    * - R3
      - With M6 biased at a zero-temperature-coefficient current V_SG6 is 0.75 V or more at ss
        and out1 falls under the NMOS stack. In weak inversion V_SG6 drops to 0.29 V at ff,
@@ -39,7 +39,7 @@ drawn. The last column names the testbench or run that covers it.
      - M6 is sized from a V_SG table at every corner, short (0.2 um) for its threshold. The
        corner ff, 1.08 V, 125 C is a CI corner (fast_hot). The sizer uses A = 20 with the
        5 phi_t margin.
-     - dc_gain row at slow and fast_hot; the headroom testbench prints V_SG6, out1 and both stacks
+     - dc_gain row at slow and fast_hot, and the headroom testbench, which prints V_SG6, out1 and both stacks
    * - R4
      - A cascode on the input side of the NMOS mirror needs V_GS(M1n) above V_D1 + V_DSsat(M2n),
        about 0.45 V at 125 C, which the long-channel threshold cannot give. M1n was also missing
@@ -47,7 +47,7 @@ drawn. The last column names the testbench or run that covers it.
      - serious
      - The input side is a plain diode-connected M1n. Only the output side has its cascode M2n,
        biased by M3n. The drain-voltage difference of the two M1n is systematic offset.
-     - function row at every corner; offset_sigma row; the headroom testbench prints both M1n drains
+     - function and offset_sigma rows at every corner, and the headroom testbench, which prints both M1n drains
    * - R5
      - Phase margin of 48 to 54 degrees at the fast corner, because the folding-node, fb-node and
        mirror poles were left out and gm1/Cc was over 20 MHz.
@@ -62,7 +62,8 @@ drawn. The last column names the testbench or run that covers it.
      - serious
      - The final value must lie in the function window and the wake-up run lasts 10 us after
        release. Settling first checks that the output step is 150 mV within 1 %.
-     - wakeup and settling rows; the measurement tests with a dead and a short record
+     - wakeup and settling rows, the measurement tests with a dead and a short record, and the
+       planted fault that exchanges the ibias gate's gates and so leaves the bias off
    * - R7
      - With pd high the ibias pin still sank 10 uA, ten times the power-down limit, and a
        vdd-only measurement missed it.
@@ -81,4 +82,4 @@ drawn. The last column names the testbench or run that covers it.
      - A 0.5 V input takes 0.1 V off the tail headroom at slow_cold.
      - moderate
      - The tail runs in moderate inversion and the headroom table is printed at 0.5 V input too.
-     - settling row at slow_cold; the headroom testbench at 0.5 V input
+     - settling row at slow_cold, and the headroom testbench at 0.5 V input

@@ -68,8 +68,10 @@ first stage, which is not drawn yet. Everything that is not built or not met sta
 `signoff/pending`, which CI prints. The last line of the run is SIGNOFF OPEN, because the model
 row is pending.
 
-One circuit fault is planted. `tests/faults/divider_exchanged.patch` exchanges Rf and Rg, and
-`signoff run` checks that function_tt then fails. The buffer contains no synthesised logic, so
+Two circuit faults are planted, and `signoff run` checks that each one makes its row fail.
+`tests/faults/divider_exchanged.patch` exchanges Rf and Rg, which must fail function_tt.
+`tests/faults/bias_gate_exchanged.patch` exchanges the gates of the ibias transmission gate, so
+the bias never starts after release, which must fail wakeup. The buffer contains no synthesised logic, so
 the specification's logic testbench, reset test, slack rows and logic fault do not apply.
 
 ## Files
