@@ -99,7 +99,7 @@ tables, prints the sizing report, runs the tests (`make test`, pytest), runs the
 testbench at tt (`make sim`, the main job, which prints vout), prints the headroom testbench at
 every corner (`make headroom`), runs `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall time. In a
-clean clone on 8 cores it took 98 s.
+clean clone on 8 cores it took 100 s.
 
 ## Tools
 
