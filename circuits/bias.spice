@@ -18,7 +18,7 @@ xmbk2 icp ncas dbs2 vss sg13_lv_nmos w=50u l=4u ng=10
 * footer at the tail footer's current density, 30 uA
 xmfb srcb pdb vss vss sg13_lv_nmos w=5u l=0.13u
 
-* pmos reference, one folding-source unit at 10 uA
+* pmos reference, one folding-source unit at 10 uA, under a minimum-length header
 xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xmbp pfold pfold vddb vdd sg13_lv_pmos w=256u l=2.5u ng=32
 * M3n stack source

@@ -29,6 +29,7 @@ xmt3 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 xmt4 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 xmt5 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 xmt6 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
+* minimum-length footers and header break every path in power-down, sized for a few mV
 xmft srct pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * folding sources M1p, four reference units a side for 40 uA, i_f near 2 for headroom

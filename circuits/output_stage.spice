@@ -6,6 +6,7 @@ xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
 xm6 vout out1 src6 vdd sg13_lv_pmos w=80u l=0.2u ng=16
 * sink, half the reference length to keep its gate load down, 28 units of W/L
 xm7 vout nsink src7 vss sg13_lv_nmos w=700u l=2u ng=140
+* footer, minimum length for its threshold when fast and hot
 xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * Rz of 1.5 kOhm puts its zero near crossover, where it offsets the folding and mirror poles.
