@@ -8,7 +8,7 @@ all: size
 
 tables: build/tables/acm.json
 
-build/tables/acm.json: sizing/tables.py sizing/devices.py signoff/corners.limits.toml
+build/tables/acm.json: sizing/tables.py sizing/devices.py sizing/spice.py signoff/corners.limits.toml
 	$(PYTHON) -m sizing.tables --out build/tables
 
 size: tables

@@ -1,7 +1,6 @@
 nonquil function: vout after release from power-down
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

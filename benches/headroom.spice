@@ -1,7 +1,6 @@
 nonquil headroom: stack voltages at 0.6 V and at 0.5 V input
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

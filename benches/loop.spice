@@ -1,7 +1,6 @@
 nonquil loop: loop gain by double injection between amplifier and divider
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

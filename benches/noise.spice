@@ -1,7 +1,6 @@
 nonquil noise: input-referred from the source, 1 kHz to 1 MHz
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

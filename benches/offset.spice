@@ -1,7 +1,6 @@
 nonquil offset: vout - 1.5 vin of one mismatch sample
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 nonquil openloop: DC gain from the input pair to vout, divider as load
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

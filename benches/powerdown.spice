@@ -1,7 +1,6 @@
 nonquil powerdown: vdd and ibias pin currents with pd asserted from the running state
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

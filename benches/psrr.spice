@@ -1,7 +1,6 @@
 nonquil psrr: output-referred supply rejection at 100 kHz, loop closed
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 dc {vdd} ac 1

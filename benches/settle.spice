@@ -1,7 +1,6 @@
 nonquil settle: 100 mV input steps up and down after wake-up
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 nonquil supply: vdd current after wake-up, bench bias excluded
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 nonquil wakeup: release from power-down with the bias parked
 
 .include $ROOT/circuits/nonquil.spice
-.param vdd=1.2
 
 * supplies and bench bias
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * pmos common-source output stage with Miller RC compensation
 .subckt output_stage vdd vss out1 vout nsink pd_buf pdb
-* header, under 10 mV at 350 uA
+* header, under 10 mV at 380 uA
 xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
 * M6 short for its threshold, V_SG of 0.56 V at slow and 0.47 V at fast_hot, 5 um fingers
 xm6 vout out1 src6 vdd sg13_lv_pmos w=80u l=0.2u ng=16

@@ -6,17 +6,17 @@ xmi1n pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmi2p pd_buf pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmi2n pd_buf pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* nmos gate lines to vss
+* nmos gate lines to vss, minimum switches since they only hold gates
 xmcnt ntail pd_buf vss vss sg13_lv_nmos w=1u l=0.13u
 xmcns nsink pd_buf vss vss sg13_lv_nmos w=1u l=0.13u
 xmccn icn pd_buf vss vss sg13_lv_nmos w=1u l=0.13u
 
-* pmos gate lines to vdd
+* pmos gate lines to vdd, minimum switches since they only hold gates
 xmcpf pfold pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmccp icp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmco1 out1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* output park
+* output park, wider to pull the divider and 10 pF down
 xmcvo vout pd_buf vss vss sg13_lv_nmos w=2u l=0.13u
 
 * estimated wire loads

@@ -40,13 +40,14 @@ class Stack:
     diode_current: float
 
 
-# budgets: first stage 80 uA, output stage 350 uA, bias 40 uA
+# budgets: first stage 80 uA, output stage 380 uA, bias 40 uA
 REFERENCE = 10e-6
 TAIL = 60e-6
 FOLDING = 40e-6
 BRANCH = FOLDING - TAIL / 2
-OUTPUT = 350e-6
+SINK = 28 * REFERENCE
 DIVIDER = 100e-6
+OUTPUT = SINK + DIVIDER
 
 INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL / 2,
                     "400 um2 a side for flicker, i_f near 1.5")
@@ -74,7 +75,7 @@ DEVICES = (
            "one folding-source unit at the reference current"),
     Device("output_stage", ("xm6",), PMOS, 80, 0.2, 16, 1, OUTPUT,
            "short for its threshold, V_SG inside the out1 window"),
-    Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, OUTPUT - DIVIDER,
+    Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, SINK,
            "28 reference units of W/L at half their length, for a lighter gate load"),
 )
 
@@ -88,7 +89,7 @@ SWITCHES = (
     Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
     Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
     Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
-    Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, OUTPUT - DIVIDER, "M7 footer"),
+    Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, SINK, "M7 footer"),
     Device("power_down", ("xmi1p",), PMOS, 0.5, 0.13, 1, 1, 0, "pd inverter"),
     Device("power_down", ("xmi1n",), NMOS, 0.3, 0.13, 1, 1, 0, "pd inverter"),
     Device("power_down", ("xmi2p",), PMOS, 1, 0.13, 1, 1, 0, "pd buffer"),
