@@ -70,34 +70,46 @@ xm2pb10 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pb11 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pb12 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* M3p, N = 3 series units of the M2p unit, diode on 10 uA
+* M3p, N = 3 series units of the M2p unit, diode on 9 uA (k = 1.11)
 xm3p1 s3p1 icp vdd_fold vdd sg13_lv_pmos w=8u l=1u ng=2
 xm3p2 s3p2 icp s3p1 vdd sg13_lv_pmos w=8u l=1u ng=2
 xm3p3 icp icp s3p2 vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* nmos mirror M1n, i_f near 8 so that the diode keeps its V_DS when fast and hot.
-* The input side is a plain diode.
+* nmos mirror M1n, four units a side for i_f near 4, which lowers V_D1 of the nmos stack
+* while the plain diode still keeps about 0.13 V of V_DS when fast and hot
 xm1na1 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xm1na2 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1na3 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1na4 mir_in mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xm1nb1 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xm1nb2 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1nb3 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
+xm1nb4 mir_out mir_in foot_mir vss sg13_lv_nmos w=9u l=3u ng=2
 xmfm foot_mir pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* output-side cascode M2n, M = 8 units, i_f near 3
-xm2n1 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n2 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n3 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n4 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n5 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n6 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n7 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
-xm2n8 out1 icn mir_out vss sg13_lv_nmos w=4u l=2u
+* output-side cascode M2n, M = 16 units, i_f near 1.6; 4 um long because the unit's
+* gm/gds was only about 25 at 2 um and set the first stage's gain at slow
+xm2n1 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n2 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n3 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n4 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n5 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n6 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n7 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n8 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n9 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n10 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n11 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n12 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n13 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n14 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n15 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
+xm2n16 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
 
-* M3n, N = 4 series units of the M2n unit, diode on 10 uA
-xm3n1 icn icn s3n1 vss sg13_lv_nmos w=4u l=2u
-xm3n2 s3n1 icn s3n2 vss sg13_lv_nmos w=4u l=2u
-xm3n3 s3n2 icn s3n3 vss sg13_lv_nmos w=4u l=2u
-xm3n4 s3n3 icn foot_mir vss sg13_lv_nmos w=4u l=2u
+* M3n, N = 3 series units of the M2n unit, diode on 7.8 uA (k = 1.28)
+xm3n1 icn icn s3n1 vss sg13_lv_nmos w=8u l=4u
+xm3n2 s3n1 icn s3n2 vss sg13_lv_nmos w=8u l=4u
+xm3n3 s3n2 icn foot_mir vss sg13_lv_nmos w=8u l=4u
 
 * estimated wire loads
 xcw_fn fold_n vss cparasitic c=30f
