@@ -1,21 +1,13 @@
 nonquil headroom: stack voltages at 0.6 V and at 0.5 V input
 
 .include $ROOT/circuits/nonquil.spice
+.include $ROOT/benches/bench.spice
 
-* supplies and bench bias
-vdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-iref reference 0 10u
-xmreference reference reference bench bench sg13_lv_pmos w=10u l=2u
-xmbias bias reference bench bench sg13_lv_pmos w=10u l=2u
-vibias bias ibias 0
-
-* input, power-down and load
+* input and power-down
 vsource source 0 0.6
 rsource source vin 10k
 vpd pdsource 0 0
 rpd pdsource pd 1k
-cload vout 0 10p
 
 xdut vdd 0 vin vout ibias pd nonquil
 

@@ -29,10 +29,10 @@ def loop(folder):
     if len(current) != len(voltage) or abs(current.real("frequency") - frequency).max() > 1e-6 * frequency.max():
         raise MeasureError("the two injections were swept at different frequencies")
 
-    # the probe holds v(feedback) - v(amplifier) at 1 V in the first sweep
-    voltage_ratio = -voltage.complex("v(amplifier)") / voltage.complex("v(feedback)")
+    # the probe holds v(feedback) - v(vout) at 1 V in the first sweep
+    voltage_ratio = -voltage.complex("v(vout)") / voltage.complex("v(feedback)")
 
-    # 1 A goes into the amplifier side in the second sweep, and -i(vprobe) of it flows on into the divider
+    # 1 A goes into vout, the amplifier side, in the second sweep, and -i(vprobe) of it flows on into the divider
     onward = -current.complex("i(vprobe)")
     current_ratio = (1 - onward) / onward
 

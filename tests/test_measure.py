@@ -296,7 +296,7 @@ def test_loop_post_reads_both_sweeps(tmp_path, monkeypatch, capsys):
     frequency = np.logspace(0, 9, 451)
     forward, output_impedance, load_impedance, loop = loop_parts(frequency, 3000, [1e3, 20e6])
     amplifier, feedback, probe_current = injections(forward, output_impedance, load_impedance)
-    write_table(tmp_path / "loop_voltage.dat", ["frequency", "v(amplifier)", "v(amplifier)", "v(feedback)", "v(feedback)"],
+    write_table(tmp_path / "loop_voltage.dat", ["frequency", "v(vout)", "v(vout)", "v(feedback)", "v(feedback)"],
                 [frequency, amplifier.real, amplifier.imag, feedback.real, feedback.imag])
     write_table(tmp_path / "loop_current.dat", ["frequency", "i(vprobe)", "i(vprobe)"], [frequency, probe_current.real, probe_current.imag])
     code, figures, _ = run_post("loop", tmp_path, monkeypatch, capsys)
@@ -308,7 +308,7 @@ def test_loop_post_reads_both_sweeps(tmp_path, monkeypatch, capsys):
 
 def test_loop_post_fails_without_the_current_sweep(tmp_path, monkeypatch, capsys):
     frequency = np.logspace(0, 9, 100)
-    write_table(tmp_path / "loop_voltage.dat", ["frequency", "v(amplifier)", "v(amplifier)", "v(feedback)", "v(feedback)"],
+    write_table(tmp_path / "loop_voltage.dat", ["frequency", "v(vout)", "v(vout)", "v(feedback)", "v(feedback)"],
                 [frequency] + [np.ones(100)] * 4)
     code, figures, _ = run_post("loop", tmp_path, monkeypatch, capsys)
     assert code != 0 and not figures

@@ -79,7 +79,7 @@ the specification's logic testbench, reset test, slack rows and logic fault do n
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
-| `benches/` | ngspice testbenches, one per figure, and the Python measurements that they call |
+| `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), and the Python measurements that they call |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver and the sizing report |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
