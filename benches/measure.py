@@ -147,29 +147,58 @@ def check_step(size, expected, tolerance=0.01):
         raise NotEstablished(f"the output step is {size * 1e3:.4g} mV, not {expected * 1e3:.4g} mV within {tolerance:.0%}")
 
 
-def step_edges(time, source, output):
+def step_pair(time, source, low, high, after=-math.inf):
+    """Times of the source's first up edge after 'after' and of the down edge after it, at the level halfway
+    between low and high."""
+    middle = (low + high) / 2
+    up = crossing(time, source, middle, True, after)
+    return up, crossing(time, source, middle, False, after=up)
+
+
+def step_edges(time, source, output, stop=None):
     """Times of the source's up and down edges at mid level, and the output's size of step up and of step down.
 
-    Each final value is the output just before the next edge, or at the end of the run.
+    Each final value is the output just before the next edge, or at stop, by default the end of the run.
     """
-    middle = (source.max() + source.min()) / 2
-    up = crossing(time, source, middle, True)
-    down = crossing(time, source, middle, False, after=up)
+    stop = time[-1] if stop is None else stop
+    up, down = step_pair(time, source, source.min(), source.max())
+    if not down < stop <= time[-1]:
+        raise MeasureError(f"the steps end at {stop:.4g} s, outside {down:.4g} to {time[-1]:.4g} s")
     before = value_at(time, output, up - 0.01 * (down - up))
     high = value_at(time, output, down - 0.01 * (down - up))
-    return up, down, high - before, high - value_at(time, output, time[-1])
+    return up, down, high - before, high - value_at(time, output, stop)
 
 
-def step_settling(time, source, output, band, expected, quiet=0.2):
+def step_settling(time, source, output, band, expected, quiet=0.2, stop=None):
     """Settling of an up step and the down step after it, timed from the source's mid level, in seconds."""
-    up, down, *steps = step_edges(time, source, output)
+    stop = time[-1] if stop is None else stop
+    up, down, *steps = step_edges(time, source, output, stop)
     for size in steps:
         check_step(size, expected)
-    if time[-1] - down < 0.5 * (down - up):
+    if stop - down < 0.5 * (down - up):
         raise NotEstablished("the run ends too soon after the down step")
     rising = settling_time(time, output, up, down - 0.01 * (down - up), band, quiet)
-    falling = settling_time(time, output, down, time[-1], band, quiet)
+    falling = settling_time(time, output, down, stop, band, quiet)
     return rising, falling
+
+
+def overshoot(time, value, before, stop, rising):
+    """How far a step passes its final value, in % of the step.
+
+    The step starts from the value at before and ends at the value at stop, and must move the given way.
+    A step that never passes its final value gives 0.
+    """
+    if not time[0] <= before < stop <= time[-1]:
+        raise MeasureError(f"the step {before:.4g} to {stop:.4g} s does not lie in the run")
+    initial, final = value_at(time, value, before), value_at(time, value, stop)
+    size = final - initial
+    if size == 0 or (size > 0) != rising:
+        raise NotEstablished(f"the output moves {size * 1e3:.4g} mV on a step that should {'rise' if rising else 'fall'}")
+    inside = (time > before) & (time < stop)
+    if inside.sum() < 10:
+        raise MeasureError(f"only {inside.sum()} samples between {before:.4g} and {stop:.4g} s")
+    beyond = (value[inside] - final) if rising else (final - value[inside])
+    return max(0.0, float(beyond.max())) / abs(size) * 100
 
 
 def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2, parked=0.05):

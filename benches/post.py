@@ -4,10 +4,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_window, contributors, margins, middlebrook,
-                     instances, parallel_units, read_table, step_edges, step_settling, value_at, wakeup_time)
+from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_step, check_window, contributors, margins,
+                     middlebrook, instances, overshoot, parallel_units, read_table, settling_time, step_edges, step_pair,
+                     step_settling, value_at, wakeup_time)
 
 SHOWN_CONTRIBUTORS = 8
+GAIN = 1.5
+SMALL_INPUT_STEP = 6.667e-3
 
 
 def noise(folder):
@@ -47,13 +50,40 @@ def loop(folder):
 def settle(folder):
     table = read_table(folder / "settle.dat", rows=100)
     time, source, output = table.real("time"), table.real("v(source)"), table.real("v(vout)")
-    _, _, up, down = step_edges(time, source, output)
-    print(f"rising_step_mv = {up * 1e3:.5g}")
-    print(f"falling_step_mv = {down * 1e3:.5g}")
-    rising, falling = step_settling(time, source, output, band=0.15e-3, expected=0.15)
+
+    # the 100 mV steps end just before the small steps begin
+    up, down = step_pair(time, source, source.min(), source.max())
+    lead = 0.01 * (down - up)
+    small_up, small_down = step_pair(time, source, source.min(), source.min() + SMALL_INPUT_STEP, after=down)
+    stop = small_up - lead
+
+    _, _, rising_step, falling_step = step_edges(time, source, output, stop)
+    print(f"rising_step_mv = {rising_step * 1e3:.5g}")
+    print(f"falling_step_mv = {falling_step * 1e3:.5g}")
+    rising, falling = step_settling(time, source, output, band=0.15e-3, expected=0.15, stop=stop)
     print(f"rising_ns = {rising * 1e9:.4g}")
     print(f"falling_ns = {falling * 1e9:.4g}")
     print(f"settle_ns = {max(rising, falling) * 1e9:.4g}")
+    print(f"rising_overshoot_pct = {overshoot(time, output, up - lead, down - lead, True):.3g}")
+    print(f"falling_overshoot_pct = {overshoot(time, output, down - lead, stop, False):.3g}")
+
+    # the small steps settle to the same 0.1 % of their size
+    if time[-1] - small_down < 0.5 * (small_down - small_up):
+        raise NotEstablished("the run ends too soon after the small down step")
+    small_lead = 0.01 * (small_down - small_up)
+    small_top = value_at(time, output, small_down - small_lead)
+    small_rising = small_top - value_at(time, output, small_up - small_lead)
+    small_falling = small_top - value_at(time, output, time[-1])
+    print(f"small_rising_step_mv = {small_rising * 1e3:.5g}")
+    print(f"small_falling_step_mv = {small_falling * 1e3:.5g}")
+    expected = GAIN * SMALL_INPUT_STEP
+    for size in (small_rising, small_falling):
+        check_step(size, expected)
+    band = 1e-3 * expected
+    print(f"small_rising_ns = {settling_time(time, output, small_up, small_down - small_lead, band) * 1e9:.4g}")
+    print(f"small_falling_ns = {settling_time(time, output, small_down, time[-1], band) * 1e9:.4g}")
+    print(f"small_rising_overshoot_pct = {overshoot(time, output, small_up - small_lead, small_down - small_lead, True):.3g}")
+    print(f"small_falling_overshoot_pct = {overshoot(time, output, small_down - small_lead, time[-1], False):.3g}")
 
 
 def wakeup(folder):

@@ -168,6 +168,68 @@ def test_step_settling_refuses_a_run_that_ends_at_the_down_step():
         measure.step_settling(time[keep], source[keep], output[keep], 0.15e-3, 0.15)
 
 
+def second_order(zeta, frequency=3e6):
+    """Unit step response of a second-order loop, from the moment of the step."""
+    omega = 2 * math.pi * frequency
+    root = math.sqrt(1 - zeta ** 2)
+    return lambda after: 1 - np.exp(-zeta * omega * after) * (np.cos(omega * root * after) + zeta / root * np.sin(omega * root * after))
+
+
+def peak_percent(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+def exponential(tau):
+    return lambda after: 1 - np.exp(-after / tau)
+
+
+def one_step(response, size, edge=1e-6, stop=5e-6, base=0.75, points=10001):
+    time = np.linspace(0, stop, points)
+    return time, base + size * response(np.clip(time - edge, 0, None))
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+@pytest.mark.parametrize("size", [0.15, -0.01])
+def test_overshoot_of_a_second_order_step(zeta, size):
+    time, value = one_step(second_order(zeta), size)
+    found = measure.overshoot(time, value, 0.9e-6, time[-1], rising=size > 0)
+    assert found == pytest.approx(peak_percent(zeta), rel=2e-3)
+
+
+@pytest.mark.parametrize("size", [0.15, -0.15])
+def test_overshoot_of_a_monotonic_step_is_zero(size):
+    time, value = one_step(exponential(100e-9), size)
+    assert measure.overshoot(time, value, 0.9e-6, time[-1], rising=size > 0) == 0
+
+
+@pytest.mark.parametrize("size", [0.15, -0.15])
+def test_overshoot_does_not_count_a_start_the_wrong_way(size):
+    time, value = one_step(exponential(100e-9), size)
+    value = value - 0.3 * size * np.exp(-((time - 1.05e-6) / 20e-9) ** 2)
+    assert measure.overshoot(time, value, 0.9e-6, time[-1], rising=size > 0) == 0
+
+
+@pytest.mark.parametrize("size", [0.15, -0.15])
+def test_overshoot_of_a_step_the_wrong_way_gives_no_figure(size):
+    time, value = one_step(second_order(0.5), size)
+    with pytest.raises(NotEstablished):
+        measure.overshoot(time, value, 0.9e-6, time[-1], rising=size < 0)
+
+
+def test_overshoot_refuses_a_step_outside_the_run():
+    time, value = one_step(second_order(0.5), 0.15)
+    with pytest.raises(MeasureError):
+        measure.overshoot(time, value, 0.9e-6, 6e-6, rising=True)
+    with pytest.raises(MeasureError):
+        measure.overshoot(time, value, 2e-6, 1e-6, rising=True)
+
+
+def test_step_edges_refuse_an_end_before_the_down_step():
+    time, source, output = two_steps(50e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.step_edges(time, source, output, stop=15e-6)
+
+
 def wakeup_run(tau, final=0.9, stop=12e-6, release=1e-6, points=24001, vdd=1.2):
     time = np.linspace(0, stop, points)
     pd = np.interp(time, [0, release, release + 2e-9, stop], [vdd, vdd, 0, 0])
@@ -389,19 +451,75 @@ def test_noise_post_prints_total_and_contributors(tmp_path, monkeypatch, capsys)
 
 # post scripts on whole runs
 
+SETTLE_EDGES = [(10e-6, 0.15), (20e-6, -0.15), (30e-6, 1.5 * 6.667e-3), (35e-6, -1.5 * 6.667e-3)]
+
+
+def settle_run(responses, stop=40e-6, points=80001, low=0.75):
+    """What the settle deck writes: 100 mV input steps at 10 and 20 us, 6.667 mV steps at 30 and 35 us."""
+    time = np.linspace(0, stop, points)
+    small = 6.667e-3
+    source = np.interp(time, [0, 10e-6, 10.002e-6, 20e-6, 20.002e-6, 30e-6, 30.002e-6, 35e-6, 35.002e-6, stop],
+                       [0.5, 0.5, 0.6, 0.6, 0.5, 0.5, 0.5 + small, 0.5 + small, 0.5, 0.5])
+    output = np.full_like(time, low)
+    for (edge, size), response in zip(SETTLE_EDGES, responses):
+        output = output + size * response(np.clip(time - edge, 0, None))
+    return time, source, output
+
+
+def write_settle(folder, time, source, output):
+    write_table(folder / "settle.dat", ["time", "v(source)", "v(vout)"], [time, source, output])
+
+
 def test_settle_post_gives_the_later_edge(tmp_path, monkeypatch, capsys):
-    time, source, output = two_steps(40e-9, 90e-9)
-    write_table(tmp_path / "settle.dat", ["time", "v(source)", "v(vout)"], [time, source, output])
+    write_settle(tmp_path, *settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(30e-9)]))
     code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["rising_step_mv"] == pytest.approx(150, abs=0.01) and figures["falling_step_mv"] == pytest.approx(150, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(figures["falling_ns"])
     assert figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
+    assert figures["small_rising_step_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["small_rising_ns"] + 1 == pytest.approx(30 * math.log(1000), rel=0.03)
+    assert all(figures[name] == 0 for name in figures if name.endswith("overshoot_pct"))
+
+
+def test_settle_post_ignores_the_small_steps_in_the_settling_time(tmp_path, monkeypatch, capsys):
+    time, source, output = two_steps(40e-9, 90e-9)
+    write_settle(tmp_path, *settle_run([exponential(40e-9), exponential(90e-9), exponential(2e-6), exponential(2e-6)]))
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    plain = measure.step_settling(time, source, output, 0.15e-3, 0.15)
+    assert code == 0
+    assert figures["rising_ns"] == pytest.approx(plain[0] * 1e9, rel=1e-3)
+    assert figures["falling_ns"] == pytest.approx(plain[1] * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("zetas", [(0.3, 0.6, 0.45, 0.8), (0.6, 0.3, 0.8, 0.45)])
+def test_settle_post_gives_each_edge_its_overshoot(zetas, tmp_path, monkeypatch, capsys):
+    write_settle(tmp_path, *settle_run([second_order(zeta) for zeta in zetas]))
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    names = ["rising_overshoot_pct", "falling_overshoot_pct", "small_rising_overshoot_pct", "small_falling_overshoot_pct"]
+    assert code == 0
+    for name, zeta in zip(names, zetas):
+        assert figures[name] == pytest.approx(peak_percent(zeta), rel=0.01), name
+
+
+def test_settle_post_without_the_small_steps_gives_no_figure(tmp_path, monkeypatch, capsys):
+    write_settle(tmp_path, *two_steps(40e-9, 90e-9))
+    code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "settle_ns" not in figures and "no figure" in out
+
+
+def test_settle_post_refuses_a_small_step_of_the_wrong_size(tmp_path, monkeypatch, capsys):
+    time, source, output = settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(30e-9)])
+    output = output + 0.01 * np.clip(time - 30e-6, 0, None) / 5e-6 * (time < 35e-6)
+    write_settle(tmp_path, time, source, output)
+    code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "settle_ns" in figures and "no figure" in out
+    assert "small_rising_overshoot_pct" not in figures
 
 
 def test_settle_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, capsys):
-    time, source, _ = two_steps(40e-9, 90e-9)
-    write_table(tmp_path / "settle.dat", ["time", "v(source)", "v(vout)"], [time, source, np.zeros_like(time)])
+    time, source, _ = settle_run([exponential(40e-9)] * 4)
+    write_settle(tmp_path, time, source, np.zeros_like(time))
     code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
     assert code == 0 and "settle_ns" not in figures and "no figure" in out
 
