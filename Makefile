@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
 
-.PHONY: all tables size test sim headroom signoff ci pending clean
+.PHONY: all tables size test sim headroom powerdown_paths signoff ci pending clean
 
 all: size
 
@@ -30,6 +30,15 @@ headroom:
 			> build/headroom/$$corner.log || { cat build/headroom/$$corner.log; exit 1; }; \
 		head -n 1 build/headroom/$$corner.log; \
 	done
+
+# device probes need the schematic; the figure is missing when the named paths carry under 90 %
+powerdown_paths:
+	@mkdir -p build
+	@signoff sim signoff/nonquil.toml powerdown_paths --corner fast --at temp=125 --schematic --out build/powerdown_paths \
+		> build/powerdown_paths.log || { cat build/powerdown_paths.log; exit 1; }
+	@head -n 1 build/powerdown_paths.log
+	@grep -q 'named_share_pct=' build/powerdown_paths.log || { \
+		echo "powerdown_paths: no named_share_pct"; cat build/powerdown_paths/spec/powerdown_paths/*/post.log; exit 1; }
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

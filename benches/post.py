@@ -104,36 +104,72 @@ def supply(folder):
     print(f"idd_ma = {-average(time, table.real('i(vdd)'), start, stop) * 1e3:.5g}")
 
 
-POWERDOWN_PATHS = {
-    "fold_header": "@n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids]",
-    "tail_footer": "@n.xdut.xamp.xfc.xmft.nsg13_lv_nmos[ids]",
-    "mirror_footer": "@n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]",
-    "output_header": "@n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids]",
-    "sink_footer": "@n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]",
-    "bias_switch_nmos": "@n.xdut.xamp.xbias.xmsin.nsg13_lv_nmos[ids]",
-    "bias_switch_pmos": "@n.xdut.xamp.xbias.xmsip.nsg13_lv_pmos[ids]",
-    "bias_header": "@n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]",
-    "bias_footer": "@n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]",
-}
-
-
-def powerdown(folder):
-    table = read_table(folder / "powerdown.dat", rows=10)
+def powerdown_window(table):
+    """The run's time and its last 2 us, once pd is seen high there."""
     time = table.real("time")
     start, stop = time[-1] - 2e-6, time[-1]
     if value_at(time, table.real("v(pd)"), start) < 0.9 * value_at(time, table.real("v(vdd)"), start):
         raise NotEstablished("pd is not high over the measured window")
+    return time, start, stop
+
+
+def powerdown(folder):
+    table = read_table(folder / "powerdown.dat", rows=10)
+    time, start, stop = powerdown_window(table)
     supply_current = -average(time, table.real("i(vdd)"), start, stop)
     pin_current = average(time, table.real("i(vibias)"), start, stop)
-    for name, vector in POWERDOWN_PATHS.items():
-        print(f"{name}_ua = {average(time, table.real(vector), start, stop) * 1e6:.4g}")
     print(f"vout_v = {average(time, table.real('v(vout)'), start, stop):.4g}")
     print(f"vdd_ua = {supply_current * 1e6:.4g}")
     print(f"ibias_ua = {pin_current * 1e6:.4g}")
     print(f"ipd_ua = {(supply_current + pin_current) * 1e6:.4g}")
 
 
-BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "supply": supply, "powerdown": powerdown}
+def pmos(path, value):
+    return f"@n.xdut.xamp.{path}.nsg13_lv_pmos[{value}]"
+
+
+# Each path is the current where it leaves vdd or the ibias pin, a sum of (vector, sign). The kit's PMOS gives
+# its bulk current as current out of the bulk, so a well junction counts with sign -1.
+POWERDOWN_PATHS = {
+    "pfold_clamp": [(pmos("xpd.xmcpf", "ids"), 1)],
+    "icp_clamp": [(pmos("xpd.xmccp", "ids"), 1)],
+    "out1_clamp": [(pmos("xpd.xmco1", "ids"), 1)],
+    "output_header": [(pmos("xout.xmh6", "ids"), 1)],
+    "fold_header": [(pmos("xfc.xmhf", "ids"), 1)],
+    "bias_header": [(pmos("xbias.xmhb", "ids"), 1)],
+    "inverters": [(pmos("xpd.xmi1p", "ids"), 1), (pmos("xpd.xmi2p", "ids"), 1)],
+    "icn_source_well": [(pmos("xbias.xmbq", "ibe"), -1)],
+    "m6_well": [(pmos("xout.xm6", "ibe"), -1)],
+    "folding_wells": [(pmos(f"xfc.xm1p{side}{unit}", "ibe"), -1) for side in "ab" for unit in range(1, 5)]
+                     + [(pmos(f"xfc.xm2pa{unit}", "ibe"), -1) for unit in range(1, 13)],
+    "ibias_gate": [("@n.xdut.xamp.xbias.xmsin.nsg13_lv_nmos[ids]", 1), (pmos("xbias.xmsip", "ids"), 1),
+                   (pmos("xbias.xmsip", "ibe"), -1)],
+}
+LEAST_NAMED_SHARE = 0.9
+
+
+def powerdown_paths(folder):
+    table = read_table(folder / "powerdown_paths.dat", rows=10)
+    time, start, stop = powerdown_window(table)
+    total = -average(time, table.real("i(vdd)"), start, stop) + average(time, table.real("i(vibias)"), start, stop)
+    print(f"ipd_ua = {total * 1e6:.4g}")
+    named = 0.0
+    for name, parts in POWERDOWN_PATHS.items():
+        current = sum(sign * average(time, table.real(vector), start, stop) for vector, sign in parts)
+        print(f"{name}_ua = {current * 1e6:.4g}")
+        if current < -1e-3 * total:
+            raise NotEstablished(f"the path {name} carries {current * 1e6:.4g} uA back into the supply")
+        named += current
+    share = named / total
+    if share > 1.01:
+        raise NotEstablished(f"the named paths add up to {share:.1%} of the supply current, so one is counted twice")
+    if share < LEAST_NAMED_SHARE:
+        raise NotEstablished(f"the named paths carry {share:.1%} of the supply current, less than {LEAST_NAMED_SHARE:.0%}")
+    print(f"named_share_pct = {share * 100:.4g}")
+
+
+BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "supply": supply, "powerdown": powerdown,
+           "powerdown_paths": powerdown_paths}
 
 
 def main(arguments):

@@ -13,18 +13,11 @@ xdut vdd 0 vin vout ibias pd nonquil
 
 .options method=gear reltol=1e-4
 
-* switch currents inside the kit's devices are the PSP instances' own ids
 .control
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(vdd) v(vout) i(vdd) i(vibias)
-save @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmft.nsg13_lv_nmos[ids] @n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]
-save @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]
-save @n.xdut.xamp.xbias.xmsin.nsg13_lv_nmos[ids] @n.xdut.xamp.xbias.xmsip.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]
 tran 10n 22u
 wrdata powerdown.dat v(pd) v(vdd) v(vout) i(vdd) i(vibias)
-+ @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmft.nsg13_lv_nmos[ids] @n.xdut.xamp.xfc.xmfm.nsg13_lv_nmos[ids]
-+ @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xout.xmf7.nsg13_lv_nmos[ids]
-+ @n.xdut.xamp.xbias.xmsin.nsg13_lv_nmos[ids] @n.xdut.xamp.xbias.xmsip.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmfb.nsg13_lv_nmos[ids]
 .endc
 .end

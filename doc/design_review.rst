@@ -30,7 +30,9 @@ drawn. The last column names the testbench or run that covers it.
      - serious
      - Every vdd-to-vss path is broken by a minimum-length series switch: footers under the
        tail, the bias sinks, M1n and M7, headers over the folding sources, the bias PMOS and M6.
-     - powerdown_current row at fast, 125 C, and the powerdown testbench, which prints each path's current
+     - powerdown_current row at fast, 125 C, and the powerdown_paths testbench (``make powerdown_paths``,
+       schematic), which prints each path's current and gives no figure when the named paths carry
+       less than 90 % of the current
    * - R3
      - With M6 biased at a zero-temperature-coefficient current V_SG6 is 0.75 V or more at ss
        and out1 falls under the NMOS stack. In weak inversion V_SG6 drops to 0.29 V at ff,

@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -563,12 +564,13 @@ def test_supply_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, ca
     assert code == 0 and "idd_ma" not in figures
 
 
-def powerdown_table(path, pd_level, vdd_current, pin_current):
+def powerdown_table(path, pd_level, vdd_current, pin_current, devices=None):
+    devices = devices or {}
     time = np.linspace(0, 22e-6, 2201)
-    names = ["time", "v(pd)", "v(vdd)", "v(vout)", "i(vdd)", "i(vibias)", *post.POWERDOWN_PATHS.values()]
+    names = ["time", "v(pd)", "v(vdd)", "v(vout)", "i(vdd)", "i(vibias)", *devices]
     columns = [time, np.full_like(time, pd_level), np.full_like(time, 1.2), np.zeros_like(time),
                np.full_like(time, -vdd_current), np.full_like(time, pin_current)]
-    columns += [np.full_like(time, k * 1e-9) for k in range(len(post.POWERDOWN_PATHS))]
+    columns += [np.full_like(time, value) for value in devices.values()]
     return write_table(path, names, columns)
 
 
@@ -578,13 +580,89 @@ def test_powerdown_post_adds_supply_and_pin(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert figures["ipd_ua"] == pytest.approx(0.35)
     assert figures["vdd_ua"] == pytest.approx(0.3) and figures["ibias_ua"] == pytest.approx(0.05)
-    assert figures["tail_footer_ua"] == pytest.approx(0.001)
 
 
 def test_powerdown_post_gives_no_figure_with_pd_low(tmp_path, monkeypatch, capsys):
     powerdown_table(tmp_path / "powerdown.dat", 0.0, 500e-6, 10e-6)
     code, figures, _ = run_post("powerdown", tmp_path, monkeypatch, capsys)
     assert code == 0 and "ipd_ua" not in figures
+
+
+def test_decks_of_rows_probe_no_device():
+    root = Path(__file__).resolve().parents[1]
+    config = tomllib.loads((root / "signoff" / "nonquil.toml").read_text())
+    limits = tomllib.loads((root / config["include"]).read_text())
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
+    used = {row["figure"].split(".")[0] for row in limits["spec"]}
+    assert "powerdown" in used and used <= set(decks) | {"model"}
+    for name in sorted(used & set(decks)):
+        assert "@" not in (root / decks[name]).read_text(), name
+
+
+def path_currents(scale=1.0):
+    """Distinct currents for the named paths, each spread over its vectors as the simulator signs them."""
+    paths = {name: (index + 1) * 10e-9 * scale for index, name in enumerate(post.POWERDOWN_PATHS)}
+    devices = {}
+    for name, parts in post.POWERDOWN_PATHS.items():
+        for vector, sign in parts:
+            devices[vector] = devices.get(vector, 0) + sign * paths[name] / len(parts)
+    return paths, devices
+
+
+@pytest.mark.parametrize("share", [0.92, 1.0])
+def test_powerdown_paths_give_each_path_and_the_share(share, tmp_path, monkeypatch, capsys):
+    paths, devices = path_currents()
+    total = sum(paths.values()) / share
+    powerdown_table(tmp_path / "powerdown_paths.dat", 1.2, total - 0.1e-6, 0.1e-6, devices)
+    code, figures, _ = run_post("powerdown_paths", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ipd_ua"] == pytest.approx(total * 1e6, rel=1e-3)
+    for name, current in paths.items():
+        assert figures[f"{name}_ua"] == pytest.approx(current * 1e6, rel=1e-3), name
+    assert figures["named_share_pct"] == pytest.approx(share * 100, rel=1e-3)
+
+
+def test_powerdown_paths_take_a_well_junction_as_negative_bulk_current(tmp_path, monkeypatch, capsys):
+    _, devices = path_currents()
+    devices["@n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]"] = -12.5e-9
+    devices["@n.xdut.xamp.xpd.xmcpf.nsg13_lv_pmos[ids]"] = 205e-9
+    powerdown_table(tmp_path / "powerdown_paths.dat", 1.2, 2e-6, 0.1e-6, devices)
+    code, figures, _ = run_post("powerdown_paths", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["m6_well_ua"] == pytest.approx(0.0125) and figures["pfold_clamp_ua"] == pytest.approx(0.205)
+
+
+@pytest.mark.parametrize("share", [0.85, 1.2])
+def test_powerdown_paths_give_no_figure_outside_the_share(share, tmp_path, monkeypatch, capsys):
+    paths, devices = path_currents()
+    total = sum(paths.values()) / share
+    powerdown_table(tmp_path / "powerdown_paths.dat", 1.2, total - 0.1e-6, 0.1e-6, devices)
+    code, figures, out = run_post("powerdown_paths", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "named_share_pct" not in figures and "no figure" in out
+
+
+def test_powerdown_paths_give_no_figure_for_a_path_that_runs_backwards(tmp_path, monkeypatch, capsys):
+    paths, devices = path_currents()
+    vector, sign = post.POWERDOWN_PATHS["m6_well"][0]
+    devices[vector] = -devices[vector]
+    powerdown_table(tmp_path / "powerdown_paths.dat", 1.2, sum(paths.values()), 0.0, devices)
+    code, figures, out = run_post("powerdown_paths", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "named_share_pct" not in figures and "no figure" in out
+
+
+def test_powerdown_paths_fail_without_a_device_vector(tmp_path, monkeypatch, capsys):
+    paths, devices = path_currents()
+    del devices[post.POWERDOWN_PATHS["ibias_gate"][0][0]]
+    powerdown_table(tmp_path / "powerdown_paths.dat", 1.2, sum(paths.values()), 0.0, devices)
+    code, figures, _ = run_post("powerdown_paths", tmp_path, monkeypatch, capsys)
+    assert code != 0 and "named_share_pct" not in figures
+
+
+def test_powerdown_paths_give_no_figure_with_pd_low(tmp_path, monkeypatch, capsys):
+    paths, devices = path_currents(scale=100)
+    powerdown_table(tmp_path / "powerdown_paths.dat", 0.0, sum(paths.values()), 0.0, devices)
+    code, figures, _ = run_post("powerdown_paths", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "named_share_pct" not in figures and "ipd_ua" not in figures
 
 
 def test_post_refuses_an_unknown_bench_and_a_missing_folder(monkeypatch):

@@ -101,6 +101,11 @@ every corner (`make headroom`), runs `signoff run` on every configuration in `si
 `signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall time. In a
 clean clone on 8 cores it took 100 s.
 
+`make powerdown_paths` is not part of CI. It runs the schematic at the fast corner at 125 C
+with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
+and the share of the power-down current that the named paths carry. It fails when that share
+is under 90 %.
+
 ## Tools
 
 ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
