@@ -22,11 +22,11 @@ sim:
 	@signoff sim signoff/nonquil.toml function --corner tt --samples 0 > build/sim.log; \
 		status=$$?; head -n 1 build/sim.log; exit $$status
 
-# printing only, no row judges it
+# printing only, no row judges it; its device probes need the schematic
 headroom:
 	@mkdir -p build/headroom
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/nonquil.toml headroom --corner $$corner --out build/headroom/$$corner \
+		signoff sim signoff/nonquil.toml headroom --corner $$corner --schematic --out build/headroom/$$corner \
 			> build/headroom/$$corner.log || { cat build/headroom/$$corner.log; exit 1; }; \
 		head -n 1 build/headroom/$$corner.log; \
 	done

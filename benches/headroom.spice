@@ -1,4 +1,4 @@
-nonquil headroom: stack voltages at 0.6 V and at 0.5 V input
+nonquil headroom: stack voltages, saturation margins and branch currents at 0.6 V and at 0.5 V input, schematic only
 
 .include $ROOT/circuits/nonquil.spice
 .include $ROOT/benches/bench.spice
@@ -27,6 +27,24 @@ let cn_v = v(xdut.xamp.cn)
 let vout_v = v(vout)
 print vsg6_v out1_v vsd_m1p_v vsd_m2p_v vds_m1n_v vds_m2n_v mir_in_v mir_out_v tail_v cp_v cn_v vout_v
 
+* each margin is V_DS less the PSP instance's own vdss, on the output side
+let m1p_margin_mv = 1e3 * (v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p) - @n.xdut.xamp.xfc.xm1pb1.nsg13_lv_pmos[vdss])
+let m2p_margin_mv = 1e3 * (v(xdut.xamp.xfc.fold_p) - v(xdut.xamp.out1) - @n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[vdss])
+let m1n_margin_mv = 1e3 * (v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir) - @n.xdut.xamp.xfc.xm1nb1.nsg13_lv_nmos[vdss])
+let m2n_margin_mv = 1e3 * (v(xdut.xamp.out1) - v(xdut.xamp.xfc.mir_out) - @n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[vdss])
+let tail_margin_mv = 1e3 * (v(xdut.xamp.xfc.tail) - v(xdut.xamp.xfc.srct) - @n.xdut.xamp.xfc.xmt1.nsg13_lv_nmos[vdss])
+print m1p_margin_mv m2p_margin_mv m1n_margin_mv m2n_margin_mv tail_margin_mv
+
+* V_D1 of each stack, the M3 diode currents and the cascode branch currents
+let vd1_pmos_v = v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p)
+let vd1_nmos_v = v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir)
+let m3p_ua = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
+let m3n_ua = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
+let m2pa_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa12.nsg13_lv_pmos[ids])
+let m2pb_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
+let m2n_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids])
+print vd1_pmos_v vd1_nmos_v m3p_ua m3n_ua m2pa_ua m2pb_ua m2n_ua
+
 alter vsource dc=0.5
 op
 let vsg6_v_lowin = v(xdut.xamp.xout.src6) - v(xdut.xamp.out1)
@@ -41,5 +59,21 @@ let tail_v_lowin = v(xdut.xamp.xfc.tail)
 let vout_v_lowin = v(vout)
 print vsg6_v_lowin out1_v_lowin vsd_m1p_v_lowin vsd_m2p_v_lowin vds_m1n_v_lowin vds_m2n_v_lowin
 print mir_in_v_lowin mir_out_v_lowin tail_v_lowin vout_v_lowin
+
+let m1p_margin_mv_lowin = 1e3 * (v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p) - @n.xdut.xamp.xfc.xm1pb1.nsg13_lv_pmos[vdss])
+let m2p_margin_mv_lowin = 1e3 * (v(xdut.xamp.xfc.fold_p) - v(xdut.xamp.out1) - @n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[vdss])
+let m1n_margin_mv_lowin = 1e3 * (v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir) - @n.xdut.xamp.xfc.xm1nb1.nsg13_lv_nmos[vdss])
+let m2n_margin_mv_lowin = 1e3 * (v(xdut.xamp.out1) - v(xdut.xamp.xfc.mir_out) - @n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[vdss])
+let tail_margin_mv_lowin = 1e3 * (v(xdut.xamp.xfc.tail) - v(xdut.xamp.xfc.srct) - @n.xdut.xamp.xfc.xmt1.nsg13_lv_nmos[vdss])
+print m1p_margin_mv_lowin m2p_margin_mv_lowin m1n_margin_mv_lowin m2n_margin_mv_lowin tail_margin_mv_lowin
+
+let vd1_pmos_v_lowin = v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p)
+let vd1_nmos_v_lowin = v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir)
+let m3p_ua_lowin = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
+let m3n_ua_lowin = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
+let m2pa_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa12.nsg13_lv_pmos[ids])
+let m2pb_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
+let m2n_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids])
+print vd1_pmos_v_lowin vd1_nmos_v_lowin m3p_ua_lowin m3n_ua_lowin m2pa_ua_lowin m2pb_ua_lowin m2n_ua_lowin
 .endc
 .end
