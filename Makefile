@@ -6,13 +6,17 @@ CORNERS := tt slow slow_cold fast fast_hot
 
 all: size
 
-tables: build/tables/acm.json
+tables: build/tables/acm.json build/tables/stacks.json
 
 build/tables/acm.json: sizing/tables.py sizing/devices.py sizing/spice.py signoff/corners.limits.toml
 	$(PYTHON) -m sizing.tables --out build/tables
 
-size: tables
-	$(PYTHON) -m sizing.size --tables build/tables
+build/tables/stacks.json: sizing/stacks.py sizing/size.py sizing/devices.py sizing/spice.py signoff/corners.limits.toml
+	$(PYTHON) -m sizing.stacks --out build/tables
+
+# the report sets the sizer's V_D1 beside the headroom runs'
+size: tables headroom
+	$(PYTHON) -m sizing.size --tables build/tables --headroom build/headroom
 
 test: tables
 	$(PYTHON) -m pytest tests -q
@@ -49,7 +53,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-ci: size test sim headroom signoff pending
+ci: test sim size signoff pending
 
 clean:
 	rm -rf build

@@ -38,12 +38,15 @@ print m1p_margin_mv m2p_margin_mv m1n_margin_mv m2n_margin_mv tail_margin_mv
 * V_D1 of each stack, the M3 diode currents and the cascode branch currents
 let vd1_pmos_v = v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p)
 let vd1_nmos_v = v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir)
-let m3p_ua = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
-let m3n_ua = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
+let foot_pmos_v = v(vdd) - v(xdut.xamp.xfc.vdd_fold)
+let foot_nmos_v = v(xdut.xamp.xfc.foot_mir)
+let diode_pmos_ua = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
+let diode_nmos_ua = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
 let m2pa_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa12.nsg13_lv_pmos[ids])
-let m2pb_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
-let m2n_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids])
-print vd1_pmos_v vd1_nmos_v m3p_ua m3n_ua m2pa_ua m2pb_ua m2n_ua
+let branch_pmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
+let branch_nmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n9.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n10.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n11.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n12.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n13.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n14.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n15.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n16.nsg13_lv_nmos[ids])
+print vd1_pmos_v vd1_nmos_v foot_pmos_v foot_nmos_v
+print diode_pmos_ua diode_nmos_ua m2pa_ua branch_pmos_ua branch_nmos_ua
 
 alter vsource dc=0.5
 op
@@ -69,11 +72,14 @@ print m1p_margin_mv_lowin m2p_margin_mv_lowin m1n_margin_mv_lowin m2n_margin_mv_
 
 let vd1_pmos_v_lowin = v(xdut.xamp.xfc.vdd_fold) - v(xdut.xamp.xfc.fold_p)
 let vd1_nmos_v_lowin = v(xdut.xamp.xfc.mir_out) - v(xdut.xamp.xfc.foot_mir)
-let m3p_ua_lowin = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
-let m3n_ua_lowin = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
+let foot_pmos_v_lowin = v(vdd) - v(xdut.xamp.xfc.vdd_fold)
+let foot_nmos_v_lowin = v(xdut.xamp.xfc.foot_mir)
+let diode_pmos_ua_lowin = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
+let diode_nmos_ua_lowin = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
 let m2pa_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa12.nsg13_lv_pmos[ids])
-let m2pb_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
-let m2n_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids])
-print vd1_pmos_v_lowin vd1_nmos_v_lowin m3p_ua_lowin m3n_ua_lowin m2pa_ua_lowin m2pb_ua_lowin m2n_ua_lowin
+let branch_pmos_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
+let branch_nmos_ua_lowin = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n9.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n10.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n11.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n12.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n13.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n14.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n15.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n16.nsg13_lv_nmos[ids])
+print vd1_pmos_v_lowin vd1_nmos_v_lowin foot_pmos_v_lowin foot_nmos_v_lowin
+print diode_pmos_ua_lowin diode_nmos_ua_lowin m2pa_ua_lowin branch_pmos_ua_lowin branch_nmos_ua_lowin
 .endc
 .end

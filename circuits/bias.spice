@@ -11,21 +11,21 @@ xmbd ntail ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 * pmos diode feed, cascoded because pfold sits 0.4 V above ntail
 xmbs1 dbs1 ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 xmbk1 pfold ncas dbs1 vss sg13_lv_nmos w=50u l=4u ng=10
-* M3p stack sink, nine fingers of the unit for 9 uA (k = 1.11), which lands V_D1 of the pmos
-* stack on the method's margin with N = 3. Cascoded like the pfold sink so that M3p keeps its
+* M3p stack sink, seven fingers of the unit for 7 uA (k = 1.2 on the 8.4 uA branch), which lands
+* V_D1 of the pmos stack on the method's 4 phi_t margin with N = 3. Cascoded like the pfold sink so that M3p keeps its
 * current when fast and hot; when cold the cascode runs in triode, and the sink then sits near
 * the reference's own V_DS anyway.
-xmbs2 dbs2 ntail srcb vss sg13_lv_nmos w=45u l=4u ng=9
-xmbk2 icp ncas dbs2 vss sg13_lv_nmos w=45u l=4u ng=9
+xmbs2 dbs2 ntail srcb vss sg13_lv_nmos w=35u l=4u ng=7
+xmbk2 icp ncas dbs2 vss sg13_lv_nmos w=35u l=4u ng=7
 * footer at the tail footer's current density, 30 uA
 xmfb srcb pdb vss vss sg13_lv_nmos w=5u l=0.13u
 
 * pmos reference, one folding-source unit at 10 uA, under a minimum-length header
 xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xmbp pfold pfold vddb vdd sg13_lv_pmos w=256u l=2.5u ng=32
-* M3n stack source, 25 of the unit's 32 fingers for 7.8 uA (k = 1.28), which lands V_D1 of
-* the nmos stack on the method's margin with N = 3
-xmbq icn pfold vddb vdd sg13_lv_pmos w=200u l=2.5u ng=25
+* M3n stack source, 20 of the unit's 32 fingers for 6.3 uA (k = 1.34 on the 8.4 uA branch), which
+* lands V_D1 of the nmos stack on the method's 4 phi_t margin with N = 3
+xmbq icn pfold vddb vdd sg13_lv_pmos w=160u l=2.5u ng=20
 
 * output sink gate, filtered against kickback from vout
 xrs ntail nsink vss rhigh w=0.5u l=7.5u b=0

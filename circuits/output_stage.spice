@@ -2,7 +2,7 @@
 .subckt output_stage vdd vss out1 vout nsink pd_buf pdb
 * header, under 10 mV at 380 uA
 xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
-* M6 short for its threshold, V_SG of 0.57 V at slow and 0.47 V at fast_hot, which centres
+* M6 short for its threshold, V_SG of 0.57 V at slow and 0.47 V at fast_hot, which centers
 * out1 between the two stacks at 1.08 V and 125 C, 5 um fingers
 xm6 vout out1 src6 vdd sg13_lv_pmos w=75u l=0.2u ng=15
 * sink, half the reference length to keep its gate load down, 28 units of W/L

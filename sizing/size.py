@@ -1,15 +1,18 @@
 import argparse
+import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from sizing import acm
+from sizing.stacks import SERIES, Stacks, Unit
 from sizing.devices import load
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DESIGN_CORNER = "tt"
 A = 20
-MARGIN_PHIT = 5
+MARGIN_PHIT = 4
 
 
 @dataclass(frozen=True)
@@ -43,7 +46,8 @@ class Stack:
 # budgets: first stage 80 uA, output stage 380 uA, bias 40 uA
 REFERENCE = 10e-6
 TAIL = 60e-6
-FOLDING = 40e-6
+# each folding-source unit gives 9.6 uA at its 0.24 V drain against 10 uA in the reference diode (headroom, tt)
+FOLDING = 38.4e-6
 BRANCH = FOLDING - TAIL / 2
 SINK = 28 * REFERENCE
 DIVIDER = 100e-6
@@ -57,23 +61,28 @@ FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32
                         "2560 um2 a side for flicker, i_f near 2 for headroom")
 PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 12, BRANCH,
                       "weak inversion for a low V_DSsat")
-MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 2, BRANCH,
-                "i_f near 8 so the diode keeps its V_DS when fast and hot")
-NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 4, 2, 1, 8, BRANCH,
-                      "output side only, the input side is a plain diode")
+MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 4, BRANCH,
+                "i_f near 4, a lower V_D1 while the plain diode keeps its V_DS when fast and hot")
+NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 8, 4, 1, 16, BRANCH,
+                      "output side only, long for gm/gds, the input side is a plain diode")
 
+# diode feeds of 7/10 and 20/32 of a reference unit put V_D1 on the margin with N = 3
 STACKS = (
-    Stack("pmos", FOLDING_SOURCE, PMOS_CASCODE, "folded_cascode", "xm3p", REFERENCE),
-    Stack("nmos", MIRROR, NMOS_CASCODE, "folded_cascode", "xm3n", REFERENCE),
+    Stack("pmos", FOLDING_SOURCE, PMOS_CASCODE, "folded_cascode", "xm3p", 0.7 * REFERENCE),
+    Stack("nmos", MIRROR, NMOS_CASCODE, "folded_cascode", "xm3n", 20 / 32 * REFERENCE),
 )
 
 DEVICES = (
     INPUT_PAIR, TAIL_SOURCE, FOLDING_SOURCE, PMOS_CASCODE, MIRROR, NMOS_CASCODE,
-    Device("bias", ("xmbd", "xmbc", "xmbs1", "xmbk1", "xmbs2", "xmbk2"), NMOS, 50, 4, 10, 1, REFERENCE,
+    Device("bias", ("xmbd", "xmbc", "xmbs1", "xmbk1"), NMOS, 50, 4, 10, 1, REFERENCE,
            "one tail unit at the reference current"),
-    Device("bias", ("xmbp", "xmbq"), PMOS, 256, 2.5, 32, 1, REFERENCE,
+    Device("bias", ("xmbs2", "xmbk2"), NMOS, 35, 4, 7, 1, 0.7 * REFERENCE,
+           "seven fingers of the tail unit, the M3p feed"),
+    Device("bias", ("xmbp",), PMOS, 256, 2.5, 32, 1, REFERENCE,
            "one folding-source unit at the reference current"),
-    Device("output_stage", ("xm6",), PMOS, 80, 0.2, 16, 1, OUTPUT,
+    Device("bias", ("xmbq",), PMOS, 160, 2.5, 20, 1, 20 / 32 * REFERENCE,
+           "20 fingers of the folding-source unit, the M3n feed"),
+    Device("output_stage", ("xm6",), PMOS, 75, 0.2, 15, 1, OUTPUT,
            "short for its threshold, V_SG inside the out1 window"),
     Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, SINK,
            "28 reference units of W/L at half their length, for a lighter gate load"),
@@ -112,24 +121,76 @@ def solve_stack(tables, stack, corner=DESIGN_CORNER):
     return acm.size_diode(i_f1, i_f2, A, MARGIN_PHIT, M=stack.cascode.units, k=k, phi_t=phi_t)
 
 
-def diode_device(tables, stack):
-    N = solve_stack(tables, stack).N
+def cascode_units():
+    return {stack.name: Unit(stack.cascode.device, stack.cascode.w, stack.cascode.l, stack.cascode.ng)
+            for stack in STACKS}
+
+
+def target_drain_voltage(tables, stack, corner=DESIGN_CORNER):
+    """V_DSsat1 plus the margin, in V, as equation 11 and the method set it."""
+    phi_t = tables.acm(stack.cascode.device, corner, stack.cascode.l).phi_t
+    return (acm.vdssat(inversion(tables, stack.cascoded, corner), A) + MARGIN_PHIT) * phi_t
+
+
+def built_stack(tables, stacks, stack, corner=DESIGN_CORNER):
+    """Fewest series units whose diode, as swept, puts V_D1 on the margin at the budgeted currents."""
+    target = target_drain_voltage(tables, stack, corner)
+    for count in SERIES:
+        vd1 = stacks.drain_voltage(corner, stack.name, count, stack.diode_current,
+                                   stack.cascode.current / stack.cascode.units)
+        if vd1 >= target:
+            return count, vd1
+    raise acm.InputError(f"{stack.name}: no stack of up to {SERIES[-1]} units reaches {target:.3f} V")
+
+
+def diode_device(tables, stacks, stack):
+    N, _ = built_stack(tables, stacks, stack)
     unit = stack.cascode
     return Device(stack.diode_block, (stack.diode_prefix,), unit.device, unit.w, unit.l, unit.ng, N,
                   stack.diode_current, f"N series units of the {stack.cascode.names[0]} unit")
 
 
-def design(tables):
-    """Every sized device, with the M3 diodes solved from the tables."""
-    return DEVICES + tuple(diode_device(tables, stack) for stack in STACKS) + SWITCHES
+def design(tables, stacks):
+    """Every sized device, with the M3 diodes solved from the swept stacks."""
+    return DEVICES + tuple(diode_device(tables, stacks, stack) for stack in STACKS) + SWITCHES
 
 
-def report(tables, out=sys.stdout):
+SIMULATED = ("vd1_{}_v", "foot_{}_v", "diode_{}_ua", "branch_{}_ua")
+CASCODE_DRAIN = {"pmos": "vsd_m2p_v", "nmos": "vds_m2n_v"}
+
+
+def simulated(folder, corner):
+    """Per stack V_D1, foot, diode and branch currents printed by the headroom testbench at corner."""
+    logs = sorted(Path(folder, corner).rglob("run.log"))
+    if len(logs) != 1:
+        raise acm.InputError(f"expected one headroom run.log under {Path(folder, corner)}, found {len(logs)}")
+    printed = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            printed[match.group(1)] = match.group(2)
+    found = {}
+    for stack in STACKS:
+        values = []
+        for name in [pattern.format(stack.name) for pattern in SIMULATED] + [CASCODE_DRAIN[stack.name]]:
+            if name not in printed:
+                raise acm.InputError(f"{logs[0]}: {name} is not printed")
+            try:
+                values.append(acm.number(name, float(printed[name])))
+            except ValueError:
+                raise acm.InputError(f"{logs[0]}: {name} = {printed[name]} is not a number") from None
+        vd1, foot, diode, branch, drain = values
+        found[stack.name] = {"vd1": vd1, "foot": foot, "diode": diode * 1e-6,
+                             "unit": branch * 1e-6 / stack.cascode.units, "drain": drain}
+    return found
+
+
+def report(tables, stacks, headroom=None, out=sys.stdout):
     print(f"device sizes at {DESIGN_CORNER}, widths and lengths in um", file=out)
     print(f"{'block':15s} {'instances':22s} {'w':>7s} {'l':>5s} {'ng':>4s} {'units':>5s} "
           f"{'I (uA)':>7s} {'i_f':>7s}  reason", file=out)
     diodes = {stack.diode_prefix for stack in STACKS}
-    for device in design(tables):
+    for device in design(tables, stacks):
         if device.names[0] in diodes:
             # N series units have N times the unit's inversion level
             level = device.units * tables.inversion_level(device.device, DESIGN_CORNER, device.w, device.l,
@@ -143,16 +204,28 @@ def report(tables, out=sys.stdout):
     print(f"\nACM cascode bias, A = {A}, margin {MARGIN_PHIT} phi_t", file=out)
     for stack in STACKS:
         solved = solve_stack(tables, stack)
-        print(f"  {stack.name}: M = {stack.cascode.units}, N = {solved.N} (solved {solved.i_f3_solved:.1f}, "
-              f"built {solved.i_f3:.1f}), V_DSsat1 {solved.vdssat1_phit:.2f} phi_t, "
-              f"V_D1 {solved.vd1_phit:.2f} phi_t = {solved.vd1:.3f} V", file=out)
+        N, vd1 = built_stack(tables, stacks, stack)
+        k = stack.cascode.current / stack.diode_current
+        print(f"  {stack.name}: M = {stack.cascode.units}, k = {k:.2f}, N = {N} from the swept stacks "
+              f"(V_D1 {vd1:.3f} V against {target_drain_voltage(tables, stack):.3f} V); equation 17 with "
+              f"the unit's parameters gives N = {solved.N} (solved i_f3 {solved.i_f3_solved:.1f}, "
+              f"built {solved.i_f3:.1f})", file=out)
+        print(f"    {'corner':10s} {'target':>7s} {'eq. 17':>7s} {'swept':>7s} {'as run':>7s} {'run':>7s} "
+              f"{'error':>7s}   V_D1 in V; 'as run' takes the currents, foot and M2's V_DS of the headroom run", file=out)
         for corner in tables.corners:
             i_f2 = inversion(tables, stack.cascode, corner)
-            k = stack.cascode.current / stack.diode_current
-            _, vd1_phit = acm.diode(i_f2, solved.N, stack.cascode.units, k)
+            _, vd1_phit = acm.diode(i_f2, N, stack.cascode.units, k)
             phi_t = tables.acm(stack.cascode.device, corner, stack.cascode.l).phi_t
-            print(f"    {corner:10s} i_f1 {inversion(tables, stack.cascoded, corner):6.2f}  "
-                  f"i_f2 {i_f2:6.2f}  V_D1 {vd1_phit * phi_t:.3f} V", file=out)
+            swept = stacks.drain_voltage(corner, stack.name, N, stack.diode_current,
+                                         stack.cascode.current / stack.cascode.units)
+            line = (f"    {corner:10s} {target_drain_voltage(tables, stack, corner):7.3f} {vd1_phit * phi_t:7.3f} "
+                    f"{swept:7.3f}")
+            if headroom is not None:
+                run = simulated(headroom, corner)[stack.name]
+                predicted = stacks.drain_voltage(corner, stack.name, N, run["diode"], run["unit"], run["foot"],
+                                                 run["drain"])
+                line += f" {predicted:7.3f} {run['vd1']:7.3f} {100 * (predicted / run['vd1'] - 1):+6.1f}%"
+            print(line, file=out)
 
     print("", file=out)
     m6 = next(device for device in DEVICES if device.names == ("xm6",))
@@ -162,8 +235,9 @@ def report(tables, out=sys.stdout):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print every device size of the buffer")
     parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--headroom", help="folder of headroom runs, one subfolder a corner, for V_D1 as run")
     args = parser.parse_args(argv)
-    report(load(args.tables))
+    report(load(args.tables), Stacks(args.tables), args.headroom)
 
 
 if __name__ == "__main__":

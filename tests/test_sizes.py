@@ -5,6 +5,7 @@ import pytest
 
 from sizing import size
 from sizing.devices import load
+from sizing.stacks import Stacks
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -42,7 +43,7 @@ def members(found, name, units):
 
 @pytest.fixture(scope="module")
 def design():
-    return size.design(load(TABLES))
+    return size.design(load(TABLES), Stacks(TABLES))
 
 
 def test_every_sized_device_is_in_the_netlists(design):

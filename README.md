@@ -11,7 +11,7 @@ drives a PMOS common-source stage compensated by Cc and Rz. Every cascode gate i
 diode-connected transistor of N series unit devices against cascode devices of M parallel
 units, sized by the ACM cascode bias method (P. Aguirre and F. Silveira, "Bias Circuit Design
 for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 3 and 4) with A = 20 and a margin
-of 5 thermal voltages. `sizing/acm.py` solves the method's design equation, and
+of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
 `sizing/size.py` prints every device size from gm/ID tables made in ngspice.
 
 ```
