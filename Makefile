@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
 
-.PHONY: all tables size test sim headroom powerdown_paths signoff ci pending clean
+.PHONY: all tables size test layout rules sim headroom powerdown_paths signoff ci pending clean
 
 all: size
 
@@ -16,6 +17,13 @@ size: tables
 
 test: tables
 	$(PYTHON) -m pytest tests -q
+
+# the kit's PCells need the klayout module, which $(PYTHON_EXE) has
+layout:
+	$(PYTHON_EXE) layout/folded_cascode.py
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/folded_cascode.gds
 
 sim:
 	@mkdir -p build
@@ -49,7 +57,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-ci: size test sim headroom signoff pending
+ci: size test layout rules sim headroom signoff pending
 
 clean:
 	rm -rf build
