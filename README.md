@@ -82,6 +82,7 @@ the specification's logic testbench, reset test, slack rows and logic fault do n
 | `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), and the Python measurements that they call |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver and the sizing report |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
+| `layout/` | The layout scripts, and `rules.py`, which measures two of the kit's rules on a GDS |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The design review table and the design notes |
 
@@ -95,7 +96,8 @@ make ci
 ```
 
 The first command installs the system and Python packages. The second builds the gm/ID
-tables, prints the sizing report, runs the tests (`make test`, pytest), runs the function
+tables, prints the sizing report, runs the tests (`make test`, pytest), draws the folded
+cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`), runs the function
 testbench at tt (`make sim`, the main job, which prints vout), prints the headroom testbench at
 every corner (`make headroom`), runs `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall time. In a
@@ -106,9 +108,46 @@ with pd high and prints the current of each leakage path where it leaves vdd or 
 and the share of the power-down current that the named paths carry. It fails when that share
 is under 90 %.
 
+## Layout rules
+
+`layout/rules.py` measures two of the kit's rules on a GDS, in addition to the kit's DRC that
+signoff runs. It is run with `$PYTHON_EXE`, which has the klayout module:
+
+```
+$PYTHON_EXE layout/rules.py build/gds/folded_cascode.gds [TOP_CELL]
+```
+
+The top cell is the one named as the file unless another is given, and it is flattened. The
+substrate is what lies outside NWell and PWell:block. N+ active is Activ outside pSD and
+nSD:block, and a substrate tie is Activ inside pSD.
+
+| Rule | Layers | Requirement |
+| --- | --- | --- |
+| LU.b | Activ, pSD, nSD:block, NWell, PWell:block | Every part of N+ active in the substrate lies within 20 um of a substrate tie |
+| M1.e | Metal1 | 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um beside a line wider than 0.39 um over a run above 1 um |
+| M1.f to M5.f | Metal1 to Metal5 | 0.6 um beside a line wider than 10 um over a run above 10 um |
+| TM2.bR | TopMetal2 | 5 um beside a line wider than 5 um over a run above 50 um |
+
+One line is printed per rule. For LU.b it gives the largest distance from N+ active to its
+nearest tie, which may read up to 4 nm long at 20 um because the tie is grown by a polygon
+inside the circle. For each spacing rule it gives the smallest space beside a wide line over a long enough
+run, up to five times the rule, or states that no line is wide enough. Each violation is listed
+with its place. The exit code is 0 when every rule passes, 1 on a violation and 2 when the
+layout cannot be checked (a missing, empty or unreadable file, no such top cell, or no N+
+active or no tie in the substrate).
+
+Two 0.4 um Metal1 lines 0.215 um apart pass the metal1 table of the kit's KLayout deck, whose
+shielded separation check lets the edge of one wide line hide the other. This script checks
+with shielding off and flags them, and the same holds for every spacing rule above.
+
+The tests in `tests/test_rules.py` first run `tests/cases/make_rules_cases.py`, which writes
+small layouts of known answer into `tests/cases/rules/`. These GDS files are not committed.
+
 ## Tools
 
 ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-numpy and pytest, GNU make and patch, and `signoff`, the sign-off command of this machine. Only
-the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending`.
+numpy, pytest and gdstk, `$PYTHON_EXE` with the klayout module and gdstk, GNU make and patch,
+and `signoff`, the sign-off command of this machine. Only the last line SIGNOFF PASS of
+`signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
