@@ -137,9 +137,10 @@ with its place. The exit code is 0 when every rule passes, 1 on a violation and 
 layout cannot be checked (a missing, empty or unreadable file, no such top cell, or no N+
 active or no tie in the substrate).
 
-Two 0.4 um Metal1 lines 0.215 um apart pass the metal1 table of the kit's KLayout deck, whose
-shielded separation check lets the edge of one wide line hide the other. This script checks
-with shielding off and flags them, and the same holds for every spacing rule above.
+Two 0.4 um Metal1 lines 0.215 um apart, or two 10.5 um Metal2 lines 0.595 um apart, pass the
+metal1 and metaln tables of the kit's KLayout deck. Its separation check is shielded, and the
+edge of one wide line then hides the other. The deck's rules for the upper metals and
+TopMetal2 are written the same way. This script checks with shielding off and flags such pairs.
 
 The tests in `tests/test_rules.py` first run `tests/cases/make_rules_cases.py`, which writes
 small layouts of known answer into `tests/cases/rules/`. These GDS files are not committed.
