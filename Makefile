@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
+CROSSING_BENCHES := function openloop loop noise settle wakeup powerdown
 
-.PHONY: all tables size test sim headroom powerdown_paths signoff ci pending clean
+.PHONY: all tables size test sim headroom powerdown_paths crossings signoff ci pending clean
 
 all: size
 
@@ -39,6 +40,17 @@ powerdown_paths:
 	@head -n 1 build/powerdown_paths.log
 	@grep -q 'named_share_pct=' build/powerdown_paths.log || { \
 		echo "powerdown_paths: no named_share_pct"; cat build/powerdown_paths/spec/powerdown_paths/*/post.log; exit 1; }
+
+# not part of CI
+# the powerdown row keeps its own temp=125, so the cold crossings run it at 125 C too
+crossings:
+	@mkdir -p build
+	@corners=$$($(PYTHON) crossings/table.py crossings/crossings.toml --names) || exit 1; \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corners --samples 0 -j 3 --out build/crossings \
+			> build/crossings.log; \
+		status=$$?; [ $$status -eq 0 ] || echo "crossings: signoff sim failed, see build/crossings.log" >&2; \
+		$(PYTHON) crossings/table.py crossings/crossings.toml build/crossings/spec/values.csv || status=1; \
+		exit $$status
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
