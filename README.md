@@ -82,6 +82,7 @@ the specification's logic testbench, reset test, slack rows and logic fault do n
 | `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), and the Python measurements that they call |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver and the sizing report |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
+| `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The design review table and the design notes |
 
@@ -105,6 +106,15 @@ clean clone on 8 cores it took 100 s.
 with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
 and the share of the power-down current that the named paths carry. It fails when that share
 is under 90 %.
+
+`make crossings` is not part of CI either. It runs the function, openloop, loop, noise, settle,
+wakeup and powerdown testbenches once at each corner of `crossings/crossings.toml` on three
+cores. Those corners cross ss and ff transistors with the opposite passives at 1.08 V and both
+temperature ends, tt transistors with each passive corner, ss with wcs passives at 1.32 V and
+125 C, and the skewed sf and fs transistors with both passive corners at 1.08 V and both
+temperature ends. `crossings/table.py` then prints one reStructuredText table with every figure
+judged against its row. The powerdown row keeps its own temperature of 125 C at every crossing.
+The target fails when a value is missing or unreadable and when any value misses its row.
 
 ## Tools
 
