@@ -83,6 +83,7 @@ the specification's logic testbench, reset test, slack rows and logic fault do n
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver and the sizing report |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
 | `layout/` | The layout scripts, and `rules.py`, which measures two of the kit's rules on a GDS |
+| `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The design review table and the design notes |
 
@@ -144,6 +145,14 @@ TopMetal2 are written the same way. This script checks with shielding off and fl
 
 The tests in `tests/test_rules.py` first run `tests/cases/make_rules_cases.py`, which writes
 small layouts of known answer into `tests/cases/rules/`. These GDS files are not committed.
+`make crossings` is not part of CI either. It runs the function, openloop, loop, noise, settle,
+wakeup and powerdown testbenches once at each corner of `crossings/crossings.toml` on three
+cores. Those corners cross ss and ff transistors with the opposite passives at 1.08 V and both
+temperature ends, tt transistors with each passive corner, ss with wcs passives at 1.32 V and
+125 C, and the skewed sf and fs transistors with both passive corners at 1.08 V and both
+temperature ends. `crossings/table.py` then prints one reStructuredText table with every figure
+judged against its row. The powerdown row keeps its own temperature of 125 C at every crossing.
+The target fails when a value is missing or unreadable and when any value misses its row.
 
 ## Tools
 
