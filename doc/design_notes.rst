@@ -72,3 +72,73 @@ With Rz near 2/gm6 (500 Ohm) the phase margin was 52.6 degrees at fast. The fold
 against a crossover of 8 MHz. Rz of 1.5 kOhm moves the compensation zero to about 10 MHz, where
 it offsets them. In the whole ``signoff run`` the phase margin is 70.5 degrees at worst (fast_hot)
 and the gain margin 17.8 dB at worst (slow_cold). A lead capacitor across Rf gained only 0.5 degree and was left out.
+
+DC gain standing on 0.1 V of out1 window
+----------------------------------------
+
+In the first cut the open-loop gain was 71.3 dB at fast_hot and 71.6 dB at slow, and 70.2 dB
+with ss transistors against bcs resistors. At 1.08 V and 125 C the out1 window between the two
+stacks was about 0.17 V, while V_SG6 moves about 0.1 V from ss to ff, so M2n came near triode at
+slow and M2p at fast_hot. The aim was 73 dB at every corner and crossing, and every cascoded and
+cascode device 50 mV or more above the V_DSsat that the kit's PSP model reports (``vdss``), as the
+headroom testbench prints them. The attempts, each judged with ``signoff sim`` on the schematic
+at the five corners:
+
+#. M1n went from two units a side (i_f near 8) to four (i_f near 4), which lowers its V_DSsat
+   and so the V_D1 that the NMOS stack must give. M2n went from eight units of 4 um by 2 um to
+   sixteen of 8 um by 4 um, because the short unit's gm/gds of about 25 set the first stage's
+   gain at slow, and M3n became three of the new unit with a 7.8 uA feed. The longer M2n cost
+   about 4 degrees of phase margin, which an Rz of 2.1 kOhm in place of 1.5 kOhm won back, and
+   M6 was narrowed from 80 um to 75 um. DC gain came to 73.5 dB at fast_hot and 75.6 dB at slow,
+   with phase margin 70.9 degrees. The margins were still short: M2n 26 mV at slow and M2p
+   43 mV at fast_hot.
+#. M6 at the minimum length of 0.13 um, for a lower V_SG6 at slow, was tried and gave a lower
+   gain at fast_hot, where M6 already runs with V_SD under its V_DSsat at 1.08 V and 125 C.
+#. The method's margin went from 5 to 4 phi_t, with the diode feeds lowered to match at N = 3:
+   7 uA for the M3p stack (seven fingers of the tail unit) and 6.3 uA for the M3n stack (20 of
+   the 32 fingers of the folding-source unit). The margin in phi_t is worth 171 mV at 125 C but
+   only 100 mV at -40 C, and both stacks had 145 mV or more to spare when hot. Lowering V_D1 by
+   about one phi_t gives the hot corners 30 to 35 mV more out1 window and costs the cold
+   corners about 20 mV. Every margin is now 55 mV or more at both input levels of the headroom
+   testbench (M2n 58 mV at slow, M1n 72 mV at slow_cold, M2p 76 mV at fast_hot and 55 mV there
+   with 0.5 V input), and DC gain is 76.0 dB at fast_hot, its worst corner.
+
+The run of all rows at the five corners after the third attempt gave phase margin 71.0 degrees
+(fast_hot), gain margin 19.7 dB (slow_cold), noise 16.26 uVrms (slow), settling 579 ns (slow),
+wake-up 1.95 us (slow_cold) and power-down current 0.815 uA (fast at 125 C).
+
+Settling lost to Rz
+-------------------
+
+Settling at slow rose from 563 ns in the first cut to 582 ns with the first attempt above, and
+stands at 579 ns. With the first cut's output stage (M6 of 80 um, Rz of 1.5 kOhm) the same
+circuit settles in 560 ns, so the loss comes from the larger Rz, which the phase margin at
+fast_hot needs. Three attempts to win both back, at slow, fast and fast_hot:
+
+#. Rz of 1.65 and 1.85 kOhm: settling 569 and 573 ns, phase margin 66.1 and 68.6 degrees.
+#. M2n and M3n of 6 um by 3 um, for less capacitance on mir_out: phase margin up 2.2 degrees,
+   settling unchanged at 580 ns; with Rz of 1.65 kOhm, 570 ns and 68.1 degrees.
+#. M2n and M3n of 4 um by 2 um, sixteen of them: with Rz of 1.5 and 1.35 kOhm, settling 569 and
+   566 ns, phase margin 68.4 and 66.9 degrees.
+
+None keeps both the first cut's 70.5 degrees and its 563 ns, so the design keeps Rz of
+2.1 kOhm, and settling keeps 421 ns of margin against the first cut's 437 ns. The case stands
+in ``signoff/pending``.
+
+The sizer's V_D1
+----------------
+
+In the first cut the sizer's V_D1 was 6 to 19 % under the simulated one, because it took the
+unit's ACM parameters for a series stack whose inner units work near V_DS = 0, and the budgeted
+currents. ``sizing/stacks.py`` now sweeps each stack of N series units as it is built, and each
+cascode unit with its source raised by 0.1 to 0.4 V at V_DS of 0.2 and 0.5 V, and extracts the
+ACM parameters of each. The first comparison with the headroom runs read 12 to 17 % high on the
+NMOS side. The headroom testbench summed the current of eight M2n units out of sixteen, so the
+unit current was half the true one. With that mended, two smaller errors remained. The
+folding-source units give 9.6 uA each at their 0.24 V drain against 10 uA in the reference
+diode, so the branch carries 8.4 uA and not 10 uA, and the sizer's budget now says so. M2n's V_DS
+runs from 0.18 V at slow to 0.59 V at fast, which moved its V_GS by up to 5 mV, so the
+prediction takes M2's V_DS from the run and interpolates between the two swept drains. The
+sizing report of ``make size`` now puts the predicted and simulated V_D1 side by side, within
+2.3 % at every corner (largest -2.3 %, PMOS at fast_hot before the third attempt above; -1.8 %
+after it).
