@@ -40,7 +40,7 @@ drawn. The last column names the testbench or run that covers it.
      - serious
      - M6 is sized from a V_SG table at every corner, short (0.2 um) for its threshold. The
        corner ff, 1.08 V, 125 C is a CI corner (fast_hot). The sizer uses A = 20 with the
-       5 phi_t margin.
+       4 phi_t margin (5 phi_t before R10).
      - dc_gain row at slow and fast_hot, and the headroom testbench, which prints V_SG6, out1 and both stacks
    * - R4
      - A cascode on the input side of the NMOS mirror needs V_GS(M1n) above V_D1 + V_DSsat(M2n),
@@ -85,3 +85,59 @@ drawn. The last column names the testbench or run that covers it.
      - moderate
      - The tail runs in moderate inversion and the headroom table is printed at 0.5 V input too.
      - settling row at slow_cold, and the headroom testbench at 0.5 V input
+   * - R10
+     - DC gain of 71.3 dB at fast_hot, 71.6 dB at slow and 70.2 dB with ss transistors against
+       bcs resistors, on an out1 window of about 0.1 V at 1.08 V and 125 C while V_SG6 moves
+       0.1 V across process.
+     - serious
+     - M1n at i_f near 4, M2n of sixteen 8 um by 4 um units, Rz of 2.1 kOhm, and the method's
+       margin at 4 phi_t with lower diode feeds. Every cascoded and cascode device keeps 55 mV
+       or more above its V_DSsat at every corner, and the DC gain is 76 dB or more.
+     - dc_gain row on the extracted stage, ``make crossings``, and the headroom testbench
+       (``make headroom``, a schematic run), which prints each margin
+   * - R11
+     - The sizer's V_D1 was 6 to 19 % under the simulated one.
+     - serious
+     - ``sizing/stacks.py`` sweeps each series stack as built and each cascode unit with a
+       raised source, and the prediction takes the branch currents, foot and V_DS of the
+       headroom run.
+     - sizing report of ``make size``, and the test that holds the two within 3 % at tt
+   * - R12
+     - A 150 mV output step overshot 11 % at fast with 71.7 degrees of phase margin, which
+       suggested slewing rather than the linear loop.
+     - moderate
+     - The settle testbench prints the overshoot of the 150 mV steps and of 10 mV steps.
+     - settle testbench, on the extracted stage in the whole ``signoff run``
+   * - R13
+     - Power-down current of 0.85 uA against 1 uA at fast and 125 C, 0.27 uA of it in paths
+       that were not named.
+     - moderate
+     - The powerdown row is taken from pin currents alone. A schematic testbench,
+       ``powerdown_paths``, names paths that carry 90 % or more of the current and fails
+       otherwise.
+     - powerdown_current row on the extracted stage, and ``make powerdown_paths``
+   * - R14
+     - Once drawn, the stage's devices are renamed in the simulated netlist, so device probes
+       void a run.
+     - serious
+     - Testbenches that rows use probe nets and pin currents only. Per-device figures come from
+       the headroom and powerdown_paths testbenches, run with ``--schematic``.
+     - the whole ``signoff run`` with the extracted stage
+   * - R15
+     - A circuit fault patched into a drawn block's schematic changes only LVS.
+     - serious
+     - The layout fault patches the layout script, and the GDS is drawn again before LVS. A
+       fault that moves a model figure must sit in a block that stays schematic.
+     - the faults check of the analog configuration
+   * - R16
+     - Tie rings alone leave the middle NMOS rows 25 to 30 um from a substrate tie.
+     - serious
+     - Substrate-tie rows between the NMOS groups and n-well tie rows in the PMOS region.
+     - drc check, and ``layout/rules.py`` on the built GDS
+   * - R17
+     - Extraction adds wiring capacitance on the folding nodes, and a shared diffusion's area
+       written once may be recomputed as an isolated finger.
+     - moderate
+     - ``as`` and ``ad`` are checked on one extracted unit, and the phase margin is judged on
+       the extracted stage.
+     - phase_margin row on the extracted stage, and the design notes' extraction entry
