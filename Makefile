@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
 CROSSING_BENCHES := function openloop loop noise settle wakeup powerdown
 
-.PHONY: all tables size test layout rules sim headroom powerdown_paths crossings signoff ci pending clean
+.PHONY: all tables size test layout rules picture sim headroom powerdown_paths crossings signoff ci pending clean
 
 all: size
 
@@ -29,6 +29,9 @@ layout:
 
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/gds/folded_cascode.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/gds/folded_cascode.gds doc/folded_cascode.png
 
 sim:
 	@mkdir -p build
@@ -64,7 +67,7 @@ crossings:
 		$(PYTHON) crossings/table.py crossings/crossings.toml build/crossings/spec/values.csv || status=1; \
 		exit $$status
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -110,14 +110,4 @@ xm2n16 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
 xm3n1 icn icn s3n1 vss sg13_lv_nmos w=8u l=4u
 xm3n2 s3n1 icn s3n2 vss sg13_lv_nmos w=8u l=4u
 xm3n3 s3n2 icn foot_mir vss sg13_lv_nmos w=8u l=4u
-
-* estimated wire loads
-xcw_fn fold_n vss cparasitic c=30f
-xcw_fp fold_p vss cparasitic c=30f
-xcw_o1 out1 vss cparasitic c=20f
-xcw_mi mir_in vss cparasitic c=20f
-xcw_mo mir_out vss cparasitic c=10f
-xcw_t tail vss cparasitic c=20f
-xcw_cp icp vss cparasitic c=10f
-xcw_cn icn vss cparasitic c=10f
 .ends folded_cascode
