@@ -11,9 +11,10 @@ sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/so
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+SCHEMATIC = Path("circuits/folded_cascode.spice")
 OUTPUT = Path("build/gds/folded_cascode.gds")
 
-# schematic units: kind, w, l, ng, and the pieces that draw one unit in parallel
+# schematic units: kind, w, l, ng, and the pieces drawn in parallel for one unit
 UNITS = {
     "input": ("nmos", 20, 2, 4, 1),
     "tail": ("nmos", 50, 4, 10, 1),
@@ -25,22 +26,20 @@ UNITS = {
     "m2p": ("pmos", 8, 1, 2, 1),
 }
 
-# unit counts, a side for the matched pairs
+# unit counts, a side for the matched pairs; M3 stacks use the M2 unit
 COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 3, "m1n": 2, "m2n": 8, "m3n": 4}
 
-# array shapes
 INPUT_ROWS = 2
 M1P_COLUMNS = 4
 TAIL_PER_ROW = 2
 ROWS_PER_TIE = 2
 
-PORTS = ["vdd", "vss", "inp", "inn", "out1", "ntail", "pfold", "icn", "icp", "pd_buf", "pdb"]
 RAIL = {"nmos": "vss", "pmos": "vdd"}
 
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
 VIA = {1: (19, 0), 2: (29, 0)}
-TEXT = {2: (10, 25), 3: (30, 25)}
+LABEL = (30, 25)
 
 GRID = 0.005
 CONT_SIZE, CONT_PITCH = 0.16, 0.36
@@ -48,26 +47,27 @@ VIA_SIZE, VIA_PITCH = 0.19, 0.5
 PAD = 0.29
 TRACK, TRACK_PITCH = 0.3, 0.6
 TRUNK_PITCH = 0.8
-GATE_Y = -0.35
-SOURCE_Y = 0.45
-DEVICE_GAP = 0.6
-ROW_GAP = 0.8
-TIE_HEIGHT = 0.8
-RAIL_HEIGHT = 1.6
-RAIL_WIDTH = 3.0
-REGION_GAP = 3.0
+GATE_Y, SOURCE_Y = -0.35, 0.45
+DEVICE_GAP, ROW_GAP, REGION_GAP = 0.6, 0.8, 3.0
+TIE_HEIGHT, RAIL_HEIGHT, RAIL_WIDTH = 0.8, 1.6, 3.0
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def ports():
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "folded_cascode"]:
+            return words[2:]
+    raise SystemExit(f"{SCHEMATIC}: no .subckt folded_cascode line")
+
+
 class Layout:
     def __init__(self):
         self.library = gdstk.Library("folded_cascode", unit=1e-6, precision=1e-9)
-        self.top = gdstk.Cell("folded_cascode")
-        self.library.add(self.top)
-        self.pieces = {}
+        self.top = self.library.new_cell("folded_cascode")
         self.tracks = {}
         self.centroids = {}
 
@@ -78,16 +78,44 @@ class Layout:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def via1(self, x, y):
+    def via1(self, net, x, y):
         self.square(VIA[1], x, y, VIA_SIZE)
         self.square(METAL[1], x, y, PAD)
-
-    def track(self, net, y, x):
         self.tracks.setdefault((net, snap(y)), []).append(snap(x))
 
+    def contacts(self, start, end, place):
+        count = int((end - start - 0.3) / CONT_PITCH) + 1
+        for i in range(count):
+            self.square(CONT, *place((start + end) / 2 + (i - (count - 1) / 2) * CONT_PITCH), CONT_SIZE)
 
-def draw_pcells(variants):
-    """Draws each device variant from the kit's PCells, one at a time, and reads it back."""
+    def label(self, net, x, y):
+        self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
+
+
+class Piece:
+    def __init__(self, kind, cell):
+        self.kind, self.cell = kind, cell
+        boxes = {layer: [] for layer in (ACTIV, METAL[1], GATPOLY)}
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) in boxes:
+                boxes[polygon.layer, polygon.datatype].append(polygon.bounding_box())
+        self.width = max(box[1][0] for box in boxes[ACTIV])
+        self.height = max(box[1][1] for box in boxes[ACTIV])
+        self.stripes = sorted({snap((box[0][0] + box[1][0]) / 2) for box in boxes[METAL[1]]})
+        self.gates = sorted({(snap(box[0][0]), snap(box[1][0])) for box in boxes[GATPOLY]})
+
+
+def variant(unit, dummy=False):
+    kind, w, l, ng, pieces = UNITS[unit]
+    if dummy:
+        w, ng, pieces = w / ng, 1, 1
+    name = f"{kind}_w{w / pieces:g}_l{l:g}_ng{ng // pieces}".replace(".", "p")
+    return name, (kind, w / pieces, l, ng // pieces)
+
+
+def draw_pcells():
+    """Draws each device variant with the kit's PCells, one at a time, and reads it back."""
+    variants = dict(variant(unit, dummy) for unit in UNITS for dummy in (False, True))
     layout = pya.Layout()
     holder = layout.create_cell("holder")
     for name, (kind, w, l, ng) in variants.items():
@@ -98,200 +126,164 @@ def draw_pcells(variants):
         path = Path(folder) / "devices.gds"
         layout.write(str(path))
         cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
-    return {name: cells[name] for name in variants}
-
-
-class Piece:
-    def __init__(self, cell, kind):
-        self.cell, self.kind = cell, kind
-        (x0, y0), (x1, y1) = filtered(cell, ACTIV).bounding_box()
-        self.width, self.height = x1 - x0, y1 - y0
-        self.stripes = sorted({snap((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2)
-                               for p in cell.polygons if (p.layer, p.datatype) == METAL[1]})
-        self.gates = sorted({(snap(p.bounding_box()[0][0]), snap(p.bounding_box()[1][0]))
-                             for p in cell.polygons if (p.layer, p.datatype) == GATPOLY})
-
-
-def filtered(cell, layer):
-    copy = gdstk.Cell("filtered")
-    copy.add(*[p for p in cell.polygons if (p.layer, p.datatype) == layer])
-    return copy
-
-
-def variant(unit, dummy=False):
-    kind, w, l, ng, pieces = UNITS[unit]
-    finger = w / ng
-    if dummy:
-        return f"{kind}_w{finger:g}_l{l:g}_ng1".replace(".", "p"), (kind, finger, l, 1)
-    return f"{kind}_w{w / pieces:g}_l{l:g}_ng{ng // pieces}".replace(".", "p"), (kind, w / pieces, l, ng // pieces)
+    return {name: Piece(variants[name][0], cells[name]) for name in variants}
 
 
 def slot(unit, drain, gate, source, side=None, group=None, pieces=None):
-    count = UNITS[unit][4] if pieces is None else pieces
-    return {"unit": unit, "nets": (drain, gate, source), "side": side, "group": group, "pieces": count}
+    return {"unit": unit, "nets": (drain, gate, source), "side": side, "group": group,
+            "pieces": UNITS[unit][4] if pieces is None else pieces, "dummy": False}
 
 
 def dummy(unit):
     rail = RAIL[UNITS[unit][0]]
-    return {"unit": unit, "nets": (rail, rail, rail), "side": None, "group": None, "pieces": 1, "dummy": True}
+    return {"unit": unit, "nets": (rail, rail, rail), "side": None, "group": None,
+            "pieces": 1, "dummy": True}
 
 
 def abba(count):
-    """Mirror-symmetric sequence of count A and count B, ABBA ABBA ... ABBA."""
     half = ["A" if i % 4 in (0, 3) else "B" for i in range(count)]
     return half + half[::-1]
 
 
-def matched_rows():
+def abba_over_baab(row, columns):
+    return ["A" if (c % 4 in (0, 3)) != (row % 2 == 1) else "B" for c in range(columns)]
+
+
+def stack(unit, count, gate, start, end, prefix, drain_first):
+    """N series units from start to end, numbered as in the schematic."""
+    nodes = [start] + [f"{prefix}{k}" for k in range(1, count)] + [end]
+    pairs = zip(nodes, nodes[1:])
+    return [slot(unit, a, gate, b) if drain_first else slot(unit, b, gate, a) for a, b in pairs]
+
+
+def arrays():
     rows = {}
 
-    # input pair, ABBA over BAAB
+    # input pair
     pair = {"A": ("fold_n", "inn", "tail"), "B": ("fold_p", "inp", "tail")}
     columns = 2 * COUNTS["input"] // INPUT_ROWS
-    rows["input"] = []
-    for r in range(INPUT_ROWS):
-        sides = ["A" if (c % 4 in (0, 3)) != (r % 2 == 1) else "B" for c in range(columns)]
-        rows["input"].append([slot("input", *pair[s], side=s, group="input") for s in sides])
+    rows["input"] = [[slot("input", *pair[s], side=s, group="input") for s in abba_over_baab(r, columns)]
+                     for r in range(INPUT_ROWS)]
 
-    # folding sources, pieces in ABBA over BAAB
+    # folding sources, piece by piece
     fold = {"A": ("fold_n", "pfold", "vdd_fold"), "B": ("fold_p", "pfold", "vdd_fold")}
     pieces = 2 * COUNTS["m1p"] * UNITS["m1p"][4]
-    rows["m1p"] = []
-    for r in range(pieces // M1P_COLUMNS):
-        sides = ["A" if (c % 4 in (0, 3)) != (r % 2 == 1) else "B" for c in range(M1P_COLUMNS)]
-        rows["m1p"].append([slot("m1p", *fold[s], side=s, group="m1p", pieces=1) for s in sides])
+    rows["m1p"] = [[slot("m1p", *fold[s], side=s, group="m1p", pieces=1)
+                    for s in abba_over_baab(r, M1P_COLUMNS)] for r in range(pieces // M1P_COLUMNS)]
 
-    # pmos cascodes with the M3p stack between their halves
+    # pmos cascodes, M3p between their halves
     cascode = {"A": ("mir_in", "icp", "fold_n"), "B": ("out1", "icp", "fold_p")}
-    sides = abba(COUNTS["m2p"])
-    stack = []
-    for k in range(1, COUNTS["m3p"] + 1):
-        drain = "icp" if k == COUNTS["m3p"] else f"s3p{k}"
-        source = "vdd_fold" if k == 1 else f"s3p{k - 1}"
-        stack.append(slot("m2p", drain, "icp", source))
-    row = [slot("m2p", *cascode[s], side=s, group="m2p") for s in sides]
-    rows["m2p"] = [row[:len(row) // 2] + stack + row[len(row) // 2:]]
+    row = [slot("m2p", *cascode[s], side=s, group="m2p") for s in abba(COUNTS["m2p"])]
+    diode = stack("m2p", COUNTS["m3p"], "icp", "vdd_fold", "icp", "s3p", drain_first=False)
+    rows["m2p"] = [row[:COUNTS["m2p"]] + diode + row[COUNTS["m2p"]:]]
 
-    # nmos mirror, ABBA in one row
+    # nmos mirror
     mirror = {"A": ("mir_in", "mir_in", "foot_mir"), "B": ("mir_out", "mir_in", "foot_mir")}
     rows["m1n"] = [[slot("m1n", *mirror[s], side=s, group="m1n") for s in abba(COUNTS["m1n"])]]
 
-    # nmos cascodes with the M3n stack in the same row
-    stack = []
-    for k in range(1, COUNTS["m3n"] + 1):
-        drain = "icn" if k == 1 else f"s3n{k - 1}"
-        source = "foot_mir" if k == COUNTS["m3n"] else f"s3n{k}"
-        stack.append(slot("m2n", drain, "icn", source))
+    # nmos cascodes, M3n in the same row
+    row = [slot("m2n", "out1", "icn", "mir_out") for _ in range(COUNTS["m2n"])]
+    diode = stack("m2n", COUNTS["m3n"], "icn", "icn", "foot_mir", "s3n", drain_first=True)
     half = COUNTS["m2n"] // 2
-    cascodes = [slot("m2n", "out1", "icn", "mir_out") for _ in range(COUNTS["m2n"])]
-    rows["m2n"] = [cascodes[:half] + stack + cascodes[half:]]
+    rows["m2n"] = [row[:half] + diode + row[half:]]
 
     # tail
-    units = [slot("tail", "tail", "ntail", "srct") for _ in range(COUNTS["tail"])]
-    rows["tail"] = [units[i:i + TAIL_PER_ROW] for i in range(0, len(units), TAIL_PER_ROW)]
+    row = [slot("tail", "tail", "ntail", "srct") for _ in range(COUNTS["tail"])]
+    rows["tail"] = [row[i:i + TAIL_PER_ROW] for i in range(0, len(row), TAIL_PER_ROW)]
+
+    # dummies at both ends, then the power-down switches outside them
+    for group in rows.values():
+        for i, row in enumerate(group):
+            group[i] = [dummy(row[0]["unit"])] + row + [dummy(row[-1]["unit"])]
+    rows["tail"][-1].append(slot("footer", "srct", "pdb", "vss"))
+    rows["m1n"][0].append(slot("footer", "foot_mir", "pdb", "vss"))
+    rows["m2p"][0].append(slot("header", "vdd_fold", "pd_buf", "vdd"))
     return rows
 
 
-def extras():
-    """Switches that sit at the end of a row, outside its dummies."""
-    return {
-        ("tail", -1): [slot("footer", "srct", "pdb", "vss")],
-        ("m1n", 0): [slot("footer", "foot_mir", "pdb", "vss")],
-        ("m2p", 0): [slot("header", "vdd_fold", "pd_buf", "vdd")],
-    }
+def row_nets(row):
+    """Source and drain tracks above the row, rail first, and gate tracks below it."""
+    sd, gates = [RAIL[UNITS[row[0]["unit"]][0]]], []
+    for item in row:
+        drain, gate, source = item["nets"]
+        sd += [net for net in (source, drain) if net not in sd]
+        if not item["dummy"] and gate not in gates:
+            gates.append(gate)
+    return sd, gates
 
 
-def draw_row(layout, cells, slots, y, x):
-    """Places one row with its active bottom at y, from x on; returns its extent and tracks."""
-    placed = []
-    for item in slots:
-        unit = item["unit"]
-        name, _ = variant(unit, item.get("dummy", False))
+def row_offset(row):
+    """Distance from the bottom of the row's metal to the bottom of its active."""
+    gates = row_nets(row)[1]
+    return max(0.55, -GATE_Y + (len(gates) - 1) * TRACK_PITCH + TRACK / 2)
+
+
+def draw_gate(layout, item, piece, px, y, gate_y):
+    bar0, bar1 = piece.gates[0][0], piece.gates[-1][1]
+    if bar1 - bar0 < 0.3:
+        bar0, bar1 = (bar0 + bar1) / 2 - 0.15, (bar0 + bar1) / 2 + 0.15
+    layout.rect(GATPOLY, px + bar0, y - 0.55, px + bar1, y - 0.15)
+    count = int((bar1 - bar0 - 0.3) / CONT_PITCH) + 1
+    first = px + (bar0 + bar1) / 2 - (count - 1) * CONT_PITCH / 2
+    layout.contacts(px + bar0, px + bar1, lambda x: (x, y + GATE_Y))
+    m0, m1 = first - 0.13, first + (count - 1) * CONT_PITCH + 0.13
+    layout.rect(METAL[1], m0, y - 0.48, m1, y - 0.22)
+    gate = item["nets"][1]
+
+    # a dummy's gate goes to its first stripe, which is on the rail
+    if item["dummy"]:
+        s = px + piece.stripes[0]
+        layout.rect(METAL[1], s - 0.08, y - 0.48, s + 0.08, y)
+        layout.rect(METAL[1], s - 0.08, y - 0.48, m0 + 0.01, y - 0.22)
+    elif gate_y[gate] == y + GATE_Y:
+        count = int((m1 - m0 - PAD) / 1.0) + 1
+        for i in range(count):
+            layout.via1(gate, (m0 + m1) / 2 + (i - (count - 1) / 2) * 1.0, y + GATE_Y)
+    else:
+        gx = snap((m0 + m1) / 2)
+        layout.rect(METAL[1], gx - PAD / 2, gate_y[gate], gx + PAD / 2, y + GATE_Y)
+        layout.via1(gate, gx, gate_y[gate])
+
+
+def draw_row(layout, pieces, row, bottom, x):
+    """Places one row above bottom from x on; returns its top and right end."""
+    y = bottom + row_offset(row)
+    sd, gates = row_nets(row)
+    sd_y = {net: y + SOURCE_Y + i * TRACK_PITCH for i, net in enumerate(sd)}
+    gate_y = {net: y + GATE_Y - i * TRACK_PITCH for i, net in enumerate(gates)}
+    start, height = x, 0.0
+    for item in row:
+        piece = pieces[variant(item["unit"], item["dummy"])[0]]
         for _ in range(item["pieces"]):
-            piece = cells[name]
             layout.top.add(gdstk.Reference(piece.cell, (snap(x), snap(y))))
-            placed.append((item, piece, x))
             if item["group"]:
                 layout.centroids.setdefault(item["group"], []).append(
                     (item["side"], x + piece.width / 2, y + piece.height / 2))
+            draw_gate(layout, item, piece, x, y, gate_y)
+
+            # stripes up to their tracks, sources on the even ones
+            drain, _, source = item["nets"]
+            for i, sx in enumerate(piece.stripes):
+                net = source if i % 2 == 0 else drain
+                if sd_y[net] + PAD / 2 > y + piece.height:
+                    layout.rect(METAL[1], x + sx - 0.08, y + piece.height - 0.01, x + sx + 0.08, sd_y[net])
+                layout.via1(net, x + sx, sd_y[net])
+            height = max(height, piece.height)
             x += piece.width + DEVICE_GAP
 
-    # one implant over the row, since the kit's own leaves notches between pieces
-    kind = placed[0][1].kind
-    if kind == "pmos":
-        height = max(piece.height for _, piece, _ in placed)
-        layout.rect(PSD, placed[0][2] - 0.18, y - 0.3, x - DEVICE_GAP + 0.18, y + height + 0.3)
-
-    # tracks, rail first
-    sd_nets, gate_nets = [RAIL[kind]], []
-    for item, _, _ in placed:
-        drain, gate, source = item["nets"]
-        for net in (source, drain):
-            if net not in sd_nets:
-                sd_nets.append(net)
-        if not item.get("dummy") and gate not in gate_nets:
-            gate_nets.append(gate)
-    sd_y = {net: y + SOURCE_Y + i * TRACK_PITCH for i, net in enumerate(sd_nets)}
-    gate_y = {net: y + GATE_Y - i * TRACK_PITCH for i, net in enumerate(gate_nets)}
-
-    for item, piece, px in placed:
-        drain, gate, source = item["nets"]
-
-        # gate bar under the fingers
-        bar0, bar1 = piece.gates[0][0], piece.gates[-1][1]
-        if bar1 - bar0 < 0.3:
-            bar0, bar1 = (bar0 + bar1) / 2 - 0.15, (bar0 + bar1) / 2 + 0.15
-        layout.rect(GATPOLY, px + bar0, y - 0.55, px + bar1, y - 0.15)
-        count = int((bar1 - bar0 - 0.3) / CONT_PITCH) + 1
-        first = px + (bar0 + bar1) / 2 - (count - 1) * CONT_PITCH / 2
-        for i in range(count):
-            layout.square(CONT, first + i * CONT_PITCH, y + GATE_Y, CONT_SIZE)
-        m0, m1 = first - 0.13, first + (count - 1) * CONT_PITCH + 0.13
-        layout.rect(METAL[1], m0, y - 0.48, m1, y - 0.22)
-
-        if item.get("dummy"):
-            s = px + piece.stripes[0]
-            layout.rect(METAL[1], s - 0.08, y - 0.48, s + 0.08, y)
-            layout.rect(METAL[1], s - 0.08, y - 0.48, m0 + 0.01, y - 0.22)
-        elif gate_y[gate] == y + GATE_Y:
-            count = int((m1 - m0 - PAD) / 1.0) + 1
-            for i in range(count):
-                gx = (m0 + m1) / 2 + (i - (count - 1) / 2) * 1.0
-                layout.via1(gx, y + GATE_Y)
-                layout.track(gate, y + GATE_Y, gx)
-        else:
-            gx = snap((m0 + m1) / 2)
-            layout.rect(METAL[1], gx - PAD / 2, gate_y[gate] - PAD / 2, gx + PAD / 2, y + GATE_Y)
-            layout.via1(gx, gate_y[gate])
-            layout.track(gate, gate_y[gate], gx)
-
-        # source and drain stripes up to their tracks
-        for i, sx in enumerate(piece.stripes):
-            net = source if i % 2 == 0 else drain
-            ty = sd_y[net]
-            if ty + PAD / 2 > y + piece.height:
-                layout.rect(METAL[1], px + sx - 0.08, y + piece.height - 0.01, px + sx + 0.08, ty)
-            layout.via1(px + sx, ty)
-            layout.track(net, ty, px + sx)
-
-    top = max(max(sd_y.values()) + TRACK / 2, y + max(p.height for _, p, _ in placed) + 0.31)
-    bottom = min(min(gate_y.values(), default=y + GATE_Y) - TRACK / 2, y - 0.55)
-    return bottom, top, x - DEVICE_GAP
-
-
-def contacts(layout, start, end, place):
-    """A contact row from start to end, centred; place maps a position to (x, y)."""
-    count = int((end - start - 0.3) / CONT_PITCH) + 1
-    for i in range(count):
-        layout.square(CONT, *place((start + end) / 2 + (i - (count - 1) / 2) * CONT_PITCH), CONT_SIZE)
+    # one implant over a pmos row, since the kit's own leave notches between pieces
+    if pieces[variant(row[0]["unit"])[0]].kind == "pmos":
+        layout.rect(PSD, start - 0.18, y - 0.3, x - DEVICE_GAP + 0.18, y + height + 0.3)
+    top = max(max(sd_y.values()) + TRACK / 2, y + height + 0.31)
+    return top, x - DEVICE_GAP
 
 
 def draw_tie(layout, kind, y, x0, x1, width):
-    """A tie row with its metal1 strap and a wide metal2 rail; y is the centre."""
+    """A tie row under a wide metal2 rail; y is its centre."""
     layout.rect(ACTIV, x0, y - TIE_HEIGHT / 2, x1, y + TIE_HEIGHT / 2)
     if kind == "ptap":
         layout.rect(PSD, x0 - 0.03, y - TIE_HEIGHT / 2 - 0.03, x1 + 0.03, y + TIE_HEIGHT / 2 + 0.03)
-    contacts(layout, x0, x1, lambda x: (x, y))
+    layout.contacts(x0, x1, lambda x: (x, y))
     layout.rect(METAL[1], x0 + 0.02, y - 0.23, x1 - 0.02, y + 0.23)
     count = int((x1 - x0 - 0.6) / VIA_PITCH) + 1
     for i in range(count):
@@ -306,7 +298,7 @@ def draw_tie_column(layout, kind, x, ties):
     if kind == "ptap":
         layout.rect(PSD, x - TIE_HEIGHT / 2 - 0.03, y0 - 0.03, x + TIE_HEIGHT / 2 + 0.03, y1 + 0.03)
     for low, high in zip(ties, ties[1:]):
-        contacts(layout, low + 0.4, high - 0.4, lambda y: (x, y))
+        layout.contacts(low + 0.4, high - 0.4, lambda y: (x, y))
     layout.rect(METAL[1], x - 0.23, y0, x + 0.23, y1)
 
 
@@ -318,15 +310,11 @@ def rail_vias(layout, x0, x1, y, rows=1):
                           y + (j - (rows - 1) / 2) * VIA_PITCH, VIA_SIZE)
 
 
-def chunks(rows):
-    return [rows[i:i + ROWS_PER_TIE] for i in range(0, len(rows), ROWS_PER_TIE)]
-
-
 def check_centroids(layout):
     for group, places in sorted(layout.centroids.items()):
         for axis in (1, 2):
-            a = [p[axis] for p in places if p[0] == "A"]
-            b = [p[axis] for p in places if p[0] == "B"]
+            a = [place[axis] for place in places if place[0] == "A"]
+            b = [place[axis] for place in places if place[0] == "B"]
             if len(a) != len(b) or abs(sum(a) / len(a) - sum(b) / len(b)) > GRID:
                 raise SystemExit(f"{group}: sides A and B do not share a centroid "
                                  f"({sum(a) / len(a):.3f} against {sum(b) / len(b):.3f} um)")
@@ -334,114 +322,90 @@ def check_centroids(layout):
 
 def build():
     layout = Layout()
-    rows = matched_rows()
-    row_extras = extras()
-
-    # device variants
-    variants = {}
-    for unit in UNITS:
-        for is_dummy in (False, True):
-            name, spec = variant(unit, is_dummy)
-            variants[name] = spec
-    cells = {name: Piece(cell, variants[name][0]) for name, cell in draw_pcells(variants).items()}
-    for piece in cells.values():
+    pieces = draw_pcells()
+    for piece in pieces.values():
         layout.library.add(piece.cell)
+    rows = arrays()
 
-    # regions from the bottom: nmos groups, then pmos groups in one n-well
-    nmos = chunks([("tail", i) for i in range(len(rows["tail"]))])
-    nmos += chunks([("input", i) for i in range(len(rows["input"]))])
-    nmos += [[("m1n", 0), ("m2n", 0)]]
-    pmos = [[("m2p", 0)]]
-    pmos += chunks([("m1p", i) for i in range(len(rows["m1p"]))])
+    # nmos regions from the bottom, then pmos in one n-well, a tie row every two rows
+    def grouped(*names):
+        keys = [(name, i) for name in names for i in range(len(rows[name]))]
+        return [keys[i:i + ROWS_PER_TIE] for i in range(0, len(keys), ROWS_PER_TIE)]
+    regions = [("ptap", grouped("tail") + grouped("input") + grouped("m1n", "m2n")),
+               ("ntap", grouped("m2p") + grouped("m1p"))]
 
-    trunk_nets = []
-    for group_rows in rows.values():
-        for row in group_rows:
-            for item in row:
-                for net in item["nets"]:
-                    if net not in trunk_nets and net not in RAIL.values():
-                        trunk_nets.append(net)
-    for items in row_extras.values():
-        for item in items:
-            for net in item["nets"]:
-                if net not in trunk_nets and net not in RAIL.values():
-                    trunk_nets.append(net)
+    # a trunk in the channel for every port and every net on more than one track
+    tracks = {}
+    for group in rows.values():
+        for row in group:
+            sd, gates = row_nets(row)
+            for net in sd + gates:
+                tracks[net] = tracks.get(net, 0) + 1
+    names = ports()
+    trunks = [net for net in tracks if net not in RAIL.values() and (tracks[net] > 1 or net in names)]
     channel = RAIL_WIDTH + 1.5
-    trunk_x = {net: channel + i * TRUNK_PITCH for i, net in enumerate(trunk_nets)}
-    array_x = channel + len(trunk_nets) * TRUNK_PITCH + 1.5
+    trunk_x = {net: channel + i * TRUNK_PITCH for i, net in enumerate(trunks)}
+    array_x = channel + len(trunks) * TRUNK_PITCH + 1.5
 
-    y = 0.0
-    right = 0.0
-    regions = []
-    for kind, groups in (("ptap", nmos), ("ntap", pmos)):
-        ties = []
-        bottom = y
-        y += RAIL_HEIGHT / 2
-        ties.append(y)
-        y += RAIL_HEIGHT / 2 + ROW_GAP
+    # rows and the tie rows between them
+    y, right, spans = 0.0, 0.0, []
+    for kind, groups in regions:
+        ties = [y + RAIL_HEIGHT / 2]
+        y += RAIL_HEIGHT + ROW_GAP
         for group in groups:
             for name, index in group:
-                slots = rows[name][index]
-                slots = [dummy(slots[0]["unit"])] + slots + [dummy(slots[-1]["unit"])]
-                slots += row_extras.get((name, index), [])
-                slots += row_extras.get((name, index - len(rows[name])), [])
-                probe = Layout()
-                low, high, _ = draw_row(probe, cells, slots, 0.0, array_x)
-                row_bottom, row_top, end = draw_row(layout, cells, slots, y - low, array_x)
+                top, end = draw_row(layout, pieces, rows[name][index], y, array_x)
                 right = max(right, end)
-                y = row_top + ROW_GAP
-            y += RAIL_HEIGHT / 2
-            ties.append(y)
-            y += RAIL_HEIGHT / 2 + ROW_GAP
-        top = y - ROW_GAP
-        regions.append((kind, bottom, top, ties))
-        y = top + REGION_GAP
+                y = top + ROW_GAP
+            ties.append(y + RAIL_HEIGHT / 2)
+            y += RAIL_HEIGHT + ROW_GAP
+        spans.append((kind, ties[0] - RAIL_HEIGHT / 2, ties[-1] + RAIL_HEIGHT / 2, ties))
+        y += REGION_GAP - ROW_GAP
 
     # ties, rails and the n-well
-    x1 = right + 1.5 + RAIL_WIDTH
-    for kind, bottom, top, ties in regions:
+    width = right + 1.5 + RAIL_WIDTH
+    for kind, bottom, top, ties in spans:
         for ty in ties:
-            draw_tie(layout, kind, ty, RAIL_WIDTH / 2 - TIE_HEIGHT / 2, x1 - RAIL_WIDTH / 2 + TIE_HEIGHT / 2, x1)
+            draw_tie(layout, kind, ty, RAIL_WIDTH / 2 - TIE_HEIGHT / 2,
+                     width - RAIL_WIDTH / 2 + TIE_HEIGHT / 2, width)
             rail_vias(layout, 0.0, RAIL_WIDTH, ty, rows=3)
-            rail_vias(layout, x1 - RAIL_WIDTH, x1, ty, rows=3)
-        for cx in (RAIL_WIDTH / 2, x1 - RAIL_WIDTH / 2):
-            draw_tie_column(layout, kind, cx, ties)
+            rail_vias(layout, width - RAIL_WIDTH, width, ty, rows=3)
+        for x in (RAIL_WIDTH / 2, width - RAIL_WIDTH / 2):
+            draw_tie_column(layout, kind, x, ties)
         layout.rect(METAL[3], 0.0, bottom, RAIL_WIDTH, top)
-        layout.rect(METAL[3], x1 - RAIL_WIDTH, bottom, x1, top)
-        net = "vss" if kind == "ptap" else "vdd"
-        layout.top.add(gdstk.Label(net, (RAIL_WIDTH / 2, (bottom + top) / 2), layer=TEXT[3][0],
-                                   texttype=TEXT[3][1]))
+        layout.rect(METAL[3], width - RAIL_WIDTH, bottom, width, top)
+        layout.label("vss" if kind == "ptap" else "vdd", RAIL_WIDTH / 2, (bottom + top) / 2)
         if kind == "ntap":
-            layout.rect(NWELL, -1.0, bottom - 1.0, x1 + 1.0, top + 1.0)
+            layout.rect(NWELL, -1.0, bottom - 1.0, width + 1.0, top + 1.0)
 
-    # tracks and trunks
-    spans = {}
+    # tracks to their trunks, or to the rail on the left
+    reach = {}
     for (net, ty), xs in sorted(layout.tracks.items()):
         if net in RAIL.values():
             layout.rect(METAL[2], 0.0, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
             rail_vias(layout, 0.0, RAIL_WIDTH, ty)
-            continue
-        tx = trunk_x[net]
-        layout.rect(METAL[2], tx - 0.15, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
-        layout.square(VIA[2], tx, ty, VIA_SIZE)
-        spans.setdefault(net, []).append(ty)
-    for net, ys in spans.items():
+        elif net in trunk_x:
+            layout.rect(METAL[2], trunk_x[net] - 0.15, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
+            layout.square(VIA[2], trunk_x[net], ty, VIA_SIZE)
+            reach.setdefault(net, []).append(ty)
+        else:
+            layout.rect(METAL[2], min(xs) - 0.15, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
+    for net, ys in reach.items():
         y0, y1 = min(ys) - 0.15, max(ys) + 0.15
-        if y1 - y0 < 1.0:
-            y1 = y0 + 1.0
+        y1 = max(y1, y0 + 1.0)
         layout.rect(METAL[3], trunk_x[net] - TRACK / 2, y0, trunk_x[net] + TRACK / 2, y1)
-        if net in PORTS:
-            layout.top.add(gdstk.Label(net, (trunk_x[net], (y0 + y1) / 2), layer=TEXT[3][0],
-                                       texttype=TEXT[3][1]))
+        if net in names:
+            layout.label(net, trunk_x[net], (y0 + y1) / 2)
 
     check_centroids(layout)
-    missing = [p for p in PORTS if p not in spans and p not in RAIL.values()]
+    missing = [net for net in names if net not in reach and net not in RAIL.values()]
     if missing:
-        raise SystemExit(f"ports without metal: {' '.join(missing)}")
+        raise SystemExit(f"ports with no metal: {' '.join(missing)}")
     return layout
 
 
 def main():
+    OUTPUT.unlink(missing_ok=True)
     layout = build()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(str(OUTPUT), timestamp=datetime.datetime(2000, 1, 1))
