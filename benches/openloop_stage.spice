@@ -5,21 +5,13 @@ nonquil openloop with the first stage alone drawn: DC gain from the input pair t
 .include $ROOT/circuits/power_down.spice
 .include $ROOT/circuits/feedback.spice
 .include $ROOT/circuits/nonquil.spice
+.include $ROOT/benches/bench.spice
 
-* supplies and bench bias
-vdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-iref reference 0 10u
-xmreference reference reference bench bench sg13_lv_pmos w=10u l=2u
-xmbias bias reference bench bench sg13_lv_pmos w=10u l=2u
-vibias bias ibias 0
-
-* input, power-down and load
+* input and power-down
 vsource source 0 0.6
 rsource source vin 10k
 vpd pdsource 0 0
 rpd pdsource pd 1k
-cload vout 0 10p
 
 * the loop is closed at DC through lbreak and open at AC, where cbreak drives fb
 xamp vdd 0 vin fb vout ibias pd nonquil_amp

@@ -14,23 +14,22 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 SCHEMATIC = Path("circuits/folded_cascode.spice")
 OUTPUT = Path("build/gds/folded_cascode.gds")
 
-# schematic units: kind, w, l, ng, and the pieces drawn in parallel for one unit
+# schematic units: kind, w, l, ng
 UNITS = {
-    "input": ("nmos", 20, 2, 4, 1),
-    "tail": ("nmos", 50, 4, 10, 1),
-    "footer": ("nmos", 10, 0.13, 2, 1),
-    "m1n": ("nmos", 9, 3, 2, 1),
-    "m2n": ("nmos", 4, 2, 1, 1),
-    "header": ("pmos", 40, 0.13, 8, 1),
-    "m1p": ("pmos", 256, 2.5, 32, 4),
-    "m2p": ("pmos", 8, 1, 2, 1),
+    "input": ("nmos", 20, 2, 4),
+    "tail": ("nmos", 50, 4, 10),
+    "footer": ("nmos", 10, 0.13, 2),
+    "m1n": ("nmos", 9, 3, 2),
+    "m2n": ("nmos", 8, 4, 1),
+    "header": ("pmos", 40, 0.13, 8),
+    "m1p": ("pmos", 256, 2.5, 32),
+    "m2p": ("pmos", 8, 1, 2),
 }
 
 # unit counts, a side for the matched pairs; M3 stacks use the M2 unit
-COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 3, "m1n": 2, "m2n": 8, "m3n": 4}
+COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 3, "m1n": 4, "m2n": 16, "m3n": 3}
 
 INPUT_ROWS = 2
-M1P_COLUMNS = 4
 TAIL_PER_ROW = 2
 ROWS_PER_TIE = 2
 
@@ -92,7 +91,7 @@ class Layout:
         self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
 
 
-class Piece:
+class Device:
     def __init__(self, kind, cell):
         self.kind, self.cell = kind, cell
         boxes = {layer: [] for layer in (ACTIV, METAL[1], GATPOLY)}
@@ -106,11 +105,11 @@ class Piece:
 
 
 def variant(unit, dummy=False):
-    kind, w, l, ng, pieces = UNITS[unit]
+    kind, w, l, ng = UNITS[unit]
     if dummy:
-        w, ng, pieces = w / ng, 1, 1
-    name = f"{kind}_w{w / pieces:g}_l{l:g}_ng{ng // pieces}".replace(".", "p")
-    return name, (kind, w / pieces, l, ng // pieces)
+        w, ng = w / ng, 1
+    name = f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+    return name, (kind, w, l, ng)
 
 
 def draw_pcells():
@@ -126,18 +125,16 @@ def draw_pcells():
         path = Path(folder) / "devices.gds"
         layout.write(str(path))
         cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
-    return {name: Piece(variants[name][0], cells[name]) for name in variants}
+    return {name: Device(variants[name][0], cells[name]) for name in variants}
 
 
-def slot(unit, drain, gate, source, side=None, group=None, pieces=None):
-    return {"unit": unit, "nets": (drain, gate, source), "side": side, "group": group,
-            "pieces": UNITS[unit][4] if pieces is None else pieces, "dummy": False}
+def slot(unit, drain, gate, source, side=None, group=None):
+    return {"unit": unit, "nets": (drain, gate, source), "side": side, "group": group, "dummy": False}
 
 
 def dummy(unit):
     rail = RAIL[UNITS[unit][0]]
-    return {"unit": unit, "nets": (rail, rail, rail), "side": None, "group": None,
-            "pieces": 1, "dummy": True}
+    return {"unit": unit, "nets": (rail, rail, rail), "side": None, "group": None, "dummy": True}
 
 
 def abba(count):
@@ -165,11 +162,9 @@ def arrays():
     rows["input"] = [[slot("input", *pair[s], side=s, group="input") for s in abba_over_baab(r, columns)]
                      for r in range(INPUT_ROWS)]
 
-    # folding sources, piece by piece
+    # folding sources, one unit a row
     fold = {"A": ("fold_n", "pfold", "vdd_fold"), "B": ("fold_p", "pfold", "vdd_fold")}
-    pieces = 2 * COUNTS["m1p"] * UNITS["m1p"][4]
-    rows["m1p"] = [[slot("m1p", *fold[s], side=s, group="m1p", pieces=1)
-                    for s in abba_over_baab(r, M1P_COLUMNS)] for r in range(pieces // M1P_COLUMNS)]
+    rows["m1p"] = [[slot("m1p", *fold[s], side=s, group="m1p")] for s in abba(COUNTS["m1p"])]
 
     # pmos cascodes, M3p between their halves
     cascode = {"A": ("mir_in", "icp", "fold_n"), "B": ("out1", "icp", "fold_p")}
@@ -218,8 +213,8 @@ def row_offset(row):
     return max(0.55, -GATE_Y + (len(gates) - 1) * TRACK_PITCH + TRACK / 2)
 
 
-def draw_gate(layout, item, piece, px, y, gate_y):
-    bar0, bar1 = piece.gates[0][0], piece.gates[-1][1]
+def draw_gate(layout, item, device, px, y, gate_y):
+    bar0, bar1 = device.gates[0][0], device.gates[-1][1]
     if bar1 - bar0 < 0.3:
         bar0, bar1 = (bar0 + bar1) / 2 - 0.15, (bar0 + bar1) / 2 + 0.15
     layout.rect(GATPOLY, px + bar0, y - 0.55, px + bar1, y - 0.15)
@@ -232,7 +227,7 @@ def draw_gate(layout, item, piece, px, y, gate_y):
 
     # a dummy's gate goes to its first stripe, which is on the rail
     if item["dummy"]:
-        s = px + piece.stripes[0]
+        s = px + device.stripes[0]
         layout.rect(METAL[1], s - 0.08, y - 0.48, s + 0.08, y)
         layout.rect(METAL[1], s - 0.08, y - 0.48, m0 + 0.01, y - 0.22)
     elif gate_y[gate] == y + GATE_Y:
@@ -245,7 +240,7 @@ def draw_gate(layout, item, piece, px, y, gate_y):
         layout.via1(gate, gx, gate_y[gate])
 
 
-def draw_row(layout, pieces, row, bottom, x):
+def draw_row(layout, devices, row, bottom, x):
     """Places one row above bottom from x on; returns its top and right end."""
     y = bottom + row_offset(row)
     sd, gates = row_nets(row)
@@ -253,26 +248,25 @@ def draw_row(layout, pieces, row, bottom, x):
     gate_y = {net: y + GATE_Y - i * TRACK_PITCH for i, net in enumerate(gates)}
     start, height = x, 0.0
     for item in row:
-        piece = pieces[variant(item["unit"], item["dummy"])[0]]
-        for _ in range(item["pieces"]):
-            layout.top.add(gdstk.Reference(piece.cell, (snap(x), snap(y))))
-            if item["group"]:
-                layout.centroids.setdefault(item["group"], []).append(
-                    (item["side"], x + piece.width / 2, y + piece.height / 2))
-            draw_gate(layout, item, piece, x, y, gate_y)
+        device = devices[variant(item["unit"], item["dummy"])[0]]
+        layout.top.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
+        if item["group"]:
+            layout.centroids.setdefault(item["group"], []).append(
+                (item["side"], x + device.width / 2, y + device.height / 2))
+        draw_gate(layout, item, device, x, y, gate_y)
 
-            # stripes up to their tracks, sources on the even ones
-            drain, _, source = item["nets"]
-            for i, sx in enumerate(piece.stripes):
-                net = source if i % 2 == 0 else drain
-                if sd_y[net] + PAD / 2 > y + piece.height:
-                    layout.rect(METAL[1], x + sx - 0.08, y + piece.height - 0.01, x + sx + 0.08, sd_y[net])
-                layout.via1(net, x + sx, sd_y[net])
-            height = max(height, piece.height)
-            x += piece.width + DEVICE_GAP
+        # stripes up to their tracks, sources on the even ones
+        drain, _, source = item["nets"]
+        for i, sx in enumerate(device.stripes):
+            net = source if i % 2 == 0 else drain
+            if sd_y[net] + PAD / 2 > y + device.height:
+                layout.rect(METAL[1], x + sx - 0.08, y + device.height - 0.01, x + sx + 0.08, sd_y[net])
+            layout.via1(net, x + sx, sd_y[net])
+        height = max(height, device.height)
+        x += device.width + DEVICE_GAP
 
-    # one implant over a pmos row, since the kit's own leave notches between pieces
-    if pieces[variant(row[0]["unit"])[0]].kind == "pmos":
+    # one implant over a pmos row, since the kit's own leave notches between devices
+    if devices[variant(row[0]["unit"])[0]].kind == "pmos":
         layout.rect(PSD, start - 0.18, y - 0.3, x - DEVICE_GAP + 0.18, y + height + 0.3)
     top = max(max(sd_y.values()) + TRACK / 2, y + height + 0.31)
     return top, x - DEVICE_GAP
@@ -322,9 +316,9 @@ def check_centroids(layout):
 
 def build():
     layout = Layout()
-    pieces = draw_pcells()
-    for piece in pieces.values():
-        layout.library.add(piece.cell)
+    devices = draw_pcells()
+    for device in devices.values():
+        layout.library.add(device.cell)
     rows = arrays()
 
     # nmos regions from the bottom, then pmos in one n-well, a tie row every two rows
@@ -354,7 +348,7 @@ def build():
         y += RAIL_HEIGHT + ROW_GAP
         for group in groups:
             for name, index in group:
-                top, end = draw_row(layout, pieces, rows[name][index], y, array_x)
+                top, end = draw_row(layout, devices, rows[name][index], y, array_x)
                 right = max(right, end)
                 y = top + ROW_GAP
             ties.append(y + RAIL_HEIGHT / 2)
