@@ -30,6 +30,7 @@ layout:
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/gds/folded_cascode.gds
 
+# doc/folded_cascode.png is generated, and committed so that the docs can show it
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/gds/folded_cascode.gds doc/folded_cascode.png
 
