@@ -142,3 +142,26 @@ prediction takes M2's V_DS from the run and interpolates between the two swept d
 sizing report of ``make size`` now puts the predicted and simulated V_D1 side by side, within
 2.3 % at every corner (largest -2.3 %, PMOS at fast_hot before the third attempt above; -1.8 %
 after it).
+
+Transients stopped on the extracted stage
+-----------------------------------------
+
+With the extracted first stage in place of its schematic, every transient testbench (function,
+settle, wakeup and supply) stopped at tt with "timestep too small" within the first 25 ns of
+power-down, and function at slow did not finish in 30 minutes. No node was moving there, and
+ngspice named the vdd and bench source currents as the trouble. Magic extracts the stage finger
+by finger, about 600 devices against 91 in the schematic. Without the extracted junction areas
+the same deck ran, and so did it with abstol raised from 1 pA to 100 pA. The buffer's
+configuration now sets abstol to 100 pA for every testbench, a thousandth of the power-down
+limit. Function then gave 0.9000 V at tt and 0.9015 V at slow on the extracted stage.
+
+Junction areas of the extracted devices
+---------------------------------------
+
+The kit's sg13_lv subcircuits compute junction areas only where ``as`` is zero, so the extracted
+values were checked. Magic writes ``as``, ``ad``, ``ps`` and ``pd`` on every finger device. An
+M2n unit (one finger, 8 um by 4 um) gets 2.72 um2 and 16.68 um on both sides, which is its drawn
+diffusion of 8 um by 0.34 um and also what the kit computes for an isolated finger. A diffusion
+shared by two fingers is split between them (1.52 um2 each for M1p, half of 8 um by 0.38 um). No
+device of the signal path has a zero area. Only the dummies, whose terminals all sit on their
+rail, carry the rail's whole diffusion on one device (up to 513 um2), which draws no current.

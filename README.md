@@ -42,37 +42,67 @@ of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/nonquil.toml` on the schematic with
-estimated wire loads (no block is drawn yet). Each row is judged at the five locked corners (tt,
-slow, slow_cold, fast, fast_hot), and the worst corner is named.
+The figures below come from `signoff run signoff/nonquil.toml --only spec`, with the extracted
+first stage (capacitance only) and the other blocks as schematics. Each row is judged at the
+five locked corners (tt, slow, slow_cold, fast, fast_hot), and the worst corner is named.
+signoff's own table marks these figures as schematic, since four blocks stay schematics.
 
 | Row | Limit | tt | Worst | Worst corner | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_tt, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9001 V | tt | schematic | met |
-| function, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9021 V | fast_hot | schematic | met |
-| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.15 uVrms | 16.24 uVrms | slow | schematic | met |
-| noise_stretch | at most 12 uVrms | 12.15 uVrms | 16.24 uVrms | slow | schematic | missed (stretch) |
-| dc_gain | at least 70 dB | 89.0 dB | 71.3 dB | fast_hot | schematic | met |
-| phase_margin | at least 55 deg | 77.1 deg | 70.5 deg | fast_hot | schematic | met |
-| gain_margin | at least 10 dB | 19.6 dB | 17.8 dB | slow_cold | schematic | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 438 ns | 563 ns | slow | schematic | met |
-| wakeup | at most 5 us | 1.63 us | 1.90 us | slow_cold | schematic | met |
-| offset_sigma, 30 samples | at most 3 mV | 1.21 mV | 1.22 mV | slow_cold | schematic | met |
-| supply_current (tt only) | at most 0.8 mA | 0.492 mA | 0.492 mA | tt | schematic | met |
-| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.853 uA | fast, 125 C | schematic | met |
-| psrr_stretch, 100 kHz | at least 40 dB | 36.3 dB | 31.4 dB | slow | schematic | missed (stretch) |
+| function_tt, vout | 0.8955 to 0.9045 V | 0.9000 V | 0.9000 V | tt | extracted first stage | met |
+| function, vout | 0.8955 to 0.9045 V | 0.9000 V | 0.9027 V | fast_hot | extracted first stage | met |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.15 uVrms | 16.28 uVrms | slow | extracted first stage | met |
+| noise_stretch | at most 12 uVrms | 12.15 uVrms | 16.28 uVrms | slow | extracted first stage | missed (stretch) |
+| dc_gain | at least 70 dB | 89.7 dB | 73.5 dB | fast_hot | extracted first stage | met |
+| phase_margin | at least 55 deg | 75.5 deg | 67.4 deg | fast_hot | extracted first stage | met |
+| gain_margin | at least 10 dB | 24.2 dB | 19.0 dB | slow_cold | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 458 ns | 586 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 1.66 us | 1.98 us | slow_cold | extracted first stage | met |
+| offset_sigma, 30 samples | at most 3 mV | 1.15 mV | 1.17 mV | slow_cold | extracted first stage | met |
+| supply_current (tt only) | at most 0.8 mA | 0.487 mA | 0.487 mA | tt | extracted first stage | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.842 uA | fast, 125 C | extracted first stage | met |
+| psrr_stretch, 100 kHz | at least 40 dB | 36.1 dB | 31.2 dB | slow | extracted first stage | missed (stretch) |
 | model_noise | at most 1 dB | | | | model | not built, pending |
 
-The dc_gain, phase_margin, gain_margin and model_noise rows must also be shown with the extracted
-first stage, which is not drawn yet. Everything that is not built or not met stands in
-`signoff/pending`, which CI prints. The last line of the run is SIGNOFF OPEN, because the model
-row is pending.
+Everything that is not built or not met stands in `signoff/pending`, which CI prints. The last
+line of a whole run is SIGNOFF OPEN, because the model row is pending.
 
 Two circuit faults are planted, and `signoff run` checks that each one makes its row fail.
 `tests/faults/divider_exchanged.patch` exchanges Rf and Rg, which must fail function_tt.
 `tests/faults/bias_gate_exchanged.patch` exchanges the gates of the ibias transmission gate, so
 the bias never starts after release, which must fail wakeup. The buffer contains no synthesised logic, so
 the specification's logic testbench, reset test, slack rows and logic fault do not apply.
+
+## Layout
+
+folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 136 um by
+165 um. The NMOS rows sit over the substrate at the bottom and the PMOS rows above them in one
+n-well. Every row has a dummy at each end. After every two rows a tie row runs under a wide
+Metal2 rail, so no device lies more than one row from a substrate or n-well tie. The source,
+drain and gate tracks of each row run on Metal2 over it and join Metal3 trunks in a channel on
+the left, where the ports are labelled. The script stops without writing the GDS when the two
+sides of a matched group do not share a centroid within 5 nm.
+
+| Rows, bottom to top | Units | Placement |
+| --- | --- | --- |
+| tail | 6, two a row | tail footer at the end of the last row |
+| input pair | 10 a side in two rows | ABBA over BAAB |
+| M1n | 4 a side in one row | ABBAABBA, mirror footer at the end |
+| M2n and M3n | 16 M2n, 3 M3n | M3n in the middle of the M2n row, same orientation |
+| M2p and M3p | 12 a side, 3 M3p | ABBA mirrored about the three M3p in the middle, header at the end |
+| M1p | 4 a side, one 32-finger unit a row | ABBAABBA from row to row |
+
+![folded_cascode](doc/folded_cascode.png)
+
+`signoff/folded_cascode.toml` judges the drawn stage alone, with the other blocks as schematics.
+
+| Check | Result |
+| --- | --- |
+| DRC, the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 91 devices and 11 ports match |
+| Extraction, capacitance only | 2511 fF of wiring, about 290 fF on each folding node |
+| dc_gain | 73.5 dB at fast_hot, 95.2 dB at fast |
+| Layout fault | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and lvs fails |
 
 ## Files
 
@@ -82,10 +112,10 @@ the specification's logic testbench, reset test, slack rows and logic fault do n
 | `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), and the Python measurements that they call |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver and the sizing report |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
-| `layout/` | The layout scripts, and `rules.py`, which measures two of the kit's rules on a GDS |
+| `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, the script that renders it to `doc/folded_cascode.png`, and `rules.py`, which measures two of the kit's rules on a GDS |
 | `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The design review table and the design notes |
+| `doc/` | The design review table, the design notes and the layout picture |
 
 ## Running
 
@@ -97,12 +127,17 @@ make ci
 ```
 
 The first command installs the system and Python packages. The second builds the gm/ID
-tables, prints the sizing report, runs the tests (`make test`, pytest), draws the folded
-cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`), runs the function
+tables, prints the sizing report, runs the tests (`make test`, pytest), draws folded_cascode
+(`make layout`) and measures two of the kit's rules on its GDS (`make rules`), runs the function
 testbench at tt (`make sim`, the main job, which prints vout), prints the headroom testbench at
-every corner (`make headroom`), runs `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall time. In a
-clean clone on 8 cores it took 100 s.
+every corner (`make headroom`), runs `signoff run` on every configuration in `signoff/` and
+prints `signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall
+time. In a clean clone on 8 cores it took 100 s before folded_cascode was drawn, and it has not
+been timed since. With the extracted first stage the whole `signoff run signoff/nonquil.toml`
+took 12 minutes on 3 cores, and `signoff run signoff/folded_cascode.toml` took 12 s.
+
+`make picture` draws the stage and renders `doc/folded_cascode.png` again. The picture is
+generated and committed, and CI does not remake it.
 
 `make powerdown_paths` is not part of CI. It runs the schematic at the fast corner at 125 C
 with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
