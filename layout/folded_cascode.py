@@ -6,11 +6,6 @@ from pathlib import Path
 
 import gdstk
 
-KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
 SCHEMATIC = Path("circuits/folded_cascode.spice")
 OUTPUT = Path("build/gds/folded_cascode.gds")
 
@@ -114,6 +109,11 @@ def variant(unit, dummy=False):
 
 def draw_pcells():
     """Draws each device variant with the kit's PCells, one at a time, and reads it back."""
+    kit_python = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [str(kit_python), str(kit_python / "pycell4klayout-api/source/python")]
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401
+
     variants = dict(variant(unit, dummy) for unit in UNITS for dummy in (False, True))
     layout = pya.Layout()
     holder = layout.create_cell("holder")
@@ -304,12 +304,14 @@ def rail_vias(layout, x0, x1, y, rows=1):
                           y + (j - (rows - 1) / 2) * VIA_PITCH, VIA_SIZE)
 
 
-def check_centroids(layout):
-    for group, places in sorted(layout.centroids.items()):
+def check_centroids(centroids):
+    for group, places in sorted(centroids.items()):
         for axis in (1, 2):
             a = [place[axis] for place in places if place[0] == "A"]
             b = [place[axis] for place in places if place[0] == "B"]
-            if len(a) != len(b) or abs(sum(a) / len(a) - sum(b) / len(b)) > GRID:
+            if not a or len(a) != len(b):
+                raise SystemExit(f"{group}: {len(a)} units on side A against {len(b)} on side B")
+            if abs(sum(a) / len(a) - sum(b) / len(b)) > GRID:
                 raise SystemExit(f"{group}: sides A and B do not share a centroid "
                                  f"({sum(a) / len(a):.3f} against {sum(b) / len(b):.3f} um)")
 
@@ -391,7 +393,7 @@ def build():
         if net in names:
             layout.label(net, trunk_x[net], (y0 + y1) / 2)
 
-    check_centroids(layout)
+    check_centroids(layout.centroids)
     missing = [net for net in names if net not in reach and net not in RAIL.values()]
     if missing:
         raise SystemExit(f"ports with no metal: {' '.join(missing)}")
