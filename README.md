@@ -42,27 +42,33 @@ of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
 
 ## Results
 
-The figures below come from `signoff run signoff/nonquil.toml --only spec`, with the extracted
+The figures below come from one whole `signoff run signoff/nonquil.toml`, with the extracted
 first stage (capacitance only) and the other blocks as schematics. Each row is judged at the
 five locked corners (tt, slow, slow_cold, fast, fast_hot), and the worst corner is named.
 signoff's own table marks these figures as schematic, since four blocks stay schematics.
 
 | Row | Limit | tt | Worst | Worst corner | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_tt, vout | 0.8955 to 0.9045 V | 0.9000 V | 0.9000 V | tt | extracted first stage | met |
-| function, vout | 0.8955 to 0.9045 V | 0.9000 V | 0.9027 V | fast_hot | extracted first stage | met |
-| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.15 uVrms | 16.28 uVrms | slow | extracted first stage | met |
-| noise_stretch | at most 12 uVrms | 12.15 uVrms | 16.28 uVrms | slow | extracted first stage | missed (stretch) |
-| dc_gain | at least 70 dB | 89.7 dB | 73.5 dB | fast_hot | extracted first stage | met |
-| phase_margin | at least 55 deg | 75.5 deg | 67.4 deg | fast_hot | extracted first stage | met |
-| gain_margin | at least 10 dB | 24.2 dB | 19.0 dB | slow_cold | extracted first stage | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 458 ns | 586 ns | slow | extracted first stage | met |
-| wakeup | at most 5 us | 1.66 us | 1.98 us | slow_cold | extracted first stage | met |
+| function_tt, vout | 0.8955 to 0.9045 V | 0.8998 V | 0.8998 V | tt | extracted first stage | met |
+| function, vout | 0.8955 to 0.9045 V | 0.8998 V | 0.9024 V | fast_hot | extracted first stage | met |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.14 uVrms | 16.27 uVrms | slow | extracted first stage | met |
+| noise_stretch | at most 12 uVrms | 12.14 uVrms | 16.27 uVrms | slow | extracted first stage | missed (stretch) |
+| dc_gain | at least 70 dB | 90.3 dB | 76.0 dB | fast_hot | extracted first stage | met |
+| phase_margin | at least 55 deg | 75.6 deg | 67.5 deg | fast_hot | extracted first stage | met |
+| gain_margin | at least 10 dB | 24.3 dB | 19.3 dB | slow_cold | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 453 ns | 582 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 1.67 us | 2.00 us | slow_cold | extracted first stage | met |
 | offset_sigma, 30 samples | at most 3 mV | 1.15 mV | 1.17 mV | slow_cold | extracted first stage | met |
-| supply_current (tt only) | at most 0.8 mA | 0.487 mA | 0.487 mA | tt | extracted first stage | met |
-| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.842 uA | fast, 125 C | extracted first stage | met |
-| psrr_stretch, 100 kHz | at least 40 dB | 36.1 dB | 31.2 dB | slow | extracted first stage | missed (stretch) |
+| supply_current (tt only) | at most 0.8 mA | 0.481 mA | 0.481 mA | tt | extracted first stage | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.814 uA | fast, 125 C | extracted first stage | met |
+| psrr_stretch, 100 kHz | at least 40 dB | 36.0 dB | 31.1 dB | slow | extracted first stage | missed (stretch) |
 | model_noise | at most 1 dB | | | | model | not built, pending |
+
+The extraction costs the loop about 4 degrees of phase margin against the schematic without
+wire loads (71.4 degrees at fast_hot), mostly from about 290 fF of wiring on each folding node.
+At slow_cold the settle and wakeup testbenches found their operating point only through
+ngspice's transient fallback on the extracted stage, which signoff notes. Both runs start in
+power-down, 1 us before release.
 
 Everything that is not built or not met stands in `signoff/pending`, which CI prints. The last
 line of a whole run is SIGNOFF OPEN, because the model row is pending.
@@ -101,7 +107,7 @@ sides of a matched group do not share a centroid within 5 nm.
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 91 devices and 11 ports match |
 | Extraction, capacitance only | 2511 fF of wiring, about 290 fF on each folding node |
-| dc_gain | 73.5 dB at fast_hot, 95.2 dB at fast |
+| dc_gain | 76.0 dB at fast_hot, 95.7 dB at fast |
 | Layout fault | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and lvs fails |
 
 ## Files
@@ -126,20 +132,21 @@ bash .ci/install
 make ci
 ```
 
-The first command installs the system and Python packages. The second builds the gm/ID
-tables, prints the sizing report, runs the tests (`make test`, pytest), draws folded_cascode
-(`make layout`) and measures two of the kit's rules on its GDS (`make rules`), runs the function
-testbench at tt (`make sim`, the main job, which prints vout), prints the headroom testbench at
-every corner (`make headroom`), runs `signoff run` on every configuration in `signoff/` and
-prints `signoff/pending`. `.ci/run` runs both commands with an empty HOME and prints its wall
-time. In a clean clone on 8 cores it took 100 s before folded_cascode was drawn, and it has not
-been timed since. With the extracted first stage the whole `signoff run signoff/nonquil.toml`
-took 12 minutes on 3 cores, and `signoff run signoff/folded_cascode.toml` took 12 s.
+The first command installs the system and Python packages. The second runs the tests (`make
+test`, pytest, after the gm/ID tables are built), draws folded_cascode (`make layout`) and
+measures two of the kit's rules on its GDS (`make rules`), runs the function testbench at tt
+(`make sim`, the main job, which prints vout), prints the headroom testbench at every corner
+and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` runs
+both commands with an empty HOME and prints its wall time. In a clean clone on 8 cores it took
+100 s before folded_cascode was drawn, and it has not been timed since. With the extracted
+first stage the whole `signoff run signoff/nonquil.toml` took 13 minutes on 3 cores, and
+`signoff run signoff/folded_cascode.toml` took 12 s.
 
 `make picture` draws the stage and renders `doc/folded_cascode.png` again. The picture is
 generated and committed, and CI does not remake it.
 
-`make powerdown_paths` is not part of CI. It runs the schematic at the fast corner at 125 C
+`make powerdown_paths` runs the schematic at the fast corner at 125 C
 with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
 and the share of the power-down current that the named paths carry. It fails when that share
 is under 90 %.
