@@ -150,10 +150,11 @@ With the extracted first stage in place of its schematic, every transient testbe
 settle, wakeup and supply) stopped at tt with "timestep too small" within the first 25 ns of
 power-down, and function at slow did not finish in 30 minutes. No node was moving there, and
 ngspice named the vdd and bench source currents as the trouble. Magic extracts the stage finger
-by finger, about 600 devices against 91 in the schematic. Without the extracted junction areas
-the same deck ran, and so did it with abstol raised from 1 pA to 100 pA. The buffer's
+by finger, 529 devices against 91 in the schematic. The deck ran past the point where it had
+stopped when the extracted junction areas were left out, and also with abstol raised from 1 pA
+to 100 pA. The buffer's
 configuration now sets abstol to 100 pA for every testbench, a thousandth of the power-down
-limit. Function then gave 0.9000 V at tt and 0.9015 V at slow on the extracted stage.
+limit. Function then gave 0.8998 V at tt and 0.9011 V at slow on the extracted stage.
 
 Junction areas of the extracted devices
 ---------------------------------------
