@@ -106,6 +106,7 @@ sides of a matched group do not share a centroid within 5 nm.
 | --- | --- |
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 91 devices and 11 ports match |
+| LU.b and wide-metal spacing, `make rules` | pass, N+ at most 9.2 um from a tie, Metal2 0.8 um beside its wide rails |
 | Extraction, capacitance only | 2511 fF of wiring, about 290 fF on each folding node |
 | dc_gain | 76.0 dB at fast_hot, 95.7 dB at fast |
 | Layout fault | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and lvs fails |
@@ -187,7 +188,8 @@ TopMetal2 are written the same way. This script checks with shielding off and fl
 
 The tests in `tests/test_rules.py` first run `tests/cases/make_rules_cases.py`, which writes
 small layouts of known answer into `tests/cases/rules/`. These GDS files are not committed.
-`make crossings` is not part of CI either. It runs the function, openloop, loop, noise, settle,
+
+`make crossings` is not part of CI. It runs the function, openloop, loop, noise, settle,
 wakeup and powerdown testbenches once at each corner of `crossings/crossings.toml` on three
 cores. Those corners cross ss and ff transistors with the opposite passives at 1.08 V and both
 temperature ends, tt transistors with each passive corner, ss with wcs passives at 1.32 V and
