@@ -122,7 +122,9 @@ fast_hot needs. Three attempts to win both back, at slow, fast and fast_hot:
    566 ns, phase margin 68.4 and 66.9 degrees.
 
 None keeps both the first cut's 70.5 degrees and its 563 ns, so the design keeps Rz of
-2.1 kOhm, and settling keeps 421 ns of margin against the first cut's 437 ns. The case stands
+2.1 kOhm, and settling keeps 421 ns of margin against the first cut's 437 ns. With the stage
+extracted, settling is 582 ns at slow and the phase margin 67.5 degrees at fast_hot, about
+4 degrees under the schematic because of the wiring on the folding nodes (R17). The case stands
 in ``signoff/pending``.
 
 The sizer's V_D1
@@ -153,7 +155,7 @@ ngspice named the vdd and bench source currents as the trouble. Magic extracts t
 by finger, 529 devices against 91 in the schematic. The deck ran past the point where it had
 stopped when the extracted junction areas were left out, and also with abstol raised from 1 pA
 to 100 pA. The buffer's
-configuration now sets abstol to 100 pA for every testbench, a thousandth of the power-down
+configuration now sets abstol to 100 pA for every testbench, a ten-thousandth of the power-down
 limit. Function then gave 0.8998 V at tt and 0.9011 V at slow on the extracted stage.
 
 Junction areas of the extracted devices
