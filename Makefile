@@ -34,7 +34,7 @@ rules: layout
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/gds/folded_cascode.gds doc/folded_cascode.png
 
-sim:
+sim: layout
 	@mkdir -p build
 	@signoff sim signoff/nonquil.toml function --corner tt --samples 0 > build/sim.log; \
 		status=$$?; head -n 1 build/sim.log; exit $$status
@@ -59,7 +59,7 @@ powerdown_paths:
 
 # not part of CI
 # the powerdown row keeps its own temp=125, so the cold crossings run it at 125 C too
-crossings:
+crossings: layout
 	@mkdir -p build
 	@corners=$$($(PYTHON) crossings/table.py crossings/crossings.toml --names) || exit 1; \
 		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corners --samples 0 -j 3 --out build/crossings \

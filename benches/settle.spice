@@ -19,8 +19,16 @@ xdut vdd 0 vin vout ibias pd nonquil
 .control
 set wr_vecnames
 set wr_singlescale
-save v(source) v(vout)
+save v(source) v(vout) v(xdut.xamp.xfc.fold_n) v(xdut.xamp.xfc.fold_p)
 tran 1n 40u 0 1n
 wrdata settle.dat v(source) v(vout)
+
+* the folding nodes during the 150 mV steps against their settled level, so that a cascode
+* branch cut off by slewing shows as a collapse
+meas tran fold_n_settled_v find v(xdut.xamp.xfc.fold_n) at=9.9u
+meas tran fold_p_settled_v find v(xdut.xamp.xfc.fold_p) at=9.9u
+meas tran fold_n_least_v min v(xdut.xamp.xfc.fold_n) from=10u to=30u
+meas tran fold_p_least_v min v(xdut.xamp.xfc.fold_p) from=10u to=30u
+print fold_n_settled_v fold_p_settled_v fold_n_least_v fold_p_least_v
 .endc
 .end

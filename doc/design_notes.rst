@@ -168,3 +168,18 @@ diffusion of 8 um by 0.34 um and also what the kit computes for an isolated fing
 shared by two fingers is split between them (1.52 um2 each for M1p, half of 8 um by 0.38 um). No
 device of the signal path has a zero area. Only the dummies, whose terminals all sit on their
 rail, carry the rail's whole diffusion on one device (up to 513 um2), which draws no current.
+
+Overshoot of the large step
+---------------------------
+
+The 150 mV output step overshoots 6.5 % at tt and 12.5 % at fast (rising), while the 10 mV step
+overshoots 0.3 % at both, on the extracted stage (``signoff sim signoff/nonquil.toml settle
+--corner tt,fast --samples 0``). The loop is linear for the small step, so the large step's
+overshoot comes from slewing. The tail carries 60 uA against 38 uA in each folding source, so
+during the step one input device takes more than its folding source gives, the cascode branch
+on that side cuts off, and its folding node falls from 0.99 V to 0.73 V at tt (0.26 V). The
+settle testbench prints the lowest level of both folding nodes during the large steps beside
+their settled level. The input device and M1p stay saturated, and settling to 0.1 % still ends
+by 0.45 us at tt and 0.36 us at fast. A folding current above the tail current would end the
+cut-off, but would raise the PMOS flicker noise that sets the noise row (R1), so the design keeps
+the present ratio.
