@@ -183,3 +183,35 @@ their settled level. The input device and M1p stay saturated, and settling to 0.
 by 0.45 us at tt and 0.36 us at fast. A folding current above the tail current would end the
 cut-off, but would raise the PMOS flicker noise that sets the noise row (R1), so the design keeps
 the present ratio.
+
+Crossings
+---------
+
+``make crossings`` ran once on 2026-12-25 with the extracted first stage and the other blocks as
+schematics, after the third margin attempt above. Every binding row holds at every crossing.
+The worst DC gain is 76.0 dB (ss transistors with bcs passives at 125 C), the worst phase margin
+67.8 degrees (fs with bcs at 125 C) and the worst settling 597 ns (fs with wcs at 125 C). The
+powerdown row keeps its own 125 C, so each cold crossing repeats its hot twin's figure. The kit
+has no sf or fs corner for its diodes, so those crossings take the typical diode models, which
+no block of the buffer uses.
+
+===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+crossing         transistors  passives  vdd (V)  temp (C)  vout (V)          dc gain (dB)  phase margin (deg)  gain margin (dB)  noise (uVrms)  settling (ns)  wake-up (us)  power-down current (uA)
+                                                           0.8955 to 0.9045  min 70        min 55              min 10            max 20         max 1000       max 5         max 1
+===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+ss_bcs_hot       ss           bcs       1.08     125       0.9011 met        76.0 met      70.0 met            31.7 met          15.90 met      448 met        1.61 met      0.113 met
+ss_bcs_cold      ss           bcs       1.08     -40       0.8982 met        85.6 met      73.6 met            21.7 met          10.24 met      383 met        1.79 met      0.113 met
+ff_wcs_hot       ff           wcs       1.08     125       0.9024 met        76.2 met      77.8 met            29.6 met          15.49 met      583 met        1.64 met      0.768 met
+ff_wcs_cold      ff           wcs       1.08     -40       0.8994 met        87.6 met      81.0 met            20.7 met          9.95 met       520 met        1.78 met      0.768 met
+tt_wcs           tt           wcs       1.2      25        0.8998 met        90.5 met      80.8 met            23.0 met          12.29 met      519 met        1.77 met      0.287 met
+tt_bcs           tt           bcs       1.2      25        0.8998 met        90.0 met      69.6 met            25.6 met          11.98 met      386 met        1.58 met      0.287 met
+ss_wcs_hot_high  ss           wcs       1.32     125       0.9012 met        88.7 met      78.5 met            27.1 met          16.03 met      554 met        1.66 met      0.123 met
+sf_wcs_hot       sf           wcs       1.08     125       0.9014 met        76.5 met      79.8 met            29.2 met          16.07 met      574 met        1.64 met      0.298 met
+sf_wcs_cold      sf           wcs       1.08     -40       0.8985 met        86.7 met      84.1 met            19.2 met          10.37 met      517 met        1.84 met      0.298 met
+sf_bcs_hot       sf           bcs       1.08     125       0.9014 met        76.1 met      69.7 met            31.4 met          15.72 met      448 met        1.49 met      0.298 met
+sf_bcs_cold      sf           bcs       1.08     -40       0.8985 met        86.2 met      73.2 met            21.7 met          10.09 met      379 met        1.65 met      0.298 met
+fs_wcs_hot       fs           wcs       1.08     125       0.9019 met        77.3 met      77.8 met            29.9 met          15.70 met      597 met        1.78 met      0.338 met
+fs_wcs_cold      fs           wcs       1.08     -40       0.8991 met        87.1 met      81.6 met            20.7 met          10.09 met      532 met        1.96 met      0.338 met
+fs_bcs_hot       fs           bcs       1.08     125       0.9019 met        76.8 met      67.8 met            32.0 met          15.33 met      474 met        1.63 met      0.338 met
+fs_bcs_cold      fs           bcs       1.08     -40       0.8991 met        86.6 met      70.8 met            23.5 met          9.80 met       391 met        1.76 met      0.338 met
+===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
