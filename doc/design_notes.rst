@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each failure met while the first cut was built is kept here with its cause and its fix. Every
-figure is from the schematic with estimated wire loads, simulated with ``signoff sim`` on one
-testbench at one corner, unless the note says otherwise.
+Each failure met while the buffer was designed and drawn is kept here with its cause and its fix.
+Every figure comes from ``signoff sim`` on one testbench. Up to the note on the DC gain window
+the figures are from the schematic with estimated wire loads. From there on they are from the
+schematic without wire loads up to the transients on the extracted stage, and from the extracted
+first stage after that, unless the note says otherwise.
 
 Wide single-finger PMOS
 -----------------------
