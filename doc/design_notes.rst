@@ -2,10 +2,9 @@ Design notes
 ============
 
 Each failure met while the buffer was designed and drawn is kept here with its cause and its fix.
-Every figure comes from ``signoff sim`` on one testbench. Up to the note on the DC gain window
-the figures are from the schematic with estimated wire loads. From there on they are from the
-schematic without wire loads up to the transients on the extracted stage, and from the extracted
-first stage after that, unless the note says otherwise.
+Every figure comes from ``signoff sim`` on one testbench. Up to the note on the sizer's V_D1 the
+figures are from the schematic with estimated wire loads, and from the note on the transients on
+the extracted stage on they are from the extracted first stage, unless the note says otherwise.
 
 Wide single-finger PMOS
 -----------------------
