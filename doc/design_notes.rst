@@ -100,8 +100,8 @@ at the five corners:
    the 32 fingers of the folding-source unit). The margin in phi_t is worth 171 mV at 125 C but
    only 100 mV at -40 C, and both stacks had 145 mV or more to spare when hot. Lowering V_D1 by
    about one phi_t gives the hot corners 30 to 35 mV more out1 window and costs the cold
-   corners about 20 mV. Every margin is now 55 mV or more at both input levels of the headroom
-   testbench (M2n 58 mV at slow, M1n 72 mV at slow_cold, M2p 76 mV at fast_hot and 55 mV there
+   corners about 20 mV. Every margin is now 54 mV or more at both input levels of the headroom
+   testbench (M2n 58 mV at slow, M1n 72 mV at slow_cold, M2p 76 mV at fast_hot and 54.5 mV there
    with 0.5 V input), and DC gain is 76.0 dB at fast_hot, its worst corner.
 
 The run of all rows at the five corners after the third attempt gave phase margin 71.0 degrees

@@ -91,7 +91,7 @@ drawn. The last column names the testbench or run that covers it.
        0.1 V across process.
      - serious
      - M1n at i_f near 4, M2n of sixteen 8 um by 4 um units, Rz of 2.1 kOhm, and the method's
-       margin at 4 phi_t with lower diode feeds. Every cascoded and cascode device keeps 55 mV
+       margin at 4 phi_t with lower diode feeds. Every cascoded and cascode device keeps 54 mV
        or more above its V_DSsat at every corner, and the DC gain is 76 dB or more.
      - dc_gain row on the extracted stage, ``make crossings``, and the headroom testbench
        (``make headroom``, a schematic run), which prints each margin

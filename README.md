@@ -42,10 +42,11 @@ of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/nonquil.toml`, with the extracted
-first stage (capacitance only) and the other blocks as schematics. Each row is judged at the
-five locked corners (tt, slow, slow_cold, fast, fast_hot), and the worst corner is named.
-signoff's own table marks these figures as schematic, since four blocks stay schematics.
+The figures below come from the whole `signoff run signoff/nonquil.toml` that `.ci/run` made in
+a clean clone on 2026-12-25, with the extracted first stage (capacitance only) and the other
+blocks as schematics. Each row is judged at the five locked corners (tt, slow, slow_cold, fast,
+fast_hot), and the worst corner is named. signoff's own table marks these figures as schematic,
+since four blocks stay schematics.
 
 | Row | Limit | tt | Worst | Worst corner | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,6 +65,13 @@ signoff's own table marks these figures as schematic, since four blocks stay sch
 | psrr_stretch, 100 kHz | at least 40 dB | 36.0 dB | 31.1 dB | slow | extracted first stage | missed (stretch) |
 | model_noise | at most 1 dB | | | | model | not built, pending |
 
+The same CI run's `signoff run signoff/folded_cascode.toml` ends SIGNOFF PASS, and the crossings
+of the specification's ranges, run once outside CI with `make crossings`, meet every binding row
+(design notes, Crossings). The sizing report of that CI run predicts both stacks' V_D1 within
+1.8 % of the schematic's at every corner, and the headroom testbench gives every cascoded and
+cascode device 54 mV or more above the V_DSsat of the kit's model (M2p at fast_hot with 0.5 V
+input being the least).
+
 The extraction costs the loop about 4 degrees of phase margin against the schematic without
 wire loads (71.4 degrees at fast_hot), mostly from about 290 fF of wiring on each folding node.
 At slow_cold the settle and wakeup testbenches found their operating point only through
@@ -71,7 +79,9 @@ ngspice's transient fallback on the extracted stage, which signoff notes. Both r
 power-down, 1 us before release.
 
 Everything that is not built or not met stands in `signoff/pending`, which CI prints. The last
-line of a whole run is SIGNOFF OPEN, because the model row is pending.
+line of a whole run is SIGNOFF OPEN, because the model row is pending. Besides the model's rows,
+the list holds one margin that the repair of the DC gain window did not keep: settling at slow
+is 582 ns against 563 ns in the first cut (design notes, Settling lost to Rz).
 
 Two circuit faults are planted, and `signoff run` checks that each one makes its row fail.
 `tests/faults/divider_exchanged.patch` exchanges Rf and Rg, which must fail function_tt.
@@ -140,9 +150,9 @@ measures two of the kit's rules on its GDS (`make rules`), runs the function tes
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
 `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` runs
 both commands with an empty HOME and prints its wall time. In a clean clone on 8 cores it took
-100 s before folded_cascode was drawn, and it has not been timed since. With the extracted
-first stage the whole `signoff run signoff/nonquil.toml` took 13 minutes on 3 cores, and
-`signoff run signoff/folded_cascode.toml` took 12 s.
+550 s on 2026-12-25, while another simulation job held three of the cores. Of that, the whole
+`signoff run signoff/nonquil.toml` took about 7 minutes and `signoff run
+signoff/folded_cascode.toml` about 20 s.
 
 `make picture` draws the stage and renders `doc/folded_cascode.png` again. The picture is
 generated and committed, and CI does not remake it.
@@ -201,7 +211,7 @@ The target fails when a value is missing or unreadable and when any value misses
 ## Tools
 
 ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-numpy, pytest and gdstk, `$PYTHON_EXE` with the klayout module and gdstk, GNU make and patch,
+numpy, pytest, gdstk and matplotlib, `$PYTHON_EXE` with the klayout module, gdstk and matplotlib, GNU make and patch,
 and `signoff`, the sign-off command of this machine. Only the last line SIGNOFF PASS of
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
