@@ -65,7 +65,9 @@ since four blocks stay schematics.
 | psrr_stretch, 100 kHz | at least 40 dB | 36.0 dB | 31.1 dB | slow | extracted first stage | missed (stretch) |
 | model_noise | at most 1 dB | | | | model | not built, pending |
 
-The same CI run's `signoff run signoff/folded_cascode.toml` ends SIGNOFF PASS, and the crossings
+Both configurations also hold the design's own goal of 73 dB DC gain at every corner, above the
+specification's 70 dB, so that the gain window cannot shrink unseen. The same CI run's `signoff
+run signoff/folded_cascode.toml` ends SIGNOFF PASS, and the crossings
 of the specification's ranges, run once outside CI with `make crossings`, meet every binding row
 (design notes, Crossings). The sizing report of that CI run predicts both stacks' V_D1 within
 1.8 % of the schematic's at every corner, and the headroom testbench gives every cascoded and
