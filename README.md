@@ -152,9 +152,8 @@ measures two of the kit's rules on its GDS (`make rules`), runs the function tes
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
 `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` runs
 both commands with an empty HOME and prints its wall time. In a clean clone on 8 cores it took
-550 s on 2026-12-25, while another simulation job held three of the cores. Of that, the whole
-`signoff run signoff/nonquil.toml` took about 7 minutes and `signoff run
-signoff/folded_cascode.toml` about 20 s.
+448 s on 2026-12-25. Of that, the whole `signoff run signoff/nonquil.toml` took about
+6 minutes and `signoff run signoff/folded_cascode.toml` about 20 s.
 
 `make picture` draws the stage and renders `doc/folded_cascode.png` again. The picture is
 generated and committed, and CI does not remake it.
