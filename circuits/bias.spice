@@ -11,10 +11,10 @@ xmbd ntail ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 * pmos diode feed, cascoded because pfold sits 0.4 V above ntail
 xmbs1 dbs1 ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 xmbk1 pfold ncas dbs1 vss sg13_lv_nmos w=50u l=4u ng=10
-* M3p stack sink, seven fingers of the unit for 7 uA (k = 1.2 on the 8.4 uA branch), which lands
-* V_D1 of the pmos stack on the method's 4 phi_t margin with N = 3. Cascoded like the pfold sink so that M3p keeps its
-* current when fast and hot; when cold the cascode runs in triode, and the sink then sits near
-* the reference's own V_DS anyway.
+* M3p stack sink, seven fingers of the unit for 7 uA (k = 1.2 on the 8.4 uA branch), which
+* lands V_D1 of the pmos stack on the method's 4 phi_t margin with N = 3. Cascoded like the
+* pfold sink so that M3p keeps its current when fast and hot; when cold the cascode runs in
+* triode, and the sink then sits near the reference's own V_DS anyway.
 xmbs2 dbs2 ntail srcb vss sg13_lv_nmos w=35u l=4u ng=7
 xmbk2 icp ncas dbs2 vss sg13_lv_nmos w=35u l=4u ng=7
 * footer at the tail footer's current density, 30 uA

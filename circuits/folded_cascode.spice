@@ -32,8 +32,8 @@ xmt6 tail ntail srct vss sg13_lv_nmos w=50u l=4u ng=10
 * minimum-length footers and header break every path in power-down, sized for a few mV
 xmft srct pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* folding sources M1p, four reference units a side for 40 uA, i_f near 2 for headroom
-* and 2560 um2 a side for flicker
+* folding sources M1p, four reference units a side (38.4 uA at their 0.24 V drain), i_f near 2
+* for headroom and 2560 um2 a side for flicker
 xmhf vdd_fold pd_buf vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xm1pa1 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 xm1pa2 fold_n pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
@@ -44,7 +44,7 @@ xm1pb2 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 xm1pb3 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 xm1pb4 fold_p pfold vdd_fold vdd sg13_lv_pmos w=256u l=2.5u ng=32
 
-* pmos cascodes M2p, M = 12 units on 10 uA, weak inversion for a low V_DSsat
+* pmos cascodes M2p, M = 12 units on the 8.4 uA branch, weak inversion for a low V_DSsat
 xm2pa1 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pa2 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pa3 mir_in icp fold_n vdd sg13_lv_pmos w=8u l=1u ng=2
