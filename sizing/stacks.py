@@ -56,12 +56,12 @@ def deck(corner, units):
                 if nmos:
                     lines += [f"vsrc_{tag} src_{tag} 0 {level}", f"vdrn_{tag} drn_{tag} 0 {level + drain}",
                               f"vc_{tag} drn_{tag} d_{tag} 0",
-                              unit.line(f"xc_{tag}", f"d_{tag}", "g", f"src_{tag}", "0")]
+                              unit.line(f"xc_{tag}", f"d_{tag}", gate, f"src_{tag}", "0")]
                 else:
                     lines += [f"vsrc_{tag} src_{tag} 0 {vdd - level}",
                               f"vdrn_{tag} drn_{tag} 0 {vdd - level - drain}",
                               f"vc_{tag} d_{tag} drn_{tag} 0",
-                              unit.line(f"xc_{tag}", f"d_{tag}", "gp", f"src_{tag}", "vdd")]
+                              unit.line(f"xc_{tag}", f"d_{tag}", gate, f"src_{tag}", "vdd")]
                 probes.append(f"i(vc_{tag})")
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
@@ -119,7 +119,7 @@ def build(out, corners, units, run_folder):
     return summary
 
 
-def line(x, xs, ys):
+def piecewise(x, xs, ys):
     """Piecewise-linear in xs, extended along the end segments."""
     if x < xs[0]:
         first, second = 0, 1
@@ -164,9 +164,9 @@ class Stacks:
             for swept in DRAIN_LEVELS:
                 acm = self.entry(corner, unit, "source", source_key(level, swept))
                 values.append(acm.vt0 + acm.n * acm.phi_t * f(current / (acm.isq * size.w / size.l)))
-            return line(drain, DRAIN_LEVELS, values)
+            return piecewise(drain, DRAIN_LEVELS, values)
 
-        return line(source, SOURCE_LEVELS, [level_voltage(level) for level in SOURCE_LEVELS])
+        return piecewise(source, SOURCE_LEVELS, [level_voltage(level) for level in SOURCE_LEVELS])
 
     def drain_voltage(self, corner, unit, count, diode_current, unit_current, foot=0.0, drain=PLANNED_VDS):
         """V_D1 above the foot: the cascode unit's source under a gate set by the diode of count units."""

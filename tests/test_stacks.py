@@ -8,7 +8,7 @@ import pytest
 
 from sizing import acm, size
 from sizing.devices import ExtractionError, load
-from sizing.stacks import DRAIN_LEVELS, SERIES, SOURCE_LEVELS, Stacks, line, source_key
+from sizing.stacks import DRAIN_LEVELS, SERIES, SOURCE_LEVELS, Stacks, piecewise, source_key
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -27,10 +27,10 @@ def synthetic(folder, n=1.0, vt0=0.3):
     return Stacks(folder)
 
 
-def test_line_interpolates_and_extends():
-    assert line(0.15, (0.1, 0.2), (1.0, 3.0)) == pytest.approx(2.0)
-    assert line(0.3, (0.1, 0.2), (1.0, 3.0)) == pytest.approx(5.0)
-    assert line(0.0, (0.1, 0.2), (1.0, 3.0)) == pytest.approx(-1.0)
+def test_piecewise_interpolates_and_extends():
+    assert piecewise(0.15, (0.1, 0.2), (1.0, 3.0)) == pytest.approx(2.0)
+    assert piecewise(0.3, (0.1, 0.2), (1.0, 3.0)) == pytest.approx(5.0)
+    assert piecewise(0.0, (0.1, 0.2), (1.0, 3.0)) == pytest.approx(-1.0)
 
 
 def test_drain_voltage_known_answer(tmp_path):

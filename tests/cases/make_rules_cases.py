@@ -4,6 +4,7 @@ import gdstk
 
 FOLDER = Path(__file__).resolve().parent / "rules"
 
+# typed in again rather than taken from layout/rules.py, so that a wrong layer there fails the tests
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
