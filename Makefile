@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
 CROSSING_BENCHES := function openloop loop noise settle wakeup powerdown
 
-.PHONY: all tables size test layout rules picture sim headroom powerdown_paths crossings signoff ci pending clean
+.PHONY: all tables size test layout rules picture sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending clean
 
 all: size
 
@@ -47,6 +47,14 @@ headroom:
 			> build/headroom/$$corner.log || { cat build/headroom/$$corner.log; exit 1; }; \
 		head -n 1 build/headroom/$$corner.log; \
 	done
+
+# not part of CI; V_D1 of both stacks over 30 mismatch samples at tt, device probes need the schematic
+headroom_mismatch:
+	@mkdir -p build
+	@signoff sim signoff/nonquil.toml headroom --corner tt --schematic --samples 30 -j 3 --out build/headroom_mismatch \
+		> build/headroom_mismatch.log || { cat build/headroom_mismatch.log; exit 1; }
+	@$(PYTHON) -m sizing.spread build/headroom_mismatch > build/headroom_mismatch.txt; \
+		status=$$?; cat build/headroom_mismatch.txt; exit $$status
 
 # device probes need the schematic; the figure is missing when the named paths carry under 90 %
 powerdown_paths:

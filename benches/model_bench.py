@@ -1,0 +1,286 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, integrated, read_table
+
+DECKS = ROOT / "benches" / "model_decks"
+SLEW_DRIVE = 0.1
+LOAD_CAPACITANCE = 10e-12
+LOW_FREQUENCY = 10.0
+MID_FREQUENCY = 1e5
+ZERO_FREQUENCY = 1e6
+LEAST_BAND = 1e3
+MOST_BAND = 1e6
+FLICKER_EXPONENTS = np.arange(0.5, 1.501, 0.005)
+# out1 must sit where the buffer holds it, or the block runs were not biased as the buffer is
+BALANCE_LIMIT = 1e-3
+LEVEL_LIMIT = 5e-3
+
+
+class BenchError(Exception):
+    pass
+
+
+# ngspice
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names a missing file, {os.environ[name]}")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def deck(name, values):
+    text = (DECKS / f"{name}.spice").read_text()
+    values = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
+              "ROOT": str(ROOT), **values}
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", f"{value:.9g}" if isinstance(value, float) else str(value))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise BenchError(f"{name}.spice: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def simulate(folder, name, values):
+    (folder / f"{name}.cir").write_text(deck(name, values))
+    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on {name}.cir with exit {result.returncode}, see {name}.log")
+    for line in log.splitlines():
+        if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE):
+            raise BenchError(f"{name}.cir: {line.strip()}")
+    return log
+
+
+def printed(log, name):
+    """The last value that the deck printed under name; every name must appear exactly as printed."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{name} was not printed")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# fits and port parameters
+
+def at(frequency, value, where):
+    """value at frequency where, interpolated on log frequency; where must lie inside the sweep."""
+    if not frequency[0] <= where <= frequency[-1]:
+        raise MeasureError(f"{where:.4g} Hz lies outside the sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    scale = np.log(frequency)
+    return np.interp(np.log(where), scale, value.real) + 1j * np.interp(np.log(where), scale, value.imag)
+
+
+def flicker_fit(frequency, density):
+    """White level, flicker coefficient and exponent of S(f) = white + flicker / f**exponent.
+
+    density is in V^2/Hz. The fit weighs every point by its own level, so each decade counts alike.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 4 or len(frequency) != len(density):
+        raise MeasureError("a noise fit needs four or more points with a density each")
+    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+        raise MeasureError("the noise sweep's frequencies must be positive and rise")
+    if np.any(~np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("a noise density is zero, negative or not finite")
+
+    target = np.ones_like(frequency)
+    best = None
+    for exponent in FLICKER_EXPONENTS:
+        basis = np.column_stack([np.ones_like(frequency), frequency ** -exponent]) / density[:, None]
+        (white, flicker), *_ = np.linalg.lstsq(basis, target, rcond=None)
+
+        # a term that comes out negative is dropped and the other fitted alone
+        if white < 0 or flicker < 0:
+            keep = 1 if white < 0 else 0
+            single = basis[:, keep] @ target / (basis[:, keep] @ basis[:, keep])
+            white, flicker = (single, 0.0) if keep == 0 else (0.0, single)
+
+        error = float(np.sqrt(np.mean((basis @ [white, flicker] - 1) ** 2)))
+        if best is None or error < best[3]:
+            best = (float(white), float(flicker), float(exponent), error)
+    return best
+
+
+def series_rc(admittance, omega):
+    """R and C of a series RC branch from its admittance at one angular frequency."""
+    impedance = 1 / admittance
+    if impedance.real <= 0 or impedance.imag >= 0:
+        raise MeasureError(f"the branch impedance {impedance:.4g} Ohm is not a series RC")
+    return float(impedance.real), float(-1 / (omega * impedance.imag))
+
+
+def first_stage(folder, log):
+    gm_table = read_table(folder / "stage_gm.dat", rows=20)
+    y_table = read_table(folder / "stage_y.dat", rows=20)
+    frequency = gm_table.real("frequency")
+    if len(y_table) != len(gm_table):
+        raise MeasureError("the two first-stage sweeps have different lengths")
+
+    # the source drives out1 through rmeas, and the stage takes -i(vhold) of it
+    output_admittance = -y_table.complex("i(vhold)") / y_table.complex("v(out1)")
+    # with out1 nearly held, the stage's current leaves through rmeas into vhold
+    transconductance = gm_table.complex("i(vhold)") + output_admittance * gm_table.complex("v(out1)")
+
+    gm = at(frequency, transconductance, LOW_FREQUENCY)
+    y1 = at(frequency, output_admittance, LOW_FREQUENCY)
+    y1_mid = at(frequency, output_admittance, MID_FREQUENCY)
+    if gm.real >= 0:
+        raise MeasureError(f"the first stage does not invert from inp to out1 (gm {gm.real:.4g} S)")
+    if y1.real <= 0 or y1_mid.imag <= 0:
+        raise MeasureError(f"out1 does not look like a resistor and a capacitor ({y1:.4g} S)")
+    gm1 = -gm.real
+
+    noise = read_table(folder / "stage_noise.dat", rows=20)
+    white, flicker, exponent, fit_error = flicker_fit(noise.real("frequency"), noise.real("inoise_spectrum") ** 2)
+
+    balance = printed(log, "balance_a") / gm1
+    if abs(balance) > BALANCE_LIMIT:
+        raise MeasureError(f"the stage alone needs {balance * 1e3:.3g} mV at its inputs to hold out1, so its bias is not the buffer's")
+
+    return {
+        "transconductance_s": gm1,
+        "output_resistance_ohm": float(1 / y1.real),
+        "output_capacitance_f": float(y1_mid.imag / (2 * math.pi * MID_FREQUENCY)),
+        "noise_white_v2_hz": white,
+        "noise_flicker_v2": flicker,
+        "noise_flicker_exponent": exponent,
+        "output_current_max_a": min(abs(printed(log, "rising_a")), abs(printed(log, "falling_a"))),
+        # the input step that brings the stage's current at out1 back to zero
+        "input_offset_v": printed(log, "equal_a") / gm1,
+    }, fit_error
+
+
+def output_stage(folder, log, feedback, gm1):
+    forward = read_table(folder / "output_y21.dat", rows=20)
+    backward = read_table(folder / "output_y22.dat", rows=20)
+    frequency = forward.real("frequency")
+    if len(backward) != len(forward):
+        raise MeasureError("the two output-stage sweeps have different lengths")
+
+    # vout at AC ground: the stage's current into vout passes vsense into the 1 F shunt
+    y11 = -forward.complex("i(vdrive)") / forward.complex("v(out1)")
+    y21 = forward.complex("i(vsense)") / forward.complex("v(out1)")
+    # vout driven through vsense: the branch to out1 returns through vdrive
+    branch = backward.complex("i(vdrive)") / backward.complex("v(vout)")
+    y22 = -backward.complex("i(vsense)") / backward.complex("v(vout)")
+
+    gm = at(frequency, y21, LOW_FREQUENCY)
+    if gm.real >= 0:
+        raise MeasureError(f"the output stage does not invert from out1 to vout (y21 {gm.real:.4g} S)")
+    omega_mid, omega_zero = 2 * math.pi * MID_FREQUENCY, 2 * math.pi * ZERO_FREQUENCY
+    zero_resistance, compensation = series_rc(at(frequency, branch, ZERO_FREQUENCY), omega_zero)
+    branch_mid = at(frequency, branch, MID_FREQUENCY)
+
+    # vout also carries the divider and the 10 pF load, which the model adds back
+    conductance = at(frequency, y22, LOW_FREQUENCY).real - 1 / feedback["input_resistance_ohm"]
+    if conductance <= 0:
+        raise MeasureError("the output stage's own conductance is not positive once the divider is taken out")
+
+    # below 1 MHz the nsink filter lets M7's gate follow vout through its overlap, which shows as
+    # some 40 pF at vout, so the capacitance that sets p2 is read at the loop's crossover, beta gm1 / Cc
+    omega_cross = feedback["ratio"] * gm1 / compensation
+    crossover = omega_cross / (2 * math.pi)
+    own = (at(frequency, y22, crossover).imag - at(frequency, branch, crossover).imag) / omega_cross - LOAD_CAPACITANCE
+    if own <= 0:
+        raise MeasureError(f"vout holds {own * 1e15:.3g} fF once the Cc branch and the load are taken out")
+
+    noise = read_table(folder / "output_noise.dat", rows=20)
+    white, flicker, exponent, fit_error = flicker_fit(noise.real("frequency"), noise.real("inoise_spectrum") ** 2)
+
+    return {
+        "transconductance_s": float(-gm.real),
+        "output_resistance_ohm": float(1 / conductance),
+        "input_capacitance_f": float((at(frequency, y11, MID_FREQUENCY).imag - branch_mid.imag) / omega_mid),
+        "output_capacitance_f": float(own),
+        "compensation_capacitance_f": compensation,
+        "zero_resistance_ohm": zero_resistance,
+        "noise_white_v2_hz": white,
+        "noise_flicker_v2": flicker,
+        "noise_flicker_exponent": exponent,
+        "sink_current_a": printed(log, "sink_a"),
+    }, fit_error
+
+
+def divider(log):
+    ratio, input_ohm, fb_ohm = printed(log, "ratio"), printed(log, "input_ohm"), printed(log, "fb_ohm")
+    if not 0 < ratio < 1 or input_ohm <= 0 or fb_ohm <= 0:
+        raise MeasureError(f"the divider reads ratio {ratio:.4g}, {input_ohm:.4g} Ohm in and {fb_ohm:.4g} Ohm at fb")
+    return {"ratio": ratio, "resistance_ohm": fb_ohm, "input_resistance_ohm": input_ohm}
+
+
+# runs
+
+def measure(folder):
+    buffer_log = simulate(folder, "buffer", {})
+    levels = {name: printed(buffer_log, f"{name}_v") for name in ("vin", "fb", "out1", "vout")}
+    if abs(levels["vout"] - 0.9) > 0.1:
+        raise MeasureError(f"the buffer's vout sits at {levels['vout']:.4g} V, so it has no operating point to model")
+    noise = read_table(folder / "buffer_noise.dat", rows=20)
+    transistors = integrated(noise.real("frequency"), noise.real("inoise_spectrum"))
+
+    divider_log = simulate(folder, "divider", {"VOUT": levels["vout"]})
+    stage_log = simulate(folder, "first_stage", {
+        "VIN": levels["vin"], "VFB": levels["fb"], "OUT1": levels["out1"], "VOUT": levels["vout"],
+        "VIN_HIGH": levels["vin"] + SLEW_DRIVE, "VIN_LOW": levels["vin"] - SLEW_DRIVE})
+    output_log = simulate(folder, "output_stage", {"VIN": levels["vin"], "VFB": levels["fb"], "OUT1": levels["out1"]})
+
+    if abs(printed(output_log, "vout_v") - levels["vout"]) > LEVEL_LIMIT:
+        raise MeasureError(f"the output stage alone puts vout at {printed(output_log, 'vout_v'):.4g} V "
+                           f"against the buffer's {levels['vout']:.4g} V")
+
+    feedback = divider(divider_log)
+    stage, stage_fit = first_stage(folder, stage_log)
+    output, output_fit = output_stage(folder, output_log, feedback, stage["transconductance_s"])
+    parameters = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
+        "first_stage": stage,
+        "output_stage": output,
+        "divider": feedback,
+        "load_capacitance_f": LOAD_CAPACITANCE,
+        "input_v": levels["vin"],
+    }
+    return parameters, transistors, {"first_stage_fit_pct": 100 * stage_fit, "output_stage_fit_pct": 100 * output_fit}
+
+
+def main():
+    try:
+        folder = environment()
+        parameters, transistors, fits = measure(folder)
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+    for name, value in fits.items():
+        print(f"{name} = {value:.3g}")
+    print(f"transistor_uvrms = {transistors * 1e6:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+nonquil model: folded_cascode at its ports, out1 held at the buffer's level
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/bench.spice
+
+* the stage with its bias and power-down blocks, vout parked at its level
+xpd vdd 0 pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
+xbias vdd 0 ibias ntail nsink pfold cn cp pd_buf pdb bias
+xfc vdd 0 inp inn out1 ntail pfold cn cp pd_buf pdb folded_cascode
+vpd pd 0 0
+vvout vout 0 @VOUT@
+
+* inputs at the buffer's levels
+vinp inp 0 dc @VIN@ ac 1
+vinn inn 0 dc @VFB@
+
+* out1 is held through a noiseless 1 kOhm, far below the stage's own resistance, so that its
+* noise shows at out1 while the gain and the noise share the same load
+rmeas out1 held 1k noisy=0
+vhold held 0 dc @OUT1@ ac 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let balance_a = i(vhold)
+print balance_a
+
+ac dec 20 10 100meg
+wrdata stage_gm.dat v(out1) i(vhold)
+alter vinp acmag = 0
+alter vhold acmag = 1
+ac dec 20 10 100meg
+wrdata stage_y.dat v(out1) i(vhold)
+
+alter vinp acmag = 1
+alter vhold acmag = 0
+noise v(out1) vinp dec 20 1k 1meg
+* the spectra are the plot before the integrated one
+setplot previous
+wrdata stage_noise.dat inoise_spectrum
+
+* both inputs at vin for the systematic offset, then 0.2 V either way for the slewing currents
+alter vinn dc = @VIN@
+op
+let equal_a = i(vhold)
+print equal_a
+alter vinp dc = @VIN_HIGH@
+alter vinn dc = @VIN_LOW@
+op
+let rising_a = i(vhold)
+print rising_a
+alter vinp dc = @VIN_LOW@
+alter vinn dc = @VIN_HIGH@
+op
+let falling_a = i(vhold)
+print falling_a
+.endc
+.end

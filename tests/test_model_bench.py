@@ -1,0 +1,193 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench as bench
+from measure import MeasureError
+
+FREQUENCY = np.logspace(1, 8, 141)
+
+
+def write_table(path, columns):
+    """A wrdata file as ngspice writes it with wr_vecnames and wr_singlescale."""
+    names, data = ["frequency"], [FREQUENCY]
+    for name, values in columns.items():
+        values = np.asarray(values, complex)
+        names += [name, name]
+        data += [values.real, values.imag]
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(data)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_noise(path, density):
+    noise = np.logspace(3, 6, 61)
+    lines = ["frequency inoise_spectrum"] + [f"{f:.12e} {math.sqrt(s):.12e}" for f, s in zip(noise, density(noise))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# noise fit
+
+def test_fit_returns_white_and_flicker():
+    frequency = np.logspace(3, 6, 61)
+    white, flicker, exponent, error = bench.flicker_fit(frequency, 1e-16 + 2e-12 / frequency)
+    assert white == pytest.approx(1e-16, rel=1e-3)
+    assert flicker == pytest.approx(2e-12, rel=1e-3)
+    assert exponent == pytest.approx(1.0, abs=1e-6)
+    assert error < 1e-6
+
+
+def test_fit_finds_the_exponent():
+    frequency = np.logspace(3, 6, 61)
+    _, flicker, exponent, _ = bench.flicker_fit(frequency, 4e-17 + 1e-13 / frequency ** 0.8)
+    assert exponent == pytest.approx(0.8, abs=0.006)
+    assert flicker == pytest.approx(1e-13, rel=0.05)
+
+
+def test_fit_of_white_noise_alone():
+    frequency = np.logspace(3, 6, 61)
+    white, flicker, _, _ = bench.flicker_fit(frequency, np.full_like(frequency, 3e-16))
+    assert white == pytest.approx(3e-16, rel=1e-6)
+    assert flicker < 1e-6 * 3e-16 * frequency[0]
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.logspace(6, 3, 61), np.full(61, 1e-16)),
+    (np.logspace(3, 6, 61), np.concatenate([np.full(60, 1e-16), [-1e-16]])),
+    (np.logspace(3, 6, 61), np.concatenate([np.full(60, 1e-16), [np.nan]])),
+    (np.logspace(3, 6, 61), np.full(60, 1e-16)),
+    (np.logspace(3, 6, 3), np.full(3, 1e-16)),
+])
+def test_fit_refuses_a_bad_sweep(frequency, density):
+    with pytest.raises(MeasureError):
+        bench.flicker_fit(frequency, density)
+
+
+# port parameters
+
+def test_series_rc_from_its_admittance():
+    omega = 2 * math.pi * 1e6
+    admittance = 1 / (2100 + 1 / (1j * omega * 10e-12))
+    resistance, capacitance = bench.series_rc(admittance, omega)
+    assert resistance == pytest.approx(2100, rel=1e-9)
+    assert capacitance == pytest.approx(10e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("admittance", [1 / (2100 + 1j * 1e4), 1 / (-2100 - 1j * 1e4)])
+def test_series_rc_refuses_an_inductor_or_a_negative_resistor(admittance):
+    with pytest.raises(MeasureError):
+        bench.series_rc(admittance, 2 * math.pi * 1e6)
+
+
+def test_value_between_sweep_points_and_outside():
+    frequency = np.array([1e3, 1e4, 1e5])
+    value = np.array([1 + 1j, 2 + 2j, 3 + 3j])
+    assert bench.at(frequency, value, 10 ** 3.5) == pytest.approx(1.5 + 1.5j)
+    with pytest.raises(MeasureError):
+        bench.at(frequency, value, 2e5)
+
+
+def test_first_stage_ports(tmp_path):
+    gm1, r1, c1 = 0.7e-3, 5e6, 0.25e-12
+    omega = 2 * math.pi * FREQUENCY
+    y1 = 1 / r1 + 1j * omega * c1
+    rmeas = 1e3
+
+    # inp driven by 1 V: the stage's current -gm1 leaves out1 through rmeas into vhold
+    out1 = -gm1 * rmeas / (1 + y1 * rmeas)
+    write_table(tmp_path / "stage_gm.dat", {"v(out1)": out1, "i(vhold)": out1 / rmeas})
+    # vhold driven by 1 V through rmeas
+    out1 = 1 / (1 + y1 * rmeas)
+    write_table(tmp_path / "stage_y.dat", {"v(out1)": out1, "i(vhold)": -y1 * out1})
+    write_noise(tmp_path / "stage_noise.dat", lambda f: 1.5e-16 + 2e-12 / f)
+
+    log = "balance_a = 1e-11\nequal_a = -7e-8\nrising_a = -1.8e-05\nfalling_a = 1.9e-05\n"
+    stage, fit = bench.first_stage(tmp_path, log)
+    assert stage["transconductance_s"] == pytest.approx(gm1, rel=1e-4)
+    assert stage["output_resistance_ohm"] == pytest.approx(r1, rel=1e-3)
+    assert stage["output_capacitance_f"] == pytest.approx(c1, rel=1e-3)
+    assert stage["noise_white_v2_hz"] == pytest.approx(1.5e-16, rel=1e-3)
+    assert stage["noise_flicker_v2"] == pytest.approx(2e-12, rel=1e-3)
+    assert stage["output_current_max_a"] == pytest.approx(1.8e-5)
+    assert stage["input_offset_v"] == pytest.approx(-1e-4, rel=1e-3)
+    assert fit < 1e-3
+
+
+def test_first_stage_that_does_not_invert(tmp_path):
+    omega = 2 * math.pi * FREQUENCY
+    y1 = 2e-7 + 1j * omega * 0.25e-12
+    write_table(tmp_path / "stage_gm.dat", {"v(out1)": 0.7 * np.ones_like(omega), "i(vhold)": 0.7e-3 * np.ones_like(omega)})
+    write_table(tmp_path / "stage_y.dat", {"v(out1)": np.ones_like(y1), "i(vhold)": -y1})
+    write_noise(tmp_path / "stage_noise.dat", lambda f: 1.5e-16 + 2e-12 / f)
+    with pytest.raises(MeasureError, match="invert"):
+        bench.first_stage(tmp_path, "balance_a = 0\nequal_a = 0\nrising_a = 1e-5\nfalling_a = -1e-5\n")
+
+
+def test_first_stage_with_a_missing_file(tmp_path):
+    write_noise(tmp_path / "stage_noise.dat", lambda f: 1e-16 + 0 * f)
+    with pytest.raises(MeasureError):
+        bench.first_stage(tmp_path, "balance_a = 0\nequal_a = 0\nrising_a = 1e-5\nfalling_a = -1e-5\n")
+
+
+def test_output_stage_ports(tmp_path):
+    gm6, r2, c2, cin2, cc, rz, load = 3.5e-3, 3.4e3, 0.6e-12, 0.11e-12, 10e-12, 2.1e3, 10e-12
+    feedback = {"ratio": 2 / 3, "resistance_ohm": 2e3, "input_resistance_ohm": 9e3}
+    omega = 2 * math.pi * FREQUENCY
+    branch = 1j * omega * cc / (1 + 1j * omega * rz * cc)
+
+    # out1 driven by 1 V, vout at AC ground: vdrive feeds Cgs and the branch, vout takes -gm6
+    write_table(tmp_path / "output_y21.dat", {
+        "v(out1)": np.ones_like(omega), "i(vdrive)": -(1j * omega * cin2 + branch),
+        "i(vsense)": -gm6 + branch})
+    # vout driven by 1 V: the branch returns through vdrive, vsense feeds everything at vout
+    total = 1 / r2 + 1 / feedback["input_resistance_ohm"] + 1j * omega * (c2 + load) + branch
+    write_table(tmp_path / "output_y22.dat", {
+        "v(vout)": np.ones_like(omega), "i(vdrive)": branch, "i(vsense)": -total})
+    write_noise(tmp_path / "output_noise.dat", lambda f: 4e-18 + 1e-12 / f)
+
+    output, _ = bench.output_stage(tmp_path, "sink_a = 2.8e-4\n", feedback, 0.7e-3)
+    assert output["transconductance_s"] == pytest.approx(gm6, rel=1e-6)
+    assert output["output_resistance_ohm"] == pytest.approx(r2, rel=1e-6)
+    assert output["output_capacitance_f"] == pytest.approx(c2, rel=1e-3)
+    assert output["input_capacitance_f"] == pytest.approx(cin2, rel=1e-3)
+    assert output["compensation_capacitance_f"] == pytest.approx(cc, rel=1e-6)
+    assert output["zero_resistance_ohm"] == pytest.approx(rz, rel=1e-6)
+    assert output["sink_current_a"] == pytest.approx(2.8e-4)
+
+
+def test_divider_ports():
+    feedback = bench.divider("ratio = 0.6667\ninput_ohm = 9000\nfb_ohm = 2000\n")
+    assert feedback == {"ratio": 0.6667, "resistance_ohm": 2000, "input_resistance_ohm": 9000}
+    with pytest.raises(MeasureError):
+        bench.divider("ratio = 1.5\ninput_ohm = 9000\nfb_ohm = 2000\n")
+
+
+# logs and decks
+
+def test_printed_takes_the_last_value():
+    assert bench.printed("a = 1\nab = 7\na = 2.5e-3\n", "a") == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("log", ["b = 1\n", "a = nan\n", "a = 1.2.3\n", "a = \n"])
+def test_printed_refuses_a_missing_or_garbled_value(log):
+    with pytest.raises(MeasureError):
+        bench.printed(log, "a")
+
+
+def test_deck_with_a_value_missing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    with pytest.raises(bench.BenchError, match="OUT1"):
+        bench.deck("output_stage", {"VIN": 0.6, "VFB": 0.6})
+
+
+def test_run_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="not run by signoff"):
+        bench.environment()
