@@ -3,8 +3,11 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
 CROSSING_BENCHES := function openloop loop noise settle wakeup powerdown
+VALUES := build/signoff/nonquil/spec/values.csv
+DATASHEET_SOURCE ?= extracted first stage
+DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture sim headroom powerdown_paths crossings signoff ci pending clean
+.PHONY: all tables size test layout rules picture sim headroom powerdown_paths crossings signoff ci pending characteristics clean
 
 all: size
 
@@ -78,6 +81,10 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 ci: test layout rules sim size powerdown_paths signoff pending
+
+# not part of CI; name a CI run with DATASHEET_RUN="signoff run signoff/nonquil.toml, .ci/run of DATE"
+characteristics:
+	$(PYTHON) doc/characteristics.py $(VALUES) --source "$(DATASHEET_SOURCE)" --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build
