@@ -1,0 +1,334 @@
+Nonquil reference buffer
+========================
+
+Nonquil is a low-noise reference buffer hard macro for IHP SG13G2. It takes a 0.6 V reference at
+``vin`` and drives 0.9 V at ``vout`` into the 10 pF sampling network of a housekeeping ADC, with a
+gain of 1.5 set by an rppd divider. Its integrated input noise from 1 kHz to 1 MHz is held under
+20 uVrms. The buffer runs on sg13_lv devices from 1.08 to 1.32 V and from -40 to 125 C, takes a
+10 uA bias current from the chip, and has a power-down pin that parks the output at vss.
+
+The amplifier is a two-stage Miller design. An NMOS-input folded cascode with PMOS folding drives
+a PMOS common-source stage, which is compensated by Cc of 10 pF in series with Rz of 2.1 kOhm.
+The divider is made of three equal 3 kOhm rppd units, one for Rf and two in series for Rg, and
+closes the loop with a feedback factor of 2/3. Each cascode gate is set by one diode-connected
+transistor of N series unit devices, sized by the ACM cascode bias method.
+
+The first stage (folded_cascode) is drawn, and the figures of the buffer are simulated with its
+extracted netlist. The bias, the output stage, the power-down network and the divider are
+schematics with estimated wire loads. A figure marked extracted in this datasheet comes from
+such a run. Figures marked schematic come from runs of the schematics alone, and figures marked
+model come from the Python model.
+
+Pins
+----
+
+=====  =========  ==============  ============================================================
+Pin    Direction  Level           Description
+=====  =========  ==============  ============================================================
+vdd    supply     1.08 to 1.32 V  Analog supply
+vss    ground     0 V             Ground and substrate
+vin    input      0.6 V           Reference input, which stays applied in power-down
+vout   output     0.9 V           Buffered reference into 10 pF, held at vss in power-down
+ibias  input      10 uA           Bias current sourced into the pin, opened in power-down
+pd     input      0 or vdd        Power-down, active high
+=====  =========  ==============  ============================================================
+
+Operating conditions
+--------------------
+
+======================  =====  ====  =====  ====  ===========================================
+Parameter               Min    Typ   Max    Unit  Condition
+======================  =====  ====  =====  ====  ===========================================
+Supply voltage (vdd)    1.08   1.2   1.32   V
+Temperature             -40    25    125    C
+Input voltage (vin)            0.6          V     driven through 10 kOhm in the testbenches
+Load on vout                   10           pF    the ADC's sampling network
+Bias current (ibias)           10           uA    sourced into the pin, from a PMOS mirror in
+                                                  the testbenches
+pd level                0            vdd    V     driven through 1 kOhm with 2 ns edges
+======================  =====  ====  =====  ====  ===========================================
+
+Block diagram
+-------------
+
+::
+
+               ibias (10 uA)                          pd
+                 |                                    |
+           +-----v------+                      +------v------+
+           |    bias    |<--- gate lines ------| power_down  |---- parks vout
+           +--+---+---+-+                      +------+------+
+      ntail   |   |   |  pfold, icn, icp              |
+           +--v---v---v--------+   out1   +-----------v------+
+    vin -->| folded_cascode    |--------->| output_stage     |--+--> vout
+           | (inp)      (inn)  |<-Cc,Rz---| (PMOS CS, sink)  |  |   10 pF
+           +------------^------+          +------------------+  |
+                        | fb                                    |
+                        +-------------[ feedback: Rf, Rg ]------+
+
+==============  =================================================================================
+Block           Contents
+==============  =================================================================================
+bias            NMOS reference on ``ibias`` behind a transmission gate, mirrors to the tail and the
+                output sink, the PMOS diode for the folding sources, and the feeds of the two
+                cascode-bias diodes
+folded_cascode  Input pair and tail, PMOS folding sources M1p and cascodes M2p, NMOS mirror M1n
+                with its output-side cascode M2n, the cascode-bias diodes M3p and M3n, and the
+                stage's power-down switches (drawn)
+output_stage    PMOS common-source device M6 with its header, NMOS sink M7 with its footer, and
+                Cc in series with Rz
+power_down      Inverters that make ``pd_buf`` and ``pdb`` from the pin, the gate-line clamps and
+                the switch that parks ``vout``
+feedback        Rf and Rg of three equal rppd units
+==============  =================================================================================
+
+Electrical characteristics
+--------------------------
+
+The table below is generated by ``doc/characteristics.py`` (``make characteristics``) from the
+values file of a whole ``signoff run signoff/nonquil.toml``. Min and Max are taken over the corners
+that ran and Typ is the tt value. A row runs at the five corners below unless its condition
+names fewer, and the power-down current is judged at the fast corner at 125 C. The Source and Run
+columns name the netlists and the run, and a pending row without a value reads not built or
+not met. Note that signoff's own values file marks every row as schematic, because four blocks
+stay schematics while the first stage is extracted.
+
+=========  =======  =======  ================  =================
+Corner     Process  vdd (V)  Temperature (C)   res, cap and hbt
+=========  =======  =======  ================  =================
+tt         tt       1.2      25                typical
+slow       ss       1.08     125               wcs
+slow_cold  ss       1.08     -40               wcs
+fast       ff       1.32     -40               bcs
+fast_hot   ff       1.08     125               bcs
+=========  =======  =======  ================  =================
+
+.. include:: characteristics.rst
+
+Beside the specification's 70 dB, the configuration holds a goal of 73 dB DC gain at every
+corner. The clean-clone CI run on 2026-12-25 met it with 76.0 dB at fast_hot (extracted).
+
+Typical performance plots
+-------------------------
+
+The plots are drawn by ``doc/plots.py`` with ``make plots``, which first runs the testbenches
+named in each caption with ``signoff sim signoff/nonquil.toml BENCH --corner ... --samples 0``
+into ``build/plots/``.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density from 1 kHz to 1 MHz at tt and slow, with the integrated noise of
+   each corner in the legend. Extracted, from the noise testbench at tt and slow, drawn by
+   doc/plots.py with ``make plots``.
+
+.. figure:: loop_gain.png
+
+   Loop gain magnitude and phase at fast, slow and fast_hot, with the unity-gain crossing and the
+   phase margin marked. Extracted, from the loop testbench at those corners, drawn by
+   doc/plots.py with ``make plots``.
+
+.. figure:: step.png
+
+   ``vout`` during the 150 mV output step (the first 100 mV input step of the settle testbench),
+   rising and falling, at tt and slow, with the 0.15 mV settling band. Extracted, from the settle
+   testbench at tt and slow, drawn by doc/plots.py with ``make plots``.
+
+.. figure:: wakeup.png
+
+   ``vout`` and ``pd`` at wake-up at tt and slow_cold, the slowest corner. Extracted, from the
+   wakeup testbench at tt and slow_cold, drawn by doc/plots.py with ``make plots``.
+
+.. figure:: settling_model.png
+
+   Settling time against output step size from 1 mV to 200 mV at tt and slow, with the share
+   spent slewing. Model, from the settling tables that the model writes for tt and slow
+   (``build/model/settling_tt.csv`` and ``build/model/settling_slow.csv``), drawn by doc/plots.py
+   with ``make plots``.
+
+.. figure:: folded_cascode.png
+
+   The drawn first stage, 136 um by 165 um. Drawn layout, rendered from
+   ``build/gds/folded_cascode.gds`` by ``layout/render.py`` with ``make picture``, which
+   ``make plots`` runs as well.
+
+Power-down
+----------
+
+With ``pd`` high the buffer draws under 1 uA from vdd and the ``ibias`` pin together. A long lv
+device with its gate at its own rail still conducts at ff and 125 C, so each path from vdd to vss
+is broken by a minimum-length series switch. The gate lines are clamped to their rails, and
+``vout`` is pulled to vss. The reference stays applied to ``vin``, so an input device can conduct
+while its tail is off.
+
+==========================================  ==================================================
+Path                                        Opened or held by
+==========================================  ==================================================
+Input pair and tail                         tail footer (xmft)
+Folding sources M1p and the M3p stack       header (xmhf)
+NMOS mirror M1n and the M3n stack           mirror footer (xmfm)
+Bias mirrors                                bias footer (xmfb) and bias header (xmhb)
+``ibias`` pin                               transmission gate (xmsin, xmsip)
+Output device M6                            header (xmh6)
+Output sink M7                              footer (xmf7)
+Gate lines ``ntail``, ``nsink``, ``icn``    clamps to vss (xmcnt, xmcns, xmccn)
+Gate lines ``pfold``, ``icp``, ``out1``     clamps to vdd (xmcpf, xmccp, xmco1)
+``vout``                                    output park to vss (xmcvo)
+==========================================  ==================================================
+
+The ``ibias`` switch is a transmission gate whose PMOS has its well on ``ibias``. At slow_cold
+the cascode reference node sits near 0.6 V, where an NMOS switch alone had too little gate drive
+and starved every bias current (design notes, Bias starved at slow_cold).
+
+The power-down current is the sum of the vdd and ``ibias`` pin currents, taken from a transient
+with ``pd`` high. In the clean-clone CI run on 2026-12-25 it was 0.814 uA at the fast corner at
+125 C (extracted), against the specification's 1 uA. The extracted stage needs a current
+tolerance (abstol) of 100 pA in every testbench, which is a ten-thousandth of that limit.
+``make powerdown_paths`` runs the schematic at the fast corner at 125 C, prints the current of
+each path where it leaves vdd or the ``ibias`` pin, and fails when the named paths carry less
+than 90 % of the total.
+
+On release, the bias lines charge from the bias current, Cc recovers its charge through the first
+stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
+staying within 0.9 mV of its final value, in a run of 10 us or more whose final value lies in the
+function window. Its worst case in the same CI run was 2.00 us at slow_cold (extracted), against
+5 us.
+
+Cascode bias
+------------
+
+Each cascode is biased by the ACM cascode bias method (P. Aguirre and F. Silveira, "Bias Circuit
+Design for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 3 and 4). The cascoded
+device M1 and its cascode M2 are M parallel unit devices. The cascode gate comes from M3, which is
+N series units of the same unit, diode-connected and fed Ib/k. The sizer solves the method's
+design equation with A = 20 and a margin of 4 thermal voltages above the V_DSsat of M1, and each
+stack is then swept in ngspice as built.
+
+=====  ==  ====  =  ========================
+Stack  M   k     N  Cascode unit (W/L in um)
+=====  ==  ====  =  ========================
+PMOS   12  1.20  3  8/1 (M2p)
+NMOS   16  1.34  3  8/4 (M2n)
+=====  ==  ====  =  ========================
+
+The sizing report of ``make size`` sets the predicted drain voltage V_D1 of each stack beside the
+one simulated by the headroom testbench, which runs on the schematic at each corner. The
+prediction takes the swept stacks with the branch currents, the foot voltage and the V_DS of M2
+from the same headroom run. Both stacks lie within 1.8 % at every corner (schematic,
+``make size``).
+
+=========  ===============  ===============  =====  ===============  ===============  =====
+Corner     PMOS predicted   PMOS simulated   Error  NMOS predicted   NMOS simulated   Error
+           (V)              (V)              (%)    (V)              (V)              (%)
+=========  ===============  ===============  =====  ===============  ===============  =====
+tt         0.211            0.213            -0.8   0.219            0.222            -1.3
+slow       0.252            0.257            -1.6   0.287            0.291            -1.2
+slow_cold  0.180            0.180            -0.2   0.173            0.173            -0.1
+fast       0.183            0.186            -1.3   0.182            0.184            -0.9
+fast_hot   0.254            0.259            -1.8   0.294            0.299            -1.7
+=========  ===============  ===============  =====  ===============  ===============  =====
+
+The headroom testbench also prints how far the V_DS of each cascoded and cascode device lies
+above the V_DSsat that the kit's model reports. Every margin is 54 mV or more at both input levels
+(0.6 V and 0.5 V), and the least is 54.5 mV on M2p at fast_hot with 0.5 V input (schematic,
+``make size``).
+
+Crossings
+---------
+
+Beside the five corners, the function, openloop, loop, noise, settle, wakeup and powerdown
+testbenches were run once outside CI with ``make crossings`` on 2026-12-25, on the extracted first
+stage. The 15 crossings put ss and ff transistors against the opposite passives at 1.08 V and both
+temperature ends, tt transistors against each passive corner, ss transistors with wcs passives at
+1.32 V and 125 C, and the skewed sf and fs transistors against both passive corners at 1.08 V and
+both temperature ends. Every binding row holds at every crossing. The powerdown row keeps its own
+125 C, so each cold crossing repeats its hot twin's figure. The kit has no sf or fs corner for its
+diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
+full table is in the design notes, section Crossings.
+
+==================  ==================  ===========  ===================
+Figure              Limit               Worst        Crossing
+==================  ==================  ===========  ===================
+vout                0.8955 to 0.9045 V  0.8982 V     ss_bcs_cold
+vout                0.8955 to 0.9045 V  0.9024 V     ff_wcs_hot
+DC gain             at least 70 dB      76.0 dB      ss_bcs_hot
+Phase margin        at least 55 deg     67.8 deg     fs_bcs_hot
+Gain margin         at least 10 dB      19.2 dB      sf_wcs_cold
+Noise               at most 20 uVrms    16.07 uVrms  sf_wcs_hot
+Settling            at most 1000 ns     597 ns       fs_wcs_hot
+Wake-up             at most 5 us        1.96 us      fs_wcs_cold
+Power-down current  at most 1 uA        0.768 uA     ff_wcs_hot and cold
+==================  ==================  ===========  ===================
+
+Layout
+------
+
+folded_cascode is drawn by ``layout/folded_cascode.py`` from the kit's PCells and is 136 um by
+165 um, as the last plot above shows. The NMOS rows sit over the substrate at the bottom and the
+PMOS rows above them in one n-well. Each row has a dummy at each end. After every two rows a tie
+row runs under a wide Metal2 rail, so no device lies more than one row from a substrate or n-well
+tie. The source, drain and gate tracks of each row run on Metal2 over it and join Metal3 trunks in
+a channel on the left, where the ports are labelled. The script stops without writing the GDS
+when the two sides of a matched group do not share a centroid within 5 nm.
+
+===================  =========================  =============================================
+Rows, bottom to top  Units                      Placement
+===================  =========================  =============================================
+tail                 6, two a row               tail footer at the end of the last row
+input pair           10 a side in two rows      ABBA over BAAB
+M1n                  4 a side in one row        ABBAABBA, mirror footer at the end
+M2n and M3n          16 M2n, 3 M3n              M3n in the middle of the M2n row, same
+                                                orientation
+M2p and M3p          12 a side, 3 M3p           ABBA mirrored about the three M3p in the
+                                                middle, header at the end
+M1p                  4 a side, one 32-finger    ABBAABBA from row to row
+                     unit a row
+===================  =========================  =============================================
+
+The checks below come from ``signoff run signoff/folded_cascode.toml`` and ``make rules`` in the
+clean-clone CI run on 2026-12-25. That configuration judges the drawn stage alone, with the other
+blocks as schematics, and ended SIGNOFF PASS.
+
+=================================  ================================================================
+Check                              Result
+=================================  ================================================================
+DRC, the kit's KLayout deck        no violation
+LVS, Magic and netgen              91 devices and 11 ports match
+LU.b and wide-metal spacing        pass, N+ at most 9.2 um from a tie, Metal2 0.8 um beside its
+(``make rules``)                   wide rails
+Extraction, capacitance only       2511 fF of wiring, about 290 fF on each folding node
+dc_gain                            76.0 dB at fast_hot, 95.7 dB at fast (extracted)
+=================================  ================================================================
+
+The wiring on the folding nodes costs the loop about 4 degrees of phase margin. The loop
+testbench gives 71.4 degrees at fast_hot on the schematic without wire loads and 67.5 degrees
+with the extracted stage in the CI run. At slow_cold the settle and wakeup testbenches of that
+run found their operating point on the extracted stage only through ngspice's transient fallback,
+which signoff notes.
+
+Model
+-----
+
+The Python model states offset, gain error, noise density and settling from block runs at the
+same corner.
+
+Not run
+-------
+
+The following was not run, or was run and missed.
+
+- No periodic noise analysis was run, since ngspice has none and its devices are silent in
+  transient. The noise figures come from ``.noise``.
+- The skewed sf and fs corners were run only in the crossings, once outside CI.
+- The first stage was extracted with capacitance only. No RC extraction was run, so the wiring
+  resistance is not simulated.
+- Mismatch was run for the offset row alone, with 30 fixed-seed samples at each corner. No larger
+  mismatch run was made.
+- Two stretch rows were missed in the clean-clone CI run on 2026-12-25 (extracted). noise_stretch
+  gave 16.27 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.1 dB at slow against
+  40 dB. Stretch rows gate nothing.
+- Settling at slow did not keep its margin. It is 582 ns on the extracted stage in the same CI
+  run, against 563 ns in the first cut's schematic, because Rz of 2.1 kOhm holds the phase margin
+  at fast_hot. None of three recorded attempts kept both figures (design notes, Settling lost to
+  Rz), and the item stands in ``signoff/pending``.
+- The model, its row model_noise and the circuit fault that must move a figure of the model are
+  not built, and stand in ``signoff/pending``.
