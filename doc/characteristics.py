@@ -79,7 +79,7 @@ def read_config(path, root):
         raise InputError(f"{path} has no corner {TYPICAL}")
     for row in rows:
         if row not in PARAMETERS:
-            raise InputError(f"row {row} of {path} has no parameter name here")
+            raise InputError(f"row {row} of {path} has no parameter name in doc/characteristics.py")
     return Config(name, corners, rows, benches, limits)
 
 
