@@ -1,0 +1,507 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import kit
+from model.parameters import ModelError, load
+from sizing.size import FOLDING_SOURCE, INPUT_PAIR, MIRROR
+
+BOLTZMANN = 1.380649e-23
+IDEAL_GAIN = 1.5
+BAND = (1e3, 1e6)
+POINTS = 20001
+SCAN = 4000
+BISECTIONS = 200
+DOUBLINGS = 200
+GRID = 20000
+RING_POINTS = 40
+MOST_POINTS = 2_000_000
+DOUBLE_POLE = 1e-7
+STEP = 0.15
+SETTLE_BAND = 0.15e-3
+
+
+# noise density, input-referred
+
+def first_stage_noise(p, f):
+    """S1(f) = S1w + K1 / f^a1."""
+    f = np.asarray(f, dtype=float)
+    return p.first.S1w + p.first.K1 / f ** p.first.a1
+
+
+def divider_noise(p, f):
+    """4 k T Rfb of Rf parallel Rg, which the loop sees at fb as it sees the input."""
+    return np.full_like(np.asarray(f, dtype=float), 4 * BOLTZMANN * p.T * p.divider.Rfb)
+
+
+def first_stage_admittance(p, w):
+    """Y1 = 1/R1 + jwC1 at out1."""
+    return 1 / p.first.R1 + 1j * w * p.first.C1
+
+
+def compensation_admittance(p, w):
+    """Yc = jwCc / (1 + jwRzCc) of the Rz, Cc branch."""
+    return 1j * w * p.output.Cc / (1 + 1j * w * p.output.Rz * p.output.Cc)
+
+
+def output_stage_input_admittance(p, w):
+    """Y11 = jwCin2 + Yc at out1 with vout at AC ground."""
+    return 1j * w * p.output.Cin2 + compensation_admittance(p, w)
+
+
+def output_stage_noise(p, f):
+    """S2(f) = S2w + K2 / f^a2, referred to out1."""
+    f = np.asarray(f, dtype=float)
+    return p.output.S2w + p.output.K2 / f ** p.output.a2
+
+
+def output_stage_noise_at_input(p, f):
+    """S2(f) |Y1 + Y11|^2 / gm1^2.
+
+    A noise current of the output stage at vout is cancelled only by a first-stage current that
+    drives the whole admittance at out1, so S2, measured with out1 driven by a source, is scaled by
+    |Y1 + Y11| / gm1 and not by 1 / (gm1 R1).
+    """
+    f = np.asarray(f, dtype=float)
+    w = 2 * math.pi * f
+    loading = first_stage_admittance(p, w) + output_stage_input_admittance(p, w)
+    return output_stage_noise(p, f) * np.abs(loading) ** 2 / p.first.gm1 ** 2
+
+
+NOISE_TERMS = {
+    "first_stage": first_stage_noise,
+    "divider": divider_noise,
+    "output_stage": output_stage_noise_at_input,
+}
+
+
+def noise_terms(p, f):
+    return {name: term(p, f) for name, term in NOISE_TERMS.items()}
+
+
+def noise_density(p, f):
+    return sum(noise_terms(p, f).values())
+
+
+# integrated noise
+
+def band_integral(density, low=BAND[0], high=BAND[1], points=POINTS):
+    """Integral of density(f) df by trapezoids in ln f."""
+    if not 0 < low < high:
+        raise ModelError(f"the band must run from a positive frequency upwards, not {low} to {high} Hz")
+    u = np.linspace(math.log(low), math.log(high), points)
+    f = np.exp(u)
+    y = density(f) * f
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(u)) / 2)
+
+
+def integrated_terms(p, low=BAND[0], high=BAND[1]):
+    """Rms input noise of each term in V."""
+    return {name: math.sqrt(band_integral(lambda f, term=term: term(p, f), low, high))
+            for name, term in NOISE_TERMS.items()}
+
+
+def integrated_noise(p, low=BAND[0], high=BAND[1]):
+    """Rms input noise in V."""
+    return math.sqrt(band_integral(lambda f: noise_density(p, f), low, high))
+
+
+# two-stage Miller loop, P. R. Gray, P. J. Hurst, S. H. Lewis, R. G. Meyer, "Analysis and Design of
+# Analog Integrated Circuits", 5th ed., Section 9.4; poles and zeros in rad/s
+
+def output_load(p):
+    """R2' = R2 parallel Rdiv."""
+    return p.output.R2 * p.divider.Rdiv / (p.output.R2 + p.divider.Rdiv)
+
+
+def dc_gain(p):
+    """A0 = gm1 R1 gm6 R2'."""
+    return p.first.gm1 * p.first.R1 * p.output.gm6 * output_load(p)
+
+
+def loop_gain_dc(p):
+    """T0 = beta A0."""
+    return p.divider.beta * dc_gain(p)
+
+
+def dominant_pole(p):
+    """p1 = 1 / (R1 gm6 R2' Cc)."""
+    return 1 / (p.first.R1 * p.output.gm6 * output_load(p) * p.output.Cc)
+
+
+def output_pole(p):
+    """p2 = gm6 Cc / (C1' C2' + Cc (C1' + C2'))."""
+    C1 = p.first.C1 + p.output.Cin2
+    C2 = p.output.C2 + p.CL
+    Cc = p.output.Cc
+    denominator = C1 * C2 + Cc * (C1 + C2)
+    if denominator <= 0:
+        raise ModelError("out1 and vout carry no capacitance, so p2 is not defined")
+    return p.output.gm6 * Cc / denominator
+
+
+def zero_time_constant(p):
+    """1/z = Cc (Rz - 1/gm6), positive for a left-half-plane zero and 0 for none."""
+    return p.output.Cc * (p.output.Rz - 1 / p.output.gm6)
+
+
+def compensation_zero(p):
+    """z = 1 / (Cc (Rz - 1/gm6)), so that T has (1 + s/z); negative in the right half plane."""
+    tau = zero_time_constant(p)
+    return math.inf if tau == 0 else 1 / tau
+
+
+def loop_gain(p, w):
+    """T(jw) = T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2))."""
+    s = 1j * np.asarray(w, dtype=float)
+    return (loop_gain_dc(p) * (1 + s * zero_time_constant(p))
+            / ((1 + s / dominant_pole(p)) * (1 + s / output_pole(p))))
+
+
+def loop_phase(p, w):
+    """Phase of T(jw) in rad, summed from its factors, so it never wraps."""
+    w = np.asarray(w, dtype=float)
+    return (np.arctan(w * zero_time_constant(p)) - np.arctan(w / dominant_pole(p))
+            - np.arctan(w / output_pole(p)))
+
+
+def first_crossing(function, low, high):
+    """Lowest w on a log scan from low to high where function(w) turns negative, refined by bisection."""
+    w = np.geomspace(low, high, SCAN)
+    below = np.nonzero(function(w) < 0)[0]
+    if len(below) == 0:
+        return None
+    if below[0] == 0:
+        raise ModelError(f"the scan starts past its crossing at {low:.3g} rad/s")
+    lower, upper = math.log(w[below[0] - 1]), math.log(w[below[0]])
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (lower + upper)
+        if function(math.exp(middle)) < 0:
+            upper = middle
+        else:
+            lower = middle
+    return math.exp(0.5 * (lower + upper))
+
+
+def scan_limits(p):
+    """A range of w that holds every corner of |T| and its crossing of 1."""
+    corners = [dominant_pole(p), output_pole(p), loop_gain_dc(p) * dominant_pole(p)]
+    tau = zero_time_constant(p)
+    if tau != 0:
+        corners += [1 / abs(tau), loop_gain_dc(p) * dominant_pole(p) * output_pole(p) * abs(tau)]
+    return 1e-3 * min(corners), 1e3 * max(corners)
+
+
+def unity_gain_frequency(p):
+    """w in rad/s where |T(jw)| first falls to 1."""
+    if loop_gain_dc(p) <= 1:
+        raise ModelError(f"the loop gain {loop_gain_dc(p):.3g} never reaches 1")
+    w = first_crossing(lambda w: np.abs(loop_gain(p, w)) - 1, *scan_limits(p))
+    if w is None:
+        raise ModelError("|T| stays above 1 over the whole scan")
+    return w
+
+
+def phase_margin(p):
+    """180 deg plus the phase of T at the unity-gain frequency."""
+    return 180 + math.degrees(float(loop_phase(p, unity_gain_frequency(p))))
+
+
+def gain_margin(p):
+    """-20 log|T| in dB where the phase of T reaches -180 deg, infinite where it never does."""
+
+    # the phase stays above -180 deg unless a right-half-plane zero adds its lag
+    if zero_time_constant(p) >= 0:
+        return math.inf
+    w = first_crossing(lambda w: loop_phase(p, w) + math.pi, *scan_limits(p))
+    if w is None:
+        raise ModelError("the phase of T does not reach -180 deg in the scan")
+    return -20 * math.log10(abs(complex(loop_gain(p, w))))
+
+
+# gain error and offset mean
+
+def closed_loop_gain(p):
+    """G = (1/beta) T0 / (1 + T0)."""
+    T0 = loop_gain_dc(p)
+    return T0 / (1 + T0) / p.divider.beta
+
+
+def ratio_gain_error(p):
+    """(1/beta) / 1.5 - 1."""
+    return 1 / (p.divider.beta * IDEAL_GAIN) - 1
+
+
+def loop_gain_error(p):
+    """T0 / (1 + T0) - 1."""
+    return -1 / (1 + loop_gain_dc(p))
+
+
+def gain_error(p):
+    """G / 1.5 - 1, which is (1 + ratio part)(1 + loop part) - 1."""
+    return closed_loop_gain(p) / IDEAL_GAIN - 1
+
+
+def output_voltage(p):
+    """vout = G (vin + Vos1)."""
+    return closed_loop_gain(p) * (p.vin + p.first.Vos1)
+
+
+def offset_mean(p):
+    """vout - 1.5 vin."""
+    return output_voltage(p) - IDEAL_GAIN * p.vin
+
+
+# offset sigma from the kit's mismatch
+
+@dataclass(frozen=True)
+class MatchedGroup:
+    name: str
+    w: float
+    l: float
+    units: int
+    current: float
+    inversion: float
+    a_vt: float
+    a_beta: float
+
+
+# inversion levels of the design at tt, taken at every corner
+DESIGN_INVERSION = (("input pair", INPUT_PAIR, 1.5), ("M1p", FOLDING_SOURCE, 2.0), ("M1n", MIRROR, 4.0))
+
+
+def matched_groups(models=None):
+    """Input pair, folding sources M1p and mirror M1n as the schematic sizes them, in um and A."""
+    groups = []
+    for name, device, inversion in DESIGN_INVERSION:
+        a_vt, a_beta = kit.mos_mismatch(device.device, models)
+        groups.append(MatchedGroup(name, device.w, device.l, device.units, device.current, inversion, a_vt, a_beta))
+    return groups
+
+
+def pelgrom_sigma(coefficient, w, l, units):
+    """Coefficient / sqrt(W L) / sqrt(units) of one side, W and L in um."""
+    return coefficient / math.sqrt(w * l * units)
+
+
+def gm_ratio(group, input_pair):
+    """gm_g / gm1 = (I_g / I_in) (1 + sqrt(1 + if_in)) / (1 + sqrt(1 + if_g)) from the ACM gm."""
+    return (group.current / input_pair.current * (1 + math.sqrt(1 + input_pair.inversion))
+            / (1 + math.sqrt(1 + group.inversion)))
+
+
+def group_variance(group, input_pair, gm1):
+    """Input-referred offset variance of both sides of a group."""
+    threshold = pelgrom_sigma(group.a_vt, group.w, group.l, group.units) * gm_ratio(group, input_pair)
+    current = pelgrom_sigma(group.a_beta, group.w, group.l, group.units) * group.current / gm1
+    return 2 * (threshold ** 2 + current ** 2)
+
+
+def input_offset_sigma(gm1, input_pair, loads=()):
+    """sigma_in in V of the input pair and the groups that load it."""
+    return math.sqrt(sum(group_variance(group, input_pair, gm1) for group in (input_pair, *loads)))
+
+
+def rppd_unit_sigma(w, l, smm_rsh, smm_w, smm_l):
+    """Relative resistance sigma of one rppd unit, W and L drawn in um.
+
+    r3_cmc draws the sheet resistance with smm_rsh % / sqrt(W L), the width with smm_w / sqrt(L) and
+    the length with smm_l / sqrt(W). The end resistances (about 1 % of a 22.8 um unit) and the kit's
+    6 nm width offsets are left out, which overstates sigma by about 1 %.
+    """
+    sheet = 0.01 * smm_rsh / math.sqrt(w * l)
+    width = smm_w / math.sqrt(l) / w
+    length = smm_l / math.sqrt(w) / l
+    return math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
+
+
+def ratio_sigma(unit_sigma, top_units, bottom_units):
+    """Sigma of beta = Rg / (Rf + Rg), Rf and Rg built of equal units in series."""
+    total = top_units + bottom_units
+    return unit_sigma * math.sqrt(bottom_units ** 2 * top_units + top_units ** 2 * bottom_units) / total ** 2
+
+
+def divider_ratio_sigma(models=None, feedback=kit.FEEDBACK):
+    """Sigma of beta from the kit's rppd mismatch and the units of the feedback schematic."""
+    w, l, top_units, bottom_units = kit.divider_units(feedback)
+    return ratio_sigma(rppd_unit_sigma(w, l, *kit.rppd_mismatch(models)), top_units, bottom_units)
+
+
+def output_offset_sigma(p, sigma_in, sigma_beta):
+    """sigma_out^2 = (sigma_in / beta)^2 + (vout sigma_beta / beta)^2."""
+    beta = p.divider.beta
+    return math.hypot(sigma_in / beta, output_voltage(p) * sigma_beta / beta)
+
+
+def offset_sigma(p, models=None, feedback=kit.FEEDBACK):
+    """Sigma of vout - 1.5 vin in V over the mismatch of the first stage and the divider."""
+    input_pair, *loads = matched_groups(models)
+    sigma_in = input_offset_sigma(p.first.gm1, input_pair, loads)
+    return output_offset_sigma(p, sigma_in, divider_ratio_sigma(models, feedback))
+
+
+# closed-loop step response
+
+def closed_loop_poles(p):
+    """Roots of (1 + s/p1)(1 + s/p2) + T0 (1 + s/z), which must both lie in the left half plane."""
+    p1, p2, T0 = dominant_pole(p), output_pole(p), loop_gain_dc(p)
+    a = 1 / (p1 * p2)
+    b = 1 / p1 + 1 / p2 + T0 * zero_time_constant(p)
+    c = 1 + T0
+
+    # the root of larger size first, then the other from their product, to keep the small one exact
+    root = np.sqrt(complex(b * b - 4 * a * c))
+    q = -0.5 * (b + root) if b >= 0 else -0.5 * (b - root)
+    poles = (q / a, c / q)
+    if any(pole.real >= 0 for pole in poles):
+        raise ModelError(f"the closed loop is unstable, with poles at {poles[0]:.3g} and {poles[1]:.3g} rad/s")
+    return poles
+
+
+def step_error(p, t):
+    """Error left of a unit step through T / (1 + T), 1 at t = 0 and 0 when settled."""
+    r1, r2 = closed_loop_poles(p)
+    tau = zero_time_constant(p)
+    t = np.asarray(t, dtype=float)
+    if abs(r1 - r2) <= DOUBLE_POLE * abs(r1):
+        r = 0.5 * (r1 + r2)
+        error = (1 - r * (1 + r * tau) * t) * np.exp(r * t)
+    else:
+        error = ((1 + r1 * tau) * r2 / (r2 - r1) * np.exp(r1 * t)
+                 + (1 + r2 * tau) * r1 / (r1 - r2) * np.exp(r2 * t))
+    return error.real
+
+
+def error_envelope(p, t):
+    """An upper bound of |step_error| at t."""
+    r1, r2 = closed_loop_poles(p)
+    tau = zero_time_constant(p)
+    if abs(r1 - r2) <= DOUBLE_POLE * abs(r1):
+        r = 0.5 * (r1 + r2)
+        return (1 + abs(r * (1 + r * tau)) * t) * math.exp(r.real * t)
+    return (abs((1 + r1 * tau) * r2 / (r2 - r1)) * math.exp(r1.real * t)
+            + abs((1 + r2 * tau) * r1 / (r1 - r2)) * math.exp(r2.real * t))
+
+
+def linear_settling_time(p, level):
+    """Last time |step_error| leaves level, in s."""
+    if not level > 0:
+        raise ModelError(f"the settling band must be positive, not {level}")
+    poles = closed_loop_poles(p)
+    end = 1 / min(abs(pole.real) for pole in poles)
+    for _ in range(DOUBLINGS):
+        if error_envelope(p, end) < level:
+            break
+        end *= 2
+    else:
+        raise ModelError(f"the step error stays above {level:g} for good")
+
+    spacing = end / GRID
+    ringing = max(abs(pole.imag) for pole in poles)
+    if ringing > 0:
+        spacing = min(spacing, 2 * math.pi / ringing / RING_POINTS)
+    points = math.ceil(end / spacing) + 1
+    if points > MOST_POINTS:
+        raise ModelError(f"the closed loop rings too long to settle on {MOST_POINTS} points")
+    t = np.linspace(0, end, points)
+    outside = np.nonzero(np.abs(step_error(p, t)) > level)[0]
+    if len(outside) == 0:
+        return 0.0
+
+    lower, upper = t[outside[-1]], t[outside[-1] + 1]
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (lower + upper)
+        if abs(step_error(p, middle)) > level:
+            lower = middle
+        else:
+            upper = middle
+    return float(upper)
+
+
+# slewing and settling
+
+def slew_rate(p, rising):
+    """Output slew rate in V/s.
+
+    A rising output is held to I1max / Cc, since M6 sources what the load takes. A falling one is
+    also held to I7 / (CL + C2), the class-A sink discharging the load.
+    """
+    rate = p.first.I1max / p.output.Cc
+    if rising:
+        return rate
+    return min(rate, p.output.I7 / (p.CL + p.output.C2))
+
+
+def unity_gain_bandwidth(p):
+    """wu = gm1 / Cc."""
+    return p.first.gm1 / p.output.Cc
+
+
+def linear_range(p, rate):
+    """e0 = SR / (beta wu), the output error below which the loop stays linear."""
+    return rate / (p.divider.beta * unity_gain_bandwidth(p))
+
+
+@dataclass(frozen=True)
+class Settling:
+    slew: float
+    total: float
+
+
+def settling(p, step, band=None):
+    """Slew and total time of an output step in V (rising when positive) to band, 0.1 % of the step by default."""
+    size = abs(step)
+    if not size > 0:
+        raise ModelError(f"the step must not be zero, not {step}")
+    band = 1e-3 * size if band is None else band
+    rate = slew_rate(p, rising=step > 0)
+    e0 = linear_range(p, rate)
+    if size <= e0:
+        return Settling(0.0, linear_settling_time(p, band / size))
+    slew = (size - e0) / rate
+    return Settling(slew, slew + linear_settling_time(p, band / e0))
+
+
+def slowest(settlings):
+    return max(settlings, key=lambda settled: settled.total)
+
+
+# command line
+
+def figures(p, models=None):
+    terms = integrated_terms(p)
+    worst = slowest([settling(p, STEP, SETTLE_BAND), settling(p, -STEP, SETTLE_BAND)])
+    values = {"noise_uvrms": integrated_noise(p) * 1e6}
+    values.update({f"noise_{name}_uvrms": rms * 1e6 for name, rms in terms.items()})
+    values.update({
+        "dc_gain_db": 20 * math.log10(dc_gain(p)),
+        "ugf_mhz": unity_gain_frequency(p) / (2 * math.pi) / 1e6,
+        "pm_deg": phase_margin(p),
+        "gain_error_pct": 100 * gain_error(p),
+        "offset_mean_mv": offset_mean(p) * 1e3,
+        "offset_sigma_mv": offset_sigma(p, models) * 1e3,
+        "settle_ns": worst.total * 1e9,
+        "slew_ns": worst.slew * 1e9,
+    })
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the buffer's figures from its blocks' parameters")
+    parser.add_argument("parameters", help="JSON parameter file of one corner")
+    args = parser.parse_args(argv)
+    try:
+        values = figures(load(args.parameters))
+    except ModelError as error:
+        print(f"nonquil model: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
