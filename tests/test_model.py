@@ -20,6 +20,11 @@ VALID = CASES / "model_parameters.json"
 BOLTZMANN = 1.380649e-23
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    # pytest's own default of abs=1e-12 would pass any two noise densities in V^2/Hz
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def changed(p, first=None, output=None, divider=None, **top):
     """A copy of p with some values replaced, by field name."""
     return dataclasses.replace(
@@ -51,25 +56,31 @@ def without_zero(p):
 def test_a_resistor_alone_gives_4ktr(valid):
     p = changed(valid, first={"S1w": 0.0, "K1": 0.0}, output={"S2w": 0.0, "K2": 0.0}, divider={"Rfb": 1e3},
                 temperature_c=27.0)
-    assert p.T == pytest.approx(300.15)
-    assert math.sqrt(float(nonquil.divider_noise(p, 1e4))) == pytest.approx(4.07e-9, rel=1e-3)
+    assert p.T == approx(300.15)
+    assert math.sqrt(float(nonquil.divider_noise(p, 1e4))) == approx(4.07e-9, rel=1e-3)
 
     density = 4 * BOLTZMANN * 300.15 * 1e3
-    assert nonquil.noise_density(p, [1e3, 1e5]) == pytest.approx([density, density], rel=1e-12)
-    assert nonquil.integrated_noise(p) ** 2 == pytest.approx(density * (1e6 - 1e3), rel=1e-6)
+    assert nonquil.noise_density(p, [1e3, 1e5]) == approx([density, density], rel=1e-12)
+    assert nonquil.integrated_noise(p) ** 2 == approx(density * (1e6 - 1e3), rel=1e-6)
     terms = nonquil.integrated_terms(p)
     assert terms["first_stage"] == 0 and terms["output_stage"] == 0
-    assert terms["divider"] == pytest.approx(nonquil.integrated_noise(p), rel=1e-12)
+    assert terms["divider"] == approx(nonquil.integrated_noise(p), rel=1e-12)
 
 
 def test_flicker_alone_integrates_to_k_ln_1000(valid):
     p = changed(valid, first={"S1w": 0.0, "K1": 1e-13, "a1": 1.0}, output={"S2w": 0.0, "K2": 0.0},
                 divider={"Rfb": 0.0})
-    assert nonquil.integrated_noise(p) ** 2 == pytest.approx(1e-13 * math.log(1000), rel=1e-6)
+    assert nonquil.integrated_noise(p) ** 2 == approx(1e-13 * math.log(1000), rel=1e-6)
 
     steeper = changed(p, first={"a1": 2.0})
-    assert nonquil.integrated_noise(steeper) ** 2 == pytest.approx(1e-13 * (1 / 1e3 - 1 / 1e6), rel=1e-6)
-    assert nonquil.integrated_noise(p, 10.0, 1e4) ** 2 == pytest.approx(1e-13 * math.log(1000), rel=1e-6)
+    assert nonquil.integrated_noise(steeper) ** 2 == approx(1e-13 * (1 / 1e3 - 1 / 1e6), rel=1e-6)
+    assert nonquil.integrated_noise(p, 10.0, 1e4) ** 2 == approx(1e-13 * math.log(1000), rel=1e-6)
+
+
+def test_each_stage_takes_its_own_flicker_exponent(valid):
+    p = changed(valid, first={"S1w": 1e-16, "K1": 1e-13, "a1": 0.8}, output={"S2w": 4e-18, "K2": 1e-12, "a2": 1.2})
+    assert float(nonquil.first_stage_noise(p, 1e4)) == approx(1e-16 + 1e-13 / 1e4 ** 0.8, rel=1e-12)
+    assert float(nonquil.output_stage_noise(p, 1e4)) == approx(4e-18 + 1e-12 / 1e4 ** 1.2, rel=1e-12)
 
 
 def test_output_stage_noise_is_referred_through_the_loading_of_out1(valid):
@@ -78,12 +89,12 @@ def test_output_stage_noise_is_referred_through_the_loading_of_out1(valid):
     f = 1e6
     w = 2 * math.pi * f
     expected = 1e-16 * ((1 / 1e6) ** 2 + (w * 1e-12) ** 2) / 1e-3 ** 2
-    assert float(nonquil.output_stage_noise_at_input(p, f)) == pytest.approx(expected, rel=1e-12)
+    assert float(nonquil.output_stage_noise_at_input(p, f)) == approx(expected, rel=1e-12)
 
     # at w Rz Cc = 1 the Cc branch passes w Cc / sqrt(2)
     p = changed(p, first={"R1": 1e30}, output={"Rz": 1 / (w * 1e-12)})
     expected = 1e-16 * (w * 1e-12) ** 2 / 2 / 1e-3 ** 2
-    assert float(nonquil.output_stage_noise_at_input(p, f)) == pytest.approx(expected, rel=1e-9)
+    assert float(nonquil.output_stage_noise_at_input(p, f)) == approx(expected, rel=1e-9)
 
 
 def test_the_rising_output_stage_term_integrates_exactly(valid):
@@ -92,16 +103,16 @@ def test_the_rising_output_stage_term_integrates_exactly(valid):
     capacitance = p.first.C1 + p.output.Cin2 + p.output.Cc
     expected = p.output.S2w / p.first.gm1 ** 2 * ((1 / p.first.R1) ** 2 * (1e6 - 1e3)
                                                   + (2 * math.pi * capacitance) ** 2 * (1e18 - 1e9) / 3)
-    assert nonquil.integrated_noise(p) ** 2 == pytest.approx(expected, rel=1e-5)
+    assert nonquil.integrated_noise(p) ** 2 == approx(expected, rel=1e-5)
 
 
 def test_noise_terms_add_up_to_the_density(valid):
     f = np.geomspace(1e3, 1e6, 7)
     terms = nonquil.noise_terms(valid, f)
     assert set(terms) == {"first_stage", "divider", "output_stage"}
-    assert nonquil.noise_density(valid, f) == pytest.approx(sum(terms.values()), rel=1e-12)
+    assert nonquil.noise_density(valid, f) == approx(sum(terms.values()), rel=1e-12)
     rms = nonquil.integrated_terms(valid)
-    assert nonquil.integrated_noise(valid) == pytest.approx(math.sqrt(sum(value ** 2 for value in rms.values())),
+    assert nonquil.integrated_noise(valid) == approx(math.sqrt(sum(value ** 2 for value in rms.values())),
                                                             rel=1e-9)
 
 
@@ -116,17 +127,17 @@ def test_a_band_must_rise_from_a_positive_frequency(valid):
 
 def test_poles_and_zero_of_the_valid_set(valid):
     R2 = 20e3 * 9e3 / 29e3
-    assert nonquil.dc_gain(valid) == pytest.approx(0.7e-3 * 20e6 * 5e-3 * R2, rel=1e-12)
-    assert nonquil.dominant_pole(valid) == pytest.approx(1 / (20e6 * 5e-3 * R2 * 10e-12), rel=1e-12)
+    assert nonquil.dc_gain(valid) == approx(0.7e-3 * 20e6 * 5e-3 * R2, rel=1e-12)
+    assert nonquil.dominant_pole(valid) == approx(1 / (20e6 * 5e-3 * R2 * 10e-12), rel=1e-12)
     C1, C2 = 0.5e-12, 10.5e-12
-    assert nonquil.output_pole(valid) == pytest.approx(5e-3 * 10e-12 / (C1 * C2 + 10e-12 * (C1 + C2)), rel=1e-12)
-    assert nonquil.compensation_zero(valid) == pytest.approx(1 / (10e-12 * 1900), rel=1e-12)
+    assert nonquil.output_pole(valid) == approx(5e-3 * 10e-12 / (C1 * C2 + 10e-12 * (C1 + C2)), rel=1e-12)
+    assert nonquil.compensation_zero(valid) == approx(1 / (10e-12 * 1900), rel=1e-12)
 
 
 def test_the_zero_changes_side_at_rz_of_1_over_gm6(valid):
-    assert nonquil.compensation_zero(changed(valid, output={"Rz": 0.0})) == pytest.approx(-5e-3 / 10e-12)
+    assert nonquil.compensation_zero(changed(valid, output={"Rz": 0.0})) == approx(-5e-3 / 10e-12)
     assert nonquil.compensation_zero(without_zero(valid)) == math.inf
-    assert nonquil.compensation_zero(changed(valid, output={"Rz": 400.0})) == pytest.approx(1 / (10e-12 * 200))
+    assert nonquil.compensation_zero(changed(valid, output={"Rz": 400.0})) == approx(1 / (10e-12 * 200))
 
 
 @pytest.mark.parametrize("ratio, margin", [(1.0, 45.0), (2.0, 63.43)])
@@ -135,8 +146,8 @@ def test_two_pole_phase_margin(valid, ratio, margin):
     wu = nonquil.output_pole(p) / ratio
     p = crossing_at(p, wu)
     assert nonquil.loop_gain_dc(p) > 1e4
-    assert nonquil.unity_gain_frequency(p) == pytest.approx(wu, rel=1e-6)
-    assert nonquil.phase_margin(p) == pytest.approx(margin, abs=0.5)
+    assert nonquil.unity_gain_frequency(p) == approx(wu, rel=1e-6)
+    assert nonquil.phase_margin(p) == approx(margin, abs=0.5)
 
 
 def test_a_left_half_plane_zero_raises_the_margin_and_a_right_half_plane_one_lowers_it(valid):
@@ -151,7 +162,7 @@ def test_gain_margin_of_a_right_half_plane_zero(valid):
     p = changed(valid, output={"Rz": 0.0})
     gbw = nonquil.loop_gain_dc(p) * nonquil.dominant_pole(p)
     expected = 20 * math.log10(abs(nonquil.compensation_zero(p)) / gbw)
-    assert nonquil.gain_margin(p) == pytest.approx(expected, abs=0.05)
+    assert nonquil.gain_margin(p) == approx(expected, abs=0.05)
     assert nonquil.gain_margin(valid) == math.inf
     assert nonquil.gain_margin(without_zero(valid)) == math.inf
 
@@ -166,22 +177,22 @@ def test_a_loop_gain_below_1_has_no_crossing(valid):
 def test_gain_error_of_a_loop_gain_of_1000():
     p = changed(load(VALID), first={"gm1": 1e-3, "R1": 1e5}, output={"gm6": 1e-3, "R2": 30e3},
                 divider={"beta": 2 / 3, "Rdiv": 30e3})
-    assert nonquil.loop_gain_dc(p) == pytest.approx(1000, rel=1e-12)
-    assert nonquil.closed_loop_gain(p) == pytest.approx(1.5 * 1000 / 1001, rel=1e-12)
-    assert nonquil.ratio_gain_error(p) == pytest.approx(0, abs=1e-15)
-    assert nonquil.loop_gain_error(p) == pytest.approx(-1 / 1001, rel=1e-12)
-    assert nonquil.gain_error(p) == pytest.approx(-1 / 1001, rel=1e-12)
+    assert nonquil.loop_gain_dc(p) == approx(1000, rel=1e-12)
+    assert nonquil.closed_loop_gain(p) == approx(1.5 * 1000 / 1001, rel=1e-12)
+    assert nonquil.ratio_gain_error(p) == approx(0, abs=1e-15)
+    assert nonquil.loop_gain_error(p) == approx(-1 / 1001, rel=1e-12)
+    assert nonquil.gain_error(p) == approx(-1 / 1001, rel=1e-12)
 
     low = changed(p, divider={"beta": 0.6})
-    assert nonquil.ratio_gain_error(low) == pytest.approx(1 / 0.9 - 1, rel=1e-12)
-    assert nonquil.loop_gain_dc(low) == pytest.approx(900, rel=1e-12)
-    assert 1 + nonquil.gain_error(low) == pytest.approx((1 / 0.9) * (900 / 901), rel=1e-12)
+    assert nonquil.ratio_gain_error(low) == approx(1 / 0.9 - 1, rel=1e-12)
+    assert nonquil.loop_gain_dc(low) == approx(900, rel=1e-12)
+    assert 1 + nonquil.gain_error(low) == approx((1 / 0.9) * (900 / 901), rel=1e-12)
 
 
 def test_offset_mean_carries_the_input_offset_through_the_gain(valid):
     gain = nonquil.closed_loop_gain(valid)
-    assert nonquil.output_voltage(valid) == pytest.approx(gain * (0.6 + 0.1e-3), rel=1e-12)
-    assert nonquil.offset_mean(valid) == pytest.approx(gain * 0.6001 - 0.9, rel=1e-9)
+    assert nonquil.output_voltage(valid) == approx(gain * (0.6 + 0.1e-3), rel=1e-12)
+    assert nonquil.offset_mean(valid) == approx(gain * 0.6001 - 0.9, rel=1e-9)
     assert nonquil.offset_mean(changed(valid, first={"Vos1": -0.1e-3})) < 0 < nonquil.offset_mean(valid)
 
 
@@ -195,19 +206,19 @@ def group(**values):
 
 def test_one_group_of_known_sigma():
     pair = group()
-    assert nonquil.pelgrom_sigma(4e-3, 10, 1, 1) == pytest.approx(4e-3 / math.sqrt(10))
-    assert nonquil.input_offset_sigma(2e-4, pair) == pytest.approx(math.sqrt(2) * 4e-3 / math.sqrt(10), rel=1e-12)
+    assert nonquil.pelgrom_sigma(4e-3, 10, 1, 1) == approx(4e-3 / math.sqrt(10))
+    assert nonquil.input_offset_sigma(2e-4, pair) == approx(math.sqrt(2) * 4e-3 / math.sqrt(10), rel=1e-12)
 
     # 1 % of 10 uA over 0.2 mS is 0.5 mV a side
     current = group(a_vt=0.0, a_beta=0.1, l=10.0)
-    assert nonquil.input_offset_sigma(2e-4, current) == pytest.approx(math.sqrt(2) * 0.5e-3, rel=1e-12)
+    assert nonquil.input_offset_sigma(2e-4, current) == approx(math.sqrt(2) * 0.5e-3, rel=1e-12)
 
 
 def test_sigma_falls_as_1_over_sqrt_area():
     base = nonquil.input_offset_sigma(2e-4, group(a_beta=0.01))
-    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, w=40.0)) == pytest.approx(base / 2, rel=1e-12)
-    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, units=4)) == pytest.approx(base / 2, rel=1e-12)
-    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, l=9.0)) == pytest.approx(base / 3, rel=1e-12)
+    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, w=40.0)) == approx(base / 2, rel=1e-12)
+    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, units=4)) == approx(base / 2, rel=1e-12)
+    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, l=9.0)) == approx(base / 3, rel=1e-12)
 
 
 def test_loads_add_through_their_gm_ratio():
@@ -215,33 +226,33 @@ def test_loads_add_through_their_gm_ratio():
     load_group = group(name="load", current=20e-6, inversion=8.0, a_vt=2e-3, w=40.0)
 
     # (20 / 10) (1 + 2) / (1 + 3)
-    assert nonquil.gm_ratio(load_group, pair) == pytest.approx(1.5, rel=1e-12)
+    assert nonquil.gm_ratio(load_group, pair) == approx(1.5, rel=1e-12)
     expected = math.sqrt(2 * (4e-3 / math.sqrt(10)) ** 2 + 2 * (1.5 * 2e-3 / math.sqrt(40)) ** 2)
-    assert nonquil.input_offset_sigma(2e-4, pair, [load_group]) == pytest.approx(expected, rel=1e-12)
+    assert nonquil.input_offset_sigma(2e-4, pair, [load_group]) == approx(expected, rel=1e-12)
 
 
 def test_divider_ratio_and_output_sigma(valid):
     # beta = 2/3 of three equal units moves by sqrt(6) / 9 of a unit's relative sigma
-    assert nonquil.ratio_sigma(0.01, 1, 2) == pytest.approx(0.01 * math.sqrt(6) / 9, rel=1e-12)
-    assert nonquil.ratio_sigma(0.01, 1, 1) == pytest.approx(0.01 / 4 * math.sqrt(2), rel=1e-12)
+    assert nonquil.ratio_sigma(0.01, 1, 2) == approx(0.01 * math.sqrt(6) / 9, rel=1e-12)
+    assert nonquil.ratio_sigma(0.01, 1, 1) == approx(0.01 / 4 * math.sqrt(2), rel=1e-12)
 
     vout = nonquil.output_voltage(valid)
     beta = valid.divider.beta
-    assert nonquil.output_offset_sigma(valid, 1e-3, 0.0) == pytest.approx(1e-3 / beta, rel=1e-12)
-    assert nonquil.output_offset_sigma(valid, 0.0, 1e-3) == pytest.approx(vout * 1e-3 / beta, rel=1e-12)
+    assert nonquil.output_offset_sigma(valid, 1e-3, 0.0) == approx(1e-3 / beta, rel=1e-12)
+    assert nonquil.output_offset_sigma(valid, 0.0, 1e-3) == approx(vout * 1e-3 / beta, rel=1e-12)
 
 
 def test_rppd_unit_sigma_scales_each_term_with_its_own_geometry():
-    assert nonquil.rppd_unit_sigma(4, 25, 1.0, 0, 0) == pytest.approx(0.001, rel=1e-12)
-    assert nonquil.rppd_unit_sigma(4, 25, 0, 0.02, 0) == pytest.approx(0.02 / 5 / 4, rel=1e-12)
-    assert nonquil.rppd_unit_sigma(4, 25, 0, 0, 0.02) == pytest.approx(0.02 / 2 / 25, rel=1e-12)
+    assert nonquil.rppd_unit_sigma(4, 25, 1.0, 0, 0) == approx(0.001, rel=1e-12)
+    assert nonquil.rppd_unit_sigma(4, 25, 0, 0.02, 0) == approx(0.02 / 5 / 4, rel=1e-12)
+    assert nonquil.rppd_unit_sigma(4, 25, 0, 0, 0.02) == approx(0.02 / 2 / 25, rel=1e-12)
 
 
 def test_the_kit_and_the_schematic_give_the_coefficients():
     assert kit.mos_mismatch("sg13_lv_nmos") == (0.0039, 0.005)
     assert kit.mos_mismatch("sg13_lv_pmos") == (0.0022, 0.0033)
     assert kit.rppd_mismatch() == (1.5, 0.01, 0.01)
-    assert kit.divider_units() == (2.0, pytest.approx(22.8), 1, 2)
+    assert kit.divider_units() == (2.0, approx(22.8), 1, 2)
 
     groups = nonquil.matched_groups()
     assert [(g.w, g.l, g.units, g.current) for g in groups] == [
@@ -252,7 +263,7 @@ def test_the_kit_and_the_schematic_give_the_coefficients():
 def test_offset_sigma_of_the_valid_set(valid):
     input_pair, folding, mirror = nonquil.matched_groups()
     side = 0.0039 / math.sqrt(20 * 2 * 10)
-    assert nonquil.input_offset_sigma(0.7e-3, input_pair) == pytest.approx(
+    assert nonquil.input_offset_sigma(0.7e-3, input_pair) == approx(
         math.sqrt(2 * side ** 2 + 2 * (0.005 / 20 * 30e-6 / 0.7e-3) ** 2), rel=1e-12)
     sigma = nonquil.offset_sigma(valid)
     assert 0.5e-3 < sigma < 2e-3
@@ -326,10 +337,10 @@ def test_rppd_mismatch_agrees_with_the_kit_monte_carlo(tmp_path):
 
     # 1000 samples estimate a sigma within 2.2 % (one sigma)
     unit = nonquil.rppd_unit_sigma(2, 22.8, *kit.rppd_mismatch())
-    assert resistance.std(ddof=1) / resistance.mean() == pytest.approx(unit, rel=0.08)
-    assert ratio.mean() == pytest.approx(2 / 3, abs=1e-4)
-    assert ratio.std(ddof=1) == pytest.approx(nonquil.ratio_sigma(unit, 1, 2), rel=0.08)
-    assert ratio.std(ddof=1) == pytest.approx(nonquil.divider_ratio_sigma(), rel=0.08)
+    assert resistance.std(ddof=1) / resistance.mean() == approx(unit, rel=0.08)
+    assert ratio.mean() == approx(2 / 3, abs=1e-4)
+    assert ratio.std(ddof=1) == approx(nonquil.ratio_sigma(unit, 1, 2), rel=0.08)
+    assert ratio.std(ddof=1) == approx(nonquil.divider_ratio_sigma(), rel=0.08)
 
 
 # step response
@@ -338,7 +349,7 @@ def test_rppd_mismatch_agrees_with_the_kit_monte_carlo(tmp_path):
 def test_two_pole_step_error_is_the_textbook_second_order_response(valid, tau):
     p = crossing_at(without_zero(valid), nonquil.output_pole(valid))
     p = changed(p, output={"Rz": 1 / p.output.gm6 + tau / p.output.Cc})
-    assert nonquil.zero_time_constant(p) == pytest.approx(tau, abs=1e-21)
+    assert nonquil.zero_time_constant(p) == approx(tau, abs=1e-21)
     p1, p2, T0 = nonquil.dominant_pole(p), nonquil.output_pole(p), nonquil.loop_gain_dc(p)
     a, b, c = 1 / (p1 * p2), 1 / p1 + 1 / p2 + T0 * tau, 1 + T0
     natural = math.sqrt(c / a)
@@ -351,7 +362,7 @@ def test_two_pole_step_error_is_the_textbook_second_order_response(valid, tau):
 
     # the zero adds tau times the rate of the response without it
     rate = natural / math.sqrt(1 - damping ** 2) * decay * np.sin(ringing * t)
-    assert nonquil.step_error(p, t) == pytest.approx(error - tau * rate, abs=1e-9)
+    assert nonquil.step_error(p, t) == approx(error - tau * rate, abs=1e-9)
 
 
 def test_near_double_poles_agree_on_both_branches(valid, monkeypatch):
@@ -364,7 +375,7 @@ def test_near_double_poles_agree_on_both_branches(valid, monkeypatch):
     t = np.linspace(0, 20 / abs(r1), 40)
     distinct = nonquil.step_error(p, t)
     monkeypatch.setattr(nonquil, "DOUBLE_POLE", 0.1)
-    assert nonquil.step_error(p, t) == pytest.approx(distinct, abs=1e-3)
+    assert nonquil.step_error(p, t) == approx(distinct, abs=1e-3)
 
 
 def test_single_pole_settles_in_ln_1000_time_constants(valid):
@@ -372,15 +383,15 @@ def test_single_pole_settles_in_ln_1000_time_constants(valid):
     p = changed(without_zero(valid), first={"C1": tiny}, output={"Cin2": tiny, "C2": tiny}, CL=tiny)
     assert nonquil.output_pole(p) > 1e6 * nonquil.unity_gain_bandwidth(p)
     closed_loop = p.divider.beta * nonquil.unity_gain_bandwidth(p)
-    assert nonquil.linear_settling_time(p, 1e-3) == pytest.approx(math.log(1000) / closed_loop, rel=0.01)
-    assert nonquil.linear_settling_time(p, 1e-2) == pytest.approx(math.log(100) / closed_loop, rel=0.01)
+    assert nonquil.linear_settling_time(p, 1e-3) == approx(math.log(1000) / closed_loop, rel=0.01)
+    assert nonquil.linear_settling_time(p, 1e-2) == approx(math.log(100) / closed_loop, rel=0.01)
 
 
 def test_settling_is_the_last_exit_from_the_band(valid):
     p = crossing_at(without_zero(valid), nonquil.output_pole(valid))
     level = 1e-3
     settled = nonquil.linear_settling_time(p, level)
-    assert abs(nonquil.step_error(p, settled)) == pytest.approx(level, rel=1e-6)
+    assert abs(nonquil.step_error(p, settled)) == approx(level, rel=1e-6)
     later = np.linspace(settled * (1 + 1e-9), 20 * settled, 20001)
     assert np.abs(nonquil.step_error(p, later)).max() <= level
     earlier = np.linspace(0, settled, 20001)
@@ -388,31 +399,31 @@ def test_settling_is_the_last_exit_from_the_band(valid):
 
 
 def test_slew_rate_of_each_direction(valid):
-    assert nonquil.slew_rate(valid, rising=True) == pytest.approx(60e-6 / 10e-12)
-    assert nonquil.slew_rate(valid, rising=False) == pytest.approx(60e-6 / 10e-12)
+    assert nonquil.slew_rate(valid, rising=True) == approx(60e-6 / 10e-12)
+    assert nonquil.slew_rate(valid, rising=False) == approx(60e-6 / 10e-12)
     weak = changed(valid, output={"I7": 30e-6})
-    assert nonquil.slew_rate(weak, rising=False) == pytest.approx(30e-6 / 10.5e-12)
-    assert nonquil.slew_rate(weak, rising=True) == pytest.approx(60e-6 / 10e-12)
+    assert nonquil.slew_rate(weak, rising=False) == approx(30e-6 / 10.5e-12)
+    assert nonquil.slew_rate(weak, rising=True) == approx(60e-6 / 10e-12)
 
 
 def test_a_large_step_slews_then_settles(valid):
     rate = 60e-6 / 10e-12
     e0 = rate / (valid.divider.beta * 0.7e-3 / 10e-12)
-    assert nonquil.linear_range(valid, rate) == pytest.approx(e0, rel=1e-12)
+    assert nonquil.linear_range(valid, rate) == approx(e0, rel=1e-12)
 
     step = 1.0
     assert step > 5 * e0
     found = nonquil.settling(valid, step)
-    assert found.slew == pytest.approx((step - e0) / rate, rel=1e-12)
+    assert found.slew == approx((step - e0) / rate, rel=1e-12)
     linear = nonquil.linear_settling_time(valid, 1e-3 * step / e0)
-    assert found.total == pytest.approx(found.slew + linear, rel=1e-12)
+    assert found.total == approx(found.slew + linear, rel=1e-12)
 
 
 def test_a_small_step_does_not_slew(valid):
     e0 = nonquil.linear_range(valid, nonquil.slew_rate(valid, rising=True))
     found = nonquil.settling(valid, 0.5 * e0)
     assert found.slew == 0
-    assert found.total == pytest.approx(nonquil.linear_settling_time(valid, 1e-3), rel=1e-12)
+    assert found.total == approx(nonquil.linear_settling_time(valid, 1e-3), rel=1e-12)
     assert nonquil.settling(valid, 0.5 * e0, band=1e-2 * 0.5 * e0).total < found.total
 
 
@@ -444,9 +455,9 @@ def test_an_unstable_loop_or_a_zero_step_fails(valid):
 
 def test_the_valid_file_loads(valid):
     assert valid.corner == "tt"
-    assert valid.T == pytest.approx(298.15)
+    assert valid.T == approx(298.15)
     assert valid.first.gm1 == 0.7e-3 and valid.output.I7 == 280e-6
-    assert valid.divider.beta == pytest.approx(2 / 3) and valid.CL == 10e-12 and valid.vin == 0.6
+    assert valid.divider.beta == approx(2 / 3) and valid.CL == 10e-12 and valid.vin == 0.6
 
 
 def test_a_missing_or_garbled_file_fails(tmp_path):
@@ -553,9 +564,9 @@ def test_the_command_prints_every_figure():
                              "offset_mean_mv", "offset_sigma_mv", "settle_ns", "slew_ns"]
     values = {name: float(value) for name, value in printed.items()}
     p = load(VALID)
-    assert values["noise_uvrms"] == pytest.approx(nonquil.integrated_noise(p) * 1e6, rel=1e-4)
-    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(nonquil.dc_gain(p)), rel=1e-4)
-    assert values["settle_ns"] == pytest.approx(nonquil.settling(p, -0.15).total * 1e9, rel=1e-4)
+    assert values["noise_uvrms"] == approx(nonquil.integrated_noise(p) * 1e6, rel=1e-4)
+    assert values["dc_gain_db"] == approx(20 * math.log10(nonquil.dc_gain(p)), rel=1e-4)
+    assert values["settle_ns"] == approx(nonquil.settling(p, -0.15).total * 1e9, rel=1e-4)
 
 
 def test_the_command_fails_on_a_bad_file(tmp_path):
