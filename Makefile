@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
 CROSSING_BENCHES := function openloop loop noise settle wakeup powerdown
 
-.PHONY: all tables size test layout rules picture sim headroom powerdown_paths crossings signoff ci pending clean
+.PHONY: all tables size test layout rules picture plots sim headroom powerdown_paths crossings signoff ci pending clean
 
 all: size
 
@@ -33,6 +33,19 @@ rules: layout
 # doc/folded_cascode.png is generated, and committed so that the docs can show it
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/gds/folded_cascode.gds doc/folded_cascode.png
+
+# every run is emptied first, so that a failed one leaves no old files to draw from
+plots: picture
+	@mkdir -p build/plots
+	@runs=$$($(PYTHON) doc/plots.py --list) || exit 1; \
+	for run in $$runs; do \
+		bench=$${run%%:*}; corners=$${run#*:}; \
+		rm -rf build/plots/$$bench; \
+		signoff sim signoff/nonquil.toml $$bench --corner $$corners --samples 0 -j 2 --out build/plots/$$bench \
+			> build/plots/$$bench.log || { cat build/plots/$$bench.log; echo "plots: signoff sim $$bench failed" >&2; exit 1; }; \
+		grep "^$$bench [a-z_]*:" build/plots/$$bench.log; \
+	done; \
+	$(PYTHON) doc/plots.py build/plots --model build/model --out doc
 
 sim: layout
 	@mkdir -p build
