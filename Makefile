@@ -7,7 +7,7 @@ VALUES := build/signoff/nonquil/spec/values.csv
 DATASHEET_SOURCE ?= extracted first stage
 DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
+.PHONY: all tables size test layout rules picture plots sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
 
 all: size
 
@@ -36,6 +36,19 @@ rules: layout
 # doc/folded_cascode.png is generated, and committed so that the docs can show it
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/gds/folded_cascode.gds doc/folded_cascode.png
+
+# every run is emptied first, so that a failed one leaves no old files to draw from
+plots: picture
+	@mkdir -p build/plots
+	@runs=$$($(PYTHON) doc/plots.py --list) || exit 1; \
+	for run in $$runs; do \
+		bench=$${run%%:*}; corners=$${run#*:}; \
+		rm -rf build/plots/$$bench; \
+		signoff sim signoff/nonquil.toml $$bench --corner $$corners --samples 0 -j 2 --out build/plots/$$bench \
+			> build/plots/$$bench.log || { cat build/plots/$$bench.log; echo "plots: signoff sim $$bench failed" >&2; exit 1; }; \
+		grep "^$$bench [a-z_]*:" build/plots/$$bench.log; \
+	done; \
+	$(PYTHON) doc/plots.py build/plots --model build/model --out doc
 
 sim: layout
 	@mkdir -p build
