@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, integrated, read_table
+from model import nonquil
+from model.parameters import ModelError, parse
 
 DECKS = ROOT / "benches" / "model_decks"
 SLEW_DRIVE = 0.1
@@ -272,13 +274,18 @@ def main():
     try:
         folder = environment()
         parameters, transistors, fits = measure(folder)
-    except (BenchError, MeasureError, OSError) as error:
+        (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+        figures = nonquil.figures(parse(parameters, str(folder / "parameters.json")))
+    except (BenchError, MeasureError, ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+
     for name, value in fits.items():
         print(f"{name} = {value:.3g}")
+    for name, value in figures.items():
+        print(f"model_{name} = {value:.5g}")
     print(f"transistor_uvrms = {transistors * 1e6:.5g}")
+    print(f"noise_error_db = {abs(20 * math.log10(figures['noise_uvrms'] * 1e-6 / transistors)):.3g}")
     return 0
 
 
