@@ -2,12 +2,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow slow_cold fast fast_hot
+comma := ,
+space := $(subst ,, )
 CROSSING_BENCHES := function openloop loop noise settle wakeup powerdown
 VALUES := build/signoff/nonquil/spec/values.csv
 DATASHEET_SOURCE ?= extracted first stage
 DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture plots sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
+.PHONY: all tables size test layout rules picture plots records sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
 
 all: size
 
@@ -38,7 +40,7 @@ picture: layout
 	$(PYTHON_EXE) layout/render.py build/gds/folded_cascode.gds doc/folded_cascode.png
 
 # every run is emptied first, so that a failed one leaves no old files to draw from
-plots: picture
+plots: picture records
 	@mkdir -p build/plots
 	@runs=$$($(PYTHON) doc/plots.py --list) || exit 1; \
 	for run in $$runs; do \
@@ -63,6 +65,15 @@ headroom:
 			> build/headroom/$$corner.log || { cat build/headroom/$$corner.log; exit 1; }; \
 		head -n 1 build/headroom/$$corner.log; \
 	done
+
+# not part of CI; the model's long records at every corner, from its testbench's block runs
+records: layout
+	@mkdir -p build/model
+	@rm -rf build/model/runs
+	@signoff sim signoff/nonquil.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 \
+		--out build/model/runs > build/model/runs.log || { cat build/model/runs.log; exit 1; }
+	@$(PYTHON) -m model.records build/model/runs/spec/model build/model > build/model/records.txt; \
+		status=$$?; cat build/model/records.txt; exit $$status
 
 # not part of CI; V_D1 of both stacks over 30 mismatch samples at tt, device probes need the schematic
 headroom_mismatch:

@@ -172,8 +172,8 @@ def first_stage(folder, log):
         "noise_flicker_v2": flicker,
         "noise_flicker_exponent": exponent,
         "output_current_max_a": min(abs(printed(log, "rising_a")), abs(printed(log, "falling_a"))),
-        # the input step that brings the stage's current at out1 back to zero
-        "input_offset_v": printed(log, "equal_a") / gm1,
+        # the source in series with inp that the stage behaves as if it had, so that vout = G (vin + Vos1)
+        "input_offset_v": -printed(log, "equal_a") / gm1,
     }, fit_error
 
 
@@ -266,6 +266,7 @@ def measure(folder):
         "divider": feedback,
         "load_capacitance_f": LOAD_CAPACITANCE,
         "input_v": levels["vin"],
+        "output_v": levels["vout"],
     }
     return parameters, transistors, {"first_stage_fit_pct": 100 * stage_fit, "output_stage_fit_pct": 100 * output_fit}
 
@@ -284,6 +285,7 @@ def main():
         print(f"{name} = {value:.3g}")
     for name, value in figures.items():
         print(f"model_{name} = {value:.5g}")
+    print(f"transistor_vout_v = {parameters['output_v']:.6g}")
     print(f"transistor_uvrms = {transistors * 1e6:.5g}")
     print(f"noise_error_db = {abs(20 * math.log10(figures['noise_uvrms'] * 1e-6 / transistors)):.3g}")
     return 0

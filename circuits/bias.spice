@@ -27,8 +27,9 @@ xmbp pfold pfold vddb vdd sg13_lv_pmos w=256u l=2.5u ng=32
 * lands V_D1 of the nmos stack on the method's 4 phi_t margin with N = 3
 xmbq icn pfold vddb vdd sg13_lv_pmos w=160u l=2.5u ng=20
 
-* output sink gate, filtered against kickback from vout
-xrs ntail nsink vss rhigh w=0.5u l=7.5u b=0
+* output sink gate, one square of rppd to ntail. A filter of rhigh here let M7's gate follow vout
+* below 1 MHz, and the doublet that it made held every step's settling tail to 200 ns.
+xrs ntail nsink vss rppd w=2u l=2u b=0
 
 * estimated wire loads
 xcw_nt ntail vss cparasitic c=30f

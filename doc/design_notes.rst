@@ -60,10 +60,12 @@ With M1n at i_f near 2, the diode side of the mirror sat at V_DS = 0.09 V at fas
 0.35 V on the cascoded side, and vout came out 9 mV high, outside the function window. A test run
 with an ideal 0.24 V source between the diode's drain and its gate brought vout back to 0.901 V,
 which showed that the diode was too close to its own saturation edge, while lengthening M1n had
-not helped. M1n is now at i_f near 8 (two units of 9 um by 3 um a side), so the diode keeps
-0.18 V when fast and hot. The cascode branch was also cut from 20 to 10 uA, which halves the
-current error that a given V_DS difference makes. In the whole ``signoff run`` vout is now
-0.9021 V at fast_hot and 0.8987 V at slow_cold.
+not helped. M1n was then moved to i_f near 8 (two units of 9 um by 3 um a side), so the diode
+kept 0.18 V when fast and hot. The cascode branch was also cut from 20 to 10 uA, which halves the
+current error that a given V_DS difference makes. In the whole ``signoff run`` of that cut vout
+was 0.9021 V at fast_hot and 0.8987 V at slow_cold. M1n later went to four units a side at i_f
+near 4 (DC gain standing on 0.1 V of out1 window, below), where the diode keeps about 0.13 V at
+fast_hot.
 
 Phase margin at fast
 --------------------

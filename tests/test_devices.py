@@ -195,7 +195,7 @@ def test_read_columns_rejects_bad_output(name, message):
 def test_read_columns_reads_a_whole_file():
     data = spice.read_columns(CASES / "wrdata_truncated.dat", NAMES, 3)
     assert data.shape == (3, 3)
-    assert data[2, 1] == pytest.approx(1.36491642e-13)
+    assert data[2, 1] == pytest.approx(1.36491642e-13, rel=1e-8, abs=0)
 
 
 def test_locked_corners():

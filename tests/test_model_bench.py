@@ -114,7 +114,8 @@ def test_first_stage_ports(tmp_path):
     assert stage["noise_white_v2_hz"] == pytest.approx(1.5e-16, rel=1e-3)
     assert stage["noise_flicker_v2"] == pytest.approx(2e-12, rel=1e-3)
     assert stage["output_current_max_a"] == pytest.approx(1.8e-5)
-    assert stage["input_offset_v"] == pytest.approx(-1e-4, rel=1e-3)
+    # -7e-8 A leaves out1 at equal inputs, as if 0.1 mV stood in series with inp
+    assert stage["input_offset_v"] == pytest.approx(1e-4, rel=1e-3)
     assert fit < 1e-3
 
 
