@@ -324,8 +324,14 @@ def parallel_units(found, netlist):
         if not all(name.startswith(stem) for name in names) or not stem:
             stem = names[0]
         whole = ".".join(members[0][0].split(".")[:-1] + [stem])
-        merged.append((whole, math.sqrt(sum(rms ** 2 for _, rms in members)), len(members)))
-    return sorted(merged, key=lambda item: -item[1])
+        merged.append([whole, math.sqrt(sum(rms ** 2 for _, rms in members)), len(members), members[0][0]])
+
+    # an extracted block numbers its devices x0, x1 and so on, so groups on other nodes share a stem
+    stems = [item[0] for item in merged]
+    for item in merged:
+        if stems.count(item[0]) > 1:
+            item[0] = item[3]
+    return sorted(((name, rms, units) for name, rms, units, _ in merged), key=lambda item: -item[1])
 
 
 def contributors(table):

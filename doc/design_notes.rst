@@ -127,8 +127,9 @@ fast_hot needs. Three attempts to win both back, at slow, fast and fast_hot:
 None keeps both the first cut's 70.5 degrees and its 563 ns, so the design keeps Rz of
 2.1 kOhm, and settling keeps 421 ns of margin against the first cut's 437 ns. With the stage
 extracted, settling is 582 ns at slow and the phase margin 67.5 degrees at fast_hot, about
-4 degrees under the schematic because of the wiring on the folding nodes (R17). The case stands
-in ``signoff/pending``.
+4 degrees under the schematic because of the wiring on the folding nodes (R17). A fourth
+attempt found the slow part of the settling elsewhere, in the sink gate's filter, and won the
+margin back (The settling tail of the sink gate, below).
 
 The sizer's V_D1
 ----------------
@@ -186,6 +187,49 @@ their settled level. The input device and M1p stay saturated, and settling to 0.
 by 0.45 us at tt and 0.36 us at fast. A folding current above the tail current would end the
 cut-off, but would raise the PMOS flicker noise that sets the noise row (R1), so the design keeps
 the present ratio.
+
+The settling tail of the sink gate
+----------------------------------
+
+The model of the buffer (below) put settling of the 150 mV step at 250 ns at tt and 339 ns at
+slow, against 453 and 582 ns on the transistors. The step of the extracted stage ended in an
+exponential tail of about 200 ns, and the 10 mV steps settled as slowly, so the cause was linear.
+The output stage, measured at its ports, showed 60 pF at vout below 1 MHz falling to 20 pF above
+it. M7's gate was fed from ntail through a filter of rhigh (0.5 um by 7.5 um). Below the filter's
+corner M7's gate followed vout through its overlap, and M7 then acted as about 40 pF, so the
+output node held a doublet near 0.8 MHz, inside the loop's bandwidth. A test run with nsink tied to
+ntail settled in 259 ns at tt. The filter is now one square of rppd (2 um by 2 um), which puts its
+corner near 40 MHz. On the extracted stage (``signoff sim`` of settle, loop, psrr and noise at
+tt, slow, slow_cold and fast_hot) settling is 262 ns at tt and 387 ns at slow, the phase margin
+67.6 degrees at fast_hot and 83.8 at slow_cold, and noise and supply rejection are unchanged.
+This fourth attempt wins back the settling margin of the note above.
+
+The model against its blocks
+----------------------------
+
+The model measures each block at its ports, with the other blocks biasing it, and three
+failures were met on the way.
+
+- The output stage alone, driven at out1 at the buffer's level, put vout at 0.912 V against
+  0.900 V in the buffer. The bias block feeds the M3 stacks inside folded_cascode, and without
+  them its feeds ran into triode and moved ntail and nsink by 1 mV. The output stage's testbench
+  now keeps the first stage in, with its inputs at the buffer's levels and its own out1 held apart.
+- With the rhigh filter in place, vout's capacitance read at 100 kHz was 39.5 pF more than the
+  stage's own, for the reason in the note above. The capacitance that sets p2 is now read at the
+  loop's crossover.
+- The model's mean offset came out with the wrong sign at every corner, because the first stage's
+  offset was taken as the input that nulls its current and not as the source in series with inp.
+  After that, it read 0.04 to 0.2 mV from the transistors, because the loop-gain error was counted
+  twice, once in the offset measured with out1 held at the buffer's level and once in G. The
+  offset now goes through the divider alone.
+
+The model's loop has two poles and the zero of Rz, as the two-stage Miller amplifier is written
+in P. R. Gray, P. J. Hurst, S. H. Lewis and R. G. Meyer, "Analysis and Design of Analog
+Integrated Circuits", 5th ed., Section 9.4. It leaves out the folding node's pole, which the first
+stage's transconductance shows at its ports as 40 degrees of lag at 10 MHz, and which Rz was
+placed to offset. The model's phase margin (113 to 136 degrees) therefore reads far above the
+transistors' and is not used. Its DC gain agrees within 0.1 dB and its settling comes within
+4 to 27 % under the transistors'.
 
 Crossings
 ---------

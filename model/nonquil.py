@@ -246,8 +246,12 @@ def gain_error(p):
 
 
 def output_voltage(p):
-    """vout = G (vin + Vos1)."""
-    return closed_loop_gain(p) * (p.vin + p.first.Vos1)
+    """vout = (vin + Vos1) / beta.
+
+    Vos1 is measured with out1 held where the buffer holds it, so it already holds the input that
+    the finite loop gain needs at the reference, and G would count that part twice.
+    """
+    return (p.vin + p.first.Vos1) / p.divider.beta
 
 
 def offset_mean(p):

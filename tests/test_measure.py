@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -592,11 +593,17 @@ def test_decks_of_rows_probe_no_device():
     root = Path(__file__).resolve().parents[1]
     config = tomllib.loads((root / "signoff" / "nonquil.toml").read_text())
     limits = tomllib.loads((root / config["include"]).read_text())
-    decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"] if "deck" in bench}
     used = {row["figure"].split(".")[0] for row in limits["spec"]}
     assert "powerdown" in used and used <= set(decks) | {"model"}
     for name in sorted(used & set(decks)):
         assert "@" not in (root / decks[name]).read_text(), name
+
+    # the model's decks hold @NAME@ fields that its testbench fills, and no device probe
+    model_decks = sorted((root / "benches" / "model_decks").glob("*.spice"))
+    assert len(model_decks) == 4
+    for deck in model_decks:
+        assert not re.search(r"@[a-z]\.|\[(ids|gm|gds|vdss)\]", deck.read_text(), re.IGNORECASE), deck.name
 
 
 def path_currents(scale=1.0):
@@ -682,6 +689,21 @@ def test_parallel_units_are_merged_and_series_units_are_not():
     assert ("xdut.xamp.xm6", 1e-6, 1) in merged and ("xdut.xamp.xm7", 2e-6, 1) in merged
     assert ("xdut.xrg1", 1e-6, 1) in merged and ("xdut.xrg2", 1e-6, 1) in merged
     assert ("xmbias", 0.5e-6, 1) in merged
+
+
+def test_extracted_groups_on_other_nodes_keep_apart_names():
+    netlist = measure.instances(""".subckt stage vdd vss a b
+X0 a b vss vss sg13_lv_nmos w=8u l=4u
+X1 a b vss vss sg13_lv_nmos w=8u l=4u
+X2 b a vss vss sg13_lv_nmos w=8u l=4u
+X3 b a vss vss sg13_lv_nmos w=8u l=4u
+.ends stage
+xfc vdd 0 n1 n2 stage
+""")
+    found = [("xfc.x0", 1e-6), ("xfc.x1", 1e-6), ("xfc.x2", 2e-6), ("xfc.x3", 2e-6)]
+    merged = measure.parallel_units(found, netlist)
+    assert [name for name, _, _ in merged] == ["xfc.x2", "xfc.x0"]
+    assert merged[0][1] == pytest.approx(2 ** 1.5 * 1e-6) and merged[0][2] == 2
 
 
 def test_parallel_units_without_a_netlist_stay_apart():

@@ -189,10 +189,9 @@ def test_gain_error_of_a_loop_gain_of_1000():
     assert 1 + nonquil.gain_error(low) == approx((1 / 0.9) * (900 / 901), rel=1e-12)
 
 
-def test_offset_mean_carries_the_input_offset_through_the_gain(valid):
-    gain = nonquil.closed_loop_gain(valid)
-    assert nonquil.output_voltage(valid) == approx(gain * (0.6 + 0.1e-3), rel=1e-12)
-    assert nonquil.offset_mean(valid) == approx(gain * 0.6001 - 0.9, rel=1e-9)
+def test_offset_mean_carries_the_input_offset_through_the_divider(valid):
+    assert nonquil.output_voltage(valid) == approx((0.6 + 0.1e-3) * 1.5, rel=1e-12)
+    assert nonquil.offset_mean(valid) == approx(0.15e-3, rel=1e-9)
     assert nonquil.offset_mean(changed(valid, first={"Vos1": -0.1e-3})) < 0 < nonquil.offset_mean(valid)
 
 
