@@ -128,6 +128,17 @@ def flicker_fit(frequency, density):
     return best
 
 
+def lag_frequency(frequency, value, degrees=45):
+    """The lowest frequency at which value lags its low-frequency phase by degrees."""
+    lag = -np.degrees(np.unwrap(np.angle(value / value[0])))
+    beyond = np.nonzero(lag >= degrees)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        raise MeasureError(f"the phase does not pass {degrees} degrees of lag inside the sweep")
+    index = beyond[0]
+    share = (degrees - lag[index - 1]) / (lag[index] - lag[index - 1])
+    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+
+
 def series_rc(admittance, omega):
     """R and C of a series RC branch from its admittance at one angular frequency."""
     impedance = 1 / admittance
@@ -157,6 +168,14 @@ def first_stage(folder, log):
         raise MeasureError(f"out1 does not look like a resistor and a capacitor ({y1:.4g} S)")
     gm1 = -gm.real
 
+    # inn driven alone with out1 held, so the gates show without the Miller effect of out1
+    inputs = read_table(folder / "stage_input.dat", rows=20)
+    if len(inputs) != len(gm_table):
+        raise MeasureError("the input sweep has a different length")
+    input_capacitance = -at(frequency, inputs.complex("i(vinn)"), MID_FREQUENCY).imag / (2 * math.pi * MID_FREQUENCY)
+    if input_capacitance <= 0:
+        raise MeasureError(f"inn shows {input_capacitance * 1e15:.3g} fF, which is no gate")
+
     noise = read_table(folder / "stage_noise.dat", rows=20)
     white, flicker, exponent, fit_error = flicker_fit(noise.real("frequency"), noise.real("inoise_spectrum") ** 2)
 
@@ -174,6 +193,9 @@ def first_stage(folder, log):
         "output_current_max_a": min(abs(printed(log, "rising_a")), abs(printed(log, "falling_a"))),
         # the source in series with inp that the stage behaves as if it had, so that vout = G (vin + Vos1)
         "input_offset_v": -printed(log, "equal_a") / gm1,
+        # the folding and mirror nodes, seen as one pole where the transconductance lags 45 degrees
+        "second_pole_hz": lag_frequency(frequency, transconductance),
+        "input_capacitance_f": float(input_capacitance),
     }, fit_error
 
 

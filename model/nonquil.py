@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from numpy.polynomial import Polynomial as P
 
 from model import kit
 from model.parameters import ModelError, load
@@ -127,20 +128,32 @@ def loop_gain_dc(p):
     return p.divider.beta * dc_gain(p)
 
 
+def denominator_terms(p):
+    """b1 and b2 of D(s) = 1 + b1 s + b2 s^2, the two-stage amplifier's denominator with Rz = 0.
+
+    b1 = (C1' + Cc) R1 + (C2' + Cc) R2' + gm6 R1 R2' Cc, and b2 = R1 R2' (C1' C2' + Cc (C1' + C2')).
+    The first two terms of b1 are kept, because the output stage's gain gm6 R2' is only 3 to 9.
+    """
+    C1 = p.first.C1 + p.output.Cin2
+    C2 = p.output.C2 + p.CL
+    Cc, R1, R2 = p.output.Cc, p.first.R1, output_load(p)
+    b1 = (C1 + Cc) * R1 + (C2 + Cc) * R2 + p.output.gm6 * R1 * R2 * Cc
+    b2 = R1 * R2 * (C1 * C2 + Cc * (C1 + C2))
+    if b2 <= 0:
+        raise ModelError("out1 and vout carry no capacitance, so p2 is not defined")
+    return b1, b2
+
+
 def dominant_pole(p):
-    """p1 = 1 / (R1 gm6 R2' Cc)."""
-    return 1 / (p.first.R1 * p.output.gm6 * output_load(p) * p.output.Cc)
+    """p1 = 1 / b1, which is 1 / (R1 gm6 R2' Cc) where the output stage's gain is large."""
+    b1, _ = denominator_terms(p)
+    return 1 / b1
 
 
 def output_pole(p):
-    """p2 = gm6 Cc / (C1' C2' + Cc (C1' + C2'))."""
-    C1 = p.first.C1 + p.output.Cin2
-    C2 = p.output.C2 + p.CL
-    Cc = p.output.Cc
-    denominator = C1 * C2 + Cc * (C1 + C2)
-    if denominator <= 0:
-        raise ModelError("out1 and vout carry no capacitance, so p2 is not defined")
-    return p.output.gm6 * Cc / denominator
+    """p2 = b1 / b2, which is gm6 Cc / (C1' C2' + Cc (C1' + C2')) where the output stage's gain is large."""
+    b1, b2 = denominator_terms(p)
+    return b1 / b2
 
 
 def zero_time_constant(p):
@@ -154,18 +167,30 @@ def compensation_zero(p):
     return math.inf if tau == 0 else 1 / tau
 
 
+def first_stage_time_constant(p):
+    """1/p3 of the first stage's second pole, from the lag of its transconductance at the ports."""
+    return 1 / (2 * math.pi * p.first.f3)
+
+
+def feedback_time_constant(p):
+    """1/pf = Rfb Cin1, the divider driving the first stage's input capacitance at fb."""
+    return p.divider.Rfb * p.first.Cin1
+
+
 def loop_gain(p, w):
-    """T(jw) = T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2))."""
+    """T(jw) = T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)(1 + s/p3)(1 + s/pf))."""
     s = 1j * np.asarray(w, dtype=float)
     return (loop_gain_dc(p) * (1 + s * zero_time_constant(p))
-            / ((1 + s / dominant_pole(p)) * (1 + s / output_pole(p))))
+            / ((1 + s / dominant_pole(p)) * (1 + s / output_pole(p))
+               * (1 + s * first_stage_time_constant(p)) * (1 + s * feedback_time_constant(p))))
 
 
 def loop_phase(p, w):
     """Phase of T(jw) in rad, summed from its factors, so it never wraps."""
     w = np.asarray(w, dtype=float)
     return (np.arctan(w * zero_time_constant(p)) - np.arctan(w / dominant_pole(p))
-            - np.arctan(w / output_pole(p)))
+            - np.arctan(w / output_pole(p)) - np.arctan(w * first_stage_time_constant(p))
+            - np.arctan(w * feedback_time_constant(p)))
 
 
 def first_crossing(function, low, high):
@@ -192,6 +217,7 @@ def scan_limits(p):
     tau = zero_time_constant(p)
     if tau != 0:
         corners += [1 / abs(tau), loop_gain_dc(p) * dominant_pole(p) * output_pole(p) * abs(tau)]
+    corners += [1 / tau for tau in (first_stage_time_constant(p), feedback_time_constant(p)) if tau > 0]
     return 1e-3 * min(corners), 1e3 * max(corners)
 
 
@@ -212,13 +238,9 @@ def phase_margin(p):
 
 def gain_margin(p):
     """-20 log|T| in dB where the phase of T reaches -180 deg, infinite where it never does."""
-
-    # the phase stays above -180 deg unless a right-half-plane zero adds its lag
-    if zero_time_constant(p) >= 0:
-        return math.inf
     w = first_crossing(lambda w: loop_phase(p, w) + math.pi, *scan_limits(p))
     if w is None:
-        raise ModelError("the phase of T does not reach -180 deg in the scan")
+        return math.inf
     return -20 * math.log10(abs(complex(loop_gain(p, w))))
 
 
@@ -349,55 +371,65 @@ def offset_sigma(p, models=None, feedback=kit.FEEDBACK):
 
 # closed-loop step response
 
+def closed_loop(p):
+    """Numerator and denominator of beta vout / vin, lowest power first.
+
+    With F = 1/(1 + s/pf) in the feedback path, beta H = T0 (1 + s/z)(1 + s/pf) / D and
+    D = (1 + s/p1)(1 + s/p2)(1 + s/p3)(1 + s/pf) + T0 (1 + s/z).
+    """
+    T0 = loop_gain_dc(p)
+    forward = P([1.0, zero_time_constant(p)])
+    feedback = P([1.0, feedback_time_constant(p)])
+    poles = (P([1.0, 1 / dominant_pole(p)]) * P([1.0, 1 / output_pole(p)])
+             * P([1.0, first_stage_time_constant(p)]) * feedback)
+    return T0 * forward * feedback, poles + T0 * forward
+
+
 def closed_loop_poles(p):
-    """Roots of (1 + s/p1)(1 + s/p2) + T0 (1 + s/z), which must both lie in the left half plane."""
-    p1, p2, T0 = dominant_pole(p), output_pole(p), loop_gain_dc(p)
-    a = 1 / (p1 * p2)
-    b = 1 / p1 + 1 / p2 + T0 * zero_time_constant(p)
-    c = 1 + T0
-
-    # the root of larger size first, then the other from their product, to keep the small one exact
-    root = np.sqrt(complex(b * b - 4 * a * c))
-    q = -0.5 * (b + root) if b >= 0 else -0.5 * (b - root)
-    poles = (q / a, c / q)
+    """Roots of D, which must all lie in the left half plane, and none twice."""
+    _, denominator = closed_loop(p)
+    poles = denominator.trim().roots().astype(complex)
     if any(pole.real >= 0 for pole in poles):
-        raise ModelError(f"the closed loop is unstable, with poles at {poles[0]:.3g} and {poles[1]:.3g} rad/s")
-    return poles
+        raise ModelError("the closed loop is unstable, with poles at "
+                         + ", ".join(f"{pole:.3g}" for pole in poles) + " rad/s")
+
+    # a double pole is split by a part in 10^7, far below what a settling time can show
+    order = np.argsort(np.abs(poles))
+    poles = poles[order]
+    for index in range(1, len(poles)):
+        if abs(poles[index] - poles[index - 1]) <= DOUBLE_POLE * abs(poles[index]):
+            poles[index] *= 1 + DOUBLE_POLE
+    return tuple(poles)
 
 
-def step_error(p, t):
-    """Error left of a unit step through T / (1 + T), 1 at t = 0 and 0 when settled."""
-    r1, r2 = closed_loop_poles(p)
-    tau = zero_time_constant(p)
+def error_terms(p):
+    """(c_k, r_k) of the step error sum c_k exp(r_k t), from the residues of (1 - H/H0) / s."""
+    numerator, denominator = closed_loop(p)
+    gain = numerator(0) / denominator(0)
+    slope = denominator.trim().deriv()
+    return [(-numerator(r) / (gain * slope(r) * r), r) for r in closed_loop_poles(p)]
+
+
+def step_error(p, t, terms=None):
+    """Error left of a unit step through the closed loop, 1 at t = 0 and 0 when settled."""
     t = np.asarray(t, dtype=float)
-    if abs(r1 - r2) <= DOUBLE_POLE * abs(r1):
-        r = 0.5 * (r1 + r2)
-        error = (1 - r * (1 + r * tau) * t) * np.exp(r * t)
-    else:
-        error = ((1 + r1 * tau) * r2 / (r2 - r1) * np.exp(r1 * t)
-                 + (1 + r2 * tau) * r1 / (r1 - r2) * np.exp(r2 * t))
-    return error.real
+    return sum(c * np.exp(r * t) for c, r in terms or error_terms(p)).real
 
 
-def error_envelope(p, t):
+def error_envelope(p, t, terms=None):
     """An upper bound of |step_error| at t."""
-    r1, r2 = closed_loop_poles(p)
-    tau = zero_time_constant(p)
-    if abs(r1 - r2) <= DOUBLE_POLE * abs(r1):
-        r = 0.5 * (r1 + r2)
-        return (1 + abs(r * (1 + r * tau)) * t) * math.exp(r.real * t)
-    return (abs((1 + r1 * tau) * r2 / (r2 - r1)) * math.exp(r1.real * t)
-            + abs((1 + r2 * tau) * r1 / (r1 - r2)) * math.exp(r2.real * t))
+    return sum(abs(c) * math.exp(r.real * t) for c, r in terms or error_terms(p))
 
 
 def linear_settling_time(p, level):
     """Last time |step_error| leaves level, in s."""
     if not level > 0:
         raise ModelError(f"the settling band must be positive, not {level}")
-    poles = closed_loop_poles(p)
+    terms = error_terms(p)
+    poles = [r for _, r in terms]
     end = 1 / min(abs(pole.real) for pole in poles)
     for _ in range(DOUBLINGS):
-        if error_envelope(p, end) < level:
+        if error_envelope(p, end, terms) < level:
             break
         end *= 2
     else:
@@ -411,14 +443,14 @@ def linear_settling_time(p, level):
     if points > MOST_POINTS:
         raise ModelError(f"the closed loop rings too long to settle on {MOST_POINTS} points")
     t = np.linspace(0, end, points)
-    outside = np.nonzero(np.abs(step_error(p, t)) > level)[0]
+    outside = np.nonzero(np.abs(step_error(p, t, terms)) > level)[0]
     if len(outside) == 0:
         return 0.0
 
     lower, upper = t[outside[-1]], t[outside[-1] + 1]
     for _ in range(BISECTIONS):
         middle = 0.5 * (lower + upper)
-        if abs(step_error(p, middle)) > level:
+        if abs(step_error(p, middle, terms)) > level:
             lower = middle
         else:
             upper = middle
@@ -440,8 +472,8 @@ def slew_rate(p, rising):
 
 
 def unity_gain_bandwidth(p):
-    """wu = gm1 / Cc."""
-    return p.first.gm1 / p.output.Cc
+    """wu = A0 p1, which is gm1 / Cc where the output stage's gain is large."""
+    return dc_gain(p) * dominant_pole(p)
 
 
 def linear_range(p, rate):

@@ -21,6 +21,8 @@ class FirstStage:
     a1: float
     I1max: float
     Vos1: float
+    f3: float
+    Cin1: float
 
 
 @dataclass(frozen=True)
@@ -105,6 +107,8 @@ FIRST_STAGE = (
     ("noise_flicker_exponent", "a1", positive),
     ("output_current_max_a", "I1max", positive),
     ("input_offset_v", "Vos1", finite),
+    ("second_pole_hz", "f3", positive),
+    ("input_capacitance_f", "Cin1", not_negative),
 )
 OUTPUT_STAGE = (
     ("transconductance_s", "gm6", positive),

@@ -37,8 +37,14 @@ def changed(p, first=None, output=None, divider=None, **top):
 
 
 @pytest.fixture
-def valid():
+def measured():
     return load(VALID)
+
+
+@pytest.fixture
+def valid(measured):
+    # the two-pole loop of the textbook, without the first stage's second pole and the feedback pole
+    return changed(measured, first={"f3": math.inf, "Cin1": 0.0})
 
 
 def crossing_at(p, wu):
@@ -128,9 +134,14 @@ def test_a_band_must_rise_from_a_positive_frequency(valid):
 def test_poles_and_zero_of_the_valid_set(valid):
     R2 = 20e3 * 9e3 / 29e3
     assert nonquil.dc_gain(valid) == approx(0.7e-3 * 20e6 * 5e-3 * R2, rel=1e-12)
-    assert nonquil.dominant_pole(valid) == approx(1 / (20e6 * 5e-3 * R2 * 10e-12), rel=1e-12)
-    C1, C2 = 0.5e-12, 10.5e-12
-    assert nonquil.output_pole(valid) == approx(5e-3 * 10e-12 / (C1 * C2 + 10e-12 * (C1 + C2)), rel=1e-12)
+    C1, C2, Cc = 0.5e-12, 10.5e-12, 10e-12
+    b1 = (C1 + Cc) * 20e6 + (C2 + Cc) * R2 + 5e-3 * 20e6 * R2 * Cc
+    assert nonquil.dominant_pole(valid) == approx(1 / b1, rel=1e-12)
+    assert nonquil.output_pole(valid) == approx(b1 / (20e6 * R2 * (C1 * C2 + Cc * (C1 + C2))), rel=1e-12)
+    # with the output stage's gain of 31, the textbook's short forms lie within 10 %
+    assert nonquil.dominant_pole(valid) == approx(1 / (20e6 * 5e-3 * R2 * Cc), rel=0.1)
+    assert nonquil.output_pole(valid) == approx(5e-3 * Cc / (C1 * C2 + Cc * (C1 + C2)), rel=0.1)
+    assert nonquil.unity_gain_bandwidth(valid) == approx(0.7e-3 / Cc, rel=0.1)
     assert nonquil.compensation_zero(valid) == approx(1 / (10e-12 * 1900), rel=1e-12)
 
 
@@ -364,17 +375,16 @@ def test_two_pole_step_error_is_the_textbook_second_order_response(valid, tau):
     assert nonquil.step_error(p, t) == approx(error - tau * rate, abs=1e-9)
 
 
-def test_near_double_poles_agree_on_both_branches(valid, monkeypatch):
-    # p2 = 4 GBW puts the two closed-loop poles together
+def test_near_double_poles_give_the_critically_damped_response(valid):
+    # p2 = 4 GBW puts the two closed-loop poles together, where the error is (1 - r t) exp(r t)
     p = without_zero(valid)
     p2 = nonquil.output_pole(p)
     p = changed(p, first={"gm1": p.first.gm1 * p2 / 4 / (nonquil.loop_gain_dc(p) * nonquil.dominant_pole(p))})
     r1, r2 = nonquil.closed_loop_poles(p)
     assert abs(r1 - r2) < 1e-2 * abs(r1)
-    t = np.linspace(0, 20 / abs(r1), 40)
-    distinct = nonquil.step_error(p, t)
-    monkeypatch.setattr(nonquil, "DOUBLE_POLE", 0.1)
-    assert nonquil.step_error(p, t) == approx(distinct, abs=1e-3)
+    r = 0.5 * (r1 + r2).real
+    t = np.linspace(0, 20 / abs(r), 40)
+    assert nonquil.step_error(p, t) == approx((1 - r * t) * np.exp(r * t), abs=1e-3)
 
 
 def test_single_pole_settles_in_ln_1000_time_constants(valid):
@@ -407,7 +417,7 @@ def test_slew_rate_of_each_direction(valid):
 
 def test_a_large_step_slews_then_settles(valid):
     rate = 60e-6 / 10e-12
-    e0 = rate / (valid.divider.beta * 0.7e-3 / 10e-12)
+    e0 = rate / (valid.divider.beta * nonquil.dc_gain(valid) * nonquil.dominant_pole(valid))
     assert nonquil.linear_range(valid, rate) == approx(e0, rel=1e-12)
 
     step = 1.0
@@ -574,3 +584,58 @@ def test_the_command_fails_on_a_bad_file(tmp_path):
     assert done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1 and "resistance_ohm" in done.stderr
     assert run_model(tmp_path / "none.json").returncode != 0
+
+
+# the first stage's second pole and the feedback pole
+
+@pytest.mark.parametrize("field", ["f3", "Cin1"])
+def test_a_pole_at_the_crossover_takes_45_degrees(valid, field):
+    p = without_zero(valid)
+    wu = nonquil.output_pole(p) / 1e4
+    plain = crossing_at(p, wu)
+    value = wu / (2 * math.pi) if field == "f3" else 1 / (wu * p.divider.Rfb)
+    slowed = crossing_at(changed(p, first={field: value}), wu)
+    assert nonquil.unity_gain_frequency(slowed) == approx(wu, rel=1e-6)
+    assert nonquil.phase_margin(plain) - nonquil.phase_margin(slowed) == approx(45.0, abs=0.1)
+
+
+def test_four_poles_reach_minus_180_degrees(measured):
+    margin = nonquil.gain_margin(measured)
+    assert math.isfinite(margin) and margin > 0
+    w = nonquil.first_crossing(lambda w: nonquil.loop_phase(measured, w) + math.pi, *nonquil.scan_limits(measured))
+    assert abs(complex(nonquil.loop_gain(measured, w))) == approx(10 ** (-margin / 20), rel=1e-6)
+
+
+def integrated_step_error(p, t_end, steps):
+    """1 - y/y(inf) of beta H's step response by RK4 on its controllable canonical form."""
+    numerator, denominator = nonquil.closed_loop(p)
+    d = denominator.trim().coef
+    n = np.zeros(len(d) - 1)
+    n[:len(numerator.coef)] = numerator.coef
+    n, d = n / d[-1], d / d[-1]
+    order = len(d) - 1
+    a = np.zeros((order, order))
+    a[:-1, 1:] = np.eye(order - 1)
+    a[-1, :] = -d[:-1]
+    b = np.zeros(order)
+    b[-1] = 1.0
+    final = n[0] / d[0]
+    x, dt = np.zeros(order), t_end / steps
+    errors = [1.0]
+    for _ in range(steps):
+        k1 = a @ x + b
+        k2 = a @ (x + dt / 2 * k1) + b
+        k3 = a @ (x + dt / 2 * k2) + b
+        k4 = a @ (x + dt * k3) + b
+        x = x + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        errors.append(1 - (n @ x) / final)
+    return np.linspace(0, t_end, steps + 1), np.array(errors)
+
+
+def test_step_error_of_four_poles_matches_an_integration(measured):
+    poles = nonquil.closed_loop_poles(measured)
+    assert len(poles) == 4
+    fastest, slowest = max(abs(r) for r in poles), min(abs(r.real) for r in poles)
+    t, errors = integrated_step_error(measured, 10 / slowest, int(200 * fastest / slowest) + 1000)
+    assert nonquil.step_error(measured, t) == approx(errors, abs=1e-6)
+    assert nonquil.step_error(measured, 0.0) == approx(1.0, abs=1e-12)

@@ -84,6 +84,17 @@ def test_series_rc_refuses_an_inductor_or_a_negative_resistor(admittance):
         bench.series_rc(admittance, 2 * math.pi * 1e6)
 
 
+def test_lag_of_a_single_pole():
+    assert bench.lag_frequency(FREQUENCY, -0.7e-3 / (1 + 1j * FREQUENCY / 3e6)) == pytest.approx(3e6, rel=0.01)
+    assert bench.lag_frequency(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 3e6) ** 2) == pytest.approx(3e6 * 0.4142, rel=0.01)
+
+
+@pytest.mark.parametrize("value", [np.ones(141) + 0j, 1 + 1j * FREQUENCY / 3e6, 1 / (1 + 1j * FREQUENCY / 1e9)])
+def test_no_lag_or_a_lead_has_no_pole(value):
+    with pytest.raises(MeasureError):
+        bench.lag_frequency(FREQUENCY, value)
+
+
 def test_value_between_sweep_points_and_outside():
     frequency = np.array([1e3, 1e4, 1e5])
     value = np.array([1 + 1j, 2 + 2j, 3 + 3j])
@@ -98,9 +109,11 @@ def test_first_stage_ports(tmp_path):
     y1 = 1 / r1 + 1j * omega * c1
     rmeas = 1e3
 
-    # inp driven by 1 V: the stage's current -gm1 leaves out1 through rmeas into vhold
-    out1 = -gm1 * rmeas / (1 + y1 * rmeas)
+    # inp driven by 1 V: the stage's current -gm1, with a pole at 12 MHz, leaves out1 through rmeas into vhold
+    gm = -gm1 / (1 + 1j * FREQUENCY / 12e6)
+    out1 = gm * rmeas / (1 + y1 * rmeas)
     write_table(tmp_path / "stage_gm.dat", {"v(out1)": out1, "i(vhold)": out1 / rmeas})
+    write_table(tmp_path / "stage_input.dat", {"i(vinn)": -1j * omega * 2.5e-12})
     # vhold driven by 1 V through rmeas
     out1 = 1 / (1 + y1 * rmeas)
     write_table(tmp_path / "stage_y.dat", {"v(out1)": out1, "i(vhold)": -y1 * out1})
@@ -116,6 +129,8 @@ def test_first_stage_ports(tmp_path):
     assert stage["output_current_max_a"] == pytest.approx(1.8e-5)
     # -7e-8 A leaves out1 at equal inputs, as if 0.1 mV stood in series with inp
     assert stage["input_offset_v"] == pytest.approx(1e-4, rel=1e-3)
+    assert stage["second_pole_hz"] == pytest.approx(12e6, rel=0.01)
+    assert stage["input_capacitance_f"] == pytest.approx(2.5e-12, rel=1e-3)
     assert fit < 1e-3
 
 

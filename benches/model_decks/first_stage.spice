@@ -13,7 +13,7 @@ vvout vout 0 @VOUT@
 
 * inputs at the buffer's levels
 vinp inp 0 dc @VIN@ ac 1
-vinn inn 0 dc @VFB@
+vinn inn 0 dc @VFB@ ac 0
 
 * out1 is held through a noiseless 1 kOhm, far below the stage's own resistance, so that its
 * noise shows at out1 while the gain and the noise share the same load
@@ -34,8 +34,13 @@ alter vhold acmag = 1
 ac dec 20 10 100meg
 wrdata stage_y.dat v(out1) i(vhold)
 
-alter vinp acmag = 1
 alter vhold acmag = 0
+alter vinn acmag = 1
+ac dec 20 10 100meg
+wrdata stage_input.dat i(vinn)
+
+alter vinn acmag = 0
+alter vinp acmag = 1
 noise v(out1) vinp dec 20 1k 1meg
 * the spectra are the plot before the integrated one
 setplot previous
