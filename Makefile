@@ -110,7 +110,7 @@ signoff: layout
 	done; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 
 ci: test layout rules sim size powerdown_paths signoff pending
 

@@ -190,7 +190,7 @@ than 90 % of the total.
 On release, the bias lines charge from the bias current, Cc recovers its charge through the first
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
 staying within 0.9 mV of its final value, in a run of 10 us or more whose final value lies in the
-function window. Its worst case in the same CI run was 2.00 us at slow_cold (extracted), against
+function window. Its worst case in the same CI run was 1.79 us at slow_cold (extracted), against
 5 us.
 
 Cascode bias
@@ -251,11 +251,11 @@ Figure              Limit               Worst        Crossing
 vout                0.8955 to 0.9045 V  0.8982 V     ss_bcs_cold
 vout                0.8955 to 0.9045 V  0.9024 V     ff_wcs_hot
 DC gain             at least 70 dB      76.0 dB      ss_bcs_hot
-Phase margin        at least 55 deg     67.8 deg     fs_bcs_hot
-Gain margin         at least 10 dB      19.2 dB      sf_wcs_cold
-Noise               at most 20 uVrms    16.07 uVrms  sf_wcs_hot
-Settling            at most 1000 ns     597 ns       fs_wcs_hot
-Wake-up             at most 5 us        1.96 us      fs_wcs_cold
+Phase margin        at least 55 deg     67.9 deg     fs_bcs_hot
+Gain margin         at least 10 dB      19.3 dB      sf_wcs_cold
+Noise               at most 20 uVrms    16.01 uVrms  sf_wcs_hot
+Settling            at most 1000 ns     419 ns       fs_wcs_hot
+Wake-up             at most 5 us        1.74 us      fs_wcs_cold
 Power-down current  at most 1 uA        0.768 uA     ff_wcs_hot and cold
 ==================  ==================  ===========  ===================
 
@@ -299,17 +299,94 @@ Extraction, capacitance only       2511 fF of wiring, about 290 fF on each foldi
 dc_gain                            76.0 dB at fast_hot, 95.7 dB at fast (extracted)
 =================================  ================================================================
 
-The wiring on the folding nodes costs the loop about 4 degrees of phase margin. The loop
-testbench gives 71.4 degrees at fast_hot on the schematic without wire loads and 67.5 degrees
-with the extracted stage in the CI run. At slow_cold the settle and wakeup testbenches of that
+The wiring on the folding nodes costs the loop about 4 degrees of phase margin at fast_hot
+(design notes, Transients stopped on the extracted stage and R17 of the design review), and the
+loop testbench gives 67.6 degrees there with the extracted stage in the CI run. At slow_cold the settle and wakeup testbenches of that
 run found their operating point on the extracted stage only through ngspice's transient fallback,
 which signoff notes.
 
 Model
 -----
 
-The Python model states offset, gain error, noise density and settling from block runs at the
-same corner.
+``model/nonquil.py`` states the buffer's figures as equations of each block's small-signal
+parameters, and the command testbench ``model`` (``benches/model_bench.py``) measures those
+parameters at the blocks' ports at the same corner, with signoff's header and netlist, so the
+first stage is the extracted one. The first stage is measured with out1 held at the buffer's level
+through 1 kOhm, the output stage is driven at out1 and loaded by the divider and 10 pF, and the
+divider is measured alone. No parameter is read from a device by name.
+
+=====================  ===========================================================================
+Figure                 Equation
+=====================  ===========================================================================
+Noise density          S1(f) + 4kT (Rf parallel Rg) + S2(f) abs(Y1 + Y11)^2 / gm1^2, where each
+                       stage's density S(f) = Sw + K / f^a is fitted to its own ``.noise`` at its
+                       ports, Y1 is the first stage's output admittance and Y11 the output
+                       stage's input admittance with the Cc branch
+Integrated noise       the square root of the density's integral from 1 kHz to 1 MHz
+Loop                   T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)(1 + s/p3)(1 + s/pf)), with p1 and p2
+                       from the two-stage amplifier's denominator, z from Rz and Cc, p3 where the
+                       first stage's transconductance lags 45 degrees, and pf = 1 / (Rfb Cin1)
+Gain error             (1/beta) T0 / (1 + T0) against 1.5
+Offset                 mean (vin + Vos1) / beta - 1.5 vin, and sigma from the kit's mismatch
+                       coefficients for the input pair, M1p, M1n and the rppd divider
+Settling               slewing at I1max / Cc down to the linear range, then the closed loop's step
+                       response to 0.1 % of the step
+=====================  ===========================================================================
+
+The model's integrated noise against the transistors' ``.noise`` of the whole buffer is the
+model_noise row. The table gives the model testbench's figures at each corner, from ``make
+records`` on 2026-12-25 (model, with the extracted first stage), beside the transistors of the
+whole ``signoff run`` of the same day (extracted).
+
+=========  ===========  ===========  =====  ===========  ===========  ==========  ==========
+Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Settling,   Settling,
+           model        transistors  (dB)   model (mV)   transistors  150 mV      150 mV
+           (uVrms)      (uVrms)                          (mV)         model (ns)  trans. (ns)
+=========  ===========  ===========  =====  ===========  ===========  ==========  ==========
+tt         12.030       12.100       0.050  -0.207       -0.208       204         262
+slow       16.107       16.190       0.045  1.098        1.099        310         387
+slow_cold  10.413       10.464       0.043  -1.798       -1.802       242         239
+fast       9.399        9.473        0.068  -0.533       -0.534       150         199
+fast_hot   14.996       15.084       0.051  2.378        2.379        228         360
+=========  ===========  ===========  =====  ===========  ===========  ==========  ==========
+
+The model's DC gain lies within 0.12 dB of the openloop testbench's at every corner. Its phase
+margin (75 to 92 degrees) reads 6 to 10 degrees above the loop testbench's, because the folding
+and mirror nodes add more lag than the one pole p3 gives, and its settling comes 1 % over to 37 %
+under the transistors'. Its offset sigma is 1.02 mV at every corner against 1.14 to 1.17 mV from
+the 30 mismatch samples of the offset row. The first stage's noise fit leaves under 0.5 % rms of
+error at every corner, and the output stage's 9 to 15 %, on a term that carries under 2 % of the
+noise power.
+
+The model also gives the records that CI does not simulate. ``make records`` writes the noise
+density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
+settling against output step size from 1 mV to 200 mV, and the gain error over the corners. Below
+about 45 mV of output step at tt and 70 mV at slow the loop stays linear, and settling does not
+depend on the step (181 ns at tt, 294 ns at slow). At 200 mV slewing takes 84 ns at tt. The gain error is set by the loop
+gain, and is largest at fast_hot.
+
+=========  ======  ================  ===============  ===============
+Corner     Gain    Ratio error (%)   Loop error (%)   Gain error (%)
+=========  ======  ================  ===============  ===============
+tt         1.4999  0.00005           -0.0046          -0.0045
+slow       1.4997  0.00005           -0.0220          -0.0220
+slow_cold  1.4999  0.00005           -0.0073          -0.0073
+fast       1.5000  0.00005           -0.0024          -0.0024
+fast_hot   1.4997  0.00005           -0.0235          -0.0234
+=========  ======  ================  ===============  ===============
+
+The design notes (The model against its blocks) give the faults that the model showed on the
+way, and the slow settling tail that it pointed to in the output stage's sink gate.
+
+V_D1 over mismatch
+------------------
+
+``make headroom_mismatch`` ran the headroom testbench over 30 fixed-seed mismatch samples at tt
+on the schematic on 2026-12-25. V_D1 of the PMOS stack averages 0.212 V with a sigma of 0.87 % and
+a largest deviation of 1.7 %, and V_D1 of the NMOS stack 0.222 V with 0.44 % and 0.88 %. The cascode
+bias paper measured a sigma of 2.58 % and a largest deviation under 8 % over 10 samples (Section 5,
+Figures 9 and 10), on a 0.35 um process with single devices, where each stack here is built of
+several unit devices.
 
 Not run
 -------
@@ -321,14 +398,10 @@ The following was not run, or was run and missed.
 - The skewed sf and fs corners were run only in the crossings, once outside CI.
 - The first stage was extracted with capacitance only. No RC extraction was run, so the wiring
   resistance is not simulated.
-- Mismatch was run for the offset row alone, with 30 fixed-seed samples at each corner. No larger
-  mismatch run was made.
-- Two stretch rows were missed in the clean-clone CI run on 2026-12-25 (extracted). noise_stretch
-  gave 16.27 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.1 dB at slow against
-  40 dB. Stretch rows gate nothing.
-- Settling at slow did not keep its margin. It is 582 ns on the extracted stage in the same CI
-  run, against 563 ns in the first cut's schematic, because Rz of 2.1 kOhm holds the phase margin
-  at fast_hot. None of three recorded attempts kept both figures (design notes, Settling lost to
-  Rz), and the item stands in ``signoff/pending``.
-- The model, its row model_noise and the circuit fault that must move a figure of the model are
-  not built, and stand in ``signoff/pending``.
+- Mismatch was run for the offset row, with 30 fixed-seed samples at each corner, and for V_D1
+  with 30 samples at tt. No larger mismatch run was made.
+- Two stretch rows were missed in the whole run on 2026-12-25 (extracted). noise_stretch gave
+  16.19 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.1 dB at slow against 40 dB.
+  Stretch rows gate nothing.
+- The model's noise spectrum outside 1 kHz to 1 MHz extrapolates fits made inside that band, and
+  was not compared with the transistors there.

@@ -199,10 +199,10 @@ it. M7's gate was fed from ntail through a filter of rhigh (0.5 um by 7.5 um). B
 corner M7's gate followed vout through its overlap, and M7 then acted as about 40 pF, so the
 output node held a doublet near 0.8 MHz, inside the loop's bandwidth. A test run with nsink tied to
 ntail settled in 259 ns at tt. The filter is now one square of rppd (2 um by 2 um), which puts its
-corner near 40 MHz. On the extracted stage (``signoff sim`` of settle, loop, psrr and noise at
-tt, slow, slow_cold and fast_hot) settling is 262 ns at tt and 387 ns at slow, the phase margin
-67.6 degrees at fast_hot and 83.8 at slow_cold, and noise and supply rejection are unchanged.
-This fourth attempt wins back the settling margin of the note above.
+corner near 40 MHz. In the whole ``signoff run`` on the extracted stage settling is 262 ns at tt
+and 387 ns at slow (453 and 582 ns before), wake-up 1.79 us at slow_cold (2.00 us before), the
+phase margin 67.6 degrees at fast_hot, and noise and supply rejection are unchanged. This fourth
+attempt wins back the settling margin of the note above.
 
 The model against its blocks
 ----------------------------
@@ -223,42 +223,50 @@ failures were met on the way.
   twice, once in the offset measured with out1 held at the buffer's level and once in G. The
   offset now goes through the divider alone.
 
-The model's loop has two poles and the zero of Rz, as the two-stage Miller amplifier is written
-in P. R. Gray, P. J. Hurst, S. H. Lewis and R. G. Meyer, "Analysis and Design of Analog
-Integrated Circuits", 5th ed., Section 9.4. It leaves out the folding node's pole, which the first
-stage's transconductance shows at its ports as 40 degrees of lag at 10 MHz, and which Rz was
-placed to offset. The model's phase margin (113 to 136 degrees) therefore reads far above the
-transistors' and is not used. Its DC gain agrees within 0.1 dB and its settling comes within
-4 to 27 % under the transistors'.
+The first loop of the model had the two poles and the zero of Rz of the two-stage Miller
+amplifier as P. R. Gray, P. J. Hurst, S. H. Lewis and R. G. Meyer write it in "Analysis and
+Design of Analog Integrated Circuits", 5th ed., Section 9.4, with p1 = 1/(R1 gm6 R2' Cc). Its
+phase margin read 113 to 136 degrees against 67.6 to 83.8 on the transistors, for two reasons.
+The zero of Rz (near 8 MHz) is placed to offset the folding node's pole, which the first stage's
+transconductance shows at its ports as 40 degrees of lag at 10 MHz, and which the loop left out.
+The divider's 2 kOhm also drives about 1.3 pF of input-pair gates at fb. Both are now measured
+at the ports and stand in the loop as poles of their own (p3 where the transconductance lags
+45 degrees, 8 to 11 MHz, and pf = 1/(Rfb Cin1), near 60 MHz). The output stage's gain gm6 R2' is
+only 3 at slow, so the short form of p1 put the loop's crossover 30 % high. p1 and p2 now come
+from the whole first- and second-order terms of the denominator, which carry the factor
+A2 / (1 + A2). With both changes the model's crossover lies within 5 % of the loop testbench's at
+slow and fast_hot and 16 % above it at fast, and its phase margin 6 to 10 degrees above the
+transistors'. The folding and mirror nodes add more lag than one pole gives, which is what
+remains.
 
 Crossings
 ---------
 
 ``make crossings`` ran once on 2026-12-25 with the extracted first stage and the other blocks as
-schematics, after the third margin attempt above. Every binding row holds at every crossing.
-The worst DC gain is 76.0 dB (ss transistors with bcs passives at 125 C), the worst phase margin
-67.8 degrees (fs with bcs at 125 C) and the worst settling 597 ns (fs with wcs at 125 C). The
-powerdown row keeps its own 125 C, so each cold crossing repeats its hot twin's figure. The kit
-has no sf or fs corner for its diodes, so those crossings take the typical diode models, which
-no block of the buffer uses.
+schematics, after the fourth margin attempt above (the sink gate joined to ntail). Every binding
+row holds at every crossing. The worst DC gain is 76.0 dB (ss transistors with bcs passives at
+125 C), the worst phase margin 67.9 degrees (fs with bcs at 125 C) and the worst settling 419 ns
+(fs with wcs at 125 C). The powerdown row keeps its own 125 C, so each cold crossing repeats its
+hot twin's figure. The kit has no sf or fs corner for its diodes, so those crossings take the
+typical diode models, which no block of the buffer uses.
 
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
 crossing         transistors  passives  vdd (V)  temp (C)  vout (V)          dc gain (dB)  phase margin (deg)  gain margin (dB)  noise (uVrms)  settling (ns)  wake-up (us)  power-down current (uA)
                                                            0.8955 to 0.9045  min 70        min 55              min 10            max 20         max 1000       max 5         max 1
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
-ss_bcs_hot       ss           bcs       1.08     125       0.9011 met        76.0 met      70.0 met            31.7 met          15.90 met      448 met        1.61 met      0.113 met
-ss_bcs_cold      ss           bcs       1.08     -40       0.8982 met        85.6 met      73.6 met            21.7 met          10.24 met      383 met        1.79 met      0.113 met
-ff_wcs_hot       ff           wcs       1.08     125       0.9024 met        76.2 met      77.8 met            29.6 met          15.49 met      583 met        1.64 met      0.768 met
-ff_wcs_cold      ff           wcs       1.08     -40       0.8994 met        87.6 met      81.0 met            20.7 met          9.95 met       520 met        1.78 met      0.768 met
-tt_wcs           tt           wcs       1.2      25        0.8998 met        90.5 met      80.8 met            23.0 met          12.29 met      519 met        1.77 met      0.287 met
-tt_bcs           tt           bcs       1.2      25        0.8998 met        90.0 met      69.6 met            25.6 met          11.98 met      386 met        1.58 met      0.287 met
-ss_wcs_hot_high  ss           wcs       1.32     125       0.9012 met        88.7 met      78.5 met            27.1 met          16.03 met      554 met        1.66 met      0.123 met
-sf_wcs_hot       sf           wcs       1.08     125       0.9014 met        76.5 met      79.8 met            29.2 met          16.07 met      574 met        1.64 met      0.298 met
-sf_wcs_cold      sf           wcs       1.08     -40       0.8985 met        86.7 met      84.1 met            19.2 met          10.37 met      517 met        1.84 met      0.298 met
-sf_bcs_hot       sf           bcs       1.08     125       0.9014 met        76.1 met      69.7 met            31.4 met          15.72 met      448 met        1.49 met      0.298 met
-sf_bcs_cold      sf           bcs       1.08     -40       0.8985 met        86.2 met      73.2 met            21.7 met          10.09 met      379 met        1.65 met      0.298 met
-fs_wcs_hot       fs           wcs       1.08     125       0.9019 met        77.3 met      77.8 met            29.9 met          15.70 met      597 met        1.78 met      0.338 met
-fs_wcs_cold      fs           wcs       1.08     -40       0.8991 met        87.1 met      81.6 met            20.7 met          10.09 met      532 met        1.96 met      0.338 met
-fs_bcs_hot       fs           bcs       1.08     125       0.9019 met        76.8 met      67.8 met            32.0 met          15.33 met      474 met        1.63 met      0.338 met
-fs_bcs_cold      fs           bcs       1.08     -40       0.8991 met        86.6 met      70.8 met            23.5 met          9.80 met       391 met        1.76 met      0.338 met
+ss_bcs_hot       ss           bcs       1.08     125       0.9011 met        76.0 met      70.1 met            32.3 met          15.85 met      339 met        1.58 met      0.113 met
+ss_bcs_cold      ss           bcs       1.08     -40       0.8982 met        85.6 met      73.1 met            22.2 met          10.21 met      217 met        1.68 met      0.113 met
+ff_wcs_hot       ff           wcs       1.08     125       0.9024 met        76.2 met      77.8 met            29.7 met          15.43 met      407 met        1.57 met      0.768 met
+ff_wcs_cold      ff           wcs       1.08     -40       0.8994 met        87.6 met      80.2 met            21.0 met          9.91 met       253 met        1.59 met      0.768 met
+tt_wcs           tt           wcs       1.2      25        0.8998 met        90.5 met      80.4 met            23.4 met          12.25 met      260 met        1.61 met      0.287 met
+tt_bcs           tt           bcs       1.2      25        0.8998 met        90.0 met      69.3 met            26.3 met          11.95 met      243 met        1.56 met      0.287 met
+ss_wcs_hot_high  ss           wcs       1.32     125       0.9012 met        88.7 met      78.4 met            27.3 met          15.98 met      364 met        1.62 met      0.123 met
+sf_wcs_hot       sf           wcs       1.08     125       0.9014 met        76.5 met      79.9 met            29.5 met          16.01 met      389 met        1.54 met      0.298 met
+sf_wcs_cold      sf           wcs       1.08     -40       0.8985 met        86.7 met      83.3 met            19.3 met          10.32 met      237 met        1.66 met      0.298 met
+sf_bcs_hot       sf           bcs       1.08     125       0.9014 met        76.1 met      69.8 met            31.8 met          15.68 met      343 met        1.47 met      0.298 met
+sf_bcs_cold      sf           bcs       1.08     -40       0.8985 met        86.2 met      72.8 met            22.2 met          10.05 met      215 met        1.54 met      0.298 met
+fs_wcs_hot       fs           wcs       1.08     125       0.9019 met        77.3 met      77.9 met            30.2 met          15.63 met      419 met        1.68 met      0.338 met
+fs_wcs_cold      fs           wcs       1.08     -40       0.8991 met        87.1 met      80.8 met            21.0 met          10.04 met      257 met        1.74 met      0.338 met
+fs_bcs_hot       fs           bcs       1.08     125       0.9019 met        76.8 met      67.9 met            32.5 met          15.28 met      372 met        1.60 met      0.338 met
+fs_bcs_cold      fs           bcs       1.08     -40       0.8991 met        86.6 met      70.3 met            24.3 met          9.77 met       215 met        1.68 met      0.338 met
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================

@@ -121,14 +121,17 @@ drawn. The last column names the testbench or run that covers it.
        void a run.
      - serious
      - Testbenches that rows use probe nets and pin currents only. Per-device figures come from
-       the headroom and powerdown_paths testbenches, run with ``--schematic``.
-     - the whole ``signoff run`` with the extracted stage
+       the headroom and powerdown_paths testbenches, run with ``--schematic``. The model measures
+       each block at its ports.
+     - the whole ``signoff run`` with the extracted stage, the model row among them, and a test
+       that the decks of rows and of the model probe no device
    * - R15
      - A circuit fault patched into a drawn block's schematic changes only LVS.
      - serious
-     - The layout fault patches the layout script, and the GDS is drawn again before LVS. A
-       fault that moves a model figure must sit in a block that stays schematic.
-     - the faults check of the analog configuration
+     - The layout fault patches the layout script, and the GDS is drawn again before LVS. The
+       fault that moves a model figure sits in the divider, which stays schematic.
+     - the faults checks of both configurations (``tests/faults/divider_unit_long.patch`` must
+       fail the noise row)
    * - R16
      - Tie rings alone leave the middle NMOS rows 25 to 30 um from a substrate tie.
      - serious

@@ -42,54 +42,85 @@ of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nonquil.toml` that `.ci/run` made in
-a clean clone on 2026-12-25, with the extracted first stage (capacitance only) and the other
-blocks as schematics. Each row is judged at the five locked corners (tt, slow, slow_cold, fast,
-fast_hot), and the worst corner is named. signoff's own table marks these figures as schematic,
-since four blocks stay schematics.
+The figures below come from the whole `signoff run signoff/nonquil.toml` on 2026-12-25, with
+the extracted first stage (capacitance only) and the other blocks as schematics. `.ci/run` in a
+clean clone gave the same figures. Each row is judged at the five locked corners (tt, slow,
+slow_cold, fast, fast_hot), and the worst corner is named. signoff's own table marks these
+figures as schematic, since four blocks stay schematics. The datasheet, `doc/datasheet.rst`,
+gives minimum, typical and maximum of each row with its source and run, the main plots, and the
+model's records.
 
 | Row | Limit | tt | Worst | Worst corner | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | function_tt, vout | 0.8955 to 0.9045 V | 0.8998 V | 0.8998 V | tt | extracted first stage | met |
 | function, vout | 0.8955 to 0.9045 V | 0.8998 V | 0.9024 V | fast_hot | extracted first stage | met |
-| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.14 uVrms | 16.27 uVrms | slow | extracted first stage | met |
-| noise_stretch | at most 12 uVrms | 12.14 uVrms | 16.27 uVrms | slow | extracted first stage | missed (stretch) |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.10 uVrms | 16.19 uVrms | slow | extracted first stage | met |
+| noise_stretch | at most 12 uVrms | 12.10 uVrms | 16.19 uVrms | slow | extracted first stage | missed (stretch) |
 | dc_gain | at least 70 dB | 90.3 dB | 76.0 dB | fast_hot | extracted first stage | met |
-| phase_margin | at least 55 deg | 75.6 deg | 67.5 deg | fast_hot | extracted first stage | met |
-| gain_margin | at least 10 dB | 24.3 dB | 19.3 dB | slow_cold | extracted first stage | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 453 ns | 582 ns | slow | extracted first stage | met |
-| wakeup | at most 5 us | 1.67 us | 2.00 us | slow_cold | extracted first stage | met |
+| phase_margin | at least 55 deg | 75.2 deg | 67.6 deg | fast_hot | extracted first stage | met |
+| gain_margin | at least 10 dB | 24.8 dB | 19.3 dB | slow_cold | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 262 ns | 387 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 1.56 us | 1.79 us | slow_cold | extracted first stage | met |
 | offset_sigma, 30 samples | at most 3 mV | 1.15 mV | 1.17 mV | slow_cold | extracted first stage | met |
 | supply_current (tt only) | at most 0.8 mA | 0.481 mA | 0.481 mA | tt | extracted first stage | met |
 | powerdown_current (fast at 125 C only) | at most 1 uA | | 0.814 uA | fast, 125 C | extracted first stage | met |
 | psrr_stretch, 100 kHz | at least 40 dB | 36.0 dB | 31.1 dB | slow | extracted first stage | missed (stretch) |
-| model_noise | at most 1 dB | | | | model | not built, pending |
+| model_noise | at most 1 dB | 0.050 dB | 0.068 dB | fast | model against the extracted first stage | met |
 
 Both configurations also hold the design's own goal of 73 dB DC gain at every corner, above the
 specification's 70 dB, so that the gain window cannot shrink unseen. The same CI run's `signoff
-run signoff/folded_cascode.toml` ends SIGNOFF PASS, and the crossings
-of the specification's ranges, run once outside CI with `make crossings`, meet every binding row
-(design notes, Crossings). The sizing report of that CI run predicts both stacks' V_D1 within
-1.8 % of the schematic's at every corner, and the headroom testbench gives every cascoded and
-cascode device 54 mV or more above the V_DSsat of the kit's model (M2p at fast_hot with 0.5 V
-input being the least).
+run signoff/folded_cascode.toml` ends SIGNOFF PASS, and the crossings of the specification's
+ranges, run once outside CI with `make crossings`, meet every binding row (design notes,
+Crossings). The sizing report predicts both stacks' V_D1 within 1.8 % of the schematic's at every
+corner, and the headroom testbench gives every cascoded and cascode device 54 mV or more above
+the V_DSsat of the kit's model (M2p at fast_hot with 0.5 V input being the least).
 
-The extraction costs the loop about 4 degrees of phase margin against the schematic without
-wire loads (71.4 degrees at fast_hot), mostly from about 290 fF of wiring on each folding node.
-At slow_cold the settle and wakeup testbenches found their operating point only through
-ngspice's transient fallback on the extracted stage, which signoff notes. Both runs start in
-power-down, 1 us before release.
+The extraction costs the loop about 4 degrees of phase margin at fast_hot, mostly from about
+290 fF of wiring on each folding node. At slow_cold the settle and wakeup testbenches find their
+operating point only through ngspice's transient fallback on the extracted stage, which signoff
+notes. Both runs start in power-down, 1 us before release.
 
-Everything that is not built or not met stands in `signoff/pending`, which CI prints. The last
-line of a whole run is SIGNOFF OPEN, because the model row is pending. Besides the model's rows,
-the list holds one margin that the repair of the DC gain window did not keep: settling at slow
-is 582 ns against 563 ns in the first cut (design notes, Settling lost to Rz).
+`signoff/pending` is empty, and the last line of both whole runs is SIGNOFF PASS. The two stretch
+rows are printed as missed and gate nothing.
 
-Two circuit faults are planted, and `signoff run` checks that each one makes its row fail.
-`tests/faults/divider_exchanged.patch` exchanges Rf and Rg, which must fail function_tt.
-`tests/faults/bias_gate_exchanged.patch` exchanges the gates of the ibias transmission gate, so
-the bias never starts after release, which must fail wakeup. The buffer contains no synthesised logic, so
-the specification's logic testbench, reset test, slack rows and logic fault do not apply.
+Three circuit faults are planted, and `signoff run` checks that each one makes its row fail.
+
+| Fault | Slip | Row that must fail |
+| --- | --- | --- |
+| `tests/faults/divider_exchanged.patch` | Rf and Rg exchanged, so the gain is 3 | function_tt |
+| `tests/faults/bias_gate_exchanged.patch` | the gates of the ibias transmission gate exchanged, so the bias never starts after release | wakeup |
+| `tests/faults/divider_unit_long.patch` | the divider units drawn 228 um long for 22.8 um, so the divider term of the model's noise grows tenfold in power | noise |
+
+The buffer contains no synthesised logic, so the specification's logic testbench, reset test,
+slack rows and logic fault do not apply.
+
+## Model
+
+`model/nonquil.py` states the buffer's figures as equations of each block's small-signal
+parameters: the input-referred noise density (the first stage's white and flicker terms, the
+divider's 4kT (Rf parallel Rg), and the output stage's noise referred back through the first
+stage's gain), its integral from 1 kHz to 1 MHz, the loop, gain error, output offset (mean, and
+sigma from the kit's mismatch coefficients), and the settling of a step as slewing followed by
+the linear loop. The parameters come from `benches/model_bench.py`, the command testbench
+`model`, which runs each block at the corner through signoff's header and netlist and measures
+it at its ports: the first stage with out1 held at the buffer's level, the output stage driven
+at out1 and loaded by the divider and 10 pF, and the divider alone. It then runs the transistor
+`.noise` of the whole buffer and prints `noise_error_db`, which the model_noise row holds within
+1 dB.
+
+| Corner | Model noise (uVrms) | Transistors (uVrms) | Error (dB) | Model mean offset (mV) | Transistors (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 12.030 | 12.100 | 0.050 | -0.207 | -0.208 |
+| slow | 16.107 | 16.190 | 0.045 | 1.098 | 1.099 |
+| slow_cold | 10.413 | 10.464 | 0.043 | -1.798 | -1.802 |
+| fast | 9.399 | 9.473 | 0.068 | -0.533 | -0.534 |
+| fast_hot | 14.996 | 15.084 | 0.051 | 2.378 | 2.379 |
+
+`make records` runs the model testbench at the five corners and writes the model's records to
+`build/model`: the noise spectrum of each term from 10 Hz to 10 MHz, settling against output step
+size from 1 mV to 200 mV, and the gain error over the corners. `make headroom_mismatch` runs the
+headroom testbench over 30 mismatch samples at tt and prints the spread of V_D1 in both stacks
+beside the spread that the cascode bias paper measured. The datasheet gives both records.
 
 ## Layout
 
@@ -128,35 +159,45 @@ sides of a matched group do not share a centroid within 5 nm.
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
-| `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), and the Python measurements that they call |
-| `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver and the sizing report |
+| `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
+| `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
+| `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver, the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
 | `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, the script that renders it to `doc/folded_cascode.png`, and `rules.py`, which measures two of the kit's rules on a GDS |
 | `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the design notes and the layout picture |
+| `doc/` | The datasheet, its generated table of characteristics and the scripts that make it and the plots, the plots, the design review table and the design notes |
 
 ## Running
 
-On a fresh machine, from the repository root:
+On a fresh machine, from the repository root, the first command installs the system and Python
+packages and runs the main job, the whole buffer at tt, which prints vout. The second runs the
+tests and the whole sign-off.
 
 ```
-bash .ci/install
+bash .ci/install && make sim
 make ci
 ```
 
-The first command installs the system and Python packages. The second runs the tests (`make
-test`, pytest, after the gm/ID tables are built), draws folded_cascode (`make layout`) and
-measures two of the kit's rules on its GDS (`make rules`), runs the function testbench at tt
-(`make sim`, the main job, which prints vout), prints the headroom testbench at every corner
+`make ci` runs the tests (`make test`, pytest, after the gm/ID tables are built), draws
+folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`),
+runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` runs
-both commands with an empty HOME and prints its wall time. In a clean clone on 8 cores it took
-448 s on 2026-12-25. Of that, the whole `signoff run signoff/nonquil.toml` took about
-6 minutes and `signoff run signoff/folded_cascode.toml` about 20 s.
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
+installs and runs `make ci` with an empty HOME and prints its wall time.
 
-`make picture` draws the stage and renders `doc/folded_cascode.png` again. The picture is
-generated and committed, and CI does not remake it.
+These targets are not part of CI:
+
+| Target | Runs |
+| --- | --- |
+| `make records` | the model testbench at the five corners and the model's records (about 40 s on 3 cores) |
+| `make headroom_mismatch` | the headroom testbench over 30 mismatch samples at tt and the spread of V_D1 |
+| `make crossings` | seven testbenches at the 15 crossings outside the locked corners (about 40 minutes on 3 cores) |
+| `make plots` | the testbenches behind the datasheet's plots, `make records` and `make picture`, then `doc/plots.py`, which redraws every PNG in `doc/` |
+| `make characteristics` | `doc/characteristics.py` on the values of the last whole `signoff run signoff/nonquil.toml`, which writes `doc/characteristics.rst` |
+| `make picture` | the layout and its picture `doc/folded_cascode.png` |
+
+The PNGs and `doc/characteristics.rst` are generated and committed, and CI does not remake them.
 
 `make powerdown_paths` runs the schematic at the fast corner at 125 C
 with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
