@@ -147,12 +147,23 @@ def series_rc(admittance, omega):
     return float(impedance.real), float(-1 / (omega * impedance.imag))
 
 
+def sweeps(folder, names):
+    """The AC tables of one block, which must share their frequencies."""
+    tables = [read_table(folder / name, rows=20) for name in names]
+    frequency = tables[0].real("frequency")
+    for name, table in zip(names[1:], tables[1:]):
+        if len(table) != len(frequency) or np.any(table.real("frequency") != frequency):
+            raise MeasureError(f"{name} was swept at other frequencies than {names[0]}")
+    return frequency, tables
+
+
+def fitted_noise(folder, name):
+    noise = read_table(folder / name, rows=20)
+    return flicker_fit(noise.real("frequency"), noise.real("inoise_spectrum") ** 2)
+
+
 def first_stage(folder, log):
-    gm_table = read_table(folder / "stage_gm.dat", rows=20)
-    y_table = read_table(folder / "stage_y.dat", rows=20)
-    frequency = gm_table.real("frequency")
-    if len(y_table) != len(gm_table):
-        raise MeasureError("the two first-stage sweeps have different lengths")
+    frequency, (gm_table, y_table, inputs) = sweeps(folder, ("stage_gm.dat", "stage_y.dat", "stage_input.dat"))
 
     # the source drives out1 through rmeas, and the stage takes -i(vhold) of it
     output_admittance = -y_table.complex("i(vhold)") / y_table.complex("v(out1)")
@@ -169,15 +180,11 @@ def first_stage(folder, log):
     gm1 = -gm.real
 
     # inn driven alone with out1 held, so the gates show without the Miller effect of out1
-    inputs = read_table(folder / "stage_input.dat", rows=20)
-    if len(inputs) != len(gm_table):
-        raise MeasureError("the input sweep has a different length")
     input_capacitance = -at(frequency, inputs.complex("i(vinn)"), MID_FREQUENCY).imag / (2 * math.pi * MID_FREQUENCY)
     if input_capacitance <= 0:
         raise MeasureError(f"inn shows {input_capacitance * 1e15:.3g} fF, which is no gate")
 
-    noise = read_table(folder / "stage_noise.dat", rows=20)
-    white, flicker, exponent, fit_error = flicker_fit(noise.real("frequency"), noise.real("inoise_spectrum") ** 2)
+    white, flicker, exponent, fit_error = fitted_noise(folder, "stage_noise.dat")
 
     balance = printed(log, "balance_a") / gm1
     if abs(balance) > BALANCE_LIMIT:
@@ -200,11 +207,7 @@ def first_stage(folder, log):
 
 
 def output_stage(folder, log, feedback, gm1):
-    forward = read_table(folder / "output_y21.dat", rows=20)
-    backward = read_table(folder / "output_y22.dat", rows=20)
-    frequency = forward.real("frequency")
-    if len(backward) != len(forward):
-        raise MeasureError("the two output-stage sweeps have different lengths")
+    frequency, (forward, backward) = sweeps(folder, ("output_y21.dat", "output_y22.dat"))
 
     # vout at AC ground: the stage's current into vout passes vsense into the 1 F shunt
     y11 = -forward.complex("i(vdrive)") / forward.complex("v(out1)")
@@ -233,8 +236,7 @@ def output_stage(folder, log, feedback, gm1):
     if own <= 0:
         raise MeasureError(f"vout holds {own * 1e15:.3g} fF once the Cc branch and the load are taken out")
 
-    noise = read_table(folder / "output_noise.dat", rows=20)
-    white, flicker, exponent, fit_error = flicker_fit(noise.real("frequency"), noise.real("inoise_spectrum") ** 2)
+    white, flicker, exponent, fit_error = fitted_noise(folder, "output_noise.dat")
 
     return {
         "transconductance_s": float(-gm.real),

@@ -1,12 +1,15 @@
 import argparse
 import csv
 import fnmatch
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
+
+from table import InputError, judge, load_toml, number, shown  # noqa: E402
 
 # row: parameter, condition, decimals shown
 PARAMETERS = {
@@ -30,26 +33,12 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 
 
-class InputError(Exception):
-    """A configuration, the pending list or the values file is missing, garbled or incomplete."""
-
-
 class Config(NamedTuple):
     name: str
     corners: list
     rows: dict
     benches: set
     limits: str
-
-
-def load_toml(path):
-    try:
-        with open(path, "rb") as file:
-            return tomllib.load(file)
-    except FileNotFoundError:
-        raise InputError(f"{path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: {error}") from None
 
 
 def read_config(path, root):
@@ -96,16 +85,6 @@ def read_pending(path):
 
 def is_pending(keys, config_name, row):
     return any(fnmatch.fnmatchcase(f"{config_name}:spec:{row}", key) for key in keys)
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise InputError(f"{where}: '{text}' is not finite")
-    return value
 
 
 def parse_where(where, place):
@@ -165,19 +144,6 @@ def read_values(path, corners, rows):
                 raise InputError(f"{place}: {row} is given as '{where}', its row asks {wanted or 'a plain value'}")
             values.setdefault(row, []).append((corner, conditions, statistic, number(text, place)))
     return values
-
-
-def judge(value, row):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
-def shown(value, decimals, row):
-    # widen a value that rounds onto the other side of its limit, so that 69.96 never reads as 70.0
-    text = f"{value:.{decimals}f}"
-    while judge(float(text), row) != judge(value, row) and decimals < 12:
-        decimals += 1
-        text = f"{value:.{decimals}f}"
-    return text
 
 
 def limit_text(row):

@@ -139,9 +139,20 @@ def test_first_stage_that_does_not_invert(tmp_path):
     y1 = 2e-7 + 1j * omega * 0.25e-12
     write_table(tmp_path / "stage_gm.dat", {"v(out1)": 0.7 * np.ones_like(omega), "i(vhold)": 0.7e-3 * np.ones_like(omega)})
     write_table(tmp_path / "stage_y.dat", {"v(out1)": np.ones_like(y1), "i(vhold)": -y1})
+    write_table(tmp_path / "stage_input.dat", {"i(vinn)": -1j * omega * 2.5e-12})
     write_noise(tmp_path / "stage_noise.dat", lambda f: 1.5e-16 + 2e-12 / f)
     with pytest.raises(MeasureError, match="invert"):
         bench.first_stage(tmp_path, "balance_a = 0\nequal_a = 0\nrising_a = 1e-5\nfalling_a = -1e-5\n")
+
+
+def test_sweeps_at_other_frequencies_fail(tmp_path):
+    write_table(tmp_path / "a.dat", {"v(x)": np.ones(141)})
+    write_table(tmp_path / "b.dat", {"v(x)": np.ones(141)})
+    text = (tmp_path / "b.dat").read_text().split("\n")
+    text[5] = text[5].replace(text[5].split()[0], f"{float(text[5].split()[0]) * 1.01:.12e}", 1)
+    (tmp_path / "b.dat").write_text("\n".join(text))
+    with pytest.raises(MeasureError, match="other frequencies"):
+        bench.sweeps(tmp_path, ("a.dat", "b.dat"))
 
 
 def test_first_stage_with_a_missing_file(tmp_path):
