@@ -184,7 +184,10 @@ folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`
 runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
 `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
-installs and runs `make ci` with an empty HOME and prints its wall time.
+installs and runs `make ci` with an empty HOME and prints its wall time. In a clean clone on 8
+cores it took 538 s on 2026-12-25. Of that, the whole `signoff run signoff/nonquil.toml` took
+about 7 minutes (its rows 306 s, its three faults 114 s) and `signoff run
+signoff/folded_cascode.toml` about 20 s.
 
 These targets are not part of CI:
 
