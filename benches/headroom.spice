@@ -48,6 +48,19 @@ let branch_nmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.
 print vd1_pmos_v vd1_nmos_v foot_pmos_v foot_nmos_v
 print diode_pmos_ua diode_nmos_ua m2pa_ua branch_pmos_ua branch_nmos_ua
 
+* the bias block's own stack, the pfold sink, and the uncascoded icp sink
+let vd1_bias_v = v(xdut.xamp.xbias.dbs1) - v(xdut.xamp.xbias.srcb)
+let foot_bias_v = v(xdut.xamp.xbias.srcb)
+let vds_mbka_v = v(xdut.xamp.pfold) - v(xdut.xamp.xbias.dbs1)
+let vds_mbs2_v = v(xdut.xamp.cp) - v(xdut.xamp.xbias.srcb)
+let diode_bias_ua = 1e6 * @n.xdut.xamp.xbias.xmb31.nsg13_lv_nmos[ids]
+let branch_bias_ua = 1e6 * (@n.xdut.xamp.xbias.xmbka1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka8.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka9.nsg13_lv_nmos[ids] + @n.xdut.xamp.xbias.xmbka10.nsg13_lv_nmos[ids])
+let mbs1_margin_mv = 1e3 * (vd1_bias_v - @n.xdut.xamp.xbias.xmbs1.nsg13_lv_nmos[vdss])
+let mbka_margin_mv = 1e3 * (vds_mbka_v - @n.xdut.xamp.xbias.xmbka1.nsg13_lv_nmos[vdss])
+let mbs2_margin_mv = 1e3 * (vds_mbs2_v - @n.xdut.xamp.xbias.xmbs2.nsg13_lv_nmos[vdss])
+print vd1_bias_v foot_bias_v vds_mbka_v vds_mbs2_v diode_bias_ua branch_bias_ua
+print mbs1_margin_mv mbka_margin_mv mbs2_margin_mv
+
 alter vsource dc=0.5
 op
 let vsg6_v_lowin = v(xdut.xamp.xout.src6) - v(xdut.xamp.out1)

@@ -70,10 +70,11 @@ xm2pb10 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pb11 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 xm2pb12 out1 icp fold_p vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* M3p, N = 3 series units of the M2p unit, diode on 7 uA (k = 1.20)
+* M3p, N = 4 series units of the M2p unit, diode on 5.9 uA (k = 1.42), the 5 phi_t margin
 xm3p1 s3p1 icp vdd_fold vdd sg13_lv_pmos w=8u l=1u ng=2
 xm3p2 s3p2 icp s3p1 vdd sg13_lv_pmos w=8u l=1u ng=2
-xm3p3 icp icp s3p2 vdd sg13_lv_pmos w=8u l=1u ng=2
+xm3p3 s3p3 icp s3p2 vdd sg13_lv_pmos w=8u l=1u ng=2
+xm3p4 icp icp s3p3 vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * nmos mirror M1n, four units a side for i_f near 4, which lowers V_D1 of the nmos stack
 * while the plain diode still keeps about 0.13 V of V_DS when fast and hot
@@ -106,8 +107,9 @@ xm2n14 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
 xm2n15 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
 xm2n16 out1 icn mir_out vss sg13_lv_nmos w=8u l=4u
 
-* M3n, N = 3 series units of the M2n unit, diode on 6.3 uA (k = 1.34)
+* M3n, N = 4 series units of the M2n unit, diode on 5.8 uA (k = 1.45), the 5 phi_t margin
 xm3n1 icn icn s3n1 vss sg13_lv_nmos w=8u l=4u
 xm3n2 s3n1 icn s3n2 vss sg13_lv_nmos w=8u l=4u
-xm3n3 s3n2 icn foot_mir vss sg13_lv_nmos w=8u l=4u
+xm3n3 s3n2 icn s3n3 vss sg13_lv_nmos w=8u l=4u
+xm3n4 s3n3 icn foot_mir vss sg13_lv_nmos w=8u l=4u
 .ends folded_cascode

@@ -1,112 +1,13 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from sizing import acm
-from sizing.stacks import SERIES, Stacks, Unit
+from sizing.design import (A, DESIGN_CORNER, DEVICES, FOLDING_SOURCE, INPUT_PAIR, MARGIN_PHIT, MIRROR, STACKS,
+                           SWITCHES, Device)
 from sizing.devices import load
-
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-DESIGN_CORNER = "tt"
-A = 20
-MARGIN_PHIT = 4
-
-
-@dataclass(frozen=True)
-class Device:
-    block: str
-    names: tuple
-    device: str
-    w: float
-    l: float
-    ng: int
-    units: int
-    current: float
-    reason: str
-
-    @property
-    def width(self):
-        return self.w * self.units
-
-
-@dataclass(frozen=True)
-class Stack:
-    """A cascode pair M1, M2 and the diode M3 of N series units of the M2 unit."""
-    name: str
-    cascoded: Device
-    cascode: Device
-    diode_block: str
-    diode_prefix: str
-    diode_current: float
-
-
-# budgets: first stage 80 uA, output stage 380 uA, bias 40 uA
-REFERENCE = 10e-6
-TAIL = 60e-6
-# each folding-source unit gives 9.6 uA at its 0.24 V drain against 10 uA in the reference diode (headroom, tt)
-FOLDING = 38.4e-6
-BRANCH = FOLDING - TAIL / 2
-SINK = 28 * REFERENCE
-DIVIDER = 100e-6
-OUTPUT = SINK + DIVIDER
-
-INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL / 2,
-                    "400 um2 a side for flicker, i_f near 1.5")
-TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 50, 4, 10, 6, TAIL,
-                     "six reference units, long so the current holds at 0.45 V drain")
-FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32, 4, FOLDING,
-                        "2560 um2 a side for flicker, i_f near 2 for headroom")
-PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 12, BRANCH,
-                      "weak inversion for a low V_DSsat")
-MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 4, BRANCH,
-                "i_f near 4, a lower V_D1 while the plain diode keeps its V_DS when fast and hot")
-NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 8, 4, 1, 16, BRANCH,
-                      "output side only, long for gm/gds, the input side is a plain diode")
-
-# diode feeds of 7/10 and 20/32 of a reference unit put V_D1 on the margin with N = 3
-STACKS = (
-    Stack("pmos", FOLDING_SOURCE, PMOS_CASCODE, "folded_cascode", "xm3p", 0.7 * REFERENCE),
-    Stack("nmos", MIRROR, NMOS_CASCODE, "folded_cascode", "xm3n", 20 / 32 * REFERENCE),
-)
-
-DEVICES = (
-    INPUT_PAIR, TAIL_SOURCE, FOLDING_SOURCE, PMOS_CASCODE, MIRROR, NMOS_CASCODE,
-    Device("bias", ("xmbd", "xmbc", "xmbs1", "xmbk1"), NMOS, 50, 4, 10, 1, REFERENCE,
-           "one tail unit at the reference current"),
-    Device("bias", ("xmbs2", "xmbk2"), NMOS, 35, 4, 7, 1, 0.7 * REFERENCE,
-           "seven fingers of the tail unit, the M3p feed"),
-    Device("bias", ("xmbp",), PMOS, 256, 2.5, 32, 1, REFERENCE,
-           "one folding-source unit at the reference current"),
-    Device("bias", ("xmbq",), PMOS, 160, 2.5, 20, 1, 20 / 32 * REFERENCE,
-           "20 fingers of the folding-source unit, the M3n feed"),
-    Device("output_stage", ("xm6",), PMOS, 75, 0.2, 15, 1, OUTPUT,
-           "short for its threshold, V_SG inside the out1 window"),
-    Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, SINK,
-           "28 reference units of W/L at half their length, for a lighter gate load"),
-)
-
-# minimum-length switches, sized by their drop and their leakage
-SWITCHES = (
-    Device("folded_cascode", ("xmhf",), PMOS, 40, 0.13, 8, 1, 2 * FOLDING + REFERENCE, "header"),
-    Device("folded_cascode", ("xmft",), NMOS, 10, 0.13, 2, 1, TAIL, "tail footer"),
-    Device("folded_cascode", ("xmfm",), NMOS, 10, 0.13, 2, 1, 2 * BRANCH + REFERENCE, "mirror footer"),
-    Device("bias", ("xmfb",), NMOS, 5, 0.13, 1, 1, 3 * REFERENCE, "bias footer"),
-    Device("bias", ("xmhb",), PMOS, 8, 0.13, 2, 1, 2 * REFERENCE, "bias header"),
-    Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
-    Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
-    Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
-    Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, SINK, "M7 footer"),
-    Device("power_down", ("xmi1p",), PMOS, 0.5, 0.13, 1, 1, 0, "pd inverter"),
-    Device("power_down", ("xmi1n",), NMOS, 0.3, 0.13, 1, 1, 0, "pd inverter"),
-    Device("power_down", ("xmi2p",), PMOS, 1, 0.13, 1, 1, 0, "pd buffer"),
-    Device("power_down", ("xmi2n",), NMOS, 0.5, 0.13, 1, 1, 0, "pd buffer"),
-    Device("power_down", ("xmcnt", "xmcns", "xmccn"), NMOS, 1, 0.13, 1, 1, 0, "gate-line clamps"),
-    Device("power_down", ("xmcpf", "xmccp", "xmco1"), PMOS, 1, 0.13, 1, 1, 0, "gate-line clamps"),
-    Device("power_down", ("xmcvo",), NMOS, 2, 0.13, 1, 1, 0, "output park"),
-)
+from sizing.stacks import SERIES, Stacks
 
 
 def inversion(tables, device, corner):
@@ -119,11 +20,6 @@ def solve_stack(tables, stack, corner=DESIGN_CORNER):
     k = stack.cascode.current / stack.diode_current
     phi_t = tables.acm(stack.cascode.device, corner, stack.cascode.l).phi_t
     return acm.size_diode(i_f1, i_f2, A, MARGIN_PHIT, M=stack.cascode.units, k=k, phi_t=phi_t)
-
-
-def cascode_units():
-    return {stack.name: Unit(stack.cascode.device, stack.cascode.w, stack.cascode.l, stack.cascode.ng)
-            for stack in STACKS}
 
 
 def target_drain_voltage(tables, stack, corner=DESIGN_CORNER):
@@ -156,7 +52,7 @@ def design(tables, stacks):
 
 
 SIMULATED = ("vd1_{}_v", "foot_{}_v", "diode_{}_ua", "branch_{}_ua")
-CASCODE_DRAIN = {"pmos": "vsd_m2p_v", "nmos": "vds_m2n_v"}
+CASCODE_DRAIN = {"pmos": "vsd_m2p_v", "nmos": "vds_m2n_v", "bias": "vds_mbka_v"}
 
 
 def simulated(folder, corner):
@@ -211,7 +107,8 @@ def report(tables, stacks, headroom=None, out=sys.stdout):
               f"the unit's parameters gives N = {solved.N} (solved i_f3 {solved.i_f3_solved:.1f}, "
               f"built {solved.i_f3:.1f})", file=out)
         print(f"    {'corner':10s} {'target':>7s} {'eq. 17':>7s} {'swept':>7s} {'as run':>7s} {'run':>7s} "
-              f"{'error':>7s}   V_D1 in V; 'as run' takes the currents, foot and M2's V_DS of the headroom run", file=out)
+              f"{'error':>7s} {'margin':>7s}   V_D1 in V; 'as run' takes the currents, foot and M2's V_DS of the "
+              f"headroom run, and the margin is the run's V_D1 over V_DSsat1 in phi_t", file=out)
         for corner in tables.corners:
             i_f2 = inversion(tables, stack.cascode, corner)
             _, vd1_phit = acm.diode(i_f2, N, stack.cascode.units, k)
@@ -224,7 +121,9 @@ def report(tables, stacks, headroom=None, out=sys.stdout):
                 run = simulated(headroom, corner)[stack.name]
                 predicted = stacks.drain_voltage(corner, stack.name, N, run["diode"], run["unit"], run["foot"],
                                                  run["drain"])
-                line += f" {predicted:7.3f} {run['vd1']:7.3f} {100 * (predicted / run['vd1'] - 1):+6.1f}%"
+                margin = run["vd1"] / phi_t - acm.vdssat(inversion(tables, stack.cascoded, corner), A)
+                line += (f" {predicted:7.3f} {run['vd1']:7.3f} {100 * (predicted / run['vd1'] - 1):+6.1f}%"
+                         f" {margin:7.2f}")
             print(line, file=out)
 
     print("", file=out)

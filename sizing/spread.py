@@ -11,7 +11,7 @@ from . import acm
 MEASURED_SIGMA_PCT = 2.58
 MEASURED_WORST_PCT = 8.0
 MEASURED_SAMPLES = 10
-STACKS = ("pmos", "nmos")
+STACKS = ("pmos", "nmos", "bias")
 LEAST_SAMPLES = 10
 
 

@@ -188,7 +188,7 @@ def main(argv=None):
     import argparse
     import time
 
-    from sizing import size
+    from sizing import design
 
     parser = argparse.ArgumentParser(prog="python3 -m sizing.stacks")
     parser.add_argument("--out", default="build/tables")
@@ -196,7 +196,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     began = time.monotonic()
-    summary = build(args.out, spice.corners(args.corners), size.cascode_units(), Path(args.out) / "spice")
+    summary = build(args.out, spice.corners(args.corners), design.cascode_units(), Path(args.out) / "spice")
     print(f"{'corner':10s} {'stack':6s} {'N':>2s} {'n':>6s} {'I_sq/nA':>8s} {'V_T0/V':>7s}")
     for corner, by_unit in summary.items():
         for unit, parts in by_unit.items():

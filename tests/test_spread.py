@@ -7,7 +7,7 @@ def write_runs(folder, values, line="vd1_nmos_v = 0.22"):
     for index, value in enumerate(values):
         run = folder / f"tt_sample_{index + 1}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(f"vout_v = 0.9\nvd1_pmos_v = {value}\n{line}\n")
+        (run / "run.log").write_text(f"vout_v = 0.9\nvd1_pmos_v = {value}\n{line}\nvd1_bias_v = 0.25\n")
 
 
 def test_spread_of_known_samples():
@@ -28,6 +28,7 @@ def test_samples_read_from_every_run(tmp_path):
     found = spread.samples(tmp_path)
     assert sorted(found["pmos"]) == pytest.approx(values)
     assert found["nmos"] == pytest.approx([0.22] * 12)
+    assert found["bias"] == pytest.approx([0.25] * 12)
 
 
 @pytest.mark.parametrize("line", ["vd1_nmos = 0.22", "vd1_nmos_v = 0.2.2", "vd1_nmos_v = nan"])

@@ -72,6 +72,10 @@ def test_simulated_reads_a_headroom_record():
     assert found["pmos"]["diode"] == pytest.approx(9.0452553e-6)
     assert found["pmos"]["foot"] == pytest.approx(4.4937619e-3)
     assert found["nmos"]["drain"] == pytest.approx(0.39006212)
+    assert found["bias"]["vd1"] == pytest.approx(0.24746936)
+    assert found["bias"]["unit"] == pytest.approx(10.147307e-6 / 10)
+    assert found["bias"]["diode"] == pytest.approx(5.19785e-6)
+    assert found["bias"]["drain"] == pytest.approx(0.54434836)
 
 
 @pytest.mark.parametrize("case", ["headroom_garbled", "headroom_short", "no_such_folder"])

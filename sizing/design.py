@@ -1,0 +1,130 @@
+from dataclasses import dataclass
+
+from sizing.stacks import Unit
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+DESIGN_CORNER = "tt"
+A = 20
+MARGIN_PHIT = 5
+
+
+@dataclass(frozen=True)
+class Device:
+    block: str
+    names: tuple
+    device: str
+    w: float
+    l: float
+    ng: int
+    units: int
+    current: float
+    reason: str
+
+    @property
+    def width(self):
+        return self.w * self.units
+
+
+@dataclass(frozen=True)
+class Stack:
+    """A cascode pair M1, M2 and the diode M3 of N series units of the M2 unit."""
+    name: str
+    cascoded: Device
+    cascode: Device
+    diode_block: str
+    diode_prefix: str
+    diode_current: float
+
+    @property
+    def unit(self):
+        return Unit(self.cascode.device, self.cascode.w, self.cascode.l, self.cascode.ng)
+
+
+# budgets: first stage 80 uA, output stage 380 uA, bias 40 uA
+REFERENCE = 10e-6
+TAIL = 60e-6
+# each folding-source unit gives 9.6 uA at its 0.24 V drain against 10 uA in the reference diode (headroom, tt)
+FOLDING = 38.4e-6
+BRANCH = FOLDING - TAIL / 2
+SINK = 28 * REFERENCE
+DIVIDER = 100e-6
+OUTPUT = SINK + DIVIDER
+
+# one finger of the tail unit carries a tenth of the reference, one of the folding-source unit a 32nd
+TAIL_FINGER = REFERENCE / 10
+FOLDING_FINGER = REFERENCE / 32
+
+# feeds of the cascode-bias diodes, each set so that the diode's N lands on the 5 phi_t margin.
+# The icp and ncas sinks are not cascoded and run over the reference's density by channel-length
+# modulation, so their budgets are the currents of the headroom testbench at tt.
+ICP_FEED = 5.9e-6
+ICN_FEED = 5.8e-6
+NCAS_SINK = 5.1e-6
+NCAS_FEED = 5.2e-6
+
+INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL / 2,
+                    "400 um2 a side for flicker, i_f near 1.5")
+TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 50, 4, 10, 6, TAIL,
+                     "six reference units, long so the current holds at 0.45 V drain")
+FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32, 4, FOLDING,
+                        "2560 um2 a side for flicker, i_f near 2 for headroom")
+PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 12, BRANCH,
+                      "weak inversion for a low V_DSsat")
+MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 4, BRANCH,
+                "i_f near 4, a lower V_D1 while the plain diode keeps its V_DS when fast and hot")
+NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 8, 4, 1, 16, BRANCH,
+                      "output side only, long for gm/gds, the input side is a plain diode")
+PFOLD_SINK = Device("bias", ("xmbs1",), NMOS, 50, 4, 10, 1, REFERENCE,
+                    "one tail unit at the reference current")
+PFOLD_CASCODE = Device("bias", ("xmbka",), NMOS, 5, 4, 1, 10, REFERENCE,
+                       "one tail finger a unit, ten in parallel")
+
+STACKS = (
+    Stack("pmos", FOLDING_SOURCE, PMOS_CASCODE, "folded_cascode", "xm3p", ICP_FEED),
+    Stack("nmos", MIRROR, NMOS_CASCODE, "folded_cascode", "xm3n", ICN_FEED),
+    Stack("bias", PFOLD_SINK, PFOLD_CASCODE, "bias", "xmb3", NCAS_FEED),
+)
+
+DEVICES = (
+    INPUT_PAIR, TAIL_SOURCE, FOLDING_SOURCE, PMOS_CASCODE, MIRROR, NMOS_CASCODE, PFOLD_SINK, PFOLD_CASCODE,
+    Device("bias", ("xmbd",), NMOS, 50, 4, 10, 1, REFERENCE, "one tail unit, the reference diode"),
+    Device("bias", ("xmbs2",), NMOS, 25, 4, 5, 1, ICP_FEED,
+           "five fingers of the tail unit, the M3p feed, 18 % over their density at the 0.58 V of icp"),
+    Device("bias", ("xmbs3",), NMOS, 20, 4, 4, 1, NCAS_SINK,
+           "four fingers of the tail unit, the ncas feed, 28 % over their density at 0.83 V"),
+    Device("bias", ("xmbr", "xmbt"), PMOS, 104, 2.5, 13, 1, NCAS_SINK,
+           "13 fingers of the folding-source unit, the ncas feed's mirror"),
+    Device("bias", ("xmbp",), PMOS, 256, 2.5, 32, 1, REFERENCE,
+           "one folding-source unit at the reference current"),
+    Device("bias", ("xmbq",), PMOS, 144, 2.5, 18, 1, ICN_FEED,
+           "18 fingers of the folding-source unit, the M3n feed"),
+    Device("output_stage", ("xm6",), PMOS, 75, 0.2, 15, 1, OUTPUT,
+           "short for its threshold, V_SG inside the out1 window"),
+    Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, SINK,
+           "28 reference units of W/L at half their length, for a lighter gate load"),
+)
+
+# minimum-length switches, sized by their drop and their leakage
+SWITCHES = (
+    Device("folded_cascode", ("xmhf",), PMOS, 40, 0.13, 8, 1, 2 * FOLDING + ICP_FEED, "header"),
+    Device("folded_cascode", ("xmft",), NMOS, 10, 0.13, 2, 1, TAIL, "tail footer"),
+    Device("folded_cascode", ("xmfm",), NMOS, 10, 0.13, 2, 1, 2 * BRANCH + ICN_FEED, "mirror footer"),
+    Device("bias", ("xmfb",), NMOS, 5, 0.13, 1, 1, 2 * REFERENCE + ICP_FEED + NCAS_SINK + NCAS_FEED, "bias footer"),
+    Device("bias", ("xmhb",), PMOS, 12, 0.13, 3, 1, REFERENCE + ICN_FEED + NCAS_SINK + NCAS_FEED, "bias header"),
+    Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
+    Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
+    Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
+    Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, SINK, "M7 footer"),
+    Device("power_down", ("xmi1p",), PMOS, 0.5, 0.13, 1, 1, 0, "pd inverter"),
+    Device("power_down", ("xmi1n",), NMOS, 0.3, 0.13, 1, 1, 0, "pd inverter"),
+    Device("power_down", ("xmi2p",), PMOS, 1, 0.13, 1, 1, 0, "pd buffer"),
+    Device("power_down", ("xmi2n",), NMOS, 0.5, 0.13, 1, 1, 0, "pd buffer"),
+    Device("power_down", ("xmcnt", "xmcns", "xmccn"), NMOS, 1, 0.13, 1, 1, 0, "gate-line clamps"),
+    Device("power_down", ("xmcpf", "xmccp", "xmco1"), PMOS, 1, 0.13, 1, 1, 0, "gate-line clamps"),
+    Device("power_down", ("xmcvo",), NMOS, 2, 0.13, 1, 1, 0, "output park"),
+)
+
+
+def cascode_units():
+    return {stack.name: stack.unit for stack in STACKS}
