@@ -9,7 +9,7 @@ VALUES := build/signoff/nonquil/spec/values.csv
 DATASHEET_SOURCE ?= extracted first stage
 DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture plots records sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
+.PHONY: all tables size test layout rules picture plots records sim glitch headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
 
 all: size
 
@@ -52,10 +52,21 @@ plots: picture records
 	done; \
 	$(PYTHON) doc/plots.py build/plots --model build/model --out doc
 
+# about a minute: vout at tt on the extracted first stage, its row, limit and verdict
 sim: layout
 	@mkdir -p build
+	@echo "function testbench at tt, extracted first stage (about a minute)"
 	@signoff sim signoff/nonquil.toml function --corner tt --samples 0 > build/sim.log; \
-		status=$$?; head -n 1 build/sim.log; exit $$status
+		status=$$?; head -n 1 build/sim.log; grep "^row function_tt," build/sim.log || status=1; \
+		grep -q "^row function_tt, met" build/sim.log || status=1; exit $$status
+
+# not part of CI; the datasheet's shortest pd pulse, a 20 ns pulse on the settled buffer at the five corners
+glitch: layout
+	@mkdir -p build
+	@rm -rf build/glitch
+	@signoff sim signoff/nonquil.toml glitch --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 \
+		--out build/glitch > build/glitch.log || { cat build/glitch.log; exit 1; }
+	@grep "^glitch " build/glitch.log
 
 # printing only, no row judges it; its device probes need the schematic
 headroom:

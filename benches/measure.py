@@ -212,6 +212,19 @@ def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, 
     return settling_time(time, output, release, time[-1], band, quiet)
 
 
+def glitch_recovery(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2):
+    """Lowest output after a pd pulse, and the time from its falling edge to the output staying within band."""
+    start = crossing(time, pd - vdd / 2, 0.0, True)
+    release = crossing(time, pd - vdd / 2, 0.0, False, after=start)
+    before = value_at(time, output, start)
+    check_window(before, window)
+    if time[-1] - release < least_run:
+        raise NotEstablished(f"the run lasts {(time[-1] - release) * 1e6:.3g} us after the pulse, less than {least_run * 1e6:.3g} us")
+    check_window(output[-1], window)
+    lowest = float(np.min(output[time >= start]))
+    return release - start, lowest, settling_time(time, output, release, time[-1], band, quiet)
+
+
 # loop gain
 
 def middlebrook(voltage_ratio, current_ratio):

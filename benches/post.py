@@ -4,9 +4,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_step, check_window, contributors, margins,
-                     middlebrook, instances, overshoot, parallel_units, read_table, settling_time, step_edges, step_pair,
-                     step_settling, value_at, wakeup_time)
+from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_step, check_window, contributors,
+                     glitch_recovery, margins, middlebrook, instances, overshoot, parallel_units, read_table,
+                     settling_time, step_edges, step_pair, step_settling, value_at, wakeup_time)
 
 SHOWN_CONTRIBUTORS = 8
 GAIN = 1.5
@@ -94,6 +94,16 @@ def wakeup(folder):
     print(f"wakeup_us = {settled * 1e6:.4g}")
 
 
+def glitch(folder):
+    table = read_table(folder / "glitch.dat", rows=100)
+    time, output = table.real("time"), table.real("v(vout)")
+    width, lowest, recovery = glitch_recovery(time, table.real("v(pd)"), table.real("v(vdd)"), output, band=0.9e-3,
+                                             least_run=10e-6)
+    print(f"pulse_ns = {width * 1e9:.4g}")
+    print(f"lowest_v = {lowest:.4g}")
+    print(f"recovery_us = {recovery * 1e6:.4g}")
+
+
 def supply(folder):
     table = read_table(folder / "supply.dat", rows=10)
     time = table.real("time")
@@ -168,7 +178,7 @@ def powerdown_paths(folder):
     print(f"named_share_pct = {share * 100:.4g}")
 
 
-BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "supply": supply, "powerdown": powerdown,
+BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "glitch": glitch, "supply": supply, "powerdown": powerdown,
            "powerdown_paths": powerdown_paths}
 
 

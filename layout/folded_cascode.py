@@ -22,7 +22,7 @@ UNITS = {
 }
 
 # unit counts, a side for the matched pairs; M3 stacks use the M2 unit
-COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 3, "m1n": 4, "m2n": 16, "m3n": 3}
+COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 4, "m1n": 4, "m2n": 16, "m3n": 4}
 
 INPUT_ROWS = 2
 TAIL_PER_ROW = 2

@@ -74,5 +74,5 @@ def test_the_arrays_hold_the_schematic_counts():
             for item in row:
                 if not item["dummy"]:
                     counted[item["unit"]] = counted.get(item["unit"], 0) + 1
-    assert counted == {"input": 20, "tail": 6, "m1p": 8, "m2p": 27, "m1n": 8, "m2n": 19, "footer": 2,
+    assert counted == {"input": 20, "tail": 6, "m1p": 8, "m2p": 28, "m1n": 8, "m2n": 20, "footer": 2,
                        "header": 1}

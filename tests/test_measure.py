@@ -271,6 +271,47 @@ def test_wakeup_that_is_still_moving_gives_no_figure():
         measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
 
 
+def glitch_run(pulse=20e-9, dip=0.7, tau=300e-9, stop=15e-6, start=3e-6, points=30001, vdd=1.2):
+    time = np.linspace(0, stop, points)
+    release = start + pulse
+    pd = np.interp(time, [0, start, start + 1e-9, release, release + 1e-9, stop], [0, 0, vdd, vdd, 0, 0])
+    after = np.clip(time - release, 0, None)
+    output = 0.9 - dip * np.exp(-after / tau) * (time >= release)
+    return time, pd, np.full_like(time, vdd), output
+
+
+def test_glitch_recovery_of_an_exponential():
+    time, pd, vdd, output = glitch_run()
+    width, lowest, recovery = measure.glitch_recovery(time, pd, vdd, output, 0.9e-3, 10e-6)
+    assert width == pytest.approx(20.5e-9, rel=0.05)
+    assert lowest == pytest.approx(0.2, abs=1e-3)
+    assert recovery == pytest.approx(300e-9 * math.log(0.7 / 0.9e-3), rel=0.01)
+
+
+def test_glitch_recovery_grows_with_the_time_constant():
+    fast = measure.glitch_recovery(*glitch_run(tau=200e-9), 0.9e-3, 10e-6)[2]
+    slow = measure.glitch_recovery(*glitch_run(tau=400e-9), 0.9e-3, 10e-6)[2]
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_glitch_without_a_settled_start_gives_no_figure():
+    time, pd, vdd, output = glitch_run()
+    with pytest.raises(NotEstablished):
+        measure.glitch_recovery(time, pd, vdd, output - 0.3, 0.9e-3, 10e-6)
+
+
+def test_glitch_in_a_short_run_gives_no_figure():
+    time, pd, vdd, output = glitch_run(stop=10e-6)
+    with pytest.raises(NotEstablished):
+        measure.glitch_recovery(time, pd, vdd, output, 0.9e-3, 10e-6)
+
+
+def test_glitch_without_a_pulse_gives_no_figure():
+    time, _, vdd, output = glitch_run()
+    with pytest.raises(NotEstablished):
+        measure.glitch_recovery(time, np.zeros_like(time), vdd, output, 0.9e-3, 10e-6)
+
+
 # loop gain
 
 def loop_parts(frequency, gain, poles, output_impedance=200.0, load_impedance=9e3):
