@@ -239,6 +239,99 @@ slow and fast_hot and 16 % above it at fast, and its phase margin 6 to 10 degree
 transistors'. The folding and mirror nodes add more lag than one pole gives, which is what
 remains.
 
+The method at 5 phi_t
+---------------------
+
+The margin had been lowered to 4 phi_t to widen the out1 window (DC gain standing on 0.1 V of out1
+window, third attempt). The method is now run at its specified 5 phi_t with A = 20 in every stack.
+Each step below was judged with ``signoff sim signoff/nonquil.toml headroom openloop loop
+--schematic --samples 0`` at the five corners on 2026-12-25. The margins are V_DS less the PSP
+instance's ``vdss`` as the headroom testbench prints them, at 0.6 V input and, where named, at
+0.5 V input.
+
+============================================  ===========  ===========  ==============  ==============
+step                                          gain, slow   gain,        M2n margin,     M2p margin,
+                                              (dB)         fast_hot     slow (mV)       fast_hot (mV)
+============================================  ===========  ===========  ==============  ==============
+4 phi_t, before                               76.6         76.0         58              76 (55 at 0.5 V)
+5 phi_t, N = 4 in both stacks, feeds solved   76.1         74.9         32              58 (37 at 0.5 V)
+M1n of eight units a side (i_f near 2)        75.3         74.2         40              60 (38 at 0.5 V)
+M2n of 32 units                               76.3         75.0         33              58 (36 at 0.5 V)
+M6 of 0.3 um, 110 um wide                     76.8         74.6         52              46 (28 at 0.5 V)
+M6 of 0.4 um, 150 um wide                     77.4         74.0         67              32 (16 at 0.5 V)
+bias cascode by the method (below), kept      75.4         74.2         25              75 (52 at 0.5 V)
+then M1n of six units a side                  75.0         73.8         34              76 (53 at 0.5 V)
+then the pfold diode of 33 fingers            76.0         74.6         26              70 (48 at 0.5 V)
+============================================  ===========  ===========  ==============  ==============
+
+The extra phi_t lowers the cascodes' V_DS by 26 mV on the NMOS side at slow and by 18 mV on the
+PMOS side at fast_hot, and costs about 1 dB of DC gain. None of the means that the sizing offers
+wins the window back without a loss elsewhere:
+
+- A lower inversion level of M1n (eight or six units a side) lowers V_D1 of the NMOS stack by 9 to
+  12 mV, but the mirror's diode side then sits at 0.09 to 0.12 V at fast_hot, vout moves to
+  0.9035 V there (0.9045 V is the limit), the phase margin at fast falls by 2 to 2.4 degrees and
+  the DC gain by 0.4 dB.
+- A wider M2n gains nothing, because its unit already runs in weak inversion, where the kit's
+  ``vdss`` stays near 4.4 phi_t.
+- A longer M6 narrows the process spread of V_SG6 only from 94 to 85 mV and moves out1 up at
+  both hot corners, which the NMOS stack welcomes at slow and the PMOS stack cannot take at
+  fast_hot.
+
+The window is held at 1.08 V and 125 C by the process spread of V_SG6 (95 mV from slow to
+fast_hot, almost all of it the threshold's) against about 180 mV of room between the two stacks'
+V_DSsat at each corner, and the 0.5 V input of the settle testbench takes another 20 mV at
+fast_hot. The design therefore keeps M1n, M2n and M6 as they were. The DC gain row and the
+project's 73 dB goal hold at every corner (74.2 dB at fast_hot on the schematic, 74.3 dB on the
+extracted stage), and so does every other row. The aim of R10 that every cascode keeps 50 mV above
+its ``vdss`` at every corner is no longer met: M2n keeps 25 mV at slow and M2p 52 mV at fast_hot
+with 0.5 V input. Both stay in saturation (V_DS of M2n is 5.1 phi_t at slow), which the DC gain
+shows.
+
+The margin in phi_t holds at the design corner, tt, as the method sets it. The sizing report's
+last column gives it per corner from the headroom run: 5.2 phi_t on the PMOS stack at tt and 4.0
+at slow and fast_hot, where the M3p feed, which is not cascoded (below), carries 6 % less than at
+tt and the PMOS branch 20 % more. The NMOS and bias stacks keep 4.9 phi_t or more at every corner.
+
+The bias block's own cascode
+----------------------------
+
+The pfold and icp sinks were cascoded from a second reference diode (50 um by 4 um) stacked on
+the first, which nothing solved. That stacked diode put V_DS of each sink exactly at V_GS of the
+reference, so the pfold current matched the bench current within 2 %. With the method, the pfold
+sink's cascode (ten tail fingers in parallel) takes its gate from ncas, a diode of N = 4 series
+tail fingers with its source at the sink's foot, fed 5.2 uA (k = 1.92). The feed cannot come
+from a mirror of pfold, because pfold needs ncas first, and the bias would then hold a state
+with no current. It comes from a branch of its own, four tail fingers that are not cascoded and
+a PMOS mirror of 13 folding-source fingers, so every current follows the bench current forward.
+Four tail fingers carry 5.1 uA at their 0.83 V drain against 4 uA at the reference's 0.25 V: the
+kit's lv NMOS changes its current by 13 to 14 % between 0.15 and 0.45 V of V_DS at 4, 8 and 16 um
+alike, so a longer unit does not help, and the budget takes the current as run.
+
+Three failures were met:
+
+- The icp sink's cascode ran in triode at slow (-112 mV of margin), because icp sits only 0.41 V
+  above vss there, under V_D1 of a method-biased cascode (0.32 V) and its ``vdss`` (0.18 V). The
+  icp sink is now five tail fingers with no cascode. It carries 5.9 uA at tt, 5.5 uA at slow and
+  6.4 uA at fast, and the M3p stack is sized on the tt current.
+- With the bias header carrying the new feed, its drop rose from 4.4 to about 7 mV, V_SG of every
+  M1p rose by the difference, and the PMOS branch carried 10 uA against 8.1 uA at tt. The header
+  is now 12 um wide, at the folding header's current density, and both drops agree within 0.2 mV.
+- The method puts the pfold sink's drain at V_D1 = 0.19 to 0.32 V, while the reference diode's
+  drain is at its own V_GS, 0.32 V at slow_cold and 0.15 V at fast_hot. The pfold current then
+  runs from 7 % under the bench current at slow_cold to 11.5 % over it at fast_hot, and the PMOS
+  branch from 6.3 to 9.8 uA (6.9 to 9.1 uA with the stacked diode). No arrangement of the method
+  gives the reference diode the sink's V_DS, since a cascode on the reference side needs V_GS of
+  the reference above V_D1 plus the cascode's ``vdss``, and V_GS is 0.15 V at fast_hot. The spread
+  costs 0.7 dB of DC gain at fast_hot, and every row holds with it. A pfold diode of 33
+  fingers in place of 32 won 0.4 to 0.8 dB back at the hot corners but cost 2 degrees of phase
+  margin at fast and left 5.4 uA in the branch at slow_cold, so the design keeps 32.
+
+In power-down the new feed branch adds about 0.1 uA at fast and 125 C (0.918 uA against 0.815 uA,
+``make powerdown_paths``), 0.06 uA of it through the bias header. A clamp that held the feed's
+gate at vdd in power-down took the header's share down to 0.016 uA but added 0.14 uA of its own,
+so it was left out.
+
 Crossings
 ---------
 
