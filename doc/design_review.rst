@@ -1,9 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design against the specification and the locked rows. Each
-fault below was shown with a failing case, and the plan was changed before any circuit was
-drawn. The last column names the testbench or run that covers it.
+Each finding below was shown with a failing case by reviewers who had no part in the work
+under review. R1 to R9 come from the review of the plan before any circuit was designed, and
+the plan was changed before design began. R10 to R13 come from the review of the first cut
+(schematics, the headroom testbench and the shortest testbenches at eight crossings), R14 to
+R17 from the review of the plan for the layout, crossings and model, and R18 to R24 from the
+review of the built specification (both configurations at SIGNOFF PASS), in which the drawn
+stage was also extracted with wire resistance and the buffer was run with the bench current
+open. The last column names the testbench or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +45,7 @@ drawn. The last column names the testbench or run that covers it.
      - serious
      - M6 is sized from a V_SG table at every corner, short (0.2 um) for its threshold. The
        corner ff, 1.08 V, 125 C is a CI corner (fast_hot). The sizer uses A = 20 with the
-       4 phi_t margin (5 phi_t before R10).
+       5 phi_t margin (4 phi_t from R10 until R18).
      - dc_gain row at slow and fast_hot, and the headroom testbench, which prints V_SG6, out1 and both stacks
    * - R4
      - A cascode on the input side of the NMOS mirror needs V_GS(M1n) above V_D1 + V_DSsat(M2n),
@@ -90,9 +95,11 @@ drawn. The last column names the testbench or run that covers it.
        bcs resistors, on an out1 window of about 0.1 V at 1.08 V and 125 C while V_SG6 moves
        0.1 V across process.
      - serious
-     - M1n at i_f near 4, M2n of sixteen 8 um by 4 um units, Rz of 2.1 kOhm, and the method's
-       margin at 4 phi_t with lower diode feeds. Every cascoded and cascode device keeps 54 mV
-       or more above its V_DSsat at every corner, and the DC gain is 76 dB or more.
+     - M1n at i_f near 4, M2n of sixteen 8 um by 4 um units and Rz of 2.1 kOhm. The margin of
+       4 phi_t that also served here was undone by R18. The DC gain is held at 73 dB or more at
+       every corner by a goal in both configurations. The aim of 50 mV above V_DSsat for every
+       cascode is not met since R18: M2n keeps 25 mV at slow (design notes, The method at
+       5 phi_t).
      - dc_gain row on the extracted stage, ``make crossings``, and the headroom testbench
        (``make headroom``, a schematic run), which prints each margin
    * - R11
@@ -144,3 +151,58 @@ drawn. The last column names the testbench or run that covers it.
      - ``as`` and ``ad`` are checked on one extracted unit, and the phase margin is judged on
        the extracted stage.
      - phase_margin row on the extracted stage, and the design notes' extraction entry
+   * - R18
+     - The sizer ran the method at a 4 phi_t margin, and the bias block's cascodes hung on one
+       50 um by 4 um diode that no solver sized, while the specification fixes 5 phi_t and the
+       method for every cascode.
+     - serious
+     - 5 phi_t with A = 20 in every stack. The pfold sink's cascode takes its gate from a diode
+       of four series tail fingers on its own feed. The icp sink has no cascode, because icp
+       leaves no room for one at slow. The out1 window was not won back by sizing, and the
+       73 dB goal holds without it.
+     - sizing report of ``make size`` at every corner (N, M, k, V_D1 against the headroom run and
+       the margin in phi_t of each stack), dc_gain row and goal, and the headroom testbench
+   * - R19
+     - vdd_fold carried about 84 uA along one 0.3 um Metal2 track and one via, dropping 10.8 mV
+       with wire resistance extracted, and the phase margin fell from 67.6 to 63.0 degrees.
+     - serious
+     - The header at the trunk's end of its row, rails of 1.5 um or more with via arrays, and
+       every bias-carrying rail under 1 mV of drop.
+     - ``make rc`` and the rail drops, recorded in the design notes
+   * - R20
+     - The drawn stage could not be placed: labels without pin shapes, no prBoundary, ports
+       inside the edge behind the rails.
+     - serious
+     - Every port is a Metal3 pin shape under its label reaching the prBoundary on the side that
+       faces its block, and the prBoundary encloses the wells.
+     - the layout script's own check of pins against the boundary, and signoff's drc and lvs
+   * - R21
+     - The model's mean offset was the buffer's own, since its first-stage run was biased at the
+       buffer's fb and out1, and its offset sigma took the typical inversion levels at every
+       corner.
+     - moderate
+     - The first stage's offset comes from its own block run with out1 set by the output stage's
+       block run, and sigma from block runs at the corner.
+     - model testbench at every corner, and the model section of the README
+   * - R22
+     - With the bench current absent vout rose to 1.19 V at tt with 134 uA drawn.
+     - moderate (beyond the specification)
+     - A bias-presence detector and the project's row with ibias open, in the next step.
+     - not built yet, listed in ``signoff/pending`` as no_bias_state
+   * - R23
+     - The documents claimed more than their runs showed (this table's opening, the transient
+       fallback at slow_cold, the output stage's noise fit error, the method paper's sections,
+       old figures without their run).
+     - moderate
+     - Each claim names the run that shows it, and the method paper is cited by title and
+       Sections 2 and 3 everywhere.
+     - reading, at the next review
+   * - R24
+     - A 20 ns pd glitch dropped vout to 0.20 V, and the datasheet gave no shortest pd pulse.
+       abstol of 100 pA stood for every deck because the extraction lumped each rail's diffusion
+       on one dummy.
+     - moderate
+     - The glitch testbench gives the dip and recovery of a 20 ns pulse for the datasheet. The
+       dummies are drawn so that each is extracted with its own diffusion, and abstol is set
+       only where a deck needs it.
+     - ``make glitch``, and the wakeup and settle testbenches on the extracted stage
