@@ -6,6 +6,8 @@ from pathlib import Path
 
 import gdstk
 
+import drops
+
 SCHEMATIC = Path("circuits/folded_cascode.spice")
 OUTPUT = Path("build/gds/folded_cascode.gds")
 
@@ -24,26 +26,41 @@ UNITS = {
 # unit counts, a side for the matched pairs; M3 stacks use the M2 unit
 COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 3, "m1n": 4, "m2n": 16, "m3n": 3}
 
+# branch currents at tt (uA), from the schematic's operating point in the headroom testbench
+CURRENTS = {"tail": 60.0, "branch": 8.2, "m3p": 7.0, "m3n": 6.4}
+
 INPUT_ROWS = 2
 TAIL_PER_ROW = 2
 ROWS_PER_TIE = 2
 
 RAIL = {"nmos": "vss", "pmos": "vdd"}
 
+# the blocks around the stage: bias and power_down to the west, the output stage to the east,
+# vin and the feedback divider to the south
+EDGES = {"ntail": "west", "pfold": "west", "icn": "west", "icp": "west", "pd_buf": "west", "pdb": "west",
+         "out1": "east", "inp": "south", "inn": "south"}
+
+# nets that carry a bias current are drawn as rails wherever a device draws from them
+WIDE_NETS = {"vdd", "vss", "vdd_fold", "srct", "tail", "foot_mir", "fold_n", "fold_p"}
+TRUNK_WIDTHS = {"vdd_fold": 2.0, "srct": 1.5, "tail": 1.5, "foot_mir": 1.5, "fold_n": 1.5, "fold_p": 1.5}
+DROP_LIMIT = 1e-3
+
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
 VIA = {1: (19, 0), 2: (29, 0)}
-LABEL = (30, 25)
+PIN, LABEL, BOUNDARY = (30, 2), (30, 25), (189, 0)
 
 GRID = 0.005
 CONT_SIZE, CONT_PITCH = 0.16, 0.36
-VIA_SIZE, VIA_PITCH = 0.19, 0.5
+VIA_SIZE, VIA_PITCH, VIA_MARGIN = 0.19, 0.5, 0.05
 PAD = 0.29
-TRACK, TRACK_PITCH = 0.3, 0.6
-TRUNK_PITCH = 0.8
-GATE_Y, SOURCE_Y = -0.35, 0.45
-DEVICE_GAP, ROW_GAP, REGION_GAP = 0.6, 0.8, 3.0
+TRACK, TRACK_PITCH, TRACK_SPACE, WIDE = 0.3, 0.6, 0.3, 1.5
+TRUNK_SPACE = 0.5
+GATE_Y, TRACK_BOTTOM = -0.35, 0.3
+DEVICE_GAP, ROW_GAP = 0.6, 0.8
 TIE_HEIGHT, RAIL_HEIGHT, RAIL_WIDTH = 0.8, 1.6, 3.0
+EXIT_WIDTH, EXIT_PITCH, EXIT_MARGIN, PIN_LENGTH = 0.5, 1.0, 1.0, 2.0
+EAST_SPACE = 2.5
 
 
 def snap(value):
@@ -58,12 +75,16 @@ def ports():
     raise SystemExit(f"{SCHEMATIC}: no .subckt folded_cascode line")
 
 
+def array_count(size, pitch):
+    return max(1, int((size - 2 * VIA_MARGIN - VIA_SIZE) / pitch + 1e-9) + 1)
+
+
 class Layout:
     def __init__(self):
         self.library = gdstk.Library("folded_cascode", unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell("folded_cascode")
         self.tracks = {}
-        self.centroids = {}
+        self.wires, self.cuts, self.taps = [], [], []
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
@@ -72,18 +93,41 @@ class Layout:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def via1(self, net, x, y):
-        self.square(VIA[1], x, y, VIA_SIZE)
-        self.square(METAL[1], x, y, PAD)
-        self.tracks.setdefault((net, snap(y)), []).append(snap(x))
+    def wire(self, net, level, x0, y0, x1, y1, pin=False):
+        self.rect(METAL[level], x0, y0, x1, y1)
+        self.wires.append(drops.Wire(net, level, snap(x0), snap(y0), snap(x1), snap(y1), pin))
+
+    def via_array(self, net, level, x0, y0, x1, y1):
+        """Fills the overlap of two wires with cuts; returns their number."""
+        columns, rows = array_count(x1 - x0, VIA_PITCH), array_count(y1 - y0, VIA_PITCH)
+        cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.square(VIA[level], cx + (i - (columns - 1) / 2) * VIA_PITCH,
+                            cy + (j - (rows - 1) / 2) * VIA_PITCH, VIA_SIZE)
+        self.cuts.append(drops.Cut(net, level, snap(cx), snap(cy), columns * rows))
+        return columns * rows
+
+    def via_column(self, net, x, y, size, current=0.0):
+        """Via1 cuts down a stripe under a track of the given width, on one metal1 pad."""
+        count = array_count(size, VIA_PITCH)
+        span = (count - 1) * VIA_PITCH
+        for i in range(count):
+            self.square(VIA[1], x, y - span / 2 + i * VIA_PITCH, VIA_SIZE)
+        self.rect(METAL[1], x - PAD / 2, y - span / 2 - PAD / 2, x + PAD / 2, y + span / 2 + PAD / 2)
+        self.tracks.setdefault((net, snap(y)), ([], size))[0].append(snap(x))
+        if current:
+            self.taps.append(drops.Tap(net, snap(x), snap(y), count, current * 1e-6))
+        return span / 2 + PAD / 2
 
     def contacts(self, start, end, place):
         count = int((end - start - 0.3) / CONT_PITCH) + 1
         for i in range(count):
             self.square(CONT, *place((start + end) / 2 + (i - (count - 1) / 2) * CONT_PITCH), CONT_SIZE)
 
-    def label(self, net, x, y):
-        self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
+    def pin(self, net, x0, y0, x1, y1):
+        self.rect(PIN, x0, y0, x1, y1)
+        self.top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=LABEL[0], texttype=LABEL[1]))
 
 
 class Device:
@@ -111,30 +155,48 @@ def draw_pcells():
     """Draws each device variant with the kit's PCells, one at a time, and reads it back."""
     kit_python = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(kit_python), str(kit_python / "pycell4klayout-api/source/python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401
-
     variants = dict(variant(unit, dummy) for unit in UNITS for dummy in (False, True))
-    layout = pya.Layout()
-    holder = layout.create_cell("holder")
-    for name, (kind, w, l, ng) in variants.items():
-        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-        cell.name = name
-        holder.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
     with tempfile.TemporaryDirectory() as folder:
+        # the kit's library writes and removes fixed file names in the temporary folder when it
+        # loads, so two drawings at once (signoff builds its faults side by side) break each
+        # other; each drawing gives it a folder of its own
+        tempfile.tempdir = folder
+        try:
+            import pya
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = None
+
+        layout = pya.Layout()
+        holder = layout.create_cell("holder")
+        for name, (kind, w, l, ng) in variants.items():
+            cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+            cell.name = name
+            holder.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
         path = Path(folder) / "devices.gds"
         layout.write(str(path))
         cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
     return {name: Device(variants[name][0], cells[name]) for name in variants}
 
 
-def slot(unit, drain, gate, source, side=None, group=None):
-    return {"unit": unit, "nets": (drain, gate, source), "side": side, "group": group, "dummy": False}
+def unit_currents():
+    """Current of one unit of each kind (uA), from the branch currents."""
+    tail, branch = CURRENTS["tail"], CURRENTS["branch"]
+    fold = tail / 2 + branch
+    return {"input": tail / 2 / COUNTS["input"], "tail": tail / COUNTS["tail"], "m1p": fold / COUNTS["m1p"],
+            "m2p": branch / COUNTS["m2p"], "m3p": CURRENTS["m3p"], "m1n": branch / COUNTS["m1n"],
+            "m2n": branch / COUNTS["m2n"], "m3n": CURRENTS["m3n"], "tail_footer": tail,
+            "mirror_footer": 2 * branch + CURRENTS["m3n"], "header": 2 * fold + CURRENTS["m3p"]}
+
+
+def slot(unit, drain, gate, source, current, side=None, group=None):
+    return {"unit": unit, "nets": (drain, gate, source), "side": side, "group": group, "dummy": False,
+            "current": current}
 
 
 def dummy(unit):
     rail = RAIL[UNITS[unit][0]]
-    return {"unit": unit, "nets": (rail, rail, rail), "side": None, "group": None, "dummy": True}
+    return {"unit": unit, "nets": (rail, rail, rail), "side": None, "group": None, "dummy": True, "current": 0.0}
 
 
 def abba(count):
@@ -146,65 +208,92 @@ def abba_over_baab(row, columns):
     return ["A" if (c % 4 in (0, 3)) != (row % 2 == 1) else "B" for c in range(columns)]
 
 
-def stack(unit, count, gate, start, end, prefix, drain_first):
+def centred(main, stack):
+    """Places main and stack units in one row so that both share a centroid: M, S, and D for a dummy."""
+    if main % 2 == 0:
+        return ["M"] * (main // 2) + ["S"] * stack + ["M"] * (main // 2)
+    if stack % 2 == 0:
+        half = ["M"] * (main // 2) + ["S"] * (stack // 2)
+        return half + ["M"] + half[::-1]
+
+    # both odd, so no mirror image holds them: a dummy takes the middle, three stack units
+    # stand at -3, +1 and +2 from it, and the rest in pairs at 4 and more
+    length = main + stack + 1
+    middle = length // 2
+    places = {middle - 3, middle + 1, middle + 2}
+    for distance in range(4, 4 + (stack - 3) // 2):
+        places |= {middle - distance, middle + distance}
+    return ["D" if i == middle else "S" if i in places else "M" for i in range(length)]
+
+
+def stack(unit, count, gate, start, end, prefix, drain_first, current):
     """N series units from start to end, numbered as in the schematic."""
     nodes = [start] + [f"{prefix}{k}" for k in range(1, count)] + [end]
     pairs = zip(nodes, nodes[1:])
-    return [slot(unit, a, gate, b) if drain_first else slot(unit, b, gate, a) for a, b in pairs]
+    return [slot(unit, a, gate, b, current) if drain_first else slot(unit, b, gate, a, current) for a, b in pairs]
 
 
 def arrays():
-    rows = {}
+    """Rows of each group, each row a list of its west end (header or footer) and its core."""
+    rows, current = {}, unit_currents()
 
     # input pair
     pair = {"A": ("fold_n", "inn", "tail"), "B": ("fold_p", "inp", "tail")}
     columns = 2 * COUNTS["input"] // INPUT_ROWS
-    rows["input"] = [[slot("input", *pair[s], side=s, group="input") for s in abba_over_baab(r, columns)]
-                     for r in range(INPUT_ROWS)]
+    rows["input"] = [[slot("input", *pair[s], current["input"], side=s, group="input")
+                      for s in abba_over_baab(r, columns)] for r in range(INPUT_ROWS)]
 
     # folding sources, one unit a row
     fold = {"A": ("fold_n", "pfold", "vdd_fold"), "B": ("fold_p", "pfold", "vdd_fold")}
-    rows["m1p"] = [[slot("m1p", *fold[s], side=s, group="m1p")] for s in abba(COUNTS["m1p"])]
+    rows["m1p"] = [[slot("m1p", *fold[s], current["m1p"], side=s, group="m1p")] for s in abba(COUNTS["m1p"])]
 
     # pmos cascodes, M3p between their halves
     cascode = {"A": ("mir_in", "icp", "fold_n"), "B": ("out1", "icp", "fold_p")}
-    row = [slot("m2p", *cascode[s], side=s, group="m2p") for s in abba(COUNTS["m2p"])]
-    diode = stack("m2p", COUNTS["m3p"], "icp", "vdd_fold", "icp", "s3p", drain_first=False)
+    row = [slot("m2p", *cascode[s], current["m2p"], side=s, group="m2p") for s in abba(COUNTS["m2p"])]
+    diode = stack("m2p", COUNTS["m3p"], "icp", "vdd_fold", "icp", "s3p", False, current["m3p"])
     rows["m2p"] = [row[:COUNTS["m2p"]] + diode + row[COUNTS["m2p"]:]]
 
     # nmos mirror
     mirror = {"A": ("mir_in", "mir_in", "foot_mir"), "B": ("mir_out", "mir_in", "foot_mir")}
-    rows["m1n"] = [[slot("m1n", *mirror[s], side=s, group="m1n") for s in abba(COUNTS["m1n"])]]
+    rows["m1n"] = [[slot("m1n", *mirror[s], current["m1n"], side=s, group="m1n") for s in abba(COUNTS["m1n"])]]
 
     # nmos cascodes, M3n in the same row
-    row = [slot("m2n", "out1", "icn", "mir_out") for _ in range(COUNTS["m2n"])]
-    diode = stack("m2n", COUNTS["m3n"], "icn", "icn", "foot_mir", "s3n", drain_first=True)
-    half = COUNTS["m2n"] // 2
-    rows["m2n"] = [row[:half] + diode + row[half:]]
+    cascodes = iter(slot("m2n", "out1", "icn", "mir_out", current["m2n"]) for _ in range(COUNTS["m2n"]))
+    diode = iter(stack("m2n", COUNTS["m3n"], "icn", "icn", "foot_mir", "s3n", True, current["m3n"]))
+    pick = {"M": cascodes, "S": diode}
+    rows["m2n"] = [[next(pick[kind]) if kind in pick else dummy("m2n")
+                    for kind in centred(COUNTS["m2n"], COUNTS["m3n"])]]
 
     # tail
-    row = [slot("tail", "tail", "ntail", "srct") for _ in range(COUNTS["tail"])]
+    row = [slot("tail", "tail", "ntail", "srct", current["tail"]) for _ in range(COUNTS["tail"])]
     rows["tail"] = [row[i:i + TAIL_PER_ROW] for i in range(0, len(row), TAIL_PER_ROW)]
 
-    # dummies at both ends, then the power-down switches outside them
+    # dummies at both ends, and the power-down switches at the west end, next to the channel
     for group in rows.values():
         for i, row in enumerate(group):
-            group[i] = [dummy(row[0]["unit"])] + row + [dummy(row[-1]["unit"])]
-    rows["tail"][-1].append(slot("footer", "srct", "pdb", "vss"))
-    rows["m1n"][0].append(slot("footer", "foot_mir", "pdb", "vss"))
-    rows["m2p"][0].append(slot("header", "vdd_fold", "pd_buf", "vdd"))
+            group[i] = [[], [dummy(row[0]["unit"])] + row + [dummy(row[-1]["unit"])]]
+    rows["tail"][-1][0].append(slot("footer", "srct", "pdb", "vss", current["tail_footer"]))
+    rows["m1n"][0][0].append(slot("footer", "foot_mir", "pdb", "vss", current["mirror_footer"]))
+    rows["m2p"][0][0].append(slot("header", "vdd_fold", "pd_buf", "vdd", current["header"]))
     return rows
 
 
 def row_nets(row):
     """Source and drain tracks above the row, rail first, and gate tracks below it."""
-    sd, gates = [RAIL[UNITS[row[0]["unit"]][0]]], []
-    for item in row:
+    items = row[0] + row[1]
+    sd, gates = [RAIL[UNITS[items[0]["unit"]][0]]], []
+    for item in items:
         drain, gate, source = item["nets"]
         sd += [net for net in (source, drain) if net not in sd]
         if not item["dummy"] and gate not in gates:
             gates.append(gate)
     return sd, gates
+
+
+def track_width(net, row):
+    """A rail where a device draws current from the net, a plain track elsewhere."""
+    used = any(not item["dummy"] and net in item["nets"][::2] for item in row[0] + row[1])
+    return WIDE if net in WIDE_NETS and used else TRACK
 
 
 def row_offset(row):
@@ -222,6 +311,10 @@ def draw_gate(layout, item, device, px, y, gate_y):
     first = px + (bar0 + bar1) / 2 - (count - 1) * CONT_PITCH / 2
     layout.contacts(px + bar0, px + bar1, lambda x: (x, y + GATE_Y))
     m0, m1 = first - 0.13, first + (count - 1) * CONT_PITCH + 0.13
+
+    # a one-contact bar with its via alone would fall short of the metal1 area rule
+    if m1 - m0 < 0.4:
+        m0, m1 = (m0 + m1) / 2 - 0.2, (m0 + m1) / 2 + 0.2
     layout.rect(METAL[1], m0, y - 0.48, m1, y - 0.22)
     gate = item["nets"][1]
 
@@ -233,43 +326,70 @@ def draw_gate(layout, item, device, px, y, gate_y):
     elif gate_y[gate] == y + GATE_Y:
         count = int((m1 - m0 - PAD) / 1.0) + 1
         for i in range(count):
-            layout.via1(gate, (m0 + m1) / 2 + (i - (count - 1) / 2) * 1.0, y + GATE_Y)
+            layout.via_column(gate, (m0 + m1) / 2 + (i - (count - 1) / 2) * 1.0, y + GATE_Y, TRACK)
     else:
         gx = snap((m0 + m1) / 2)
         layout.rect(METAL[1], gx - PAD / 2, gate_y[gate], gx + PAD / 2, y + GATE_Y)
-        layout.via1(gate, gx, gate_y[gate])
+        layout.via_column(gate, gx, gate_y[gate], TRACK)
 
 
-def draw_row(layout, devices, row, bottom, x):
-    """Places one row above bottom from x on; returns its top and right end."""
+def core_width(devices, row):
+    return sum(devices[variant(item["unit"], item["dummy"])[0]].width for item in row[1]) + \
+        DEVICE_GAP * (len(row[1]) - 1)
+
+
+def west_width(devices, row):
+    return sum(devices[variant(item["unit"])[0]].width + DEVICE_GAP for item in row[0])
+
+
+def draw_row(layout, devices, row, bottom, west, axis):
+    """Places a row above bottom, its west end from west on and its core about axis; returns its top."""
     y = bottom + row_offset(row)
     sd, gates = row_nets(row)
-    sd_y = {net: y + SOURCE_Y + i * TRACK_PITCH for i, net in enumerate(sd)}
+    sd_y, level = {}, y + TRACK_BOTTOM
+    for net in sd:
+        size = track_width(net, row)
+        sd_y[net] = (level + size / 2, size)
+        level += size + TRACK_SPACE
     gate_y = {net: y + GATE_Y - i * TRACK_PITCH for i, net in enumerate(gates)}
-    start, height = x, 0.0
-    for item in row:
+
+    height = 0.0
+    start = snap(axis - core_width(devices, row) / 2)
+    places = [(item, west) for item in row[0]]
+    for item in row[0]:
+        west += devices[variant(item["unit"])[0]].width + DEVICE_GAP
+    if west > start:
+        raise SystemExit(f"the west end of a row runs {west - start:.2f} um into its core")
+    x = start
+    for item in row[1]:
+        places.append((item, x))
+        x += devices[variant(item["unit"], item["dummy"])[0]].width + DEVICE_GAP
+    end = x - DEVICE_GAP
+
+    for item, x in places:
         device = devices[variant(item["unit"], item["dummy"])[0]]
         layout.top.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
-        if item["group"]:
-            layout.centroids.setdefault(item["group"], []).append(
-                (item["side"], x + device.width / 2, y + device.height / 2))
         draw_gate(layout, item, device, x, y, gate_y)
 
-        # stripes up to their tracks, sources on the even ones
+        # stripes up to their tracks, sources on the even ones; an inner stripe carries two
+        # fingers' current
         drain, _, source = item["nets"]
+        fingers = len(device.stripes) - 1
+        pmos = device.kind == "pmos"
         for i, sx in enumerate(device.stripes):
             net = source if i % 2 == 0 else drain
-            if sd_y[net] + PAD / 2 > y + device.height:
-                layout.rect(METAL[1], x + sx - 0.08, y + device.height - 0.01, x + sx + 0.08, sd_y[net])
-            layout.via1(net, x + sx, sd_y[net])
+            share = item["current"] * (1 if i in (0, fingers) else 2) / fingers
+            into = share if (i % 2 == 1) == pmos else -share
+            ty, size = sd_y[net]
+            reach = layout.via_column(net, x + sx, ty, size, into)
+            if ty + reach > y + device.height:
+                layout.rect(METAL[1], x + sx - 0.08, y + device.height - 0.01, x + sx + 0.08, ty + reach)
         height = max(height, device.height)
-        x += device.width + DEVICE_GAP
 
     # one implant over a pmos row, since the kit's own leave notches between devices
-    if devices[variant(row[0]["unit"])[0]].kind == "pmos":
-        layout.rect(PSD, start - 0.18, y - 0.3, x - DEVICE_GAP + 0.18, y + height + 0.3)
-    top = max(max(sd_y.values()) + TRACK / 2, y + height + 0.31)
-    return top, x - DEVICE_GAP
+    if devices[variant(row[1][0]["unit"])[0]].kind == "pmos":
+        layout.rect(PSD, places[0][1] - 0.18, y - 0.3, end + 0.18, y + height + 0.3)
+    return max(max(ty + size / 2 for ty, size in sd_y.values()), y + height + 0.31)
 
 
 def draw_tie(layout, kind, y, x0, x1, width):
@@ -304,16 +424,20 @@ def rail_vias(layout, x0, x1, y, rows=1):
                           y + (j - (rows - 1) / 2) * VIA_PITCH, VIA_SIZE)
 
 
-def check_centroids(centroids):
-    for group, places in sorted(centroids.items()):
-        for axis in (1, 2):
-            a = [place[axis] for place in places if place[0] == "A"]
-            b = [place[axis] for place in places if place[0] == "B"]
-            if not a or len(a) != len(b):
-                raise SystemExit(f"{group}: {len(a)} units on side A against {len(b)} on side B")
-            if abs(sum(a) / len(a) - sum(b) / len(b)) > GRID:
-                raise SystemExit(f"{group}: sides A and B do not share a centroid "
-                                 f"({sum(a) / len(a):.3f} against {sum(b) / len(b):.3f} um)")
+def trunk_order(names, spans, gap):
+    """Trunks in the channel from west to east: the west ports first, in an order where no exit
+    crosses another port's trunk, then every other net. Returns the order and each exit's y."""
+    low, high = gap
+    below = [net for net in names if EDGES.get(net) == "west" and spans[net][1] < low]
+    above = [net for net in names if EDGES.get(net) == "west" and spans[net][0] > high]
+    stranded = [net for net in names if EDGES.get(net) == "west" and net not in below + above]
+    if stranded:
+        raise SystemExit(f"west ports with tracks on both sides of the gap: {' '.join(stranded)}")
+
+    # a trunk from below exits above the ones west of it, and a trunk from above below them
+    exits = {net: low + EXIT_MARGIN + i * EXIT_PITCH for i, net in enumerate(below)}
+    exits |= {net: high - EXIT_MARGIN - i * EXIT_PITCH for i, net in enumerate(above)}
+    return below + above + [net for net in spans if net not in below + above], exits
 
 
 def build():
@@ -322,45 +446,72 @@ def build():
     for device in devices.values():
         layout.library.add(device.cell)
     rows = arrays()
+    names = ports()
+    unplaced = [net for net in names if net not in RAIL.values() and net not in EDGES]
+    if unplaced:
+        raise SystemExit(f"ports with no edge in the floorplan: {' '.join(unplaced)}")
 
     # nmos regions from the bottom, then pmos in one n-well, a tie row every two rows
-    def grouped(*names):
-        keys = [(name, i) for name in names for i in range(len(rows[name]))]
+    def grouped(*group_names):
+        keys = [(name, i) for name in group_names for i in range(len(rows[name]))]
         return [keys[i:i + ROWS_PER_TIE] for i in range(0, len(keys), ROWS_PER_TIE)]
     regions = [("ptap", grouped("tail") + grouped("input") + grouped("m1n", "m2n")),
                ("ntap", grouped("m2p") + grouped("m1p"))]
 
-    # a trunk in the channel for every port and every net on more than one track
+    # a trunk in the channel for every port but out1 and every net on more than one track
     tracks = {}
     for group in rows.values():
         for row in group:
             sd, gates = row_nets(row)
             for net in sd + gates:
                 tracks[net] = tracks.get(net, 0) + 1
-    names = ports()
-    trunks = [net for net in tracks if net not in RAIL.values() and (tracks[net] > 1 or net in names)]
+    west_ports = [net for net in names if EDGES.get(net) == "west"]
+    exit_count = len(west_ports)
+    gap = 2 * EXIT_MARGIN + max(exit_count - 1, 1) * EXIT_PITCH
+    trunked = [net for net in tracks if net not in RAIL.values() and EDGES.get(net) != "east"
+               and (tracks[net] > 1 or net in names)]
+    trunk_width = {net: TRUNK_WIDTHS.get(net, TRACK) for net in trunked}
     channel = RAIL_WIDTH + 1.5
-    trunk_x = {net: channel + i * TRUNK_PITCH for i, net in enumerate(trunks)}
-    array_x = channel + len(trunks) * TRUNK_PITCH + 1.5
+    channel_width = sum(trunk_width.values()) + TRUNK_SPACE * (len(trunked) - 1)
+    west = channel + channel_width + 1.5
+    axis = west + max(west_width(devices, row) for group in rows.values() for row in group) + \
+        max(core_width(devices, row) for group in rows.values() for row in group) / 2
+    axis = snap(axis)
 
     # rows and the tie rows between them
-    y, right, spans = 0.0, 0.0, []
+    # the ports leave west through the gap between the regions, where no rail runs
+    y, spans, gap_span = 0.0, [], None
     for kind, groups in regions:
+        if spans:
+            gap_span = (y - ROW_GAP, y - ROW_GAP + gap)
+            y = gap_span[1]
         ties = [y + RAIL_HEIGHT / 2]
         y += RAIL_HEIGHT + ROW_GAP
         for group in groups:
             for name, index in group:
-                top, end = draw_row(layout, devices, rows[name][index], y, array_x)
-                right = max(right, end)
-                y = top + ROW_GAP
+                y = draw_row(layout, devices, rows[name][index], y, west, axis) + ROW_GAP
             ties.append(y + RAIL_HEIGHT / 2)
             y += RAIL_HEIGHT + ROW_GAP
         spans.append((kind, ties[0] - RAIL_HEIGHT / 2, ties[-1] + RAIL_HEIGHT / 2, ties))
-        y += REGION_GAP - ROW_GAP
+    right = axis + max(core_width(devices, row) for group in rows.values() for row in group) / 2
+    width = snap(right + EAST_SPACE + RAIL_WIDTH)
+    east_x = snap(right + EAST_SPACE / 2)
+
+    # the channel's trunks, west ports first
+    reach = {}
+    for (net, ty), (xs, size) in layout.tracks.items():
+        if net in trunked:
+            low, high = reach.get(net, (ty, ty))
+            reach[net] = (min(low, ty - size / 2), max(high, ty + size / 2))
+    order, exits = trunk_order(names, reach, gap_span)
+    trunk_x, x = {}, channel
+    for net in order:
+        trunk_x[net] = snap(x + trunk_width[net] / 2)
+        x += trunk_width[net] + TRUNK_SPACE
 
     # ties, rails and the n-well
-    width = right + 1.5 + RAIL_WIDTH
     for kind, bottom, top, ties in spans:
+        net = "vss" if kind == "ptap" else "vdd"
         for ty in ties:
             draw_tie(layout, kind, ty, RAIL_WIDTH / 2 - TIE_HEIGHT / 2,
                      width - RAIL_WIDTH / 2 + TIE_HEIGHT / 2, width)
@@ -368,43 +519,95 @@ def build():
             rail_vias(layout, width - RAIL_WIDTH, width, ty, rows=3)
         for x in (RAIL_WIDTH / 2, width - RAIL_WIDTH / 2):
             draw_tie_column(layout, kind, x, ties)
-        layout.rect(METAL[3], 0.0, bottom, RAIL_WIDTH, top)
-        layout.rect(METAL[3], width - RAIL_WIDTH, bottom, width, top)
-        layout.label("vss" if kind == "ptap" else "vdd", RAIL_WIDTH / 2, (bottom + top) / 2)
+        layout.wire(net, 3, 0.0, bottom, RAIL_WIDTH, top, pin=True)
+        layout.wire(net, 3, width - RAIL_WIDTH, bottom, width, top, pin=True)
+        layout.pin(net, 0.0, bottom, RAIL_WIDTH, top)
+        layout.pin(net, width - RAIL_WIDTH, bottom, width, top)
         if kind == "ntap":
-            layout.rect(NWELL, -1.0, bottom - 1.0, width + 1.0, top + 1.0)
+            layout.rect(NWELL, 0.0, bottom - 1.0, width, top + 1.0)
 
-    # tracks to their trunks, or to the rail on the left
-    reach = {}
-    for (net, ty), xs in sorted(layout.tracks.items()):
+    # tracks to the rail on the west, to their trunk, or on their own
+    for (net, ty), (xs, size) in sorted(layout.tracks.items()):
+        y0, y1 = ty - size / 2, ty + size / 2
         if net in RAIL.values():
-            layout.rect(METAL[2], 0.0, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
-            rail_vias(layout, 0.0, RAIL_WIDTH, ty)
+            layout.wire(net, 2, 0.0, y0, max(xs) + 0.15, y1)
+            layout.via_array(net, 2, 0.0, y0, RAIL_WIDTH, y1)
         elif net in trunk_x:
-            layout.rect(METAL[2], trunk_x[net] - 0.15, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
-            layout.square(VIA[2], trunk_x[net], ty, VIA_SIZE)
-            reach.setdefault(net, []).append(ty)
+            half = trunk_width[net] / 2
+            layout.wire(net, 2, trunk_x[net] - half, y0, max(xs) + 0.15, y1)
+            layout.via_array(net, 2, trunk_x[net] - half, y0, trunk_x[net] + half, y1)
+        elif EDGES.get(net) == "east":
+            layout.wire(net, 2, min(xs) - 0.15, y0, east_x + TRACK / 2, y1)
+            layout.via_array(net, 2, east_x - TRACK / 2, y0, east_x + TRACK / 2, y1)
+            low, high = reach.get(net, (ty, ty))
+            reach[net] = (min(low, y0), max(high, y1))
         else:
-            layout.rect(METAL[2], min(xs) - 0.15, ty - TRACK / 2, max(xs) + 0.15, ty + TRACK / 2)
-    for net, ys in reach.items():
-        y0, y1 = min(ys) - 0.15, max(ys) + 0.15
-        y1 = max(y1, y0 + 1.0)
-        layout.rect(METAL[3], trunk_x[net] - TRACK / 2, y0, trunk_x[net] + TRACK / 2, y1)
-        if net in names:
-            layout.label(net, trunk_x[net], (y0 + y1) / 2)
+            layout.wire(net, 2, min(xs) - 0.15, y0, max(xs) + 0.15, y1)
 
-    check_centroids(layout.centroids)
+    # trunks, and each port's way to its edge
+    for net in order:
+        low, high = reach[net]
+        half = trunk_width[net] / 2
+        if net in exits:
+            low, high = min(low, exits[net] - EXIT_WIDTH / 2), max(high, exits[net] + EXIT_WIDTH / 2)
+        if EDGES.get(net) == "south":
+            low = 0.0
+        layout.wire(net, 3, trunk_x[net] - half, low, trunk_x[net] + half, max(high, low + 1.0))
+        if net in exits:
+            ey = exits[net]
+            layout.wire(net, 3, 0.0, ey - EXIT_WIDTH / 2, trunk_x[net] + half, ey + EXIT_WIDTH / 2, pin=True)
+            layout.pin(net, 0.0, ey - EXIT_WIDTH / 2, PIN_LENGTH, ey + EXIT_WIDTH / 2)
+        elif EDGES.get(net) == "south":
+            layout.pin(net, trunk_x[net] - half, 0.0, trunk_x[net] + half, PIN_LENGTH)
+    for net in [net for net in names if EDGES.get(net) == "east"]:
+        if net not in reach:
+            raise SystemExit(f"{net} has no track to take east")
+        low, high = reach[net]
+        ey = snap(sum(gap_span) / 2)
+        low, high = min(low, ey - EXIT_WIDTH / 2), max(high, ey + EXIT_WIDTH / 2)
+        layout.wire(net, 3, east_x - TRACK / 2, low, east_x + TRACK / 2, high)
+        layout.wire(net, 3, east_x - TRACK / 2, ey - EXIT_WIDTH / 2, width, ey + EXIT_WIDTH / 2, pin=True)
+        layout.pin(net, width - PIN_LENGTH, ey - EXIT_WIDTH / 2, width, ey + EXIT_WIDTH / 2)
+
     missing = [net for net in names if net not in reach and net not in RAIL.values()]
     if missing:
         raise SystemExit(f"ports with no metal: {' '.join(missing)}")
+
+    # the boundary holds every shape, the n-well too
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    if min(x0, y0) < -1e-6 or x1 > width + 1e-6:
+        raise SystemExit(f"shapes lie outside the floorplan: {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+    layout.rect(BOUNDARY, 0.0, 0.0, width, y1)
     return layout
+
+
+def check_drops(layout):
+    """Prints the drop of every net that carries a bias current, and stops above the limit."""
+    results = drops.rail_drops(layout.wires, layout.cuts, layout.taps)
+    print(f"{'net':<10} {'current (uA)':>12} {'drop (mV)':>10}")
+    for net, (current, drop) in sorted(results.items(), key=lambda item: -item[1][1]):
+        print(f"{net:<10} {current * 1e6:>12.1f} {drop * 1e3:>10.3f}")
+    high = [net for net, (_, drop) in results.items() if drop >= DROP_LIMIT]
+    if high:
+        raise SystemExit(f"drop of {DROP_LIMIT * 1e3:g} mV or more on {' '.join(sorted(high))}")
+    return results
 
 
 def main():
     OUTPUT.unlink(missing_ok=True)
     layout = build()
+    check_drops(layout)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(str(OUTPUT), timestamp=datetime.datetime(2000, 1, 1))
+
+    # matched groups are checked on the written GDS, grouped by the nets that their metal reaches;
+    # klayout is imported here because only $PYTHON_EXE has it
+    from centroids import CheckError, MatchError, check
+    try:
+        check(OUTPUT, "folded_cascode")
+    except (CheckError, MatchError) as error:
+        OUTPUT.unlink()
+        raise SystemExit(f"{OUTPUT}: {error}")
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"wrote {OUTPUT}, {x1 - x0:.1f} um by {y1 - y0:.1f} um")
 
