@@ -581,6 +581,28 @@ def build():
     return layout
 
 
+def check_pins(cell, names):
+    """Every port has a label on a pin shape that reaches the boundary on the side that faces its
+    block; vdd and vss reach both the west and the east side."""
+    boundary = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
+    if len(boundary) != 1:
+        raise SystemExit(f"{len(boundary)} prBoundary shapes, where one belongs")
+    (left, bottom), (right, top) = boundary[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    if x0 < left - 1e-6 or y0 < bottom - 1e-6 or x1 > right + 1e-6 or y1 > top + 1e-6:
+        raise SystemExit("shapes lie outside the prBoundary")
+    pins = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == PIN]
+    edge = {"west": lambda box: abs(box[0][0] - left) < 1e-6, "east": lambda box: abs(box[1][0] - right) < 1e-6,
+            "south": lambda box: abs(box[0][1] - bottom) < 1e-6, "north": lambda box: abs(box[1][1] - top) < 1e-6}
+    for net in names:
+        labelled = [pin for pin in pins for label in cell.labels
+                    if label.text == net and (label.layer, label.texttype) == LABEL
+                    and pin[0][0] <= label.origin[0] <= pin[1][0] and pin[0][1] <= label.origin[1] <= pin[1][1]]
+        for side in (("west", "east") if net in RAIL.values() else (EDGES.get(net, "none"),)):
+            if not any(edge[side](pin) for pin in labelled if side in edge):
+                raise SystemExit(f"{net} has no labelled pin on the {side} edge")
+
+
 def check_drops(layout):
     """Prints the drop of every net that carries a bias current, and stops above the limit."""
     results = drops.rail_drops(layout.wires, layout.cuts, layout.taps)
@@ -596,6 +618,7 @@ def check_drops(layout):
 def main():
     OUTPUT.unlink(missing_ok=True)
     layout = build()
+    check_pins(layout.top, ports())
     check_drops(layout)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(str(OUTPUT), timestamp=datetime.datetime(2000, 1, 1))

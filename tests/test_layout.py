@@ -249,3 +249,40 @@ def test_trunks_from_below_exit_above_the_ones_west_of_them(monkeypatch):
     monkeypatch.setattr(layout, "EDGES", {"other": "west"})
     with pytest.raises(SystemExit, match="both sides of the gap: other"):
         layout.trunk_order(["other"], spans, (10.0, 18.0))
+
+
+# pins on the edges
+
+def pinned_cell(a_pin=(0.0, 4.0, 2.0, 4.5), a_label=(1.0, 4.25), outside=False):
+    cell = gdstk.Cell("pins")
+    cell.add(gdstk.rectangle((0, 0), (10, 10), layer=189, datatype=0))
+    for net, box, at in (("vdd", (0, 6, 1, 9), (0.5, 7.5)), ("vdd", (9, 6, 10, 9), (9.5, 7.5)),
+                         ("vss", (0, 0, 1, 3), (0.5, 1.5)), ("vss", (9, 0, 10, 3), (9.5, 1.5)),
+                         ("a", a_pin, a_label)):
+        cell.add(gdstk.rectangle(box[:2], box[2:], layer=30, datatype=2))
+        cell.add(gdstk.Label(net, at, layer=30, texttype=25))
+    if outside:
+        cell.add(gdstk.rectangle((-1, 0), (0, 1), layer=31, datatype=0))
+    return cell
+
+
+def test_pins_on_their_edges_pass(monkeypatch):
+    monkeypatch.setattr(layout, "EDGES", {"a": "west"})
+    layout.check_pins(pinned_cell(), ["vdd", "vss", "a"])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"a_pin": (0.5, 4.0, 2.0, 4.5)}, "a has no labelled pin on the west edge"),
+    ({"a_label": (5.0, 5.0)}, "a has no labelled pin on the west edge"),
+    ({"outside": True}, "outside the prBoundary"),
+])
+def test_a_pin_short_of_its_edge_or_a_shape_outside_fails(monkeypatch, change, message):
+    monkeypatch.setattr(layout, "EDGES", {"a": "west"})
+    with pytest.raises(SystemExit, match=message):
+        layout.check_pins(pinned_cell(**change), ["vdd", "vss", "a"])
+
+
+def test_a_pin_on_the_wrong_edge_fails(monkeypatch):
+    monkeypatch.setattr(layout, "EDGES", {"a": "east"})
+    with pytest.raises(SystemExit, match="a has no labelled pin on the east edge"):
+        layout.check_pins(pinned_cell(), ["vdd", "vss", "a"])
