@@ -9,7 +9,7 @@ VALUES := build/signoff/nonquil/spec/values.csv
 DATASHEET_SOURCE ?= extracted first stage
 DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture plots records sim headroom headroom_mismatch powerdown_paths crossings signoff ci pending characteristics clean
+.PHONY: all tables size test layout rules picture plots records sim headroom headroom_mismatch powerdown_paths crossings rc signoff fingers ci pending characteristics clean
 
 all: size
 
@@ -103,6 +103,17 @@ crossings: layout
 		$(PYTHON) crossings/table.py crossings/crossings.toml build/crossings/spec/values.csv || status=1; \
 		exit $$status
 
+# not part of CI; openloop and loop with the drawn first stage's wire resistance, beside the
+# capacitance-only runs of the same corners
+RC_CORNERS := tt,fast_hot
+rc: layout
+	@rm -rf build/rc && mkdir -p build/rc
+	@signoff sim layout/rc.toml openloop loop --corner $(RC_CORNERS) --samples 0 -j 2 --out build/rc/rc \
+		> build/rc/rc.log || { cat build/rc/rc.log; echo "rc: signoff sim with wire resistance failed" >&2; exit 1; }
+	@signoff sim signoff/nonquil.toml openloop loop --corner $(RC_CORNERS) --samples 0 -j 2 --out build/rc/c \
+		> build/rc/c.log || { cat build/rc/c.log; echo "rc: signoff sim with capacitance only failed" >&2; exit 1; }
+	@$(PYTHON) layout/rc.py build/rc/rc/spec/values.csv build/rc/c/spec/values.csv build/rc/rc/spec/loop/tt/cells.spice
+
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -112,7 +123,12 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 
-ci: test layout rules sim size powerdown_paths signoff pending
+# lvs merges parallel devices within 1 %, so the fingers of every group are counted in the
+# netlist that signoff extracted
+fingers:
+	$(PYTHON) layout/fingers.py circuits/folded_cascode.spice build/signoff/folded_cascode/netlists/folded_cascode.spice
+
+ci: test layout rules sim size powerdown_paths signoff fingers pending
 
 # not part of CI; name a CI run with DATASHEET_RUN="signoff run signoff/nonquil.toml, .ci/run of DATE"
 characteristics:
