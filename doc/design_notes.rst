@@ -173,6 +173,16 @@ shared by two fingers is split between them (1.52 um2 each for M1p, half of 8 um
 device of the signal path has a zero area. Only the dummies, whose terminals all sit on their
 rail, carry the rail's whole diffusion on one device (up to 513 um2), which draws no current.
 
+The lump cannot be drawn away. Magic merges a device's source and drain into one terminal when
+both lie on one net, gives the second terminal no area of its own, and ext2spice then writes the
+net's whole diffusion on the first such terminal that it meets and zero on every later one. A
+dummy is dropped by LVS only when its drain, gate and source share one net, so every dummy tied to
+its rail meets this. A trial with each dummy on a net of its own (drain, gate and source joined by
+metal1, and nothing else) gave every dummy its own area (``as`` of 3.38 um2 on an M1p dummy) and
+passed LVS, but those nets float: ``signoff run signoff/folded_cascode.toml`` stopped with
+"singular matrix" on a dummy's net at slow_cold and fast, and read -142 and -145 dB of DC gain
+there. The dummies stay on their rails, so abstol stays at 100 pA for every testbench.
+
 Overshoot of the large step
 ---------------------------
 
@@ -270,3 +280,68 @@ fs_wcs_cold      fs           wcs       1.08     -40       0.8991 met        87.
 fs_bcs_hot       fs           bcs       1.08     125       0.9019 met        76.8 met      67.9 met            32.5 met          15.28 met      372 met        1.60 met      0.338 met
 fs_bcs_cold      fs           bcs       1.08     -40       0.8991 met        86.6 met      70.3 met            24.3 met          9.77 met       215 met        1.68 met      0.338 met
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+
+Rail drops
+----------
+
+With wire resistance extracted, the first drawing of the stage dropped 10.8 mV on vdd_fold, which
+carried the whole folding current along one 0.3 um Metal2 track and a single via, against 4.35 mV
+across the header alone (R19). The header now sits at the west end of its row, next to the
+channel, and the footers sit at the west end of theirs. Every net that carries a bias current is
+drawn 1.5 um wide in each row where a device draws from it, its trunk in the channel is as wide
+or wider, and each change of layer is an array that fills the overlap (three Via1 cuts down each
+stripe under a 1.5 um rail, up to twelve Via2 cuts from rail to trunk).
+
+``layout/drops.py`` solves each net's drawn wires and cuts as a resistor network. Its resistances
+come from the typical block of the kit's Magic extraction table (``ihp-sg13g2-extract.tech``
+under ``libs.tech/magic``): Metal1 0.110 Ohm a square, Metal2 and Metal3 0.088 Ohm a square,
+9 Ohm a Via1 or Via2 cut. Each stripe draws its share of its unit's current at its first via,
+from the tt operating point of the schematic's headroom testbench (tail 60 uA, cascode branches
+8.2 uA, M3p 7.0 uA, M3n 6.4 uA), and the Metal1 inside the kit's cells is left out. The drop of a
+net is the largest difference of potential between the points where current enters or leaves
+it, its pin included. ``make layout`` prints the table and stops at 1 mV or more. On 2026-12-25:
+
+===========  ============  ==============  ===============  =========
+net          current (uA)  track (um)      trunk (um)       drop (mV)
+===========  ============  ==============  ===============  =========
+vdd_fold     83.4          1.5             2.0              0.353
+vdd          83.4          1.5             3.0 (the rail)   0.234
+vss          82.8          1.5             3.0 (the rail)   0.209
+srct         60.0          1.5             1.5              0.407
+tail         60.0          1.5             1.5              0.348
+fold_n       38.2          1.5             1.5              0.320
+fold_p       38.2          1.5             1.5              0.316
+foot_mir     22.8          1.5             1.5              0.132
+mir_in       8.2           0.3             0.3              0.557
+out1         8.2           0.3             0.3 (east)       0.491
+mir_out      8.2           0.3             0.3              0.482
+icp          7.0           0.3             0.3              0.326
+icn          6.4           0.3             0.3              0.279
+s3n1, s3n2   6.4           0.3             none             0.133
+s3p1, s3p2   7.0           0.3             none             0.102
+===========  ============  ==============  ===============  =========
+
+The same script was also run once with other counts (M1n 6 a side, M2n 21 with an M3n stack of
+5, M2p 14 a side with an M3p stack of 4, a header of 50 um in 10 fingers) and a schematic to
+match, which was not kept. Its layout passed the kit's DRC, LVS and ``make rules``, every matched
+set shared its centroid, and the largest drop was 0.656 mV on mir_in.
+
+Wire resistance of the drawn stage
+----------------------------------
+
+``make rc`` runs the openloop and loop testbenches at tt and fast_hot with ``parasitics = "rc"``
+on the drawn stage (``layout/rc.toml``, which includes ``signoff/nonquil.toml``) and again with
+capacitance only, and fails when the phase margins lie more than a degree apart. Its output on
+2026-12-25, with 3170 wire resistors in the extracted stage and the other blocks as schematics:
+
+========  ============  ===========  ==================  =================  =============
+corner    gain rc (dB)  gain c (dB)  phase margin rc     phase margin c     shift (deg)
+                                     (deg)               (deg)
+========  ============  ===========  ==================  =================  =============
+tt        90.34         90.29        74.59               74.69              -0.10
+fast_hot  75.96         75.99        67.00               67.12              -0.12
+========  ============  ===========  ==================  =================  =============
+
+The wider rails added about 240 fF of wiring (2753 fF against 2511 fF), and the capacitance-only
+phase margin at fast_hot fell from 67.6 to 67.1 degrees.
+

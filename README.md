@@ -124,22 +124,51 @@ beside the spread that the cascode bias paper measured. The datasheet gives both
 
 ## Layout
 
-folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 136 um by
-165 um. The NMOS rows sit over the substrate at the bottom and the PMOS rows above them in one
-n-well. Every row has a dummy at each end. After every two rows a tie row runs under a wide
-Metal2 rail, so no device lies more than one row from a substrate or n-well tie. The source,
-drain and gate tracks of each row run on Metal2 over it and join Metal3 trunks in a channel on
-the left, where the ports are labelled. The script stops without writing the GDS when the two
-sides of a matched group do not share a centroid within 5 nm.
+folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 146.8 um by
+175.5 um inside its prBoundary (189/0), which encloses every shape, the n-well included. The NMOS
+rows sit over the substrate at the bottom and the PMOS rows above them in one n-well, with a gap
+of 7 um between the two regions. Every row has a dummy at each end, and the rows are centred on
+one axis. After every two rows a tie row runs under a wide Metal2 rail, so no device lies more
+than one row from a substrate or n-well tie. The source, drain and gate tracks of each row run on
+Metal2 over it and join Metal3 trunks in a channel on the west side. The header and both footers
+sit at the channel's end of their rows. The unit sizes and counts are taken from the script's
+`UNITS` and `COUNTS` tables, and any even count a side, any N from 2 to 6 and any M2n count from
+16 to 32 can be drawn.
 
 | Rows, bottom to top | Units | Placement |
 | --- | --- | --- |
-| tail | 6, two a row | tail footer at the end of the last row |
+| tail | 6, two a row | tail footer at the west end of the last row |
 | input pair | 10 a side in two rows | ABBA over BAAB |
-| M1n | 4 a side in one row | ABBAABBA, mirror footer at the end |
-| M2n and M3n | 16 M2n, 3 M3n | M3n in the middle of the M2n row, same orientation |
-| M2p and M3p | 12 a side, 3 M3p | ABBA mirrored about the three M3p in the middle, header at the end |
+| M1n | 4 a side in one row | ABBAABBA, mirror footer at the west end |
+| M2n and M3n | 16 M2n, 3 M3n | M3n in the middle of the M2n row, same orientation, with a dummy in the middle when both counts are odd |
+| M2p and M3p | 12 a side, 3 M3p | ABBA mirrored about the three M3p in the middle, header at the west end |
 | M1p | 4 a side, one 32-finger unit a row | ABBAABBA from row to row |
+
+Every net that carries a bias current (vdd, vss, vdd_fold, srct, tail, foot_mir, fold_n and
+fold_p) is a 1.5 um Metal2 rail in each row where a device draws from it, its trunk is 1.5 um
+wide (2 um for vdd_fold), and every change of layer is a via array. The drop of each net at its
+tt current is 0.56 mV at most (design notes, Rail drops).
+
+The floorplan puts bias and power_down to the west, the output stage to the east, and vin and
+the feedback divider to the south. Each port is a pin shape on Metal3 (30/2) under its label
+(30/25), reaching the boundary on the side that faces its block.
+
+| Port | Edge | Pin |
+| --- | --- | --- |
+| vdd, vss | west and east | the 3 um Metal3 rails of the PMOS and the NMOS region |
+| ntail, pfold, icn, icp, pd_buf, pdb | west | 0.5 um Metal3 lines through the gap between the regions |
+| out1 | east | a 0.5 um Metal3 line through the gap, from a trunk east of the rows |
+| inp, inn | south | their trunks, run down to the bottom edge |
+
+`make layout` stops without a GDS when one of its own checks fails:
+
+- Every port has a labelled pin on its edge, and no shape lies outside the boundary.
+- No net drops 1 mV or more. `layout/drops.py` solves each net's drawn wires and cuts with the
+  sheet and via resistances of the kit's Magic extraction table, and the table is printed.
+- Every matched set shares its centroid within 5 nm in the written GDS. `layout/centroids.py`
+  traces the GDS with the klayout module and groups the transistors by the nets that their
+  gate and stripes reach: the two sides of the input pair, M1p, M1n and M2p, each M3 stack
+  against its M2 group (one row and orientation), and the tail under the input pair in x.
 
 ![folded_cascode](doc/folded_cascode.png)
 
@@ -149,10 +178,16 @@ sides of a matched group do not share a centroid within 5 nm.
 | --- | --- |
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 91 devices and 11 ports match |
-| LU.b and wide-metal spacing, `make rules` | pass, N+ at most 9.2 um from a tie, Metal2 0.8 um beside its wide rails |
-| Extraction, capacitance only | 2511 fF of wiring, about 290 fF on each folding node |
+| Fingers, `make fingers` | every finger of the 19 device groups in the extracted netlist |
+| LU.b and wide-metal spacing, `make rules` | pass, N+ at most 9.2 um from a tie, Metal2 0.3 um beside its wide rails |
+| Extraction, capacitance only | 2753 fF of wiring, about 340 fF on each folding node |
 | dc_gain | 76.0 dB at fast_hot, 95.7 dB at fast |
-| Layout fault | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and lvs fails |
+| Layout faults | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and `make layout` stops; `tests/faults/footer_gate_crossed.patch` gives the tail footer the gate ntail, and lvs fails |
+
+LVS merges parallel devices within 1 %, so it would pass one missing finger of a 128-finger
+group. `layout/fingers.py` counts the fingers of every group (model, gate, bulk, both ends, finger
+width and length) in the netlist that signoff extracts, against the schematic's instances times
+ng, and `make fingers` runs it in CI after the sign-off runs.
 
 ## Files
 
@@ -163,7 +198,7 @@ sides of a matched group do not share a centroid within 5 nm.
 | `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver, the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
-| `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, the script that renders it to `doc/folded_cascode.png`, and `rules.py`, which measures two of the kit's rules on a GDS |
+| `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, its rail drop solver (`drops.py`) and centroid check (`centroids.py`, `matching.py`), the script that renders it to `doc/folded_cascode.png`, `rules.py`, which measures two of the kit's rules on a GDS, `fingers.py`, which counts the extracted fingers, and `make rc`'s configuration and comparison (`rc.toml`, `rc.py`) |
 | `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet, its generated table of characteristics and the scripts that make it and the plots, the plots, the design review table and the design notes |
@@ -183,7 +218,8 @@ make ci
 folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`),
 runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
+`signoff run` on every configuration in `signoff/`, counts the extracted fingers (`make
+fingers`) and prints `signoff/pending`. `.ci/run`
 installs and runs `make ci` with an empty HOME and prints its wall time. In a clean clone on 8
 cores it took 538 s on 2026-12-25. Of that, the whole `signoff run signoff/nonquil.toml` took
 about 7 minutes (its rows 306 s, its three faults 114 s) and `signoff run
@@ -199,6 +235,7 @@ These targets are not part of CI:
 | `make plots` | the testbenches behind the datasheet's plots, `make records` and `make picture`, then `doc/plots.py`, which redraws every PNG in `doc/` |
 | `make characteristics` | `doc/characteristics.py` on the values of the last whole `signoff run signoff/nonquil.toml`, which writes `doc/characteristics.rst` |
 | `make picture` | the layout and its picture `doc/folded_cascode.png` |
+| `make rc` | openloop and loop at tt and fast_hot with the drawn stage's wire resistance (`layout/rc.toml`) and with capacitance only, side by side; it fails when the phase margins lie more than a degree apart (about 80 s on 2 cores) |
 
 The PNGs and `doc/characteristics.rst` are generated and committed, and CI does not remake them.
 
