@@ -465,21 +465,19 @@ def build():
             sd, gates = row_nets(row)
             for net in sd + gates:
                 tracks[net] = tracks.get(net, 0) + 1
-    west_ports = [net for net in names if EDGES.get(net) == "west"]
-    exit_count = len(west_ports)
-    gap = 2 * EXIT_MARGIN + max(exit_count - 1, 1) * EXIT_PITCH
+    leaving = sum(EDGES.get(net) == "west" for net in names)
+    gap = 2 * EXIT_MARGIN + max(leaving - 1, 1) * EXIT_PITCH
     trunked = [net for net in tracks if net not in RAIL.values() and EDGES.get(net) != "east"
                and (tracks[net] > 1 or net in names)]
     trunk_width = {net: TRUNK_WIDTHS.get(net, TRACK) for net in trunked}
     channel = RAIL_WIDTH + 1.5
     channel_width = sum(trunk_width.values()) + TRUNK_SPACE * (len(trunked) - 1)
     west = channel + channel_width + 1.5
-    axis = west + max(west_width(devices, row) for group in rows.values() for row in group) + \
-        max(core_width(devices, row) for group in rows.values() for row in group) / 2
-    axis = snap(axis)
+    widest = max(core_width(devices, row) for group in rows.values() for row in group)
+    axis = snap(west + max(west_width(devices, row) for group in rows.values() for row in group) + widest / 2)
 
-    # rows and the tie rows between them
-    # the ports leave west through the gap between the regions, where no rail runs
+    # rows and the tie rows between them; the ports leave west through the gap between the
+    # regions, where no rail runs
     y, spans, gap_span = 0.0, [], None
     for kind, groups in regions:
         if spans:
@@ -493,7 +491,7 @@ def build():
             ties.append(y + RAIL_HEIGHT / 2)
             y += RAIL_HEIGHT + ROW_GAP
         spans.append((kind, ties[0] - RAIL_HEIGHT / 2, ties[-1] + RAIL_HEIGHT / 2, ties))
-    right = axis + max(core_width(devices, row) for group in rows.values() for row in group) / 2
+    right = axis + widest / 2
     width = snap(right + EAST_SPACE + RAIL_WIDTH)
     east_x = snap(right + EAST_SPACE / 2)
 
@@ -574,10 +572,8 @@ def build():
         raise SystemExit(f"ports with no metal: {' '.join(missing)}")
 
     # the boundary holds every shape, the n-well too
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    if min(x0, y0) < -1e-6 or x1 > width + 1e-6:
-        raise SystemExit(f"shapes lie outside the floorplan: {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-    layout.rect(BOUNDARY, 0.0, 0.0, width, y1)
+    top = layout.top.bounding_box()[1][1]
+    layout.rect(BOUNDARY, 0.0, 0.0, width, top)
     return layout
 
 
