@@ -484,6 +484,19 @@ def test_settle_post_gives_the_later_edge(tmp_path, monkeypatch, capsys):
     assert all(figures[name] == 0 for name in figures if name.endswith("overshoot_pct"))
 
 
+@pytest.mark.parametrize("rise_tau, fall_tau", [(90e-9, 40e-9), (40e-9, 90e-9)], ids=["rising_later", "falling_later"])
+def test_settle_post_reports_the_later_edge_in_either_order(rise_tau, fall_tau, tmp_path, monkeypatch, capsys):
+    write_settle(tmp_path, *settle_run([exponential(rise_tau), exponential(fall_tau), exponential(30e-9),
+                                        exponential(30e-9)]))
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["rising_ns"] + 1 == pytest.approx(rise_tau * 1e9 * math.log(1000), rel=0.02)
+    assert figures["falling_ns"] + 1 == pytest.approx(fall_tau * 1e9 * math.log(1000), rel=0.02)
+    later = "rising_ns" if rise_tau > fall_tau else "falling_ns"
+    assert figures["settle_ns"] == pytest.approx(figures[later], rel=1e-9)
+    assert figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
+
+
 def test_settle_post_ignores_the_small_steps_in_the_settling_time(tmp_path, monkeypatch, capsys):
     time, source, output = two_steps(40e-9, 90e-9)
     write_settle(tmp_path, *settle_run([exponential(40e-9), exponential(90e-9), exponential(2e-6), exponential(2e-6)]))
