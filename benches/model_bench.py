@@ -17,7 +17,9 @@ from model import nonquil
 from model.parameters import ModelError, parse
 
 DECKS = ROOT / "benches" / "model_decks"
+REFERENCE = 0.6
 SLEW_DRIVE = 0.1
+OFFSET_RANGE = 50e-3
 LOAD_CAPACITANCE = 10e-12
 LOW_FREQUENCY = 10.0
 MID_FREQUENCY = 1e5
@@ -25,9 +27,9 @@ ZERO_FREQUENCY = 1e6
 LEAST_BAND = 1e3
 MOST_BAND = 1e6
 FLICKER_EXPONENTS = np.arange(0.5, 1.501, 0.005)
-# out1 must sit where the buffer holds it, or the block runs were not biased as the buffer is
-BALANCE_LIMIT = 1e-3
-LEVEL_LIMIT = 5e-3
+# the interpolated levels must hold once simulated: vout at its target, out1 with no current
+BALANCE_LIMIT = 1e-6
+LEVEL_LIMIT = 1e-3
 
 
 class BenchError(Exception):
@@ -37,7 +39,7 @@ class BenchError(Exception):
 # ngspice
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -188,7 +190,7 @@ def first_stage(folder, log):
 
     balance = printed(log, "balance_a") / gm1
     if abs(balance) > BALANCE_LIMIT:
-        raise MeasureError(f"the stage alone needs {balance * 1e3:.3g} mV at its inputs to hold out1, so its bias is not the buffer's")
+        raise MeasureError(f"at the balanced inn the stage still needs {balance * 1e6:.3g} uV at its inputs to hold out1")
 
     return {
         "transconductance_s": gm1,
@@ -198,8 +200,8 @@ def first_stage(folder, log):
         "noise_flicker_v2": flicker,
         "noise_flicker_exponent": exponent,
         "output_current_max_a": min(abs(printed(log, "rising_a")), abs(printed(log, "falling_a"))),
-        # the source in series with inp that the stage behaves as if it had, so that vout = G (vin + Vos1)
-        "input_offset_v": -printed(log, "equal_a") / gm1,
+        # inn balances at inp + Vos1, so Vos1 is the source in series with inp and vout = G (vin + Vos1)
+        "input_offset_v": printed(log, "balanced_v") - REFERENCE,
         # the folding and mirror nodes, seen as one pole where the transconductance lags 45 degrees
         "second_pole_hz": lag_frequency(frequency, transconductance),
         "input_capacitance_f": float(input_capacitance),
@@ -259,25 +261,34 @@ def divider(log):
     return {"ratio": ratio, "resistance_ohm": fb_ohm, "input_resistance_ohm": input_ohm}
 
 
+def drive_level(log, target):
+    """out1 that the output stage needs for vout at target, once the op at that level confirms it."""
+    drive, vout = printed(log, "drive_v"), printed(log, "vout_v")
+    if abs(vout - target) > LEVEL_LIMIT:
+        raise MeasureError(f"the output stage driven at {drive:.5g} V puts vout at {vout:.5g} V, not {target:.5g} V")
+    return drive
+
+
 # runs
 
 def measure(folder):
-    buffer_log = simulate(folder, "buffer", {})
-    levels = {name: printed(buffer_log, f"{name}_v") for name in ("vin", "fb", "out1", "vout")}
-    if abs(levels["vout"] - 0.9) > 0.1:
-        raise MeasureError(f"the buffer's vout sits at {levels['vout']:.4g} V, so it has no operating point to model")
+    buffer_log = simulate(folder, "buffer", {"VIN": REFERENCE})
+    vin, vout = printed(buffer_log, "vin_v"), printed(buffer_log, "vout_v")
+    if abs(vout - 0.9) > 0.1:
+        raise MeasureError(f"the buffer's vout sits at {vout:.4g} V, so the transistors give no noise to compare")
     noise = read_table(folder / "buffer_noise.dat", rows=20)
-    transistors = integrated(noise.real("frequency"), noise.real("inoise_spectrum"))
+    transistors = {"vin": vin, "vout": vout, "noise": integrated(noise.real("frequency"), noise.real("inoise_spectrum"))}
 
-    divider_log = simulate(folder, "divider", {"VOUT": levels["vout"]})
+    # the blocks are biased from the reference and the target alone, never from the buffer's run
+    target = nonquil.IDEAL_GAIN * REFERENCE
+    divider_log = simulate(folder, "divider", {"VOUT": target})
+    output_log = simulate(folder, "output_stage", {"VIN": REFERENCE, "VOUT": target,
+                                                   "VDD": float(os.environ["SIGNOFF_VDD"])})
+    drive = drive_level(output_log, target)
     stage_log = simulate(folder, "first_stage", {
-        "VIN": levels["vin"], "VFB": levels["fb"], "OUT1": levels["out1"], "VOUT": levels["vout"],
-        "VIN_HIGH": levels["vin"] + SLEW_DRIVE, "VIN_LOW": levels["vin"] - SLEW_DRIVE})
-    output_log = simulate(folder, "output_stage", {"VIN": levels["vin"], "VFB": levels["fb"], "OUT1": levels["out1"]})
-
-    if abs(printed(output_log, "vout_v") - levels["vout"]) > LEVEL_LIMIT:
-        raise MeasureError(f"the output stage alone puts vout at {printed(output_log, 'vout_v'):.4g} V "
-                           f"against the buffer's {levels['vout']:.4g} V")
+        "VIN": REFERENCE, "OUT1": drive, "VOUT": target,
+        "INN_LOW": REFERENCE - OFFSET_RANGE, "INN_HIGH": REFERENCE + OFFSET_RANGE,
+        "VIN_HIGH": REFERENCE + SLEW_DRIVE, "VIN_LOW": REFERENCE - SLEW_DRIVE})
 
     feedback = divider(divider_log)
     stage, stage_fit = first_stage(folder, stage_log)
@@ -289,8 +300,7 @@ def measure(folder):
         "output_stage": output,
         "divider": feedback,
         "load_capacitance_f": LOAD_CAPACITANCE,
-        "input_v": levels["vin"],
-        "output_v": levels["vout"],
+        "input_v": REFERENCE,
     }
     return parameters, transistors, {"first_stage_fit_pct": 100 * stage_fit, "output_stage_fit_pct": 100 * output_fit}
 
@@ -309,9 +319,10 @@ def main():
         print(f"{name} = {value:.3g}")
     for name, value in figures.items():
         print(f"model_{name} = {value:.5g}")
-    print(f"transistor_vout_v = {parameters['output_v']:.6g}")
-    print(f"transistor_uvrms = {transistors * 1e6:.5g}")
-    print(f"noise_error_db = {abs(20 * math.log10(figures['noise_uvrms'] * 1e-6 / transistors)):.3g}")
+    print(f"transistor_vout_v = {transistors['vout']:.6g}")
+    print(f"transistor_offset_mv = {(transistors['vout'] - nonquil.IDEAL_GAIN * transistors['vin']) * 1e3:.5g}")
+    print(f"transistor_uvrms = {transistors['noise'] * 1e6:.5g}")
+    print(f"noise_error_db = {abs(20 * math.log10(figures['noise_uvrms'] * 1e-6 / transistors['noise'])):.3g}")
     return 0
 
 

@@ -270,8 +270,9 @@ def gain_error(p):
 def output_voltage(p):
     """vout = (vin + Vos1) / beta.
 
-    Vos1 is measured with out1 held where the buffer holds it, so it already holds the input that
-    the finite loop gain needs at the reference, and G would count that part twice.
+    Vos1 is the input at which the first stage holds out1, with no current, at the level that the
+    output stage needs for vout = 1.5 vin. It already holds the input that the finite loop gain
+    needs at the reference, and G would count that part twice.
     """
     return (p.vin + p.first.Vos1) / p.divider.beta
 

@@ -103,7 +103,8 @@ def test_value_between_sweep_points_and_outside():
         bench.at(frequency, value, 2e5)
 
 
-def test_first_stage_ports(tmp_path):
+def write_first_stage(folder):
+    """The first stage's sweeps with gm1 = 0.7 mS, R1 = 5 MOhm and C1 = 0.25 pF, out1 held through 1 kOhm."""
     gm1, r1, c1 = 0.7e-3, 5e6, 0.25e-12
     omega = 2 * math.pi * FREQUENCY
     y1 = 1 / r1 + 1j * omega * c1
@@ -112,26 +113,61 @@ def test_first_stage_ports(tmp_path):
     # inp driven by 1 V: the stage's current -gm1, with a pole at 12 MHz, leaves out1 through rmeas into vhold
     gm = -gm1 / (1 + 1j * FREQUENCY / 12e6)
     out1 = gm * rmeas / (1 + y1 * rmeas)
-    write_table(tmp_path / "stage_gm.dat", {"v(out1)": out1, "i(vhold)": out1 / rmeas})
-    write_table(tmp_path / "stage_input.dat", {"i(vinn)": -1j * omega * 2.5e-12})
+    write_table(folder / "stage_gm.dat", {"v(out1)": out1, "i(vhold)": out1 / rmeas})
+    write_table(folder / "stage_input.dat", {"i(vinn)": -1j * omega * 2.5e-12})
     # vhold driven by 1 V through rmeas
     out1 = 1 / (1 + y1 * rmeas)
-    write_table(tmp_path / "stage_y.dat", {"v(out1)": out1, "i(vhold)": -y1 * out1})
-    write_noise(tmp_path / "stage_noise.dat", lambda f: 1.5e-16 + 2e-12 / f)
+    write_table(folder / "stage_y.dat", {"v(out1)": out1, "i(vhold)": -y1 * out1})
+    write_noise(folder / "stage_noise.dat", lambda f: 1.5e-16 + 2e-12 / f)
 
-    log = "balance_a = 1e-11\nequal_a = -7e-8\nrising_a = -1.8e-05\nfalling_a = 1.9e-05\n"
-    stage, fit = bench.first_stage(tmp_path, log)
-    assert stage["transconductance_s"] == pytest.approx(gm1, rel=1e-4)
-    assert stage["output_resistance_ohm"] == pytest.approx(r1, rel=1e-3)
-    assert stage["output_capacitance_f"] == pytest.approx(c1, rel=1e-3)
+
+STAGE_LOG = "balanced_v = 0.6001\nbalance_a = 1e-11\nrising_a = -1.8e-05\nfalling_a = 1.9e-05\n"
+
+
+def test_first_stage_ports(tmp_path):
+    write_first_stage(tmp_path)
+    stage, fit = bench.first_stage(tmp_path, STAGE_LOG)
+    assert stage["transconductance_s"] == pytest.approx(0.7e-3, rel=1e-4)
+    assert stage["output_resistance_ohm"] == pytest.approx(5e6, rel=1e-3)
+    assert stage["output_capacitance_f"] == pytest.approx(0.25e-12, rel=1e-3)
     assert stage["noise_white_v2_hz"] == pytest.approx(1.5e-16, rel=1e-3)
     assert stage["noise_flicker_v2"] == pytest.approx(2e-12, rel=1e-3)
     assert stage["output_current_max_a"] == pytest.approx(1.8e-5)
-    # -7e-8 A leaves out1 at equal inputs, as if 0.1 mV stood in series with inp
-    assert stage["input_offset_v"] == pytest.approx(1e-4, rel=1e-3)
+    # inn balances 0.1 mV above the 0.6 V at inp, as if 0.1 mV stood in series with inp
+    assert stage["input_offset_v"] == pytest.approx(1e-4, rel=1e-6)
     assert stage["second_pole_hz"] == pytest.approx(12e6, rel=0.01)
     assert stage["input_capacitance_f"] == pytest.approx(2.5e-12, rel=1e-3)
     assert fit < 1e-3
+
+
+def test_first_stage_offset_takes_the_sign_of_the_balanced_inn(tmp_path):
+    write_first_stage(tmp_path)
+    stage, _ = bench.first_stage(tmp_path, STAGE_LOG.replace("0.6001", "0.5998"))
+    assert stage["input_offset_v"] == pytest.approx(-2e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [(-1.8e-5, 1.9e-5), (-1.9e-5, 1.8e-5)])
+def test_first_stage_slews_at_the_smaller_current_in_either_direction(tmp_path, rising, falling):
+    write_first_stage(tmp_path)
+    log = f"balanced_v = 0.6001\nbalance_a = 1e-11\nrising_a = {rising}\nfalling_a = {falling}\n"
+    stage, _ = bench.first_stage(tmp_path, log)
+    assert stage["output_current_max_a"] == pytest.approx(1.8e-5, rel=1e-12)
+
+
+@pytest.mark.parametrize("balance", [1e-9, -1e-9])
+def test_first_stage_that_is_not_balanced_fails(tmp_path, balance):
+    # 1 nA over 0.7 mS is 1.4 uV, beyond the 1 uV that the interpolated inn may miss by
+    write_first_stage(tmp_path)
+    with pytest.raises(MeasureError, match="balanced"):
+        bench.first_stage(tmp_path, STAGE_LOG.replace("balance_a = 1e-11", f"balance_a = {balance}"))
+
+
+@pytest.mark.parametrize("name", ["balanced_v", "balance_a", "rising_a", "falling_a"])
+def test_first_stage_without_a_printed_value_fails(tmp_path, name):
+    write_first_stage(tmp_path)
+    log = "".join(line + "\n" for line in STAGE_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(MeasureError, match=name):
+        bench.first_stage(tmp_path, log)
 
 
 def test_first_stage_that_does_not_invert(tmp_path):
@@ -142,7 +178,7 @@ def test_first_stage_that_does_not_invert(tmp_path):
     write_table(tmp_path / "stage_input.dat", {"i(vinn)": -1j * omega * 2.5e-12})
     write_noise(tmp_path / "stage_noise.dat", lambda f: 1.5e-16 + 2e-12 / f)
     with pytest.raises(MeasureError, match="invert"):
-        bench.first_stage(tmp_path, "balance_a = 0\nequal_a = 0\nrising_a = 1e-5\nfalling_a = -1e-5\n")
+        bench.first_stage(tmp_path, "balance_a = 0\nbalanced_v = 0.6\nrising_a = 1e-5\nfalling_a = -1e-5\n")
 
 
 def test_sweeps_at_other_frequencies_fail(tmp_path):
@@ -158,7 +194,7 @@ def test_sweeps_at_other_frequencies_fail(tmp_path):
 def test_first_stage_with_a_missing_file(tmp_path):
     write_noise(tmp_path / "stage_noise.dat", lambda f: 1e-16 + 0 * f)
     with pytest.raises(MeasureError):
-        bench.first_stage(tmp_path, "balance_a = 0\nequal_a = 0\nrising_a = 1e-5\nfalling_a = -1e-5\n")
+        bench.first_stage(tmp_path, "balance_a = 0\nbalanced_v = 0.6\nrising_a = 1e-5\nfalling_a = -1e-5\n")
 
 
 def test_output_stage_ports(tmp_path):
@@ -194,6 +230,24 @@ def test_divider_ports():
         bench.divider("ratio = 1.5\ninput_ohm = 9000\nfb_ohm = 2000\n")
 
 
+# out1 for the target
+
+def test_drive_level_of_a_stage_on_target():
+    assert bench.drive_level("drive_v = 0.6371\nvout_v = 0.9004\n", 0.9) == pytest.approx(0.6371)
+
+
+@pytest.mark.parametrize("vout", [0.9011, 0.8989])
+def test_drive_level_off_target_fails(vout):
+    with pytest.raises(MeasureError, match="not 0.9"):
+        bench.drive_level(f"drive_v = 0.6371\nvout_v = {vout}\n", 0.9)
+
+
+@pytest.mark.parametrize("log", ["vout_v = 0.9\n", "drive_v = 0.6371\n", "drive_v = 0.6371\nvout_v = nan\n"])
+def test_drive_level_without_a_value_fails(log):
+    with pytest.raises(MeasureError):
+        bench.drive_level(log, 0.9)
+
+
 # logs and decks
 
 def test_printed_takes_the_last_value():
@@ -206,11 +260,17 @@ def test_printed_refuses_a_missing_or_garbled_value(log):
         bench.printed(log, "a")
 
 
-def test_deck_with_a_value_missing(monkeypatch):
+@pytest.mark.parametrize("name, values, missing", [
+    ("output_stage", {"VIN": 0.6, "VOUT": 0.9}, "VDD"),
+    ("first_stage", {"VIN": 0.6, "VOUT": 0.9, "INN_LOW": 0.55, "INN_HIGH": 0.65, "VIN_HIGH": 0.7,
+                     "VIN_LOW": 0.5}, "OUT1"),
+])
+def test_deck_with_a_value_missing(monkeypatch, name, values, missing):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    with pytest.raises(bench.BenchError, match="OUT1"):
-        bench.deck("output_stage", {"VIN": 0.6, "VFB": 0.6})
+    with pytest.raises(bench.BenchError, match=missing):
+        bench.deck(name, values)
+    assert bench.deck(name, values | {missing: 1.0}).startswith("nonquil model: ")
 
 
 def test_run_outside_signoff(monkeypatch):
@@ -218,3 +278,15 @@ def test_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="not run by signoff"):
         bench.environment()
+
+
+def test_run_without_the_corner_supply(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "header.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_TEMP", "25"), ("SPICE_USERINIT_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_VDD"):
+        bench.environment()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.environment() == tmp_path

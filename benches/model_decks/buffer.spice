@@ -1,4 +1,4 @@
-nonquil model: the whole buffer's levels and input-referred noise, 1 kHz to 1 MHz
+nonquil model: the whole buffer's output and input-referred noise, 1 kHz to 1 MHz
 
 .include @HEADER@
 .include @NETLIST@
@@ -6,7 +6,7 @@ nonquil model: the whole buffer's levels and input-referred noise, 1 kHz to 1 MH
 .include @ROOT@/benches/bench.spice
 
 * input and power-down, as in the noise testbench
-vsource source 0 dc 0.6 ac 1
+vsource source 0 dc @VIN@ ac 1
 rsource source vin 10k noisy=0
 vpd pdsource 0 0
 rpd pdsource pd 1k
@@ -18,10 +18,8 @@ set wr_vecnames
 set wr_singlescale
 op
 let vin_v = v(vin)
-let fb_v = v(xdut.fb)
-let out1_v = v(xdut.xamp.out1)
 let vout_v = v(vout)
-print vin_v fb_v out1_v vout_v
+print vin_v vout_v
 noise v(vout) vsource dec 50 1k 1meg
 * the spectra are the plot before the integrated one
 setplot previous

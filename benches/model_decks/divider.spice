@@ -1,4 +1,4 @@
-nonquil model: feedback at its ports, top driven at the buffer's vout
+nonquil model: feedback at its ports, top driven at the target vout
 
 .include @HEADER@
 .include @NETLIST@

@@ -1,19 +1,19 @@
-nonquil model: folded_cascode at its ports, out1 held at the buffer's level
+nonquil model: folded_cascode at its ports, out1 held at the level that the output stage needs
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/bench.spice
 
-* the stage with its bias and power-down blocks, vout parked at its level
+* the stage with its bias and power-down blocks, vout parked at its target
 xpd vdd 0 pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
 xbias vdd 0 ibias ntail nsink pfold cn cp pd_buf pdb bias
 xfc vdd 0 inp inn out1 ntail pfold cn cp pd_buf pdb folded_cascode
 vpd pd 0 0
 vvout vout 0 @VOUT@
 
-* inputs at the buffer's levels
+* both inputs at the reference until inn is balanced
 vinp inp 0 dc @VIN@ ac 1
-vinn inn 0 dc @VFB@ ac 0
+vinn inn 0 dc @VIN@ ac 0
 
 * out1 is held through a noiseless 1 kOhm, far below the stage's own resistance, so that its
 * noise shows at out1 while the gain and the noise share the same load
@@ -23,6 +23,16 @@ vhold held 0 dc @OUT1@ ac 0
 .control
 set wr_vecnames
 set wr_singlescale
+
+* inn where the stage holds out1 with no current, coarse then fine; inn - vin is the stage's offset
+dc vinn @INN_LOW@ @INN_HIGH@ 1m
+meas dc coarse_v when i(vhold)=0
+let low = coarse_v - 1m
+let high = coarse_v + 1m
+dc vinn $&low $&high 10u
+meas dc balanced_v when i(vhold)=0
+print balanced_v
+alter vinn dc = $&balanced_v
 op
 let balance_a = i(vhold)
 print balance_a
@@ -46,11 +56,7 @@ noise v(out1) vinp dec 20 1k 1meg
 setplot previous
 wrdata stage_noise.dat inoise_spectrum
 
-* both inputs at vin for the systematic offset, then 0.2 V either way for the slewing currents
-alter vinn dc = @VIN@
-op
-let equal_a = i(vhold)
-print equal_a
+* 0.1 V either way for the slewing currents
 alter vinp dc = @VIN_HIGH@
 alter vinn dc = @VIN_LOW@
 op

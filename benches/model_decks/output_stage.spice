@@ -1,4 +1,4 @@
-nonquil model: output_stage at its ports, out1 driven at the buffer's level
+nonquil model: output_stage at its ports, out1 driven where vout meets its target
 
 .include @HEADER@
 .include @NETLIST@
@@ -14,13 +14,13 @@ vstage_vdd stage_vdd 0 {vdd}
 vstage_vss stage_vss 0 0
 
 * the cascode bias stacks in folded_cascode carry part of the bias block's current, so the first
-* stage stays in, with its inputs at the buffer's levels and its own out1 held apart
+* stage stays in, with its inputs at the reference and its own out1 held apart
 xfc vdd 0 inp inn first_out ntail pfold cn cp pd_buf pdb folded_cascode
 vinp inp 0 @VIN@
-vinn inn 0 @VFB@
-vfirst_out first_out 0 @OUT1@
+vinn inn 0 @VIN@
+vfirst_out first_out 0 {vdd/2}
 
-vdrive out1 0 dc @OUT1@ ac 1
+vdrive out1 0 dc {vdd/2} ac 1
 
 * 1 F behind vsense holds vout at AC ground and leaves its DC free; 1 aF frees it
 vsense vout shunt dc 0 ac 0
@@ -29,6 +29,17 @@ cshunt shunt 0 1
 .control
 set wr_vecnames
 set wr_singlescale
+
+* out1 over the whole supply, then finely about the level that puts vout at its target
+dc vdrive 0 @VDD@ 10m
+meas dc coarse_v when v(vout)=@VOUT@
+let low = coarse_v - 10m
+let high = coarse_v + 10m
+dc vdrive $&low $&high 0.1m
+meas dc drive_v when v(vout)=@VOUT@
+print drive_v
+alter vdrive dc = $&drive_v
+alter vfirst_out dc = $&drive_v
 op
 let vout_v = v(vout)
 let sink_a = i(vstage_vss)
