@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, integrated, read_table
-from model import nonquil
+from model import kit, nonquil
 from model.parameters import ModelError, parse
 
 DECKS = ROOT / "benches" / "model_decks"
@@ -30,6 +30,16 @@ FLICKER_EXPONENTS = np.arange(0.5, 1.501, 0.005)
 # the interpolated levels must hold once simulated: vout at its target, out1 with no current
 BALANCE_LIMIT = 1e-6
 LEVEL_LIMIT = 1e-3
+
+# each side of a matched group is the first stage's devices with its gate net and this net on the channel
+STAGE = "folded_cascode"
+STAGE_INSTANCE = "xfc"
+MATCHED = {
+    "input_pair": (("inp", "fold_p"), ("inn", "fold_n")),
+    "folding_source": (("pfold", "fold_p"), ("pfold", "fold_n")),
+    "mirror": (("mir_in", "mir_out"), ("mir_in", "mir_in")),
+}
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -269,9 +279,118 @@ def drive_level(log, target):
     return drive
 
 
+# matched devices of the first stage
+
+def subcircuit(text, name):
+    """Lines of one subcircuit of a netlist, each continuation joined to its line."""
+    lines, inside, seen = [], False, False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            if seen:
+                raise MeasureError(f"the netlist defines {name} twice")
+            inside = seen = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{name} opens with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        elif inside:
+            lines.append(line)
+    if not seen or inside:
+        raise MeasureError(f"the netlist has no whole subcircuit {name}")
+    return lines
+
+
+def transistor(line):
+    """Name, model, gate, channel nets and gate area m W L in um^2 of a kit MOS line, or None for another line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].lower().startswith("x") or not MOS.fullmatch(fields[5]):
+        return None
+    drain, gate, source = fields[1:4]
+    values = {}
+    for field in fields[6:]:
+        key, equals, value = field.partition("=")
+        if not equals:
+            raise MeasureError(f"{fields[0]}: {field} is no parameter")
+        values[key.lower()] = value
+    if "w" not in values or "l" not in values:
+        raise MeasureError(f"{fields[0]} gives no w and l")
+    try:
+        multiplier = float(values.get("m", "1"))
+    except ValueError:
+        raise MeasureError(f"{fields[0]}: m = {values['m']} is not a number") from None
+    try:
+        area = multiplier * kit.microns(fields[0], values["w"]) * kit.microns(fields[0], values["l"])
+    except ModelError as error:
+        raise MeasureError(str(error)) from None
+    if not area > 0:
+        raise MeasureError(f"{fields[0]} has no gate area")
+    return fields[0].lower(), fields[5].lower(), gate.lower(), {drain.lower(), source.lower()}, area
+
+
+def matched_devices(text, groups=MATCHED):
+    """The devices of both sides of every matched group, as (name, model, area) by group.
+
+    Every device of a group must be of one model and one area, so that a side's sigma follows its
+    whole area, and both sides must hold as many.
+    """
+    found = {group: ([], []) for group in groups}
+    for line in subcircuit(text, STAGE):
+        device = transistor(line)
+        if device is None:
+            continue
+        name, model, gate, channel, area = device
+        for group, sides in groups.items():
+            for index, (side_gate, side_net) in enumerate(sides):
+                if gate == side_gate and side_net in channel:
+                    found[group][index].append((name, model, area))
+    for group, sides in found.items():
+        if not sides[0] or len(sides[0]) != len(sides[1]):
+            raise MeasureError(f"{group} has {len(sides[0])} and {len(sides[1])} devices on its sides")
+        units = {(model, round(area, 9)) for side in sides for _, model, area in side}
+        if len(units) != 1:
+            raise MeasureError(f"{group} is not built of one unit: {sorted(units)}")
+    return found
+
+
+def device_probes(found, instance=STAGE_INSTANCE):
+    """Control lines that sum gm and the drain current over each side and print them."""
+    lines = []
+    for group, sides in found.items():
+        for index, side in enumerate(sides):
+            label = f"{group}_{index}"
+            lines += [f"let {label}_gm_s = 0", f"let {label}_ids_a = 0"]
+            for name, model, _ in side:
+                probe = f"@n.{instance}.{name}.n{model}"
+                lines += [f"let {label}_gm_s = {label}_gm_s + {probe}[gm]",
+                          f"let {label}_ids_a = {label}_ids_a + abs({probe}[ids])"]
+            lines.append(f"print {label}_gm_s {label}_ids_a")
+    return "\n".join(lines)
+
+
+def matched_sides(log, found):
+    """Each side's device, gate area, gm and current at the first stage's balanced operating point."""
+    groups = {}
+    for group, sides in found.items():
+        groups[group] = []
+        for index, side in enumerate(sides):
+            gm, current = printed(log, f"{group}_{index}_gm_s"), printed(log, f"{group}_{index}_ids_a")
+            if gm <= 0 or current <= 0:
+                raise MeasureError(f"side {index} of {group} reads gm {gm:.4g} S and {current:.4g} A")
+            groups[group].append({"device": side[0][1], "area_um2": sum(area for _, _, area in side),
+                                  "transconductance_s": gm, "current_a": current})
+    return groups
+
+
 # runs
 
-def measure(folder):
+def measure(folder, netlist):
     buffer_log = simulate(folder, "buffer", {"VIN": REFERENCE})
     vin, vout = printed(buffer_log, "vin_v"), printed(buffer_log, "vout_v")
     if abs(vout - 0.9) > 0.1:
@@ -285,8 +404,9 @@ def measure(folder):
     output_log = simulate(folder, "output_stage", {"VIN": REFERENCE, "VOUT": target,
                                                    "VDD": float(os.environ["SIGNOFF_VDD"])})
     drive = drive_level(output_log, target)
+    found = matched_devices(Path(netlist).read_text(errors="replace"))
     stage_log = simulate(folder, "first_stage", {
-        "VIN": REFERENCE, "OUT1": drive, "VOUT": target,
+        "VIN": REFERENCE, "OUT1": drive, "VOUT": target, "DEVICES": device_probes(found),
         "INN_LOW": REFERENCE - OFFSET_RANGE, "INN_HIGH": REFERENCE + OFFSET_RANGE,
         "VIN_HIGH": REFERENCE + SLEW_DRIVE, "VIN_LOW": REFERENCE - SLEW_DRIVE})
 
@@ -299,6 +419,7 @@ def measure(folder):
         "first_stage": stage,
         "output_stage": output,
         "divider": feedback,
+        "matched_groups": matched_sides(stage_log, found),
         "load_capacitance_f": LOAD_CAPACITANCE,
         "input_v": REFERENCE,
     }
@@ -308,7 +429,7 @@ def measure(folder):
 def main():
     try:
         folder = environment()
-        parameters, transistors, fits = measure(folder)
+        parameters, transistors, fits = measure(folder, os.environ["SIGNOFF_NETLIST"])
         (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
         figures = nonquil.figures(parse(parameters, str(folder / "parameters.json")))
     except (BenchError, MeasureError, ModelError, OSError) as error:

@@ -7,8 +7,7 @@ import numpy as np
 from numpy.polynomial import Polynomial as P
 
 from model import kit
-from model.parameters import ModelError, load
-from sizing.size import FOLDING_SOURCE, INPUT_PAIR, MIRROR
+from model.parameters import INPUT_PAIR, ModelError, load
 
 BOLTZMANN = 1.380649e-23
 IDEAL_GAIN = 1.5
@@ -284,52 +283,36 @@ def offset_mean(p):
 
 # offset sigma from the kit's mismatch
 
-@dataclass(frozen=True)
-class MatchedGroup:
-    name: str
-    w: float
-    l: float
-    units: int
-    current: float
-    inversion: float
-    a_vt: float
-    a_beta: float
+def pelgrom_sigma(coefficient, area):
+    """Coefficient / sqrt(W L) of one side, its gate area W L in um^2."""
+    return coefficient / math.sqrt(area)
 
 
-# inversion levels of the design at tt, taken at every corner
-DESIGN_INVERSION = (("input pair", INPUT_PAIR, 1.5), ("M1p", FOLDING_SOURCE, 2.0), ("M1n", MIRROR, 4.0))
+def pair_transconductance(p):
+    """gm_in of one side of the input pair, the mean of its two sides."""
+    pair = p.matched[INPUT_PAIR]
+    return sum(side.gm for side in pair) / len(pair)
 
 
-def matched_groups(models=None):
-    """Input pair, folding sources M1p and mirror M1n as the schematic sizes them, in um and A."""
-    groups = []
-    for name, device, inversion in DESIGN_INVERSION:
-        a_vt, a_beta = kit.mos_mismatch(device.device, models)
-        groups.append(MatchedGroup(name, device.w, device.l, device.units, device.current, inversion, a_vt, a_beta))
-    return groups
+def side_variance(side, gm_in, a_vt, a_beta):
+    """(sigma_VT gm / gm_in)^2 + (sigma_beta I / gm_in)^2 of one side, referred to the input.
+
+    Each side's mismatch current reaches out1 as the pair's signal current does, so it is referred to
+    the input through the pair's own gm.
+    """
+    threshold = pelgrom_sigma(a_vt, side.area) * side.gm / gm_in
+    current = pelgrom_sigma(a_beta, side.area) * side.current / gm_in
+    return threshold ** 2 + current ** 2
 
 
-def pelgrom_sigma(coefficient, w, l, units):
-    """Coefficient / sqrt(W L) / sqrt(units) of one side, W and L in um."""
-    return coefficient / math.sqrt(w * l * units)
-
-
-def gm_ratio(group, input_pair):
-    """gm_g / gm1 = (I_g / I_in) (1 + sqrt(1 + if_in)) / (1 + sqrt(1 + if_g)) from the ACM gm."""
-    return (group.current / input_pair.current * (1 + math.sqrt(1 + input_pair.inversion))
-            / (1 + math.sqrt(1 + group.inversion)))
-
-
-def group_variance(group, input_pair, gm1):
-    """Input-referred offset variance of both sides of a group."""
-    threshold = pelgrom_sigma(group.a_vt, group.w, group.l, group.units) * gm_ratio(group, input_pair)
-    current = pelgrom_sigma(group.a_beta, group.w, group.l, group.units) * group.current / gm1
-    return 2 * (threshold ** 2 + current ** 2)
-
-
-def input_offset_sigma(gm1, input_pair, loads=()):
-    """sigma_in in V of the input pair and the groups that load it."""
-    return math.sqrt(sum(group_variance(group, input_pair, gm1) for group in (input_pair, *loads)))
+def input_offset_sigma(p, models=None):
+    """sigma_in in V over both sides of every matched group, with the kit's coefficients of its device."""
+    gm_in = pair_transconductance(p)
+    variance = 0.0
+    for sides in p.matched.values():
+        for side in sides:
+            variance += side_variance(side, gm_in, *kit.mos_mismatch(side.device, models))
+    return math.sqrt(variance)
 
 
 def rppd_unit_sigma(w, l, smm_rsh, smm_w, smm_l):
@@ -365,9 +348,7 @@ def output_offset_sigma(p, sigma_in, sigma_beta):
 
 def offset_sigma(p, models=None, feedback=kit.FEEDBACK):
     """Sigma of vout - 1.5 vin in V over the mismatch of the first stage and the divider."""
-    input_pair, *loads = matched_groups(models)
-    sigma_in = input_offset_sigma(p.first.gm1, input_pair, loads)
-    return output_offset_sigma(p, sigma_in, divider_ratio_sigma(models, feedback))
+    return output_offset_sigma(p, input_offset_sigma(p, models), divider_ratio_sigma(models, feedback))
 
 
 # closed-loop step response

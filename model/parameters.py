@@ -47,12 +47,21 @@ class Divider:
 
 
 @dataclass(frozen=True)
+class MatchedSide:
+    device: str
+    area: float
+    gm: float
+    current: float
+
+
+@dataclass(frozen=True)
 class Parameters:
     corner: str
     temperature_c: float
     first: FirstStage
     output: OutputStage
     divider: Divider
+    matched: dict
     CL: float
     vin: float
 
@@ -127,6 +136,14 @@ DIVIDER = (
     ("resistance_ohm", "Rfb", not_negative),
     ("input_resistance_ohm", "Rdiv", positive),
 )
+SIDE = (
+    ("area_um2", "area", positive),
+    ("transconductance_s", "gm", positive),
+    ("current_a", "current", positive),
+)
+# the groups whose mismatch sets the first stage's offset, the input pair first
+INPUT_PAIR = "input_pair"
+MATCHED_GROUPS = (INPUT_PAIR, "folding_source", "mirror")
 
 
 def entry(data, key, prefix=""):
@@ -143,6 +160,36 @@ def section(data, key, table, kind):
                    for name, field, check in table})
 
 
+def side(values, key):
+    if not isinstance(values, dict):
+        raise ModelError(f"{key} must be an object, not {values!r}")
+    device = entry(values, "device", f"{key}.")
+    if not isinstance(device, str) or not device:
+        raise ModelError(f"{key}.device must be a device name, not {device!r}")
+    return MatchedSide(device=device, **{field: check(f"{key}.{name}", entry(values, name, f"{key}."))
+                                         for name, field, check in SIDE})
+
+
+def matched_groups(data, key="matched_groups"):
+    """Both sides of every matched group of the first stage, by group name."""
+    groups = entry(data, key)
+    if not isinstance(groups, dict):
+        raise ModelError(f"{key} must be an object, not {groups!r}")
+    for name in MATCHED_GROUPS:
+        if name not in groups:
+            raise ModelError(f"{key}.{name} is missing")
+    # a group that the model does not know would add to sigma unseen, so it is refused
+    for name in groups:
+        if name not in MATCHED_GROUPS:
+            raise ModelError(f"{key}.{name} is not one of {', '.join(MATCHED_GROUPS)}")
+    found = {}
+    for name, sides in groups.items():
+        if not isinstance(sides, list) or len(sides) != 2:
+            raise ModelError(f"{key}.{name} must list two sides, not {sides!r}")
+        found[name] = tuple(side(values, f"{key}.{name}[{index}]") for index, values in enumerate(sides))
+    return found
+
+
 def parse(data, source="parameters"):
     """Typed parameters of a decoded parameter file; extra keys are allowed and ignored."""
     try:
@@ -157,6 +204,7 @@ def parse(data, source="parameters"):
             first=section(data, "first_stage", FIRST_STAGE, FirstStage),
             output=section(data, "output_stage", OUTPUT_STAGE, OutputStage),
             divider=section(data, "divider", DIVIDER, Divider),
+            matched=matched_groups(data),
             CL=not_negative("load_capacitance_f", entry(data, "load_capacitance_f")),
             vin=positive("input_v", entry(data, "input_v")),
         )

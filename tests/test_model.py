@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 from model import kit, nonquil
-from model.nonquil import MatchedGroup, ModelError, Settling, load
-from sizing.size import FOLDING_SOURCE, INPUT_PAIR, MIRROR
+from model.nonquil import ModelError, Settling, load
+from model.parameters import MATCHED_GROUPS, MatchedSide
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -208,37 +208,86 @@ def test_offset_mean_carries_the_input_offset_through_the_divider(valid):
 
 # offset sigma
 
-def group(**values):
-    fields = {"name": "pair", "w": 10.0, "l": 1.0, "units": 1, "current": 10e-6, "inversion": 1.0,
-              "a_vt": 4e-3, "a_beta": 0.0}
-    return MatchedGroup(**(fields | values))
+def side(**values):
+    fields = {"device": "sg13_lv_nmos", "area": 10.0, "gm": 0.2e-3, "current": 10e-6}
+    return MatchedSide(**(fields | values))
 
 
-def test_one_group_of_known_sigma():
-    pair = group()
-    assert nonquil.pelgrom_sigma(4e-3, 10, 1, 1) == approx(4e-3 / math.sqrt(10))
-    assert nonquil.input_offset_sigma(2e-4, pair) == approx(math.sqrt(2) * 4e-3 / math.sqrt(10), rel=1e-12)
-
-    # 1 % of 10 uA over 0.2 mS is 0.5 mV a side
-    current = group(a_vt=0.0, a_beta=0.1, l=10.0)
-    assert nonquil.input_offset_sigma(2e-4, current) == approx(math.sqrt(2) * 0.5e-3, rel=1e-12)
+def with_group(p, group, first, second=None):
+    """p with both sides of one matched group replaced."""
+    return dataclasses.replace(p, matched=p.matched | {group: (first, second or first)})
 
 
-def test_sigma_falls_as_1_over_sqrt_area():
-    base = nonquil.input_offset_sigma(2e-4, group(a_beta=0.01))
-    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, w=40.0)) == approx(base / 2, rel=1e-12)
-    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, units=4)) == approx(base / 2, rel=1e-12)
-    assert nonquil.input_offset_sigma(2e-4, group(a_beta=0.01, l=9.0)) == approx(base / 3, rel=1e-12)
+def mismatch_kit(folder, nmos, pmos):
+    """A kit folder whose only mismatch coefficients are (A_VT, A_beta) of each device."""
+    (folder / kit.MOS_MISMATCH).write_text(
+        f".param sg13g2_lv_nmos_delvto_mm = {nmos[0]}\n.param sg13g2_lv_nmos_factuo_mm = {nmos[1]}\n"
+        f".param sg13g2_lv_pmos_delvto_mm = {pmos[0]}\n.param sg13g2_lv_pmos_factuo_mm = {pmos[1]}\n")
+    return folder
 
 
-def test_loads_add_through_their_gm_ratio():
-    pair = group(inversion=3.0)
-    load_group = group(name="load", current=20e-6, inversion=8.0, a_vt=2e-3, w=40.0)
+def test_one_side_of_known_sigma():
+    assert nonquil.pelgrom_sigma(4e-3, 10) == approx(4e-3 / math.sqrt(10))
+    assert nonquil.side_variance(side(), 0.2e-3, 4e-3, 0.0) == approx(4e-3 ** 2 / 10, rel=1e-12)
 
-    # (20 / 10) (1 + 2) / (1 + 3)
-    assert nonquil.gm_ratio(load_group, pair) == approx(1.5, rel=1e-12)
-    expected = math.sqrt(2 * (4e-3 / math.sqrt(10)) ** 2 + 2 * (1.5 * 2e-3 / math.sqrt(40)) ** 2)
-    assert nonquil.input_offset_sigma(2e-4, pair, [load_group]) == approx(expected, rel=1e-12)
+    # 1 % of 10 uA over 0.2 mS is 0.5 mV
+    assert nonquil.side_variance(side(area=100.0), 0.2e-3, 0.0, 0.1) == approx(0.5e-3 ** 2, rel=1e-12)
+
+
+def test_side_sigma_falls_as_1_over_sqrt_area():
+    base = nonquil.side_variance(side(), 0.2e-3, 4e-3, 0.01)
+    assert nonquil.side_variance(side(area=40.0), 0.2e-3, 4e-3, 0.01) == approx(base / 4, rel=1e-12)
+
+
+def test_a_load_side_is_referred_through_the_pair_gm():
+    # a load of twice the pair's gm doubles its threshold sigma at the input, and its current counts over gm_in
+    assert nonquil.side_variance(side(gm=0.4e-3), 0.2e-3, 4e-3, 0.0) == approx(4 * 4e-3 ** 2 / 10, rel=1e-12)
+    assert nonquil.side_variance(side(current=20e-6, area=100.0), 0.4e-3, 0.0, 0.1) == approx(0.5e-3 ** 2,
+                                                                                              rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.7e-3, 0.9e-3), (0.9e-3, 0.7e-3)])
+def test_the_pair_gm_is_the_mean_of_its_sides(valid, first, second):
+    p = with_group(valid, "input_pair", side(gm=first), side(gm=second))
+    assert nonquil.pair_transconductance(p) == approx(0.8e-3, rel=1e-12)
+
+
+def test_input_offset_sigma_of_the_valid_set(valid, tmp_path):
+    # only the nmos threshold: both sides of the pair at 4 mV um over 20 um, and of the mirror at gm 0.2 gm_in
+    nmos = mismatch_kit(tmp_path, (4e-3, 0.0), (0.0, 0.0))
+    expected = math.sqrt(2 * (4e-3 / 20) ** 2 + 2 * (4e-3 / math.sqrt(108) * 0.16 / 0.8) ** 2)
+    assert nonquil.input_offset_sigma(valid, nmos) == approx(expected, rel=1e-12)
+
+    # only the pmos threshold: the folding sources at gm 1.2 gm_in
+    pmos = mismatch_kit(tmp_path, (0.0, 0.0), (4e-3, 0.0))
+    expected = math.sqrt(2) * 4e-3 / math.sqrt(2560) * 0.96 / 0.8
+    assert nonquil.input_offset_sigma(valid, pmos) == approx(expected, rel=1e-12)
+
+    # only the current factors: 1 % um over each side's area, times I / gm_in
+    current = mismatch_kit(tmp_path, (0.0, 0.01), (0.0, 0.01))
+    expected = math.sqrt(2 * sum((0.01 / math.sqrt(area) * amps / 0.8e-3) ** 2
+                                 for area, amps in ((400, 32e-6), (2560, 40e-6), (108, 8e-6))))
+    assert nonquil.input_offset_sigma(valid, current) == approx(expected, rel=1e-12)
+
+
+def test_the_port_gm1_does_not_refer_the_mismatch(valid, tmp_path):
+    kit_folder = mismatch_kit(tmp_path, (4e-3, 0.005), (2e-3, 0.003))
+    plain = nonquil.input_offset_sigma(valid, kit_folder)
+    assert nonquil.input_offset_sigma(changed(valid, first={"gm1": 2e-3}), kit_folder) == approx(plain, rel=1e-12)
+
+    # a pair of twice the gm halves every load's part and keeps its own threshold part
+    only_threshold = mismatch_kit(tmp_path, (4e-3, 0.0), (0.0, 0.0))
+    strong = with_group(valid, "input_pair", side(area=400.0, gm=1.6e-3, current=32e-6))
+    expected = math.sqrt(2 * (4e-3 / 20) ** 2 + 2 * (4e-3 / math.sqrt(108) * 0.16 / 1.6) ** 2)
+    assert nonquil.input_offset_sigma(strong, only_threshold) == approx(expected, rel=1e-12)
+
+
+def test_each_side_takes_its_own_sides_values(valid, tmp_path):
+    only_threshold = mismatch_kit(tmp_path, (4e-3, 0.0), (0.0, 0.0))
+    uneven = with_group(valid, "mirror", side(area=108.0, gm=0.16e-3), side(area=27.0, gm=0.32e-3))
+    expected = math.sqrt(2 * (4e-3 / 20) ** 2 + (4e-3 / math.sqrt(108) * 0.2) ** 2
+                         + (4e-3 / math.sqrt(27) * 0.4) ** 2)
+    assert nonquil.input_offset_sigma(uneven, only_threshold) == approx(expected, rel=1e-12)
 
 
 def test_divider_ratio_and_output_sigma(valid):
@@ -264,19 +313,14 @@ def test_the_kit_and_the_schematic_give_the_coefficients():
     assert kit.rppd_mismatch() == (1.5, 0.01, 0.01)
     assert kit.divider_units() == (2.0, approx(22.8), 1, 2)
 
-    groups = nonquil.matched_groups()
-    assert [(g.w, g.l, g.units, g.current) for g in groups] == [
-        (device.w, device.l, device.units, device.current) for device in (INPUT_PAIR, FOLDING_SOURCE, MIRROR)]
-    assert [g.inversion for g in groups] == [1.5, 2.0, 4.0]
-
 
 def test_offset_sigma_of_the_valid_set(valid):
-    input_pair, folding, mirror = nonquil.matched_groups()
-    side = 0.0039 / math.sqrt(20 * 2 * 10)
-    assert nonquil.input_offset_sigma(0.7e-3, input_pair) == approx(
-        math.sqrt(2 * side ** 2 + 2 * (0.005 / 20 * 30e-6 / 0.7e-3) ** 2), rel=1e-12)
-    sigma = nonquil.offset_sigma(valid)
-    assert 0.5e-3 < sigma < 2e-3
+    # the input part through 1 / beta and the divider part, each from the kit
+    sigma_in = nonquil.input_offset_sigma(valid)
+    beta, vout = valid.divider.beta, nonquil.output_voltage(valid)
+    expected = math.hypot(sigma_in / beta, vout * nonquil.divider_ratio_sigma() / beta)
+    assert nonquil.offset_sigma(valid) == approx(expected, rel=1e-12)
+    assert 0.5e-3 < nonquil.offset_sigma(valid) < 2e-3
 
 
 def test_a_missing_kit_fails(tmp_path, monkeypatch):
@@ -467,6 +511,8 @@ def test_the_valid_file_loads(valid):
     assert valid.T == approx(298.15)
     assert valid.first.gm1 == 0.7e-3 and valid.output.I7 == 280e-6
     assert valid.divider.beta == approx(2 / 3) and valid.CL == 10e-12 and valid.vin == 0.6
+    assert tuple(valid.matched) == MATCHED_GROUPS
+    assert valid.matched["folding_source"][1] == MatchedSide("sg13_lv_pmos", 2560.0, 0.96e-3, 40e-6)
 
 
 def test_a_missing_or_garbled_file_fails(tmp_path):
@@ -551,6 +597,28 @@ def test_a_value_that_is_not_finite_fails(tmp_path, text):
 def test_a_non_physical_value_fails(tmp_path, path, value):
     with pytest.raises(ModelError, match=path[-1]):
         load(edited(tmp_path, path, value))
+
+
+@pytest.mark.parametrize("path, value, named", [
+    (("matched_groups", "mirror", 0, "area_um2"), 0.0, "area_um2"),
+    (("matched_groups", "input_pair", 1, "transconductance_s"), -0.8e-3, "transconductance_s"),
+    (("matched_groups", "folding_source", 0, "current_a"), "40e-6", "current_a"),
+    (("matched_groups", "folding_source", 1, "device"), "", "device"),
+    (("matched_groups", "folding_source", 1, "device"), 3, "device"),
+    (("matched_groups", "mirror", 0), [1, 2], "mirror"),
+    (("matched_groups", "mirror"), [{}, {}, {}], "mirror"),
+    (("matched_groups",), [], "matched_groups"),
+    (("matched_groups", "tail"), [{}, {}], "tail"),
+])
+def test_a_garbled_matched_side_fails(tmp_path, path, value, named):
+    with pytest.raises(ModelError, match=named):
+        load(edited(tmp_path, path, value))
+
+
+@pytest.mark.parametrize("key", ["device", "area_um2", "transconductance_s", "current_a"])
+def test_a_side_without_a_value_fails(tmp_path, key):
+    with pytest.raises(ModelError, match=key):
+        load(edited(tmp_path, ("matched_groups", "mirror", 1, key), drop=True))
 
 
 def test_extra_keys_are_allowed(tmp_path):

@@ -10,7 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model_bench as bench
 from measure import MeasureError
+from model.parameters import MATCHED_GROUPS
 
+CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(1, 8, 141)
 
 
@@ -248,6 +250,95 @@ def test_drive_level_without_a_value_fails(log):
         bench.drive_level(log, 0.9)
 
 
+# matched devices
+
+def test_matched_groups_are_the_models_groups():
+    assert tuple(bench.MATCHED) == MATCHED_GROUPS
+
+
+def sides(found):
+    return {group: [[name for name, _, _ in side] for side in both] for group, both in found.items()}
+
+
+def test_matched_devices_of_the_schematic():
+    found = bench.matched_devices((CASES / "model_stage_schematic.spice").read_text())
+    assert sides(found) == {"input_pair": [["xmib1", "xmib2"], ["xmia1", "xmia2"]],
+                            "folding_source": [["xm1pb1"], ["xm1pa1"]],
+                            "mirror": [["xm1nb1"], ["xm1na1"]]}
+    assert found["input_pair"][0][1] == ("xmib2", "sg13_lv_nmos", pytest.approx(40.0))
+    assert found["folding_source"][1][0][2] == pytest.approx(640.0)
+    assert found["mirror"][0][0][2] == pytest.approx(27.0)
+
+
+def test_matched_devices_of_the_extracted_stage():
+    found = bench.matched_devices((CASES / "model_stage_extracted.spice").read_text())
+    assert sides(found) == {"input_pair": [["x3"], ["x2"]], "folding_source": [["x1"], ["x0"]],
+                            "mirror": [["x5"], ["x4"]]}
+    assert [found[group][0][0][2] for group in MATCHED_GROUPS] == [pytest.approx(10.0), pytest.approx(20.0),
+                                                                   pytest.approx(13.5)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X3 tail inp fold_p", "X3 tail inq fold_p", "input_pair has 0 and 1"),
+    ("X5 mir_out mir_in foot_mir vss sg13_lv_nmos ad=0.8p pd=5.3u as=0.8p ps=5.3u w=4.5u",
+     "X5 mir_out mir_in foot_mir vss sg13_lv_nmos ad=0.8p pd=5.3u as=0.8p ps=5.3u w=9u", "not built of one unit"),
+    ("X1 fold_p pfold vdd_fold vdd sg13_lv_pmos", "X1 fold_p pfold vdd_fold vdd sg13_lv_nmos", "not built of one unit"),
+    ("w=8u l=2.5u pre_layout=0\nX1", "w=8q l=2.5u pre_layout=0\nX1", "8q"),
+    ("w=5u l=2u pre_layout=0\nX3", "w=5u pre_layout=0\nX3", "no w and l"),
+    ("w=5u l=2u pre_layout=0\nX3", "w=5u l=2u pre_layout=0 m\nX3", "no parameter"),
+    ("w=5u l=2u pre_layout=0\nX3", "w=5u l=2u m=two\nX3", "not a number"),
+    (".ends folded_cascode", "", "no whole subcircuit"),
+    (".subckt folded_cascode", ".subckt first_stage", "no whole subcircuit"),
+])
+def test_matched_devices_of_a_garbled_stage_fail(old, new, message):
+    text = (CASES / "model_stage_extracted.spice").read_text()
+    assert old in text
+    with pytest.raises(MeasureError, match=message):
+        bench.matched_devices(text.replace(old, new))
+
+
+def test_a_stage_defined_twice_fails():
+    text = (CASES / "model_stage_extracted.spice").read_text()
+    with pytest.raises(MeasureError, match="twice"):
+        bench.matched_devices(text + text)
+
+
+def test_device_probes_sum_each_side():
+    found = bench.matched_devices((CASES / "model_stage_extracted.spice").read_text())
+    lines = bench.device_probes(found).splitlines()
+    assert lines[:4] == ["let input_pair_0_gm_s = 0", "let input_pair_0_ids_a = 0",
+                         "let input_pair_0_gm_s = input_pair_0_gm_s + @n.xfc.x3.nsg13_lv_nmos[gm]",
+                         "let input_pair_0_ids_a = input_pair_0_ids_a + abs(@n.xfc.x3.nsg13_lv_nmos[ids])"]
+    assert "let folding_source_1_gm_s = folding_source_1_gm_s + @n.xfc.x0.nsg13_lv_pmos[gm]" in lines
+    assert [line for line in lines if line.startswith("print")] == [
+        f"print {group}_{index}_gm_s {group}_{index}_ids_a" for group in MATCHED_GROUPS for index in (0, 1)]
+
+
+SIDES_LOG = "".join(f"{group}_{index}_gm_s = {gm * (1 + index)}\n{group}_{index}_ids_a = {amps}\n"
+                    for group, gm, amps in (("input_pair", 0.8e-3, 32e-6), ("folding_source", 0.96e-3, 40e-6),
+                                            ("mirror", 0.16e-3, 8e-6))
+                    for index in (0, 1))
+
+
+def test_matched_sides_take_the_printed_sums_and_the_netlist_areas():
+    found = bench.matched_devices((CASES / "model_stage_schematic.spice").read_text())
+    groups = bench.matched_sides(SIDES_LOG, found)
+    assert groups["input_pair"][0] == {"device": "sg13_lv_nmos", "area_um2": pytest.approx(80.0),
+                                       "transconductance_s": pytest.approx(0.8e-3), "current_a": pytest.approx(32e-6)}
+    assert groups["input_pair"][1]["transconductance_s"] == pytest.approx(1.6e-3)
+    assert groups["folding_source"][1]["device"] == "sg13_lv_pmos"
+    assert groups["mirror"][1]["area_um2"] == pytest.approx(27.0)
+
+
+@pytest.mark.parametrize("old, new", [("mirror_1_ids_a = 8e-06\n", ""), ("mirror_1_gm_s = 0.00032", "mirror_1_gm_s = 0"),
+                                      ("input_pair_0_ids_a = 3.2e-05", "input_pair_0_ids_a = garbled")])
+def test_matched_sides_with_a_missing_or_bad_value_fail(old, new):
+    found = bench.matched_devices((CASES / "model_stage_schematic.spice").read_text())
+    assert old in SIDES_LOG
+    with pytest.raises(MeasureError):
+        bench.matched_sides(SIDES_LOG.replace(old, new), found)
+
+
 # logs and decks
 
 def test_printed_takes_the_last_value():
@@ -262,8 +353,8 @@ def test_printed_refuses_a_missing_or_garbled_value(log):
 
 @pytest.mark.parametrize("name, values, missing", [
     ("output_stage", {"VIN": 0.6, "VOUT": 0.9}, "VDD"),
-    ("first_stage", {"VIN": 0.6, "VOUT": 0.9, "INN_LOW": 0.55, "INN_HIGH": 0.65, "VIN_HIGH": 0.7,
-                     "VIN_LOW": 0.5}, "OUT1"),
+    ("first_stage", {"VIN": 0.6, "VOUT": 0.9, "OUT1": 0.64, "INN_LOW": 0.55, "INN_HIGH": 0.65, "VIN_HIGH": 0.7,
+                     "VIN_LOW": 0.5}, "DEVICES"),
 ])
 def test_deck_with_a_value_missing(monkeypatch, name, values, missing):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")

@@ -37,6 +37,9 @@ op
 let balance_a = i(vhold)
 print balance_a
 
+* matched devices at this operating point
+@DEVICES@
+
 ac dec 20 10 100meg
 wrdata stage_gm.dat v(out1) i(vhold)
 alter vinp acmag = 0
