@@ -103,18 +103,45 @@ stage's gain), its integral from 1 kHz to 1 MHz, the loop, gain error, output of
 sigma from the kit's mismatch coefficients), and the settling of a step as slewing followed by
 the linear loop. The parameters come from `benches/model_bench.py`, the command testbench
 `model`, which runs each block at the corner through signoff's header and netlist and measures
-it at its ports: the first stage with out1 held at the buffer's level, the output stage driven
-at out1 and loaded by the divider and 10 pF, and the divider alone. It then runs the transistor
-`.noise` of the whole buffer and prints `noise_error_db`, which the model_noise row holds within
-1 dB.
+it at its ports. No block is biased from a run of the whole buffer.
 
-| Corner | Model noise (uVrms) | Transistors (uVrms) | Error (dB) | Model mean offset (mV) | Transistors (mV) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 12.030 | 12.100 | 0.050 | -0.207 | -0.208 |
-| slow | 16.107 | 16.190 | 0.045 | 1.098 | 1.099 |
-| slow_cold | 10.413 | 10.464 | 0.043 | -1.798 | -1.802 |
-| fast | 9.399 | 9.473 | 0.068 | -0.533 | -0.534 |
-| fast_hot | 14.996 | 15.084 | 0.051 | 2.378 | 2.379 |
+| Block run | Bias | Parameters |
+| --- | --- | --- |
+| feedback | top driven at 0.9 V, 1.5 times the 0.6 V reference | beta, Rf parallel Rg, input resistance |
+| output_stage | loaded by the divider and 10 pF, out1 swept to the level that puts vout at 0.9 V | gm6, R2, Cin2, C2, Cc, Rz, noise fit, sink current |
+| folded_cascode | both inputs at 0.6 V, out1 held at the output stage's level through 1 kOhm, inn swept to where the stage needs no current at out1 | gm1, R1, C1, noise fit, slewing current, p3, Cin1, Vos1 as inn - vin at that point, gm and drain current of each side of the input pair, M1p and M1n |
+
+The testbench finds the devices of each matched side by their nets in the netlist that signoff
+simulates, which also gives their gate area. It then runs the transistor `.noise` and operating
+point of the whole buffer for comparison only. Three figures are predictions of the blocks alone:
+
+- The noise is compared with the whole buffer's `.noise` as `noise_error_db`, which the
+  model_noise row holds within 1 dB.
+- The mean offset, (vin + Vos1) / beta - 1.5 vin, is compared with vout - 1.5 vin of the whole
+  buffer (`transistor_offset_mv`), which the offset testbench without mismatch gives as well.
+- The offset sigma takes the kit's Pelgrom coefficients over each side's gate area, refers each
+  side's threshold and current mismatch to the input through the pair's own gm, and adds the
+  rppd divider's ratio mismatch. It is compared with the offset_sigma row's 30 fixed-seed samples.
+
+| Corner | Noise, model (uVrms) | Noise, transistors (uVrms) | Error (dB) | Mean offset, model (mV) | Mean offset, transistors (mV) | Sigma, model (mV) | Sigma, 30 samples (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 12.030 | 12.100 | 0.050 | -0.2078 | -0.2078 | 1.020 | 1.150 |
+| slow | 16.106 | 16.190 | 0.045 | 1.0999 | 1.0996 | 1.021 | 1.151 |
+| slow_cold | 10.413 | 10.464 | 0.043 | -1.8020 | -1.8019 | 1.024 | 1.167 |
+| fast | 9.399 | 9.473 | 0.068 | -0.5334 | -0.5336 | 1.018 | 1.145 |
+| fast_hot | 14.995 | 15.084 | 0.051 | 2.3802 | 2.3790 | 1.017 | 1.138 |
+
+The model columns and the transistors' noise and mean offset come from `signoff sim
+signoff/nonquil.toml model --corner tt,slow,slow_cold,fast,fast_hot --samples 0 -j 2` on
+2026-12-25, with the extracted first stage. `signoff sim signoff/nonquil.toml offset` at the
+same corners with `--samples 0` gave the same mean offsets that day, and with `--samples 30` the
+sigma in the last column, which repeats the offset_sigma figures of the whole run in Results.
+The mean offsets agree within 1.2 uV at every corner. The model's sigma lies 11 to 12 % under
+the samples at every corner. Thirty samples estimate a sigma only within about 13 % (one
+standard error), and the five corners share their seeds, so they are not five separate checks.
+The divider's rppd mismatch carries about 80 % of the model's variance. The noise fits of the
+same run leave an rms error under 0.5 % for the first stage and 1.8 to 4.4 % for the output
+stage (datasheet, Model).
 
 `make records` runs the model testbench at the five corners and writes the model's records to
 `build/model`: the noise spectrum of each term from 10 Hz to 10 MHz, settling against output step
