@@ -311,9 +311,15 @@ Model
 ``model/nonquil.py`` states the buffer's figures as equations of each block's small-signal
 parameters, and the command testbench ``model`` (``benches/model_bench.py``) measures those
 parameters at the blocks' ports at the same corner, with signoff's header and netlist, so the
-first stage is the extracted one. The first stage is measured with out1 held at the buffer's level
-through 1 kOhm, the output stage is driven at out1 and loaded by the divider and 10 pF, and the
-divider is measured alone. No parameter is read from a device by name.
+first stage is the extracted one. No block is biased from a run of the whole buffer. The divider
+is measured alone with 0.9 V, 1.5 times the 0.6 V reference, on its top. The output stage, loaded
+by the divider and 10 pF, is driven at out1, which is swept to the level that puts vout at 0.9 V,
+and is measured there. The first stage has both inputs at 0.6 V and out1 held at the output
+stage's level through 1 kOhm, and inn is swept to the point where the stage needs no current at
+out1. Its offset Vos1 is inn - vin at that point, where the stage is then measured. At the same
+operating point the testbench sums gm and drain current over each side of the input pair, the
+folding sources M1p and the mirror M1n, whose devices and gate areas it finds by their nets in
+the simulated netlist. No other parameter is read from a device.
 
 =====================  ===========================================================================
 Figure                 Equation
@@ -327,52 +333,90 @@ Loop                   T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)(1 + s/p3)(1 + s/pf))
                        from the two-stage amplifier's denominator, z from Rz and Cc, p3 where the
                        first stage's transconductance lags 45 degrees, and pf = 1 / (Rfb Cin1)
 Gain error             (1/beta) T0 / (1 + T0) against 1.5
-Offset                 mean (vin + Vos1) / beta - 1.5 vin, and sigma from the kit's mismatch
-                       coefficients for the input pair, M1p, M1n and the rppd divider
+Offset mean            (vin + Vos1) / beta - 1.5 vin
+Offset sigma           sigma_in / beta and the divider's ratio sigma times vout / beta, added in
+                       power. sigma_in adds sigma_VT gm / gm_in and sigma_beta I / gm_in of both
+                       sides of the input pair, M1p and M1n in power, where sigma_VT and
+                       sigma_beta are the kit's coefficients over the side's gate area W L and
+                       gm_in is the pair's own gm
 Settling               slewing at I1max / Cc down to the linear range, then the closed loop's step
                        response to 0.1 % of the step
 =====================  ===========================================================================
 
-The model's integrated noise against the transistors' ``.noise`` of the whole buffer is the
-model_noise row. The table gives the model testbench's figures at each corner, from ``make
-records`` on 2026-12-25 (model, with the extracted first stage), beside the transistors of the
-whole ``signoff run`` of the same day (extracted).
+The noise, the mean offset and the offset sigma are predictions of the blocks alone, and the table
+below sets them beside the transistors. The testbench runs the transistor ``.noise`` and operating
+point of the whole buffer itself, for comparison only, and prints the noise error, which is the
+model_noise row, and the transistors' vout - 1.5 vin. The transistors' sigma is that of 30
+fixed-seed mismatch samples of the offset testbench. The model columns and the transistors' noise
+and mean offset come from ``signoff sim signoff/nonquil.toml model --corner
+tt,slow,slow_cold,fast,fast_hot --samples 0 -j 2`` on 2026-12-25 (model from block runs with the
+extracted first stage, and transistors extracted). The offset testbench at the same corners gave
+the same mean offsets with ``--samples 0`` and the last column with ``--samples 30`` on the same
+day (extracted), which repeats the offset_sigma figures of the clean-clone CI run.
 
-=========  ===========  ===========  =====  ===========  ===========  ==========  ==========
-Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Settling,   Settling,
-           model        transistors  (dB)   model (mV)   transistors  150 mV      150 mV
-           (uVrms)      (uVrms)                          (mV)         model (ns)  trans. (ns)
-=========  ===========  ===========  =====  ===========  ===========  ==========  ==========
-tt         12.030       12.100       0.050  -0.207       -0.208       204         262
-slow       16.107       16.190       0.045  1.098        1.099        310         387
-slow_cold  10.413       10.464       0.043  -1.798       -1.802       242         239
-fast       9.399        9.473        0.068  -0.533       -0.534       150         199
-fast_hot   14.996       15.084       0.051  2.378        2.379        228         360
-=========  ===========  ===========  =====  ===========  ===========  ==========  ==========
+=========  ===========  ===========  =====  ===========  ===========  ==========  ============
+Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Offset      Offset
+           model        transistors  (dB)   model (mV)   transistors  sigma,      sigma,
+           (uVrms)      (uVrms)                          (mV)         model (mV)  30 samples
+                                                                                  (mV)
+=========  ===========  ===========  =====  ===========  ===========  ==========  ============
+tt         12.030       12.100       0.050  -0.2078      -0.2078      1.020       1.150
+slow       16.106       16.190       0.045  1.0999       1.0996       1.021       1.151
+slow_cold  10.413       10.464       0.043  -1.8020      -1.8019      1.024       1.167
+fast       9.399        9.473        0.068  -0.5334      -0.5336      1.018       1.145
+fast_hot   14.995       15.084       0.051  2.3802       2.3790       1.017       1.138
+=========  ===========  ===========  =====  ===========  ===========  ==========  ============
 
-The model's DC gain lies within 0.12 dB of the openloop testbench's at every corner. Its phase
-margin (75 to 92 degrees) reads 6 to 10 degrees above the loop testbench's, because the folding
-and mirror nodes add more lag than the one pole p3 gives, and its settling comes 1 % over to 37 %
-under the transistors'. Its offset sigma is 1.02 mV at every corner against 1.14 to 1.17 mV from
-the 30 mismatch samples of the offset row. The first stage's noise fit leaves under 0.5 % rms of
-error at every corner, and the output stage's 9 to 15 %, on a term that carries under 2 % of the
+The mean offsets agree within 1.2 uV at every corner. The model's sigma lies 11 to 12 % under the
+samples at every corner. Thirty samples estimate a sigma only within about 13 % (one standard
+error), and the five corners share their seeds, so they are not five separate checks. The divider's
+rppd mismatch carries about 80 % of the model's variance and the input pair's threshold mismatch
+most of the rest. In the same model run the noise fits leave an rms error of 0.172, 0.362, 0.0324,
+0.0911 and 0.465 % for the first stage and 2.55, 4.28, 1.79, 1.85 and 4.42 % for the output stage
+at tt, slow, slow_cold, fast and fast_hot, and the output stage's term carries under 2 % of the
 noise power.
+
+The loop and the settling of the model are not fitted to the transistors either, and they depart
+from them. The next table sets the same model run beside the openloop, loop and settle
+testbenches, from ``signoff sim signoff/nonquil.toml openloop loop --corner
+tt,slow,slow_cold,fast,fast_hot --samples 0 -j 2`` and the same command for settle on 2026-12-25
+(extracted).
+
+=========  ========  ========  =========  =========  ==========  ==========
+Corner     DC gain,  DC gain,  Phase      Phase      Settling,   Settling,
+           model     openloop  margin,    margin,    150 mV      150 mV,
+           (dB)      (dB)      model      loop       model (ns)  settle
+                               (deg)      (deg)                  (ns)
+=========  ========  ========  =========  =========  ==========  ==========
+tt         90.33     90.29     83.8       75.2       204         262
+slow       76.79     76.64     85.4       79.9       309         387
+slow_cold  86.08     86.19     92.5       83.8       242         239
+fast       95.83     95.75     79.4       69.1       150         199
+fast_hot   76.36     75.99     74.8       67.6       228         360
+=========  ========  ========  =========  =========  ==========  ==========
+
+The model's DC gain lies within 0.15 dB of the openloop testbench's at four corners and 0.37 dB
+above it at fast_hot. Its phase margin reads 5.5 to 10.3 degrees above the loop testbench's,
+because the folding and mirror nodes add more lag than the one pole p3 gives, and its settling
+comes 1 % over to 37 % under the transistors'.
 
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
-settling against output step size from 1 mV to 200 mV, and the gain error over the corners. Below
-about 45 mV of output step at tt and 70 mV at slow the loop stays linear, and settling does not
-depend on the step (181 ns at tt, 294 ns at slow). At 200 mV slewing takes 84 ns at tt. The gain error is set by the loop
-gain, and is largest at fast_hot.
+settling against output step size from 1 mV to 200 mV, and the gain error over the corners. The
+figures below come from ``python3 -m model.records`` on the model runs above (model), the step
+that ``make records`` takes after its own runs. Below about 45 mV of output step at tt and 70 mV
+at slow the loop stays linear, and settling does not depend on the step (181 ns at tt, 293 ns at
+slow). At 200 mV slewing takes 84 ns at tt. The gain error is set by the loop gain, and is
+largest at fast_hot.
 
 =========  ======  ================  ===============  ===============
 Corner     Gain    Ratio error (%)   Loop error (%)   Gain error (%)
 =========  ======  ================  ===============  ===============
 tt         1.4999  0.00005           -0.0046          -0.0045
-slow       1.4997  0.00005           -0.0220          -0.0220
-slow_cold  1.4999  0.00005           -0.0073          -0.0073
+slow       1.4997  0.00005           -0.0217          -0.0216
+slow_cold  1.4999  0.00005           -0.0075          -0.0074
 fast       1.5000  0.00005           -0.0024          -0.0024
-fast_hot   1.4997  0.00005           -0.0235          -0.0234
+fast_hot   1.4997  0.00005           -0.0228          -0.0228
 =========  ======  ================  ===============  ===============
 
 The design notes (The model against its blocks) give the faults that the model showed on the
