@@ -24,7 +24,7 @@ vhold held 0 dc @OUT1@ ac 0
 set wr_vecnames
 set wr_singlescale
 
-* inn where the stage holds out1 with no current, coarse then fine; inn - vin is the stage's offset
+* inn swept coarse then fine for the point where the stage holds out1 with no current, so Vos1 = inn - vin
 dc vinn @INN_LOW@ @INN_HIGH@ 1m
 meas dc coarse_v when i(vhold)=0
 let low = coarse_v - 1m
