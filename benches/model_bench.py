@@ -13,11 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, integrated, read_table
-from model import nonquil
+from model import kit, nonquil
 from model.parameters import ModelError, parse
 
 DECKS = ROOT / "benches" / "model_decks"
+REFERENCE = 0.6
 SLEW_DRIVE = 0.1
+OFFSET_RANGE = 50e-3
 LOAD_CAPACITANCE = 10e-12
 LOW_FREQUENCY = 10.0
 MID_FREQUENCY = 1e5
@@ -25,9 +27,19 @@ ZERO_FREQUENCY = 1e6
 LEAST_BAND = 1e3
 MOST_BAND = 1e6
 FLICKER_EXPONENTS = np.arange(0.5, 1.501, 0.005)
-# out1 must sit where the buffer holds it, or the block runs were not biased as the buffer is
-BALANCE_LIMIT = 1e-3
-LEVEL_LIMIT = 5e-3
+# the interpolated levels must hold once simulated: vout at its target, out1 with no current
+BALANCE_LIMIT = 1e-6
+LEVEL_LIMIT = 1e-3
+
+# each side of a matched group is the first stage's devices with its gate net and this net on the channel
+STAGE = "folded_cascode"
+STAGE_INSTANCE = "xfc"
+MATCHED = {
+    "input_pair": (("inp", "fold_p"), ("inn", "fold_n")),
+    "folding_source": (("pfold", "fold_p"), ("pfold", "fold_n")),
+    "mirror": (("mir_in", "mir_out"), ("mir_in", "mir_in")),
+}
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -37,7 +49,7 @@ class BenchError(Exception):
 # ngspice
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -188,7 +200,7 @@ def first_stage(folder, log):
 
     balance = printed(log, "balance_a") / gm1
     if abs(balance) > BALANCE_LIMIT:
-        raise MeasureError(f"the stage alone needs {balance * 1e3:.3g} mV at its inputs to hold out1, so its bias is not the buffer's")
+        raise MeasureError(f"at the balanced inn the stage still needs {balance * 1e6:.3g} uV at its inputs to hold out1")
 
     return {
         "transconductance_s": gm1,
@@ -198,8 +210,8 @@ def first_stage(folder, log):
         "noise_flicker_v2": flicker,
         "noise_flicker_exponent": exponent,
         "output_current_max_a": min(abs(printed(log, "rising_a")), abs(printed(log, "falling_a"))),
-        # the source in series with inp that the stage behaves as if it had, so that vout = G (vin + Vos1)
-        "input_offset_v": -printed(log, "equal_a") / gm1,
+        # inn balances at inp + Vos1, so Vos1 is the source in series with inp and vout = G (vin + Vos1)
+        "input_offset_v": printed(log, "balanced_v") - REFERENCE,
         # the folding and mirror nodes, seen as one pole where the transconductance lags 45 degrees
         "second_pole_hz": lag_frequency(frequency, transconductance),
         "input_capacitance_f": float(input_capacitance),
@@ -259,25 +271,144 @@ def divider(log):
     return {"ratio": ratio, "resistance_ohm": fb_ohm, "input_resistance_ohm": input_ohm}
 
 
+def drive_level(log, target):
+    """out1 that the output stage needs for vout at target, once the op at that level confirms it."""
+    drive, vout = printed(log, "drive_v"), printed(log, "vout_v")
+    if abs(vout - target) > LEVEL_LIMIT:
+        raise MeasureError(f"the output stage driven at {drive:.5g} V puts vout at {vout:.5g} V, not {target:.5g} V")
+    return drive
+
+
+# matched devices of the first stage
+
+def subcircuit(text, name):
+    """Lines of one subcircuit of a netlist, each continuation joined to its line."""
+    lines, inside, seen = [], False, False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            if seen:
+                raise MeasureError(f"the netlist defines {name} twice")
+            inside = seen = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{name} opens with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        elif inside:
+            lines.append(line)
+    if not seen or inside:
+        raise MeasureError(f"the netlist has no whole subcircuit {name}")
+    return lines
+
+
+def transistor(line):
+    """Name, model, gate, channel nets and gate area m W L in um^2 of a kit MOS line, or None for another line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].lower().startswith("x") or not MOS.fullmatch(fields[5]):
+        return None
+    drain, gate, source = fields[1:4]
+    values = {}
+    for field in fields[6:]:
+        key, equals, value = field.partition("=")
+        if not equals:
+            raise MeasureError(f"{fields[0]}: {field} is no parameter")
+        values[key.lower()] = value
+    if "w" not in values or "l" not in values:
+        raise MeasureError(f"{fields[0]} gives no w and l")
+    try:
+        multiplier = float(values.get("m", "1"))
+    except ValueError:
+        raise MeasureError(f"{fields[0]}: m = {values['m']} is not a number") from None
+    try:
+        area = multiplier * kit.microns(fields[0], values["w"]) * kit.microns(fields[0], values["l"])
+    except ModelError as error:
+        raise MeasureError(str(error)) from None
+    if not area > 0:
+        raise MeasureError(f"{fields[0]} has no gate area")
+    return fields[0].lower(), fields[5].lower(), gate.lower(), {drain.lower(), source.lower()}, area
+
+
+def matched_devices(text, groups=MATCHED):
+    """The devices of both sides of every matched group, as (name, model, area) by group.
+
+    Every device of a group must be of one model and one area, so that a side's sigma follows its
+    whole area, and both sides must hold as many.
+    """
+    found = {group: ([], []) for group in groups}
+    for line in subcircuit(text, STAGE):
+        device = transistor(line)
+        if device is None:
+            continue
+        name, model, gate, channel, area = device
+        for group, sides in groups.items():
+            for index, (side_gate, side_net) in enumerate(sides):
+                if gate == side_gate and side_net in channel:
+                    found[group][index].append((name, model, area))
+    for group, sides in found.items():
+        if not sides[0] or len(sides[0]) != len(sides[1]):
+            raise MeasureError(f"{group} has {len(sides[0])} and {len(sides[1])} devices on its sides")
+        units = {(model, round(area, 9)) for side in sides for _, model, area in side}
+        if len(units) != 1:
+            raise MeasureError(f"{group} is not built of one unit: {sorted(units)}")
+    return found
+
+
+def device_probes(found, instance=STAGE_INSTANCE):
+    """Control lines that sum gm and the drain current over each side and print them."""
+    lines = []
+    for group, sides in found.items():
+        for index, side in enumerate(sides):
+            label = f"{group}_{index}"
+            lines += [f"let {label}_gm_s = 0", f"let {label}_ids_a = 0"]
+            for name, model, _ in side:
+                probe = f"@n.{instance}.{name}.n{model}"
+                lines += [f"let {label}_gm_s = {label}_gm_s + {probe}[gm]",
+                          f"let {label}_ids_a = {label}_ids_a + abs({probe}[ids])"]
+            lines.append(f"print {label}_gm_s {label}_ids_a")
+    return "\n".join(lines)
+
+
+def matched_sides(log, found):
+    """Each side's device, gate area, gm and current at the first stage's balanced operating point."""
+    groups = {}
+    for group, sides in found.items():
+        groups[group] = []
+        for index, side in enumerate(sides):
+            gm, current = printed(log, f"{group}_{index}_gm_s"), printed(log, f"{group}_{index}_ids_a")
+            if gm <= 0 or current <= 0:
+                raise MeasureError(f"side {index} of {group} reads gm {gm:.4g} S and {current:.4g} A")
+            groups[group].append({"device": side[0][1], "area_um2": sum(area for _, _, area in side),
+                                  "transconductance_s": gm, "current_a": current})
+    return groups
+
+
 # runs
 
-def measure(folder):
-    buffer_log = simulate(folder, "buffer", {})
-    levels = {name: printed(buffer_log, f"{name}_v") for name in ("vin", "fb", "out1", "vout")}
-    if abs(levels["vout"] - 0.9) > 0.1:
-        raise MeasureError(f"the buffer's vout sits at {levels['vout']:.4g} V, so it has no operating point to model")
+def measure(folder, netlist):
+    buffer_log = simulate(folder, "buffer", {"VIN": REFERENCE})
+    vin, vout = printed(buffer_log, "vin_v"), printed(buffer_log, "vout_v")
+    if abs(vout - 0.9) > 0.1:
+        raise MeasureError(f"the buffer's vout sits at {vout:.4g} V, so the transistors give no noise to compare")
     noise = read_table(folder / "buffer_noise.dat", rows=20)
-    transistors = integrated(noise.real("frequency"), noise.real("inoise_spectrum"))
+    transistors = {"vin": vin, "vout": vout, "noise": integrated(noise.real("frequency"), noise.real("inoise_spectrum"))}
 
-    divider_log = simulate(folder, "divider", {"VOUT": levels["vout"]})
+    # the blocks are biased from the reference and the target alone, never from the buffer's run
+    target = nonquil.IDEAL_GAIN * REFERENCE
+    divider_log = simulate(folder, "divider", {"VOUT": target})
+    output_log = simulate(folder, "output_stage", {"VIN": REFERENCE, "VOUT": target,
+                                                   "VDD": float(os.environ["SIGNOFF_VDD"])})
+    drive = drive_level(output_log, target)
+    found = matched_devices(Path(netlist).read_text(errors="replace"))
     stage_log = simulate(folder, "first_stage", {
-        "VIN": levels["vin"], "VFB": levels["fb"], "OUT1": levels["out1"], "VOUT": levels["vout"],
-        "VIN_HIGH": levels["vin"] + SLEW_DRIVE, "VIN_LOW": levels["vin"] - SLEW_DRIVE})
-    output_log = simulate(folder, "output_stage", {"VIN": levels["vin"], "VFB": levels["fb"], "OUT1": levels["out1"]})
-
-    if abs(printed(output_log, "vout_v") - levels["vout"]) > LEVEL_LIMIT:
-        raise MeasureError(f"the output stage alone puts vout at {printed(output_log, 'vout_v'):.4g} V "
-                           f"against the buffer's {levels['vout']:.4g} V")
+        "VIN": REFERENCE, "OUT1": drive, "VOUT": target, "DEVICES": device_probes(found),
+        "INN_LOW": REFERENCE - OFFSET_RANGE, "INN_HIGH": REFERENCE + OFFSET_RANGE,
+        "VIN_HIGH": REFERENCE + SLEW_DRIVE, "VIN_LOW": REFERENCE - SLEW_DRIVE})
 
     feedback = divider(divider_log)
     stage, stage_fit = first_stage(folder, stage_log)
@@ -288,9 +419,9 @@ def measure(folder):
         "first_stage": stage,
         "output_stage": output,
         "divider": feedback,
+        "matched_groups": matched_sides(stage_log, found),
         "load_capacitance_f": LOAD_CAPACITANCE,
-        "input_v": levels["vin"],
-        "output_v": levels["vout"],
+        "input_v": REFERENCE,
     }
     return parameters, transistors, {"first_stage_fit_pct": 100 * stage_fit, "output_stage_fit_pct": 100 * output_fit}
 
@@ -298,7 +429,7 @@ def measure(folder):
 def main():
     try:
         folder = environment()
-        parameters, transistors, fits = measure(folder)
+        parameters, transistors, fits = measure(folder, os.environ["SIGNOFF_NETLIST"])
         (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
         figures = nonquil.figures(parse(parameters, str(folder / "parameters.json")))
     except (BenchError, MeasureError, ModelError, OSError) as error:
@@ -309,9 +440,10 @@ def main():
         print(f"{name} = {value:.3g}")
     for name, value in figures.items():
         print(f"model_{name} = {value:.5g}")
-    print(f"transistor_vout_v = {parameters['output_v']:.6g}")
-    print(f"transistor_uvrms = {transistors * 1e6:.5g}")
-    print(f"noise_error_db = {abs(20 * math.log10(figures['noise_uvrms'] * 1e-6 / transistors)):.3g}")
+    print(f"transistor_vout_v = {transistors['vout']:.6g}")
+    print(f"transistor_offset_mv = {(transistors['vout'] - nonquil.IDEAL_GAIN * transistors['vin']) * 1e3:.5g}")
+    print(f"transistor_uvrms = {transistors['noise'] * 1e6:.5g}")
+    print(f"noise_error_db = {abs(20 * math.log10(figures['noise_uvrms'] * 1e-6 / transistors['noise'])):.3g}")
     return 0
 
 
