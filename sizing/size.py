@@ -4,8 +4,7 @@ import sys
 from pathlib import Path
 
 from sizing import acm
-from sizing.design import (A, DESIGN_CORNER, DEVICES, FOLDING_SOURCE, INPUT_PAIR, MARGIN_PHIT, MIRROR, STACKS,
-                           SWITCHES, Device)
+from sizing.design import A, DESIGN_CORNER, DEVICES, MARGIN_PHIT, STACKS, SWITCHES, Device
 from sizing.devices import load
 from sizing.stacks import SERIES, Stacks
 
