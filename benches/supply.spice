@@ -11,7 +11,9 @@ rpd pdsource pd 1k
 
 xdut vdd 0 vin vout ibias pd nonquil
 
-.options method=gear reltol=1e-4
+* with the extracted stage this transient stops with 'timestep too small' at the default abstol
+* of 1 pA, so currents converge to 100 pA, a ten-thousandth of the power-down limit
+.options method=gear reltol=1e-4 abstol=1e-10
 
 .control
 set wr_vecnames
