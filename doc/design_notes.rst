@@ -181,7 +181,15 @@ its rail meets this. A trial with each dummy on a net of its own (drain, gate an
 metal1, and nothing else) gave every dummy its own area (``as`` of 3.38 um2 on an M1p dummy) and
 passed LVS, but those nets float: ``signoff run signoff/folded_cascode.toml`` stopped with
 "singular matrix" on a dummy's net at slow_cold and fast, and read -142 and -145 dB of DC gain
-there. The dummies stay on their rails, so abstol stays at 100 pA for every testbench.
+there. The dummies stay on their rails (553 um2 lumped on vdd and 432 um2 on vss in the present
+drawing).
+
+With abstol at the default of 1 pA (a copy of ``signoff/nonquil.toml`` without its options, run
+with ``signoff sim`` on 2026-12-25 on the extracted stage), function, wakeup and supply stopped with
+"timestep too small" at tt and slow_cold within the first microsecond, and settle at tt, each on
+the bench's vbench or vibias branch. Noise, openloop, loop, psrr, offset, powerdown, glitch and
+model ran at all five corners with the same figures as before. abstol of 100 pA is now set in the
+four transient testbenches that need it, and no longer for every testbench.
 
 Overshoot of the large step
 ---------------------------
