@@ -197,40 +197,49 @@ Cascode bias
 ------------
 
 Each cascode is biased by the ACM cascode bias method (P. Aguirre and F. Silveira, "Bias Circuit
-Design for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 3 and 4). The cascoded
-device M1 and its cascode M2 are M parallel unit devices. The cascode gate comes from M3, which is
-N series units of the same unit, diode-connected and fed Ib/k. The sizer solves the method's
-design equation with A = 20 and a margin of 4 thermal voltages above the V_DSsat of M1, and each
-stack is then swept in ngspice as built.
+Design for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 2 and 3). The cascoded device M1
+and its cascode M2 are M parallel unit devices. The cascode gate comes from M3, which is N series
+units of the same unit, diode-connected, with its source at M1's source and fed I_D2/k. The sizer
+solves the method's design equation with A = 20 and a margin of 5 thermal voltages above the
+V_DSsat of M1 at tt, and each stack is then swept in ngspice as built, which sets N. The bias
+block's pfold sink is cascoded the same way. Its M3 is fed from a branch of its own, so that
+every bias current follows the bench current forward and the bias has no state without current.
+The icp sink has no cascode, because icp sits 0.41 V above vss at slow, under V_D1 of such a
+cascode plus its V_DSsat.
 
-=====  ==  ====  =  ========================
-Stack  M   k     N  Cascode unit (W/L in um)
-=====  ==  ====  =  ========================
-PMOS   12  1.20  3  8/1 (M2p)
-NMOS   16  1.34  3  8/4 (M2n)
-=====  ==  ====  =  ========================
+=====  ==  ====  =  ================================  ====================
+Stack  M   k     N  Cascode unit (W/L in um)          M1
+=====  ==  ====  =  ================================  ====================
+PMOS   12  1.42  4  8/1 in two fingers (M2p)          M1p, i_f near 2
+NMOS   16  1.45  4  8/4 (M2n)                         M1n, i_f near 4
+bias   10  1.92  4  5/4, one finger of the tail unit  pfold sink, i_f near 4
+=====  ==  ====  =  ================================  ====================
 
 The sizing report of ``make size`` sets the predicted drain voltage V_D1 of each stack beside the
 one simulated by the headroom testbench, which runs on the schematic at each corner. The
 prediction takes the swept stacks with the branch currents, the foot voltage and the V_DS of M2
-from the same headroom run. Both stacks lie within 1.8 % at every corner (schematic,
-``make size``).
+from the same headroom run. Every stack lies within 2.3 % at every corner. The last columns give
+the margin that the run's V_D1 leaves above V_DSsat of M1, in thermal voltages. It is 5 or more
+at tt, and on the PMOS stack it falls to 4.0 at the hot corners, where the M3p feed carries 6 %
+less and the PMOS branch 20 % more than at tt (schematic, ``make size`` on 2026-12-25).
 
-=========  ===============  ===============  =====  ===============  ===============  =====
-Corner     PMOS predicted   PMOS simulated   Error  NMOS predicted   NMOS simulated   Error
-           (V)              (V)              (%)    (V)              (V)              (%)
-=========  ===============  ===============  =====  ===============  ===============  =====
-tt         0.211            0.213            -0.8   0.219            0.222            -1.3
-slow       0.252            0.257            -1.6   0.287            0.291            -1.2
-slow_cold  0.180            0.180            -0.2   0.173            0.173            -0.1
-fast       0.183            0.186            -1.3   0.182            0.184            -0.9
-fast_hot   0.254            0.259            -1.8   0.294            0.299            -1.7
-=========  ===============  ===============  =====  ===============  ===============  =====
+=========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
+Corner     PMOS pred.  PMOS sim.  Error  Margin   NMOS pred.  NMOS sim.  Error  Margin   bias pred.  bias sim.  Error  Margin
+           (V)         (V)        (%)    (phi_t)  (V)         (V)        (%)    (phi_t)  (V)         (V)        (%)    (phi_t)
+=========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
+tt         0.226       0.227      -0.7   5.18     0.242       0.244      -0.9   5.38     0.246       0.248      -0.6   5.41
+slow       0.252       0.257      -1.9   3.97     0.315       0.318      -0.9   5.11     0.312       0.316      -1.2   4.94
+slow_cold  0.194       0.194      +0.1   5.80     0.195       0.194      +0.4   5.44     0.195       0.193      +1.0   5.29
+fast       0.208       0.210      -0.9   6.64     0.202       0.203      -0.2   5.98     0.213       0.211      +0.8   6.28
+fast_hot   0.253       0.259      -2.3   4.08     0.318       0.323      -1.5   5.32     0.317       0.322      -1.6   5.20
+=========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
 
 The headroom testbench also prints how far the V_DS of each cascoded and cascode device lies
-above the V_DSsat that the kit's model reports. Every margin is 54 mV or more at both input levels
-(0.6 V and 0.5 V), and the least is 54.5 mV on M2p at fast_hot with 0.5 V input (schematic,
-``make size``).
+above the V_DSsat that the kit's model reports. Every margin is 52 mV or more at both input
+levels (0.6 V and 0.5 V), except M2n at slow, which keeps 25 mV with 0.6 V input and 55 mV with
+0.5 V input (schematic, ``make size`` on 2026-12-25). M2n still works at 5.1 thermal voltages of
+V_DS there, and the DC gain at slow is 75.4 dB. The design notes (The method at 5 phi_t) give the
+attempts to widen the out1 window.
 
 Crossings
 ---------

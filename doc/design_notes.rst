@@ -160,7 +160,9 @@ by finger, 529 devices against 91 in the schematic. The deck ran past the point 
 stopped when the extracted junction areas were left out, and also with abstol raised from 1 pA
 to 100 pA. The buffer's
 configuration now sets abstol to 100 pA for every testbench, a ten-thousandth of the power-down
-limit. Function then gave 0.8998 V at tt and 0.9011 V at slow on the extracted stage.
+limit. Function then gave 0.8998 V at tt and 0.9011 V at slow on the extracted stage. Since a
+later run at the default abstol (Junction areas of the extracted devices, below), only the four
+transient testbenches that stop without it set abstol, each in its own deck.
 
 Junction areas of the extracted devices
 ---------------------------------------
@@ -231,7 +233,9 @@ failures were met on the way.
 - The output stage alone, driven at out1 at the buffer's level, put vout at 0.912 V against
   0.900 V in the buffer. The bias block feeds the M3 stacks inside folded_cascode, and without
   them its feeds ran into triode and moved ntail and nsink by 1 mV. The output stage's testbench
-  now keeps the first stage in, with its inputs at the buffer's levels and its own out1 held apart.
+  now keeps the first stage in, with both inputs at the reference and its own out1 held apart.
+  The output stage's out1 is swept to the level that puts vout at 0.9 V, so no block is biased
+  from a run of the whole buffer (R21).
 - With the rhigh filter in place, vout's capacitance read at 100 kHz was 39.5 pF more than the
   stage's own, for the reason in the note above. The capacitance that sets p2 is now read at the
   loop's crossover.
@@ -397,29 +401,29 @@ stripe under a 1.5 um rail, up to twelve Via2 cuts from rail to trunk).
 come from the typical block of the kit's Magic extraction table (``ihp-sg13g2-extract.tech``
 under ``libs.tech/magic``): Metal1 0.110 Ohm a square, Metal2 and Metal3 0.088 Ohm a square,
 9 Ohm a Via1 or Via2 cut. Each stripe draws its share of its unit's current at its first via,
-from the tt operating point of the schematic's headroom testbench (tail 60 uA, cascode branches
-8.2 uA, M3p 7.0 uA, M3n 6.4 uA), and the Metal1 inside the kit's cells is left out. The drop of a
-net is the largest difference of potential between the points where current enters or leaves
+from the largest current of each over the five corners in the schematic's headroom testbench
+(tail 71 uA, cascode branches 12 uA, M3p and M3n 6.4 uA), and the Metal1 inside the kit's cells
+is left out. The drop of a net is the largest difference of potential between the points where current enters or leaves
 it, its pin included. ``make layout`` prints the table and stops at 1 mV or more. On 2026-12-25:
 
 ===========  ============  ==============  ===============  =========
 net          current (uA)  track (um)      trunk (um)       drop (mV)
 ===========  ============  ==============  ===============  =========
-vdd_fold     83.4          1.5             2.0              0.353
-vdd          83.4          1.5             3.0 (the rail)   0.234
-vss          82.8          1.5             3.0 (the rail)   0.209
-srct         60.0          1.5             1.5              0.407
-tail         60.0          1.5             1.5              0.348
-fold_n       38.2          1.5             1.5              0.320
-fold_p       38.2          1.5             1.5              0.316
-foot_mir     22.8          1.5             1.5              0.132
-mir_in       8.2           0.3             0.3              0.557
-out1         8.2           0.3             0.3 (east)       0.491
-mir_out      8.2           0.3             0.3              0.482
-icp          7.0           0.3             0.3              0.326
+vdd_fold     101.4         1.5             2.0              0.442
+vdd          101.4         1.5             3.0 (the rail)   0.285
+vss          101.4         1.5             3.0 (the rail)   0.247
+srct         71.0          1.5             1.5              0.485
+tail         71.0          1.5             1.5              0.421
+fold_n       47.5          1.5             1.5              0.394
+fold_p       47.5          1.5             1.5              0.390
+foot_mir     30.4          1.5             1.5              0.183
+mir_in       12.0          0.3             0.3              0.833
+out1         12.0          0.3             0.3 (east)       0.738
+mir_out      12.0          0.3             0.3              0.724
+icp          6.4           0.3             0.3              0.308
 icn          6.4           0.3             0.3              0.279
-s3n1, s3n2   6.4           0.3             none             0.133
-s3p1, s3p2   7.0           0.3             none             0.102
+s3n1 to 3    6.4           0.3             none             0.133
+s3p1 to 3    6.4           0.3             none             0.093
 ===========  ============  ==============  ===============  =========
 
 The same script was also run once with other counts (M1n 6 a side, M2n 21 with an M3n stack of

@@ -10,9 +10,11 @@ The amplifier is a two-stage Miller design. An NMOS-input folded cascode with PM
 drives a PMOS common-source stage compensated by Cc and Rz. Every cascode gate is set by a single
 diode-connected transistor of N series unit devices against cascode devices of M parallel
 units, sized by the ACM cascode bias method (P. Aguirre and F. Silveira, "Bias Circuit Design
-for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 3 and 4) with A = 20 and a margin
-of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
-`sizing/size.py` prints every device size from gm/ID tables made in ngspice.
+for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 2 and 3) with A = 20 and a margin
+of 5 thermal voltages. That holds for both stacks of the first stage and for the bias block's
+own cascode on the pfold sink. `sizing/acm.py` solves the method's design equation,
+`sizing/design.py` holds every size and budget, and `sizing/size.py` prints them with the
+solved stacks from gm/ID tables made in ngspice.
 
 ```
             ibias (10 uA)                          pd
@@ -28,6 +30,50 @@ of 4 thermal voltages. `sizing/acm.py` solves the method's design equation, and
                      | fb                                    |
                      +-------------[ feedback: Rf, Rg ]------+
 ```
+
+## Running
+
+On a fresh machine, from the repository root, the first command installs the system and Python
+packages and runs the main job: it draws the first stage and runs the function testbench at tt
+on the whole buffer, with the first stage extracted, and prints vout, the function_tt row with
+its limit and its verdict. It takes about a minute after the install. The second runs the tests
+and the whole sign-off.
+
+```
+bash .ci/install && make sim
+make ci
+```
+
+`make ci` runs the tests (`make test`, pytest, after the gm/ID tables are built), draws
+folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`),
+runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
+and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
+`signoff run` on every configuration in `signoff/`, counts the extracted fingers (`make
+fingers`) and prints `signoff/pending`. `.ci/run`
+installs and runs `make ci` with an empty HOME and prints its wall time. In a clean clone on 8
+cores it took 538 s on 2026-12-25. Of that, the whole `signoff run signoff/nonquil.toml` took
+about 7 minutes (its rows 306 s, its three faults 114 s) and `signoff run
+signoff/folded_cascode.toml` about 20 s.
+
+These targets are not part of CI:
+
+| Target | Runs |
+| --- | --- |
+| `make records` | the model testbench at the five corners and the model's records (about 40 s on 3 cores) |
+| `make headroom_mismatch` | the headroom testbench over 30 mismatch samples at tt and the spread of V_D1 |
+| `make crossings` | seven testbenches at the 15 crossings outside the locked corners (about 40 minutes on 3 cores) |
+| `make plots` | the testbenches behind the datasheet's plots, `make records` and `make picture`, then `doc/plots.py`, which redraws every PNG in `doc/` |
+| `make characteristics` | `doc/characteristics.py` on the values of the last whole `signoff run signoff/nonquil.toml`, which writes `doc/characteristics.rst` |
+| `make picture` | the layout and its picture `doc/folded_cascode.png` |
+| `make glitch` | a 20 ns pulse on pd with the buffer settled, at the five corners: the pulse width, the lowest vout and the time to settle within 0.9 mV again (the datasheet's shortest pd pulse) |
+| `make rc` | openloop and loop at tt and fast_hot with the drawn stage's wire resistance (`layout/rc.toml`) and with capacitance only, side by side; it fails when the phase margins lie more than a degree apart (about 80 s on 2 cores) |
+
+The PNGs and `doc/characteristics.rst` are generated and committed, and CI does not remake them.
+
+`make powerdown_paths` runs the schematic at the fast corner at 125 C
+with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
+and the share of the power-down current that the named paths carry. It fails when that share
+is under 90 %.
 
 ## Pins
 
@@ -151,8 +197,8 @@ beside the spread that the cascode bias paper measured. The datasheet gives both
 
 ## Layout
 
-folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 146.8 um by
-175.5 um inside its prBoundary (189/0), which encloses every shape, the n-well included. The NMOS
+folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 152.0 um by
+176.1 um inside its prBoundary (189/0), which encloses every shape, the n-well included. The NMOS
 rows sit over the substrate at the bottom and the PMOS rows above them in one n-well, with a gap
 of 7 um between the two regions. Every row has a dummy at each end, and the rows are centred on
 one axis. After every two rows a tie row runs under a wide Metal2 rail, so no device lies more
@@ -167,14 +213,15 @@ sit at the channel's end of their rows. The unit sizes and counts are taken from
 | tail | 6, two a row | tail footer at the west end of the last row |
 | input pair | 10 a side in two rows | ABBA over BAAB |
 | M1n | 4 a side in one row | ABBAABBA, mirror footer at the west end |
-| M2n and M3n | 16 M2n, 3 M3n | M3n in the middle of the M2n row, same orientation, with a dummy in the middle when both counts are odd |
-| M2p and M3p | 12 a side, 3 M3p | ABBA mirrored about the three M3p in the middle, header at the west end |
+| M2n and M3n | 16 M2n, 4 M3n | M3n in the middle of the M2n row, same orientation, with a dummy in the middle when both counts are odd |
+| M2p and M3p | 12 a side, 4 M3p | ABBA mirrored about the four M3p in the middle, header at the west end |
 | M1p | 4 a side, one 32-finger unit a row | ABBAABBA from row to row |
 
 Every net that carries a bias current (vdd, vss, vdd_fold, srct, tail, foot_mir, fold_n and
 fold_p) is a 1.5 um Metal2 rail in each row where a device draws from it, its trunk is 1.5 um
-wide (2 um for vdd_fold), and every change of layer is a via array. The drop of each net at its
-tt current is 0.56 mV at most (design notes, Rail drops).
+wide (2 um for vdd_fold), and every change of layer is a via array. The drop of each net at the
+largest current that it carries at any of the five corners is 0.83 mV at most (design notes,
+Rail drops).
 
 The floorplan puts bias and power_down to the west, the output stage to the east, and vin and
 the feedback divider to the south. Each port is a pin shape on Metal3 (30/2) under its label
@@ -229,47 +276,6 @@ ng, and `make fingers` runs it in CI after the sign-off runs.
 | `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet, its generated table of characteristics and the scripts that make it and the plots, the plots, the design review table and the design notes |
-
-## Running
-
-On a fresh machine, from the repository root, the first command installs the system and Python
-packages and runs the main job, the whole buffer at tt, which prints vout. The second runs the
-tests and the whole sign-off.
-
-```
-bash .ci/install && make sim
-make ci
-```
-
-`make ci` runs the tests (`make test`, pytest, after the gm/ID tables are built), draws
-folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`),
-runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
-and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
-`signoff run` on every configuration in `signoff/`, counts the extracted fingers (`make
-fingers`) and prints `signoff/pending`. `.ci/run`
-installs and runs `make ci` with an empty HOME and prints its wall time. In a clean clone on 8
-cores it took 538 s on 2026-12-25. Of that, the whole `signoff run signoff/nonquil.toml` took
-about 7 minutes (its rows 306 s, its three faults 114 s) and `signoff run
-signoff/folded_cascode.toml` about 20 s.
-
-These targets are not part of CI:
-
-| Target | Runs |
-| --- | --- |
-| `make records` | the model testbench at the five corners and the model's records (about 40 s on 3 cores) |
-| `make headroom_mismatch` | the headroom testbench over 30 mismatch samples at tt and the spread of V_D1 |
-| `make crossings` | seven testbenches at the 15 crossings outside the locked corners (about 40 minutes on 3 cores) |
-| `make plots` | the testbenches behind the datasheet's plots, `make records` and `make picture`, then `doc/plots.py`, which redraws every PNG in `doc/` |
-| `make characteristics` | `doc/characteristics.py` on the values of the last whole `signoff run signoff/nonquil.toml`, which writes `doc/characteristics.rst` |
-| `make picture` | the layout and its picture `doc/folded_cascode.png` |
-| `make rc` | openloop and loop at tt and fast_hot with the drawn stage's wire resistance (`layout/rc.toml`) and with capacitance only, side by side; it fails when the phase margins lie more than a degree apart (about 80 s on 2 cores) |
-
-The PNGs and `doc/characteristics.rst` are generated and committed, and CI does not remake them.
-
-`make powerdown_paths` runs the schematic at the fast corner at 125 C
-with pd high and prints the current of each leakage path where it leaves vdd or the ibias pin,
-and the share of the power-down current that the named paths carry. It fails when that share
-is under 90 %.
 
 ## Layout rules
 
