@@ -106,7 +106,14 @@ fast_hot   ff       1.08     125               bcs
 .. include:: characteristics.rst
 
 Beside the specification's 70 dB, the configuration holds a goal of 73 dB DC gain at every
-corner. The clean-clone CI run on 2026-12-25 met it with 76.0 dB at fast_hot (extracted).
+corner. The whole ``signoff run signoff/nonquil.toml`` on 2026-12-25 met it with 74.3 dB at
+fast_hot (extracted).
+
+The noise row is the input-referred noise integrated from 1 kHz to 1 MHz, from ``.noise`` on the
+whole buffer: the noise at ``vout`` divided by the gain from the source. The source drives ``vin``
+through 10 kOhm, whose own noise is left out (the resistor is noiseless in the testbench), while
+the divider's rppd units and every transistor are included. The bench bias and its mirror are
+part of the testbench and add their noise through ``ibias``.
 
 Typical performance plots
 -------------------------
@@ -147,7 +154,7 @@ into ``build/plots/``.
 
 .. figure:: folded_cascode.png
 
-   The drawn first stage, 136 um by 165 um. Drawn layout, rendered from
+   The drawn first stage, 152 um by 176 um. Drawn layout, rendered from
    ``build/gds/folded_cascode.gds`` by ``layout/render.py`` with ``make picture``, which
    ``make plots`` runs as well.
 
@@ -175,23 +182,41 @@ Gate lines ``pfold``, ``icp``, ``out1``     clamps to vdd (xmcpf, xmccp, xmco1)
 ``vout``                                    output park to vss (xmcvo)
 ==========================================  ==================================================
 
-The ``ibias`` switch is a transmission gate whose PMOS has its well on ``ibias``. At slow_cold
-the cascode reference node sits near 0.6 V, where an NMOS switch alone had too little gate drive
-and starved every bias current (design notes, Bias starved at slow_cold).
+The ``ibias`` switch is a transmission gate whose PMOS has its well on ``ibias``, so that it
+conducts over the whole range of ``ntail`` (0.15 V at fast_hot to 0.32 V at slow_cold).
 
 The power-down current is the sum of the vdd and ``ibias`` pin currents, taken from a transient
-with ``pd`` high. In the clean-clone CI run on 2026-12-25 it was 0.814 uA at the fast corner at
-125 C (extracted), against the specification's 1 uA. The extracted stage needs a current
-tolerance (abstol) of 100 pA in every testbench, which is a ten-thousandth of that limit.
-``make powerdown_paths`` runs the schematic at the fast corner at 125 C, prints the current of
-each path where it leaves vdd or the ``ibias`` pin, and fails when the named paths carry less
-than 90 % of the total.
+with ``pd`` high. In the whole ``signoff run signoff/nonquil.toml`` on 2026-12-25 it was
+0.917 uA at the fast corner at 125 C (extracted), against the specification's 1 uA. The
+transient testbenches of the extracted stage need a current tolerance (abstol) of 100 pA, a
+ten-thousandth of that limit, which each of them sets itself. ``make powerdown_paths`` runs the
+schematic at the fast corner at 125 C, prints the current of each path where it leaves vdd or
+the ``ibias`` pin, and fails when the named paths carry less than 90 % of the total.
 
 On release, the bias lines charge from the bias current, Cc recovers its charge through the first
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
 staying within 0.9 mV of its final value, in a run of 10 us or more whose final value lies in the
-function window. Its worst case in the same CI run was 1.79 us at slow_cold (extracted), against
+function window. Its worst case in the same run was 1.98 us at slow_cold (extracted), against
 5 us.
+
+The ``pd`` pin has no filter, so a short pulse on it already disturbs the output. The glitch
+testbench (``make glitch``) puts a 20 ns pulse on ``pd`` with the buffer settled and times the
+output from the pulse's end until it stays within 0.9 mV of its final value again.
+
+=========  ==================  ==============
+Corner     Lowest vout (V)     Recovery (us)
+=========  ==================  ==============
+tt         0.074               1.23
+slow       0.244               0.95
+slow_cold  0.205               1.15
+fast       0.056               1.36
+fast_hot   0.126               1.06
+=========  ==================  ==============
+
+Extracted first stage, ``make glitch`` on 2026-12-25. Any pulse on ``pd``, however short, must
+therefore be treated as a power-down followed by a wake-up, and ``pd`` must be kept free of
+glitches while the ADC samples ``vout``. No shortest pulse is needed for a clean restart: after
+a 20 ns pulse the output recovers faster than after a full power-down.
 
 Cascode bias
 ------------
@@ -271,48 +296,74 @@ Power-down current  at most 1 uA        0.768 uA     ff_wcs_hot and cold
 Layout
 ------
 
-folded_cascode is drawn by ``layout/folded_cascode.py`` from the kit's PCells and is 136 um by
-165 um, as the last plot above shows. The NMOS rows sit over the substrate at the bottom and the
-PMOS rows above them in one n-well. Each row has a dummy at each end. After every two rows a tie
-row runs under a wide Metal2 rail, so no device lies more than one row from a substrate or n-well
-tie. The source, drain and gate tracks of each row run on Metal2 over it and join Metal3 trunks in
-a channel on the left, where the ports are labelled. The script stops without writing the GDS
-when the two sides of a matched group do not share a centroid within 5 nm.
+folded_cascode is drawn by ``layout/folded_cascode.py`` from the kit's PCells and is 152.0 um by
+176.1 um inside its prBoundary, which encloses every shape, the n-well included (the last plot
+above). The NMOS rows sit over the substrate at the bottom and the PMOS rows above them in one
+n-well. Each row has a dummy at each end. After every two rows a tie row runs under a wide Metal2
+rail, so no device lies more than one row from a substrate or n-well tie. The source, drain and
+gate tracks of each row run on Metal2 over it and join Metal3 trunks in a channel on the west
+side. The header and both footers sit at the channel's end of their rows.
 
 ===================  =========================  =============================================
 Rows, bottom to top  Units                      Placement
 ===================  =========================  =============================================
-tail                 6, two a row               tail footer at the end of the last row
+tail                 6, two a row               tail footer at the west end of the last row
 input pair           10 a side in two rows      ABBA over BAAB
-M1n                  4 a side in one row        ABBAABBA, mirror footer at the end
-M2n and M3n          16 M2n, 3 M3n              M3n in the middle of the M2n row, same
+M1n                  4 a side in one row        ABBAABBA, mirror footer at the west end
+M2n and M3n          16 M2n, 4 M3n              M3n in the middle of the M2n row, same
                                                 orientation
-M2p and M3p          12 a side, 3 M3p           ABBA mirrored about the three M3p in the
-                                                middle, header at the end
+M2p and M3p          12 a side, 4 M3p           ABBA mirrored about the four M3p in the
+                                                middle, header at the west end
 M1p                  4 a side, one 32-finger    ABBAABBA from row to row
                      unit a row
 ===================  =========================  =============================================
 
-The checks below come from ``signoff run signoff/folded_cascode.toml`` and ``make rules`` in the
-clean-clone CI run on 2026-12-25. That configuration judges the drawn stage alone, with the other
+The block is placed with bias and power_down to its west, the output stage to its east, and vin
+and the feedback divider to its south. Each port is a Metal3 pin shape (30/2) under its label,
+reaching the boundary on the side that faces its block.
+
+=====================================  ======  ================================================
+Port                                   Edge    Pin
+=====================================  ======  ================================================
+vdd, vss                               west    the 3 um Metal3 rails of the PMOS and the NMOS
+                                       and     region
+                                       east
+ntail, pfold, icn, icp, pd_buf, pdb    west    0.5 um Metal3 lines through the gap between
+                                               the regions
+out1                                   east    a 0.5 um Metal3 line through the gap
+inp, inn                               south   their trunks, run down to the bottom edge
+=====================================  ======  ================================================
+
+Every net that carries a bias current is a 1.5 um Metal2 rail in each row where a device draws
+from it, and every change of layer is a via array. At the largest current that each net carries
+at any of the five corners, no net drops more than 0.83 mV (``make layout``, design notes, Rail
+drops). ``make layout`` stops without a GDS when a pin misses its edge, when a net drops 1 mV or
+more, or when a matched set does not share its centroid within 5 nm in the written GDS, read
+back with the klayout module and grouped by the nets that each transistor's gate and stripes
+reach.
+
+The checks below come from ``signoff run signoff/folded_cascode.toml``, ``make rules`` and
+``make fingers`` on 2026-12-25. That configuration judges the drawn stage alone, with the other
 blocks as schematics, and ended SIGNOFF PASS.
 
 =================================  ================================================================
 Check                              Result
 =================================  ================================================================
 DRC, the kit's KLayout deck        no violation
-LVS, Magic and netgen              91 devices and 11 ports match
-LU.b and wide-metal spacing        pass, N+ at most 9.2 um from a tie, Metal2 0.8 um beside its
+LVS, Magic and netgen              93 devices and 11 ports match
+Fingers (``make fingers``)         every finger of the 21 device groups in the extracted netlist
+LU.b and wide-metal spacing        pass, N+ at most 9.2 um from a tie, Metal2 0.3 um beside its
 (``make rules``)                   wide rails
-Extraction, capacitance only       2511 fF of wiring, about 290 fF on each folding node
-dc_gain                            76.0 dB at fast_hot, 95.7 dB at fast (extracted)
+Extraction, capacitance only       2793 fF of wiring, about 347 fF on each folding node
+dc_gain                            74.3 dB at fast_hot, 96.6 dB at fast (extracted)
 =================================  ================================================================
 
-The wiring on the folding nodes costs the loop about 4 degrees of phase margin at fast_hot
-(design notes, Transients stopped on the extracted stage and R17 of the design review), and the
-loop testbench gives 67.6 degrees there with the extracted stage in the CI run. At slow_cold the settle and wakeup testbenches of that
-run found their operating point on the extracted stage only through ngspice's transient fallback,
-which signoff notes.
+The wiring on the folding nodes costs the loop 4.6 degrees of phase margin at fast against the
+schematic, and the loop testbench gives 65.7 degrees there with the extracted stage in the whole
+run. With the wire resistance extracted as well (``make rc``), the phase margin moves by less than
+a degree (design notes, Wire resistance of the drawn stage). In the whole run the settle
+testbench at fast and slow_cold and the wakeup testbench at slow_cold found their operating point
+only through ngspice's transient fallback, which signoff notes.
 
 Model
 -----
@@ -356,12 +407,9 @@ The noise, the mean offset and the offset sigma are predictions of the blocks al
 below sets them beside the transistors. The testbench runs the transistor ``.noise`` and operating
 point of the whole buffer itself, for comparison only, and prints the noise error, which is the
 model_noise row, and the transistors' vout - 1.5 vin. The transistors' sigma is that of 30
-fixed-seed mismatch samples of the offset testbench. The model columns and the transistors' noise
-and mean offset come from ``signoff sim signoff/nonquil.toml model --corner
-tt,slow,slow_cold,fast,fast_hot --samples 0 -j 2`` on 2026-12-25 (model from block runs with the
-extracted first stage, and transistors extracted). The offset testbench at the same corners gave
-the same mean offsets with ``--samples 0`` and the last column with ``--samples 30`` on the same
-day (extracted), which repeats the offset_sigma figures of the clean-clone CI run.
+fixed-seed mismatch samples of the offset testbench. Every column comes from the whole ``signoff
+run signoff/nonquil.toml`` on 2026-12-25 (model from block runs with the extracted first stage,
+transistors extracted): the model testbench at each corner, and the offset_sigma row's samples.
 
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
 Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Offset      Offset
@@ -369,27 +417,23 @@ Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Offset    
            (uVrms)      (uVrms)                          (mV)         model (mV)  30 samples
                                                                                   (mV)
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
-tt         12.030       12.100       0.050  -0.2078      -0.2078      1.020       1.150
-slow       16.106       16.190       0.045  1.0999       1.0996       1.021       1.151
-slow_cold  10.413       10.464       0.043  -1.8020      -1.8019      1.024       1.167
-fast       9.399        9.473        0.068  -0.5334      -0.5336      1.018       1.145
-fast_hot   14.995       15.084       0.051  2.3802       2.3790       1.017       1.138
+tt         11.880       11.957       0.057  0.0669       0.0668       1.018       0.934
+slow       16.118       16.217       0.053  1.4079       1.4075       1.024       0.938
+slow_cold  10.025       10.082       0.049  -1.0190      -1.0189      1.015       0.934
+fast       9.212        9.292        0.075  -0.2408      -0.2408      1.014       0.933
+fast_hot   15.178       15.284       0.060  2.6493       2.6480       1.023       0.940
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
 
-The mean offsets agree within 1.2 uV at every corner. The model's sigma lies 11 to 12 % under the
+The mean offsets agree within 1.3 uV at every corner. The model's sigma lies 8 to 9 % over the
 samples at every corner. Thirty samples estimate a sigma only within about 13 % (one standard
-error), and the five corners share their seeds, so they are not five separate checks. The divider's
-rppd mismatch carries about 80 % of the model's variance and the input pair's threshold mismatch
-most of the rest. In the same model run the noise fits leave an rms error of 0.172, 0.362, 0.0324,
-0.0911 and 0.465 % for the first stage and 2.55, 4.28, 1.79, 1.85 and 4.42 % for the output stage
-at tt, slow, slow_cold, fast and fast_hot, and the output stage's term carries under 2 % of the
-noise power.
+error), and the five corners share their seeds, so they are not five separate checks. In the same
+run the noise fits leave an rms error of 0.209, 0.361, 0.104, 0.135 and 0.391 % for the first
+stage and 2.2, 3.76, 1.5, 1.6 and 3.93 % for the output stage at tt, slow, slow_cold, fast and
+fast_hot, as the model testbench prints them.
 
 The loop and the settling of the model are not fitted to the transistors either, and they depart
-from them. The next table sets the same model run beside the openloop, loop and settle
-testbenches, from ``signoff sim signoff/nonquil.toml openloop loop --corner
-tt,slow,slow_cold,fast,fast_hot --samples 0 -j 2`` and the same command for settle on 2026-12-25
-(extracted).
+from them. The next table sets the same run's model beside its openloop, loop and settle
+testbenches (extracted).
 
 =========  ========  ========  =========  =========  ==========  ==========
 Corner     DC gain,  DC gain,  Phase      Phase      Settling,   Settling,
@@ -397,17 +441,17 @@ Corner     DC gain,  DC gain,  Phase      Phase      Settling,   Settling,
            (dB)      (dB)      model      loop       model (ns)  settle
                                (deg)      (deg)                  (ns)
 =========  ========  ========  =========  =========  ==========  ==========
-tt         90.33     90.29     83.8       75.2       204         262
-slow       76.79     76.64     85.4       79.9       309         387
-slow_cold  86.08     86.19     92.5       83.8       242         239
-fast       95.83     95.75     79.4       69.1       150         199
-fast_hot   76.36     75.99     74.8       67.6       228         360
+tt         90.44     90.39     82.4       73.6       198         273
+slow       75.62     75.43     86.3       80.6       302         394
+slow_cold  88.20     88.25     87.9       78.7       247         272
+fast       96.69     96.60     76.5       65.7       146         204
+fast_hot   74.62     74.25     77.3       70.1       161         355
 =========  ========  ========  =========  =========  ==========  ==========
 
-The model's DC gain lies within 0.15 dB of the openloop testbench's at four corners and 0.37 dB
-above it at fast_hot. Its phase margin reads 5.5 to 10.3 degrees above the loop testbench's,
+The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.37 dB
+above it at fast_hot. Its phase margin reads 5.7 to 10.8 degrees above the loop testbench's,
 because the folding and mirror nodes add more lag than the one pole p3 gives, and its settling
-comes 1 % over to 37 % under the transistors'.
+comes 9 to 55 % under the transistors'.
 
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
@@ -435,11 +479,11 @@ V_D1 over mismatch
 ------------------
 
 ``make headroom_mismatch`` ran the headroom testbench over 30 fixed-seed mismatch samples at tt
-on the schematic on 2026-12-25. V_D1 of the PMOS stack averages 0.212 V with a sigma of 0.87 % and
-a largest deviation of 1.7 %, and V_D1 of the NMOS stack 0.222 V with 0.44 % and 0.88 %. The cascode
-bias paper measured a sigma of 2.58 % and a largest deviation under 8 % over 10 samples (Section 5,
-Figures 9 and 10), on a 0.35 um process with single devices, where each stack here is built of
-several unit devices.
+on the schematic on 2026-12-25. V_D1 of the PMOS stack averages 0.228 V with a sigma of 0.64 % and
+a largest deviation of 1.6 %, V_D1 of the NMOS stack 0.244 V with 0.39 % and 0.75 %, and V_D1 of
+the bias block's stack 0.247 V with 0.51 % and 1.3 %. The cascode bias paper measured a sigma of
+2.58 % and a largest deviation under 8 % over 10 samples (Section 5, Figures 9 and 10), on a
+0.35 um process with single devices, where each stack here is built of several unit devices.
 
 Not run
 -------
@@ -449,12 +493,17 @@ The following was not run, or was run and missed.
 - No periodic noise analysis was run, since ngspice has none and its devices are silent in
   transient. The noise figures come from ``.noise``.
 - The skewed sf and fs corners were run only in the crossings, once outside CI.
-- The first stage was extracted with capacitance only. No RC extraction was run, so the wiring
-  resistance is not simulated.
+- CI extracts the first stage with capacitance only. Its wire resistance was simulated once,
+  outside CI, with ``make rc`` at tt and fast_hot (design notes, Wire resistance of the drawn
+  stage).
 - Mismatch was run for the offset row, with 30 fixed-seed samples at each corner, and for V_D1
   with 30 samples at tt. No larger mismatch run was made.
 - Two stretch rows were missed in the whole run on 2026-12-25 (extracted). noise_stretch gave
-  16.19 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.1 dB at slow against 40 dB.
+  16.22 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.4 dB at slow against 40 dB.
   Stretch rows gate nothing.
+- The buffer was not run with the bench current absent in this release. The bias-presence
+  detector and its row are not built yet (``signoff/pending``, no_bias_state).
+- The extraction lumps each rail's dummy diffusion on one device (``signoff/pending``,
+  dummy_diffusion).
 - The model's noise spectrum outside 1 kHz to 1 MHz extrapolates fits made inside that band, and
   was not compared with the transistors there.

@@ -89,45 +89,48 @@ is under 90 %.
 ## Results
 
 The figures below come from the whole `signoff run signoff/nonquil.toml` on 2026-12-25, with
-the extracted first stage (capacitance only) and the other blocks as schematics. `.ci/run` in a
-clean clone gave the same figures. Each row is judged at the five locked corners (tt, slow,
-slow_cold, fast, fast_hot), and the worst corner is named. signoff's own table marks these
-figures as schematic, since four blocks stay schematics. The datasheet, `doc/datasheet.rst`,
-gives minimum, typical and maximum of each row with its source and run, the main plots, and the
-model's records.
+the extracted first stage (capacitance only) and the other blocks as schematics. Each row is
+judged at the five locked corners (tt, slow, slow_cold, fast, fast_hot), and the worst corner is
+named. signoff's own table marks these figures as schematic, since four blocks stay schematics.
+The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of each row with its
+source and run, the main plots, and the model's records.
 
 | Row | Limit | tt | Worst | Worst corner | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_tt, vout | 0.8955 to 0.9045 V | 0.8998 V | 0.8998 V | tt | extracted first stage | met |
-| function, vout | 0.8955 to 0.9045 V | 0.8998 V | 0.9024 V | fast_hot | extracted first stage | met |
-| noise, 1 kHz to 1 MHz | at most 20 uVrms | 12.10 uVrms | 16.19 uVrms | slow | extracted first stage | met |
-| noise_stretch | at most 12 uVrms | 12.10 uVrms | 16.19 uVrms | slow | extracted first stage | missed (stretch) |
-| dc_gain | at least 70 dB | 90.3 dB | 76.0 dB | fast_hot | extracted first stage | met |
-| phase_margin | at least 55 deg | 75.2 deg | 67.6 deg | fast_hot | extracted first stage | met |
-| gain_margin | at least 10 dB | 24.8 dB | 19.3 dB | slow_cold | extracted first stage | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 262 ns | 387 ns | slow | extracted first stage | met |
-| wakeup | at most 5 us | 1.56 us | 1.79 us | slow_cold | extracted first stage | met |
-| offset_sigma, 30 samples | at most 3 mV | 1.15 mV | 1.17 mV | slow_cold | extracted first stage | met |
-| supply_current (tt only) | at most 0.8 mA | 0.481 mA | 0.481 mA | tt | extracted first stage | met |
-| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.814 uA | fast, 125 C | extracted first stage | met |
-| psrr_stretch, 100 kHz | at least 40 dB | 36.0 dB | 31.1 dB | slow | extracted first stage | missed (stretch) |
-| model_noise | at most 1 dB | 0.050 dB | 0.068 dB | fast | model against the extracted first stage | met |
+| function_tt, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9001 V | tt | extracted first stage | met |
+| function, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9026 V | fast_hot | extracted first stage | met |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 11.96 uVrms | 16.22 uVrms | slow | extracted first stage | met |
+| noise_stretch | at most 12 uVrms | 11.96 uVrms | 16.22 uVrms | slow | extracted first stage | missed (stretch) |
+| dc_gain | at least 70 dB | 90.4 dB | 74.3 dB | fast_hot | extracted first stage | met |
+| phase_margin | at least 55 deg | 73.6 deg | 65.7 deg | fast | extracted first stage | met |
+| gain_margin | at least 10 dB | 25.3 dB | 22.2 dB | slow_cold | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 273 ns | 394 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 1.57 us | 1.98 us | slow_cold | extracted first stage | met |
+| offset_sigma, 30 samples | at most 3 mV | 0.93 mV | 0.94 mV | fast_hot | extracted first stage | met |
+| supply_current (tt only) | at most 0.8 mA | 0.500 mA | 0.500 mA | tt | extracted first stage | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.917 uA | fast, 125 C | extracted first stage | met |
+| psrr_stretch, 100 kHz | at least 40 dB | 36.2 dB | 31.4 dB | slow | extracted first stage | missed (stretch) |
+| model_noise | at most 1 dB | 0.057 dB | 0.075 dB | fast | model against the extracted first stage | met |
 
 Both configurations also hold the design's own goal of 73 dB DC gain at every corner, above the
-specification's 70 dB, so that the gain window cannot shrink unseen. The same CI run's `signoff
-run signoff/folded_cascode.toml` ends SIGNOFF PASS, and the crossings of the specification's
-ranges, run once outside CI with `make crossings`, meet every binding row (design notes,
-Crossings). The sizing report predicts both stacks' V_D1 within 1.8 % of the schematic's at every
-corner, and the headroom testbench gives every cascoded and cascode device 54 mV or more above
-the V_DSsat of the kit's model (M2p at fast_hot with 0.5 V input being the least).
+specification's 70 dB, so that the gain window cannot shrink unseen. The same day's `signoff run
+signoff/folded_cascode.toml` ends SIGNOFF PASS. The crossings of the specification's ranges, run
+once outside CI with `make crossings`, are in the design notes (Crossings). The sizing report
+(`make size`, schematic) predicts each stack's V_D1 within 2.3 % of the headroom testbench's at
+every corner, and the headroom testbench gives every cascoded and cascode device 52 mV or more
+above the V_DSsat of the kit's model except M2n at slow, which keeps 25 mV (design notes, The
+method at 5 phi_t).
 
-The extraction costs the loop about 4 degrees of phase margin at fast_hot, mostly from about
-290 fF of wiring on each folding node. At slow_cold the settle and wakeup testbenches find their
-operating point only through ngspice's transient fallback on the extracted stage, which signoff
-notes. Both runs start in power-down, 1 us before release.
+Against the first stage's schematic, the extraction costs the loop 4.6 degrees of phase margin
+at fast, mostly from about 347 fF of wiring on each folding node. In this run the settle testbench
+at fast and slow_cold and the wakeup testbench at slow_cold found their operating point only
+through ngspice's transient fallback, as signoff notes and their run logs show. Both testbenches
+start in power-down, 1 us before release.
 
-`signoff/pending` is empty, and the last line of both whole runs is SIGNOFF PASS. The two stretch
-rows are printed as missed and gate nothing.
+The last line of both whole runs is SIGNOFF PASS. The two stretch rows are printed as missed and
+gate nothing. `signoff/pending` holds two rows of the project's own: the no-bias state, which is
+not built yet, and the dummies' lumped diffusion, which the extraction writes (design notes,
+Junction areas of the extracted devices).
 
 Three circuit faults are planted, and `signoff run` checks that each one makes its row fail.
 
@@ -171,28 +174,27 @@ point of the whole buffer for comparison only. Three figures are predictions of 
 
 | Corner | Noise, model (uVrms) | Noise, transistors (uVrms) | Error (dB) | Mean offset, model (mV) | Mean offset, transistors (mV) | Sigma, model (mV) | Sigma, 30 samples (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 12.030 | 12.100 | 0.050 | -0.2078 | -0.2078 | 1.020 | 1.150 |
-| slow | 16.106 | 16.190 | 0.045 | 1.0999 | 1.0996 | 1.021 | 1.151 |
-| slow_cold | 10.413 | 10.464 | 0.043 | -1.8020 | -1.8019 | 1.024 | 1.167 |
-| fast | 9.399 | 9.473 | 0.068 | -0.5334 | -0.5336 | 1.018 | 1.145 |
-| fast_hot | 14.995 | 15.084 | 0.051 | 2.3802 | 2.3790 | 1.017 | 1.138 |
+| tt | 11.880 | 11.957 | 0.057 | 0.0669 | 0.0668 | 1.018 | 0.934 |
+| slow | 16.118 | 16.217 | 0.053 | 1.4079 | 1.4075 | 1.024 | 0.938 |
+| slow_cold | 10.025 | 10.082 | 0.049 | -1.0190 | -1.0189 | 1.015 | 0.934 |
+| fast | 9.212 | 9.292 | 0.075 | -0.2408 | -0.2408 | 1.014 | 0.933 |
+| fast_hot | 15.178 | 15.284 | 0.060 | 2.6493 | 2.6480 | 1.023 | 0.940 |
 
-The model columns and the transistors' noise and mean offset come from `signoff sim
-signoff/nonquil.toml model --corner tt,slow,slow_cold,fast,fast_hot --samples 0 -j 2` on
-2026-12-25, with the extracted first stage. `signoff sim signoff/nonquil.toml offset` at the
-same corners with `--samples 0` gave the same mean offsets that day, and with `--samples 30` the
-sigma in the last column, which repeats the offset_sigma figures of the whole run in Results.
-The mean offsets agree within 1.2 uV at every corner. The model's sigma lies 11 to 12 % under
-the samples at every corner. Thirty samples estimate a sigma only within about 13 % (one
-standard error), and the five corners share their seeds, so they are not five separate checks.
-The divider's rppd mismatch carries about 80 % of the model's variance. The noise fits of the
-same run leave an rms error under 0.5 % for the first stage and 1.8 to 4.4 % for the output
-stage (datasheet, Model).
+Every column comes from the whole `signoff run signoff/nonquil.toml` on 2026-12-25, with the
+extracted first stage: the model testbench at each corner, and the offset testbench's 30
+fixed-seed samples for the last column (the offset_sigma row in Results). The mean offsets agree
+within 1.3 uV at every corner. The model's sigma lies 8 to 9 % over the samples at every corner.
+Thirty samples estimate a sigma only within about 13 % (one standard error), and the five corners
+share their seeds, so they are not five separate checks. An earlier run of the same testbenches,
+before the stacks and the bias block were resized for the 5 phi_t margin, put the model 11 to
+12 % under its samples (1.14 to 1.17 mV). The noise fits of the same
+run leave an rms error under 0.4 % for the first stage and 1.5 to 3.9 % for the output stage
+(datasheet, Model).
 
 `make records` runs the model testbench at the five corners and writes the model's records to
 `build/model`: the noise spectrum of each term from 10 Hz to 10 MHz, settling against output step
 size from 1 mV to 200 mV, and the gain error over the corners. `make headroom_mismatch` runs the
-headroom testbench over 30 mismatch samples at tt and prints the spread of V_D1 in both stacks
+headroom testbench over 30 mismatch samples at tt and prints the spread of V_D1 in the three stacks
 beside the spread that the cascode bias paper measured. The datasheet gives both records.
 
 ## Layout
@@ -251,11 +253,11 @@ the feedback divider to the south. Each port is a pin shape on Metal3 (30/2) und
 | Check | Result |
 | --- | --- |
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 91 devices and 11 ports match |
-| Fingers, `make fingers` | every finger of the 19 device groups in the extracted netlist |
+| LVS, Magic and netgen | 93 devices and 11 ports match |
+| Fingers, `make fingers` | every finger of the 21 device groups in the extracted netlist |
 | LU.b and wide-metal spacing, `make rules` | pass, N+ at most 9.2 um from a tie, Metal2 0.3 um beside its wide rails |
-| Extraction, capacitance only | 2753 fF of wiring, about 340 fF on each folding node |
-| dc_gain | 76.0 dB at fast_hot, 95.7 dB at fast |
+| Extraction, capacitance only | 2793 fF of wiring, about 347 fF on each folding node |
+| dc_gain | 74.3 dB at fast_hot, 96.6 dB at fast |
 | Layout faults | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and `make layout` stops; `tests/faults/footer_gate_crossed.patch` gives the tail footer the gate ntail, and lvs fails |
 
 LVS merges parallel devices within 1 %, so it would pass one missing finger of a 128-finger
