@@ -14,11 +14,9 @@ xdut vdd 0 vin vout ibias pd nonquil
 * with the extracted stage this transient stops with 'timestep too small' at the default abstol
 * of 1 pA, so currents converge to 100 pA, a ten-thousandth of the power-down limit
 .options method=gear reltol=1e-4 abstol=1e-10
-.save v(vout)
-.tran 10n 21u
-.meas tran out_v avg v(vout) from=20u to=21u
-
 .control
-run
+save v(vout)
+tran 10n 21u
+meas tran out_v avg v(vout) from=20u to=21u
 .endc
 .end

@@ -173,7 +173,8 @@ M2n unit (one finger, 8 um by 4 um) gets 2.72 um2 and 16.68 um on both sides, wh
 diffusion of 8 um by 0.34 um and also what the kit computes for an isolated finger. A diffusion
 shared by two fingers is split between them (1.52 um2 each for M1p, half of 8 um by 0.38 um). No
 device of the signal path has a zero area. Only the dummies, whose terminals all sit on their
-rail, carry the rail's whole diffusion on one device (up to 513 um2), which draws no current.
+rail, carry the rail's whole diffusion on one device (513 um2 on vdd in the first drawing), which
+draws no current.
 
 The lump cannot be drawn away. Magic merges a device's source and drain into one terminal when
 both lie on one net, gives the second terminal no area of its own, and ext2spice then writes the
@@ -183,7 +184,7 @@ its rail meets this. A trial with each dummy on a net of its own (drain, gate an
 metal1, and nothing else) gave every dummy its own area (``as`` of 3.38 um2 on an M1p dummy) and
 passed LVS, but those nets float: ``signoff run signoff/folded_cascode.toml`` stopped with
 "singular matrix" on a dummy's net at slow_cold and fast, and read -142 and -145 dB of DC gain
-there. The dummies stay on their rails (553 um2 lumped on vdd and 432 um2 on vss in the present
+there. The dummies stay on their rails (568 um2 lumped on vdd and 444 um2 on vss in the present
 drawing).
 
 With abstol at the default of 1 pA (a copy of ``signoff/nonquil.toml`` without its options, run
