@@ -438,16 +438,18 @@ Wire resistance of the drawn stage
 ``make rc`` runs the openloop and loop testbenches at tt and fast_hot with ``parasitics = "rc"``
 on the drawn stage (``layout/rc.toml``, which includes ``signoff/nonquil.toml``) and again with
 capacitance only, and fails when the phase margins lie more than a degree apart. Its output on
-2026-12-25, with 3170 wire resistors in the extracted stage and the other blocks as schematics:
+2026-12-25 for the 5 phi_t design, with 3428 wire resistors in the extracted stage and the other
+blocks as schematics:
 
 ========  ============  ===========  ==================  =================  =============
 corner    gain rc (dB)  gain c (dB)  phase margin rc     phase margin c     shift (deg)
                                      (deg)               (deg)
 ========  ============  ===========  ==================  =================  =============
-tt        90.34         90.29        74.59               74.69              -0.10
-fast_hot  75.96         75.99        67.00               67.12              -0.12
+tt        90.44         90.39        73.45               73.55              -0.10
+fast_hot  74.22         74.25        69.95               70.07              -0.12
 ========  ============  ===========  ==================  =================  =============
 
-The wider rails added about 240 fF of wiring (2753 fF against 2511 fF), and the capacitance-only
-phase margin at fast_hot fell from 67.6 to 67.1 degrees.
+The wider rails added about 240 fF of wiring (2753 fF against 2511 fF in the drawing before the
+5 phi_t stacks, 2793 fF with them), and the capacitance-only phase margin at fast_hot fell from
+67.6 to 67.1 degrees in that drawing.
 
