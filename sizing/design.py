@@ -41,7 +41,7 @@ class Stack:
         return Unit(self.cascode.device, self.cascode.w, self.cascode.l, self.cascode.ng)
 
 
-# budgets: first stage 80 uA, output stage 380 uA, bias 40 uA
+# budgets: first stage 80 uA, output stage 380 uA, bias 42 uA
 REFERENCE = 10e-6
 TAIL = 60e-6
 # each folding-source unit gives 9.6 uA at its 0.24 V drain against 10 uA in the reference diode (headroom, tt)
@@ -51,13 +51,9 @@ SINK = 28 * REFERENCE
 DIVIDER = 100e-6
 OUTPUT = SINK + DIVIDER
 
-# one finger of the tail unit carries a tenth of the reference, one of the folding-source unit a 32nd
-TAIL_FINGER = REFERENCE / 10
-FOLDING_FINGER = REFERENCE / 32
-
 # feeds of the cascode-bias diodes, each set so that the diode's N lands on the 5 phi_t margin.
-# The icp and ncas sinks are not cascoded and run over the reference's density by channel-length
-# modulation, so their budgets are the currents of the headroom testbench at tt.
+# The icp and ncas sinks are not cascoded, so their drain voltage takes them over the reference's
+# density, and every feed's budget is its current in the headroom testbench at tt.
 ICP_FEED = 5.9e-6
 ICN_FEED = 5.8e-6
 NCAS_SINK = 5.1e-6

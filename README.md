@@ -270,9 +270,9 @@ ng, and `make fingers` runs it in CI after the sign-off runs.
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
-| `benches/` | ngspice testbenches, one per figure, the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
+| `benches/` | ngspice testbenches, one per figure (and the glitch testbench behind the datasheet's shortest pd pulse), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
 | `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
-| `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver, the sizing report and the V_D1 spread over mismatch |
+| `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver, every size and budget (`design.py`), the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
 | `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, its rail drop solver (`drops.py`) and centroid check (`centroids.py`, `matching.py`), the script that renders it to `doc/folded_cascode.png`, `rules.py`, which measures two of the kit's rules on a GDS, `fingers.py`, which counts the extracted fingers, and `make rc`'s configuration and comparison (`rc.toml`, `rc.py`) |
 | `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
