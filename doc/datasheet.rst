@@ -279,19 +279,19 @@ both temperature ends. Every binding row holds at every crossing. The powerdown 
 diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
 full table is in the design notes, section Crossings.
 
-==================  ==================  ===========  ===================
+==================  ==================  ===========  ==============================
 Figure              Limit               Worst        Crossing
-==================  ==================  ===========  ===================
-vout                0.8955 to 0.9045 V  0.8982 V     ss_bcs_cold
-vout                0.8955 to 0.9045 V  0.9024 V     ff_wcs_hot
-DC gain             at least 70 dB      76.0 dB      ss_bcs_hot
-Phase margin        at least 55 deg     67.9 deg     fs_bcs_hot
-Gain margin         at least 10 dB      19.3 dB      sf_wcs_cold
-Noise               at most 20 uVrms    16.01 uVrms  sf_wcs_hot
-Settling            at most 1000 ns     419 ns       fs_wcs_hot
-Wake-up             at most 5 us        1.74 us      fs_wcs_cold
-Power-down current  at most 1 uA        0.768 uA     ff_wcs_hot and cold
-==================  ==================  ===========  ===================
+==================  ==================  ===========  ==============================
+vout                0.8955 to 0.9045 V  0.8990 V     ss_bcs_cold
+vout                0.8955 to 0.9045 V  0.9027 V     ff_wcs_hot
+DC gain             at least 70 dB      74.5 dB      ff_wcs_hot
+Phase margin        at least 55 deg     66.1 deg     fs_bcs_cold
+Gain margin         at least 10 dB      21.8 dB      sf_wcs_cold
+Noise               at most 20 uVrms    16.08 uVrms  ss_wcs_hot_high and sf_wcs_hot
+Settling            at most 1000 ns     409 ns       fs_wcs_hot
+Wake-up             at most 5 us        1.92 us      ss_bcs_cold
+Power-down current  at most 1 uA        0.870 uA     ff_wcs_hot and cold
+==================  ==================  ===========  ==============================
 
 Layout
 ------

@@ -355,38 +355,6 @@ In power-down the new feed branch adds about 0.1 uA at fast and 125 C (0.918 uA 
 gate at vdd in power-down took the header's share down to 0.016 uA but added 0.14 uA of its own,
 so it was left out.
 
-Crossings
----------
-
-``make crossings`` ran once on 2026-12-25 with the extracted first stage and the other blocks as
-schematics, after the fourth margin attempt above (the sink gate joined to ntail). Every binding
-row holds at every crossing. The worst DC gain is 76.0 dB (ss transistors with bcs passives at
-125 C), the worst phase margin 67.9 degrees (fs with bcs at 125 C) and the worst settling 419 ns
-(fs with wcs at 125 C). The powerdown row keeps its own 125 C, so each cold crossing repeats its
-hot twin's figure. The kit has no sf or fs corner for its diodes, so those crossings take the
-typical diode models, which no block of the buffer uses.
-
-===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
-crossing         transistors  passives  vdd (V)  temp (C)  vout (V)          dc gain (dB)  phase margin (deg)  gain margin (dB)  noise (uVrms)  settling (ns)  wake-up (us)  power-down current (uA)
-                                                           0.8955 to 0.9045  min 70        min 55              min 10            max 20         max 1000       max 5         max 1
-===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
-ss_bcs_hot       ss           bcs       1.08     125       0.9011 met        76.0 met      70.1 met            32.3 met          15.85 met      339 met        1.58 met      0.113 met
-ss_bcs_cold      ss           bcs       1.08     -40       0.8982 met        85.6 met      73.1 met            22.2 met          10.21 met      217 met        1.68 met      0.113 met
-ff_wcs_hot       ff           wcs       1.08     125       0.9024 met        76.2 met      77.8 met            29.7 met          15.43 met      407 met        1.57 met      0.768 met
-ff_wcs_cold      ff           wcs       1.08     -40       0.8994 met        87.6 met      80.2 met            21.0 met          9.91 met       253 met        1.59 met      0.768 met
-tt_wcs           tt           wcs       1.2      25        0.8998 met        90.5 met      80.4 met            23.4 met          12.25 met      260 met        1.61 met      0.287 met
-tt_bcs           tt           bcs       1.2      25        0.8998 met        90.0 met      69.3 met            26.3 met          11.95 met      243 met        1.56 met      0.287 met
-ss_wcs_hot_high  ss           wcs       1.32     125       0.9012 met        88.7 met      78.4 met            27.3 met          15.98 met      364 met        1.62 met      0.123 met
-sf_wcs_hot       sf           wcs       1.08     125       0.9014 met        76.5 met      79.9 met            29.5 met          16.01 met      389 met        1.54 met      0.298 met
-sf_wcs_cold      sf           wcs       1.08     -40       0.8985 met        86.7 met      83.3 met            19.3 met          10.32 met      237 met        1.66 met      0.298 met
-sf_bcs_hot       sf           bcs       1.08     125       0.9014 met        76.1 met      69.8 met            31.8 met          15.68 met      343 met        1.47 met      0.298 met
-sf_bcs_cold      sf           bcs       1.08     -40       0.8985 met        86.2 met      72.8 met            22.2 met          10.05 met      215 met        1.54 met      0.298 met
-fs_wcs_hot       fs           wcs       1.08     125       0.9019 met        77.3 met      77.9 met            30.2 met          15.63 met      419 met        1.68 met      0.338 met
-fs_wcs_cold      fs           wcs       1.08     -40       0.8991 met        87.1 met      80.8 met            21.0 met          10.04 met      257 met        1.74 met      0.338 met
-fs_bcs_hot       fs           bcs       1.08     125       0.9019 met        76.8 met      67.9 met            32.5 met          15.28 met      372 met        1.60 met      0.338 met
-fs_bcs_cold      fs           bcs       1.08     -40       0.8991 met        86.6 met      70.3 met            24.3 met          9.77 met       215 met        1.68 met      0.338 met
-===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
-
 Rail drops
 ----------
 
@@ -453,3 +421,41 @@ The wider rails added about 240 fF of wiring (2753 fF against 2511 fF in the dra
 5 phi_t stacks, 2793 fF with them), and the capacitance-only phase margin at fast_hot fell from
 67.6 to 67.1 degrees in that drawing.
 
+Crossings
+---------
+
+``make crossings`` ran on 2026-12-25 (the same command with eight jobs in place of three) on the
+5 phi_t design, with the extracted first stage and the other blocks as schematics. Every binding
+row holds at every crossing, and so does the project's 73 dB goal. The worst DC gain is 74.5 dB
+(ff transistors with wcs passives at 125 C), the worst phase margin 66.1 degrees (fs with bcs at
+-40 C) and the worst settling 409 ns (fs with wcs at 125 C). The powerdown row keeps its own
+125 C, so each cold crossing repeats its hot twin's figure. The kit has no sf or fs corner for its
+diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
+first run of that day printed two values of vout at ss_bcs_cold, because the function testbench
+ran its transient twice (once for its ``.tran`` line and once for ``run``), and the table script
+refused them. The testbench now runs the transient once, and the whole table below is from the
+second run.
+
+===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+crossing         transistors  passives  vdd (V)  temp (C)  vout (V)          dc gain (dB)  phase margin (deg)  gain margin (dB)  noise (uVrms)  settling (ns)  wake-up (us)  power-down current (uA)
+                                                           0.8955 to 0.9045  min 70        min 55              min 10            max 20         max 1000       max 5         max 1
+===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+ss_bcs_hot       ss           bcs       1.08     125       0.9014 met        74.6 met      70.8 met            32.0 met          15.88 met      349 met        1.47 met      0.137 met
+ss_bcs_cold      ss           bcs       1.08     -40       0.8990 met        87.7 met      67.9 met            25.5 met          9.81 met       196 met        1.92 met      0.137 met
+ff_wcs_hot       ff           wcs       1.08     125       0.9027 met        74.5 met      80.4 met            29.0 met          15.62 met      395 met        1.35 met      0.870 met
+ff_wcs_cold      ff           wcs       1.08     -40       0.8997 met        88.7 met      76.6 met            22.9 met          9.69 met       259 met        1.64 met      0.870 met
+tt_wcs           tt           wcs       1.2      25        0.9001 met        90.6 met      78.7 met            23.9 met          12.11 met      282 met        1.58 met      0.337 met
+tt_bcs           tt           bcs       1.2      25        0.9001 met        90.2 met      67.7 met            26.8 met          11.81 met      252 met        1.54 met      0.337 met
+ss_wcs_hot_high  ss           wcs       1.32     125       0.9015 met        87.6 met      79.6 met            26.9 met          16.08 met      369 met        1.48 met      0.147 met
+sf_wcs_hot       sf           wcs       1.08     125       0.9017 met        75.3 met      81.0 met            29.2 met          16.08 met      391 met        1.42 met      0.328 met
+sf_wcs_cold      sf           wcs       1.08     -40       0.8992 met        88.4 met      78.6 met            21.8 met          9.98 met       265 met        1.80 met      0.328 met
+sf_bcs_hot       sf           bcs       1.08     125       0.9017 met        74.9 met      70.8 met            31.5 met          15.75 met      349 met        1.35 met      0.328 met
+sf_bcs_cold      sf           bcs       1.08     -40       0.8992 met        87.9 met      68.0 met            25.1 met          9.71 met       197 met        1.74 met      0.328 met
+fs_wcs_hot       fs           wcs       1.08     125       0.9022 met        75.6 met      79.9 met            29.6 met          15.79 met      409 met        1.50 met      0.412 met
+fs_wcs_cold      fs           wcs       1.08     -40       0.8996 met        88.6 met      76.7 met            23.4 met          9.79 met       266 met        1.82 met      0.412 met
+fs_bcs_hot       fs           bcs       1.08     125       0.9022 met        75.1 met      69.8 met            31.9 met          15.44 met      368 met        1.42 met      0.412 met
+fs_bcs_cold      fs           bcs       1.08     -40       0.8996 met        88.0 met      66.1 met            26.4 met          9.51 met       209 met        1.76 met      0.412 met
+===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+
+The run before the 5 phi_t margin (same day, 4 phi_t, extracted first stage) gave a worst DC gain
+of 76.0 dB, a worst phase margin of 67.9 degrees and a worst settling of 419 ns.
