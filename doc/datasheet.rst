@@ -456,20 +456,19 @@ comes 9 to 55 % under the transistors'.
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
 settling against output step size from 1 mV to 200 mV, and the gain error over the corners. The
-figures below come from ``python3 -m model.records`` on the model runs above (model), the step
-that ``make records`` takes after its own runs. Below about 45 mV of output step at tt and 70 mV
-at slow the loop stays linear, and settling does not depend on the step (181 ns at tt, 293 ns at
-slow). At 200 mV slewing takes 84 ns at tt. The gain error is set by the loop gain, and is
-largest at fast_hot.
+figures below come from ``make records`` on 2026-12-25 (model, with the extracted first stage).
+Up to about 40 mV of output step at tt and 63 mV at slow the loop stays linear, and
+settling does not depend on the step (173 ns at tt, 292 ns at slow). At 200 mV slewing takes
+88 ns at tt. The gain error is set by the loop gain, and is largest at fast_hot.
 
 =========  ======  ================  ===============  ===============
 Corner     Gain    Ratio error (%)   Loop error (%)   Gain error (%)
 =========  ======  ================  ===============  ===============
-tt         1.4999  0.00005           -0.0046          -0.0045
-slow       1.4997  0.00005           -0.0217          -0.0216
-slow_cold  1.4999  0.00005           -0.0075          -0.0074
-fast       1.5000  0.00005           -0.0024          -0.0024
-fast_hot   1.4997  0.00005           -0.0228          -0.0228
+tt         1.4999  0.00005           -0.0045          -0.0045
+slow       1.4996  0.00005           -0.0248          -0.0248
+slow_cold  1.4999  0.00005           -0.0058          -0.0058
+fast       1.5000  0.00005           -0.0022          -0.0021
+fast_hot   1.4996  0.00005           -0.0278          -0.0278
 =========  ======  ================  ===============  ===============
 
 The design notes (The model against its blocks) give the faults that the model showed on the
