@@ -1,10 +1,13 @@
 Design notes
 ============
 
-Each failure met while the buffer was designed and drawn is kept here with its cause and its fix.
-Every figure comes from ``signoff sim`` on one testbench. Up to the note on the sizer's V_D1 the
-figures are from the schematic with estimated wire loads, and from the note on the transients on
-the extracted stage on they are from the extracted first stage, unless the note says otherwise.
+Each failure met while the buffer was designed and drawn is kept here with its cause and its fix,
+in the order in which they were met. Every figure comes from ``signoff sim`` on the testbench that
+its note names, run on 2026-12-25 on the design as it stood when the note was written, and a later
+note says what has changed since. Up to the note on the sizer's V_D1 the figures are from the
+schematic with estimated wire loads, and from the note on the transients on the extracted stage
+on they are from the extracted first stage, unless the note says otherwise. The notes before The
+method at 5 phi_t describe the design at a margin of 4 thermal voltages.
 
 Wide single-finger PMOS
 -----------------------
