@@ -6,8 +6,9 @@ in the order in which they were met. Every figure comes from ``signoff sim`` on 
 its note names, run on 2026-12-25 on the design as it stood when the note was written, and a later
 note says what has changed since. Up to the note on the sizer's V_D1 the figures are from the
 schematic with estimated wire loads, and from the note on the transients on the extracted stage
-on they are from the extracted first stage, unless the note says otherwise. The notes before The
-method at 5 phi_t describe the design at a margin of 4 thermal voltages.
+on they are from the extracted first stage, unless the note says otherwise. From the third
+attempt in DC gain standing on 0.1 V of out1 window up to The method at 5 phi_t, the design ran
+at a margin of 4 thermal voltages.
 
 Wide single-finger PMOS
 -----------------------
