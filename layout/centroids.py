@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from matching import MatchError, Unit, check_centroids, matched_sets
+from rules import CheckError, load
 
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METALS = [(8, 0), (10, 0), (30, 0)]
@@ -11,20 +12,9 @@ VIAS = [(19, 0), (29, 0)]
 PIN, LABEL = (30, 2), (30, 25)
 
 
-class CheckError(Exception):
-    pass
-
-
 def read_units(path, top_name):
     """Every transistor placed in the top cell, with the nets that its gate and stripes reach."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"unreadable GDS ({error})") from None
-    top = layout.cell(top_name)
-    if top is None:
-        raise CheckError(f"no cell {top_name}")
+    layout, top = load(Path(path), top_name)
 
     # each device's active, gate fingers and metal1 stripes, in the top cell's um
     placed = []
