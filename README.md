@@ -51,8 +51,8 @@ and the sizing report (`make size`), prints the power-down paths (`make powerdow
 `signoff run` on every configuration in `signoff/`, counts the extracted fingers (`make
 fingers`) and prints `signoff/pending`. `.ci/run`
 installs and runs `make ci` with an empty HOME and prints its wall time. One run in a clean clone
-on 8 cores, on 2026-12-25, took 557 s. Of that, the whole `signoff run signoff/nonquil.toml` took
-about 8 minutes (its rows 317 s, its three faults 121 s) and `signoff run
+on 8 cores, on 2026-12-25, took 581 s. Of that, the whole `signoff run signoff/nonquil.toml` took
+about 8 minutes (its rows 337 s, its three faults 128 s) and `signoff run
 signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in Results.
 
 These targets are not part of CI:
