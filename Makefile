@@ -9,7 +9,7 @@ VALUES := build/signoff/nonquil/spec/values.csv
 DATASHEET_SOURCE ?= extracted first stage
 DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture plots records sim glitch headroom headroom_mismatch powerdown_paths crossings rc signoff fingers ci pending characteristics clean
+.PHONY: all tables size test layout rules picture plots records sim glitch headroom headroom_mismatch powerdown_paths crossings rc signoff times fingers ci pending characteristics clean
 
 all: size
 
@@ -131,6 +131,13 @@ signoff: layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
+# each testbench's runs, their summed and longest wall time, from the last signoff run of each configuration
+times:
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); echo "testbench times of signoff run $$config"; \
+		$(PYTHON) benches/times.py build/signoff/$$name/spec || status=1; \
+	done; exit $$status
+
 pending:
 	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 
@@ -139,7 +146,7 @@ pending:
 fingers:
 	$(PYTHON) layout/fingers.py circuits/folded_cascode.spice build/signoff/folded_cascode/netlists/folded_cascode.spice
 
-ci: test layout rules sim size powerdown_paths signoff fingers pending
+ci: test layout rules sim size powerdown_paths signoff times fingers pending
 
 # not part of CI; name a CI run with DATASHEET_RUN="signoff run signoff/nonquil.toml, .ci/run of DATE"
 characteristics:

@@ -48,8 +48,9 @@ make ci
 folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`),
 runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
-`signoff run` on every configuration in `signoff/`, counts the extracted fingers (`make
-fingers`) and prints `signoff/pending`. `.ci/run`
+`signoff run` on every configuration in `signoff/`, prints each testbench's number of runs and
+its summed and longest wall time in those runs (`make times`, from the times of the run folders'
+files), counts the extracted fingers (`make fingers`) and prints `signoff/pending`. `.ci/run`
 installs and runs `make ci` with an empty HOME and prints its wall time. One run in a clean clone
 on 8 cores, on 2026-12-25, took 581 s. Of that, the whole `signoff run signoff/nonquil.toml` took
 about 8 minutes (its rows 337 s, its three faults 128 s) and `signoff run
@@ -270,7 +271,7 @@ ng, and `make fingers` runs it in CI after the sign-off runs.
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
-| `benches/` | ngspice testbenches, one per figure (and the glitch testbench behind the datasheet's shortest pd pulse), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
+| `benches/` | ngspice testbenches, one per figure (and the glitch testbench behind the datasheet's shortest pd pulse), the script that times them (`times.py`), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
 | `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver, every size and budget (`design.py`), the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
