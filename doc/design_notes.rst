@@ -335,7 +335,8 @@ Four tail fingers carry 5.1 uA at their 0.83 V drain against 4 uA at the referen
 kit's lv NMOS changes its current by 13 to 14 % between 0.15 and 0.45 V of V_DS at 4, 8 and 16 um
 alike, so a longer unit does not help, and the budget takes the current as run.
 
-Three failures were met:
+Three failures were met, each in the headroom, openloop and loop testbenches at the five corners
+(``signoff sim ... --schematic``, 2026-12-25):
 
 - The icp sink's cascode ran in triode at slow (-112 mV of margin), because icp sits only 0.41 V
   above vss there, under V_D1 of a method-biased cascode (0.32 V) and its ``vdss`` (0.18 V). The

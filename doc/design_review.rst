@@ -202,7 +202,10 @@ open. The last column names the testbench or run that covers each finding.
        abstol of 100 pA stood for every deck because the extraction lumped each rail's diffusion
        on one dummy.
      - moderate
-     - The glitch testbench gives the dip and recovery of a 20 ns pulse for the datasheet. The
-       dummies are drawn so that each is extracted with its own diffusion, and abstol is set
-       only where a deck needs it.
-     - ``make glitch``, and the wakeup and settle testbenches on the extracted stage
+     - The glitch testbench gives the dip and recovery of a 20 ns pulse for the datasheet. A
+       dummy cannot be drawn with its own diffusion, because the extraction writes a net's
+       whole diffusion on the first device whose source and drain share it, and a dummy on a
+       net of its own floats. abstol is set only in the four transient testbenches that stop
+       without it.
+     - ``make glitch``, the run at the default abstol in the design notes, and
+       ``signoff/pending`` (dummy_diffusion)
