@@ -52,9 +52,10 @@ and the sizing report (`make size`), prints the power-down paths (`make powerdow
 its summed and longest wall time in those runs (`make times`, from the times of the run folders'
 files), counts the extracted fingers (`make fingers`) and prints `signoff/pending`. `.ci/run`
 installs and runs `make ci` with an empty HOME and prints its wall time. One run in a clean clone
-on 8 cores, on 2026-12-25, took 581 s. Of that, the whole `signoff run signoff/nonquil.toml` took
-about 8 minutes (its rows 337 s, its three faults 128 s) and `signoff run
-signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in Results.
+on 8 cores, on 2026-12-25, took 655 s. Of that, the whole `signoff run signoff/nonquil.toml` took
+about 9 minutes (its rows 357 s, its three faults 158 s) and `signoff run
+signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in Results. Its
+longest testbench was settle, 332 s at fast and 1543 s summed over the five corners.
 
 These targets are not part of CI:
 
