@@ -18,8 +18,8 @@ tables: build/tables/acm.json build/tables/stacks.json
 build/tables/acm.json: sizing/tables.py sizing/devices.py sizing/spice.py signoff/corners.limits.toml
 	$(PYTHON) -m sizing.tables --out build/tables
 
-build/tables/stacks.json: sizing/stacks.py sizing/size.py sizing/devices.py sizing/spice.py signoff/corners.limits.toml
-	$(PYTHON) -m sizing.stacks --out build/tables
+build/tables/stacks.json: sizing/stacks.py sizing/stack_sweep.py sizing/unit.py sizing/design.py sizing/devices.py sizing/spice.py signoff/corners.limits.toml
+	$(PYTHON) -m sizing.stack_sweep --out build/tables
 
 # the report sets the sizer's V_D1 beside the headroom runs'
 size: tables headroom
@@ -94,7 +94,9 @@ headroom_mismatch:
 	@$(PYTHON) -m sizing.spread build/headroom_mismatch > build/headroom_mismatch.txt; \
 		status=$$?; cat build/headroom_mismatch.txt; exit $$status
 
-# device probes need the schematic; the figure is missing when the named paths carry under 90 %
+# device probes need the schematic; the figure is missing when the named paths carry under 90 %, and
+# the budget leaves the specification's 1 uA room for a first stage of twice the current
+POWERDOWN_BUDGET_UA := 0.8
 powerdown_paths:
 	@mkdir -p build
 	@signoff sim signoff/nonquil.toml powerdown_paths --corner fast --at temp=125 --schematic --out build/powerdown_paths \
@@ -102,6 +104,7 @@ powerdown_paths:
 	@head -n 1 build/powerdown_paths.log
 	@grep -q 'named_share_pct=' build/powerdown_paths.log || { \
 		echo "powerdown_paths: no named_share_pct"; cat build/powerdown_paths/spec/powerdown_paths/*/post.log; exit 1; }
+	@$(PYTHON) benches/budget.py build/powerdown_paths.log ipd_ua $(POWERDOWN_BUDGET_UA)
 
 # not part of CI
 # the powerdown row keeps its own temp=125, so the cold crossings run it at 125 C too

@@ -61,6 +61,18 @@ let mbs2_margin_mv = 1e3 * (vds_mbs2_v - @n.xdut.xamp.xbias.xmbs2.nsg13_lv_nmos[
 print vd1_bias_v foot_bias_v vds_mbka_v vds_mbs2_v diode_bias_ua branch_bias_ua
 print mbs1_margin_mv mbka_margin_mv mbs2_margin_mv
 
+* the replica of the cascode branch at a quarter scale, which feeds both M3 stacks
+let replica_ua = 1e6 * @n.xdut.xamp.xbias.xmrd.nsg13_lv_nmos[ids]
+let replica_ratio = 4 * replica_ua / branch_pmos_ua
+let k_pmos = branch_pmos_ua / diode_pmos_ua
+let k_nmos = branch_nmos_ua / diode_nmos_ua
+let foot_vddb_v = v(vdd) - v(xdut.xamp.xbias.vddb)
+let foot_tail_v = v(xdut.xamp.xfc.srct)
+let replica_fold_v = v(xdut.xamp.xbias.frep) - v(xdut.xamp.xfc.fold_n)
+let replica_tail_v = v(xdut.xamp.xbias.trep) - v(xdut.xamp.xfc.tail)
+let replica_mirror_v = v(xdut.xamp.xbias.drep) - v(xdut.xamp.xfc.mir_in)
+print replica_ua replica_ratio k_pmos k_nmos foot_vddb_v foot_tail_v replica_fold_v replica_tail_v replica_mirror_v
+
 alter vsource dc=0.5
 op
 let vsg6_v_lowin = v(xdut.xamp.xout.src6) - v(xdut.xamp.out1)

@@ -148,7 +148,8 @@ POWERDOWN_PATHS = {
     "fold_header": [(pmos("xfc.xmhf", "ids"), 1)],
     "bias_header": [(pmos("xbias.xmhb", "ids"), 1)],
     "inverters": [(pmos("xpd.xmi1p", "ids"), 1), (pmos("xpd.xmi2p", "ids"), 1)],
-    "icn_source_well": [(pmos("xbias.xmbq", "ibe"), -1)],
+    "icn_source_wells": [(pmos(f"xbias.{name}", "ibe"), -1) for name in ("xmbq1", "xmbq2", "xmbf")],
+    "replica_wells": [(pmos(f"xbias.{name}", "ibe"), -1) for name in ("xmrp", "xmqd")],
     "m6_well": [(pmos("xout.xm6", "ibe"), -1)],
     "folding_wells": [(pmos(f"xfc.xm1p{side}{unit}", "ibe"), -1) for side in "ab" for unit in range(1, 5)]
                      + [(pmos(f"xfc.xm2pa{unit}", "ibe"), -1) for unit in range(1, 13)],

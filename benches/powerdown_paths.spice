@@ -22,7 +22,8 @@ save v(pd) v(vdd) v(vout) i(vdd) i(vibias)
 save @n.xdut.xamp.xpd.xmcpf.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmccp.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmco1.nsg13_lv_pmos[ids]
 save @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]
 save @n.xdut.xamp.xpd.xmi1p.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmi2p.nsg13_lv_pmos[ids]
-save @n.xdut.xamp.xbias.xmbq.nsg13_lv_pmos[ibe] @n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]
+save @n.xdut.xamp.xbias.xmbq1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbq2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbf.nsg13_lv_pmos[ibe]
+save @n.xdut.xamp.xbias.xmrp.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmqd.nsg13_lv_pmos[ibe] @n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]
 save @n.xdut.xamp.xfc.xm1pa1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa4.nsg13_lv_pmos[ibe]
 save @n.xdut.xamp.xfc.xm1pb1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pb2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pb3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pb4.nsg13_lv_pmos[ibe]
 save @n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ibe]
@@ -34,7 +35,8 @@ wrdata powerdown_paths.dat v(pd) v(vdd) v(vout) i(vdd) i(vibias)
 + @n.xdut.xamp.xpd.xmcpf.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmccp.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmco1.nsg13_lv_pmos[ids]
 + @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]
 + @n.xdut.xamp.xpd.xmi1p.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmi2p.nsg13_lv_pmos[ids]
-+ @n.xdut.xamp.xbias.xmbq.nsg13_lv_pmos[ibe] @n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]
++ @n.xdut.xamp.xbias.xmbq1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbq2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbf.nsg13_lv_pmos[ibe]
++ @n.xdut.xamp.xbias.xmrp.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmqd.nsg13_lv_pmos[ibe] @n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]
 + @n.xdut.xamp.xfc.xm1pa1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa4.nsg13_lv_pmos[ibe]
 + @n.xdut.xamp.xfc.xm1pb1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pb2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pb3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pb4.nsg13_lv_pmos[ibe]
 + @n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ibe]

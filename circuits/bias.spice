@@ -1,12 +1,15 @@
 * bias distribution from the bench current
-.subckt bias vdd vss ibias ntail nsink pfold icn icp pd_buf pdb
+.subckt bias vdd vss vin ibias ntail nsink pfold icn icp pd_buf pdb
 * ibias gate, opened in power-down. A transmission gate, so that it conducts over the whole
 * range of ntail; the pmos well rides on ibias.
 xmsin ntail pdb ibias vss sg13_lv_nmos w=2u l=0.13u
 xmsip ntail pd_buf ibias ibias sg13_lv_pmos w=10u l=0.13u ng=2
 
-* nmos reference, one tail unit at 10 uA (i_f near 4)
-xmbd ntail ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
+* nmos reference, one tail unit at 10 uA (i_f near 4). Its drain switch opens in power-down:
+* with ntail clamped to vss, srcb would otherwise drain through the diode backwards, and every
+* sink on srcb would leak at zero V_GS, which passes about 0.3 uA a unit when fast and hot.
+xmsd ntail pdb dbd vss sg13_lv_nmos w=5u l=0.13u
+xmbd dbd ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
 
 * pfold sink, cascoded because pfold sits 0.4 V above ntail; the cascode is ten tail fingers
 * in parallel, biased from ncas
@@ -22,10 +25,35 @@ xmbka8 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 xmbka9 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 xmbka10 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 
-* M3p stack sink, five tail fingers for 5.9 uA at tt. Not cascoded, because icp sits only 0.41 V
-* above vss at slow, under V_D1 of a method-biased cascode plus its V_DSsat. Its drain then runs
-* 18 % over the reference's density at tt, and the M3p stack is sized on that current.
-xmbs2 icp ntail srcb vss sg13_lv_nmos w=25u l=4u ng=5
+* replica of one half of the folded cascode near a quarter of its currents, so that the M3
+* feeds follow the cascode branch, the folding current less half the tail, which moves 4.6 times
+* as much as either. 30 folding-source fingers against 7 tail fingers (the stage's 128 to 30
+* within 0.5 %), 9 input fingers on vin, 3 cascode units on icp, and every V_DS within 3 mV of the
+* stage's own. Half-width tail fingers carried 15 % under their share, so only whole ones are used.
+xmrp frep pfold vddb vdd sg13_lv_pmos w=240u l=2.5u ng=30
+xmri frep vin trep vss sg13_lv_nmos w=45u l=2u ng=9
+xmrt trep ntail srcb vss sg13_lv_nmos w=35u l=4u ng=7
+xmrc1 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
+xmrc2 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
+xmrc3 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
+* replica diode, 8 um long and with 0.14 V across its source resistor, since the sinks that it
+* drives sit 0.1 to 0.4 V higher and this kit's nmos gains 3 % a 100 mV of V_DS even when long
+xmrd drep drep srd vss sg13_lv_nmos w=25u l=8u ng=5
+xrd srd srcb vss rhigh w=1u l=56u b=0
+
+* M3p feed, 16 fingers on the replica diode's 5 with a source resistor of 5 to 16 less 4 %, for
+* 5 phi_t at tt. One long finger from ntail starts the replica, whose cascode is off while icp
+* sits at vdd.
+xmfp1 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp2 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp3 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp4 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp5 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp6 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp7 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xmfp8 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
+xrfp sfp srcb vss rhigh w=1u l=17.8u b=0
+xmbs2 icp ntail srcb vss sg13_lv_nmos w=2u l=8u
 
 * ncas diode, N = 4 series tail fingers on 5.2 uA (k = 1.92), the 5 phi_t margin. Its feed is a
 * branch of its own, not cascoded, so that the bias holds no state without current; four tail
@@ -38,15 +66,26 @@ xmb32 s3b1 ncas s3b2 vss sg13_lv_nmos w=5u l=4u
 xmb33 s3b2 ncas s3b3 vss sg13_lv_nmos w=5u l=4u
 xmb34 s3b3 ncas srcb vss sg13_lv_nmos w=5u l=4u
 
-* footer, 36 uA at a few mV
-xmfb srcb pdb vss vss sg13_lv_nmos w=5u l=0.13u
+* footer at the tail footer's current density, 47 uA, so that srcb and the tail's source match
+xmfb srcb pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
-* pmos reference, one folding-source unit at 10 uA, under a minimum-length header at the
-* folding header's current density, so that both drops match
-xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xmbp pfold pfold vddb vdd sg13_lv_pmos w=256u l=2.5u ng=32
-* M3n stack source, 18 of the unit's 32 fingers for 5.8 uA at tt (k = 1.45 on the 8.4 uA branch)
-xmbq icn pfold vddb vdd sg13_lv_pmos w=144u l=2.5u ng=18
+* pmos reference under a minimum-length header at the folding header's current density, so that
+* both drops match within 0.15 mV. 33 folding-source fingers at 10 uA: a 32-finger unit then gives
+* 9.25 uA at the stage's V_D1, which takes the branch from 8.4 to 7 uA for more DC gain at
+* fast_hot, where the method's margin leaves M2p only 55 mV.
+xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
+xmbp pfold pfold vddb vdd sg13_lv_pmos w=264u l=2.5u ng=33
+
+* M3n feed, a fifth from the replica diode through a pmos mirror and the rest from 14
+* folding-source fingers on pfold. The nmos stack needs 18 % more k hot than cold, which the
+* pfold share gives, since it falls against the branch when hot; the replica's share alone left
+* the stack 0.65 phi_t higher at slow than at slow_cold and M2n in triode at slow.
+xmfn dq drep sfn vss sg13_lv_nmos w=25u l=8u ng=5
+xrfn sfn srcb vss rhigh w=1u l=56u b=0
+xmqd dq dq vddb vdd sg13_lv_pmos w=40u l=4u ng=5
+xmbq1 icn dq vddb vdd sg13_lv_pmos w=16u l=4u ng=2
+xmbq2 icn dq vddb vdd sg13_lv_pmos w=8u l=4u
+xmbf icn pfold vddb vdd sg13_lv_pmos w=112u l=2.5u ng=14
 
 * output sink gate, one square of rppd to ntail. A filter of rhigh here let M7's gate follow vout
 * below 1 MHz, and the doublet that it made held every step's settling tail to 200 ns.
@@ -57,4 +96,7 @@ xcw_nt ntail vss cparasitic c=30f
 xcw_ns nsink vss cparasitic c=30f
 xcw_pf pfold vss cparasitic c=30f
 xcw_nc ncas vss cparasitic c=10f
+xcw_fr frep vss cparasitic c=20f
+xcw_dr drep vss cparasitic c=20f
+xcw_dq dq vss cparasitic c=10f
 .ends bias

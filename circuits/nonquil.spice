@@ -1,7 +1,7 @@
 * buffer levels above the leaf blocks
 .subckt nonquil_amp vdd vss vin fb vout ibias pd
 xpd vdd vss pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
-xbias vdd vss ibias ntail nsink pfold cn cp pd_buf pdb bias
+xbias vdd vss vin ibias ntail nsink pfold cn cp pd_buf pdb bias
 xfc vdd vss vin fb out1 ntail pfold cn cp pd_buf pdb folded_cascode
 xout vdd vss out1 vout nsink pd_buf pdb output_stage
 .ends nonquil_amp

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from sizing.stacks import Unit
+from sizing.unit import Unit
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -41,23 +41,33 @@ class Stack:
         return Unit(self.cascode.device, self.cascode.w, self.cascode.l, self.cascode.ng)
 
 
-# budgets: first stage 80 uA, output stage 380 uA, bias 42 uA
+# budgets: first stage 80 uA, output stage 380 uA, bias 57 uA
 REFERENCE = 10e-6
 TAIL = 60e-6
-# each folding-source unit gives 9.6 uA at its 0.24 V drain against 10 uA in the reference diode (headroom, tt)
-FOLDING = 38.4e-6
+# each folding-source unit gives 9.25 uA at its 0.22 V drain against 33 reference fingers at 10 uA
+# (headroom, tt)
+FOLDING = 37.0e-6
 BRANCH = FOLDING - TAIL / 2
 SINK = 28 * REFERENCE
 DIVIDER = 100e-6
 OUTPUT = SINK + DIVIDER
 
-# feeds of the cascode-bias diodes, each set so that the diode's N lands on the 5 phi_t margin.
-# The icp and ncas sinks are not cascoded, so their drain voltage takes them over the reference's
-# density, and every feed's budget is its current in the headroom testbench at tt.
-ICP_FEED = 5.9e-6
-ICN_FEED = 5.8e-6
+# the replica of half the stage at 30 of its 128 folding fingers and 7 of its 30 tail fingers
+REPLICA_FOLDING = 30 / 32 * FOLDING / 4
+REPLICA_TAIL = 7 / 10 * REFERENCE
+REPLICA = REPLICA_FOLDING - REPLICA_TAIL
+START = 0.23e-6
+
+# feeds of the cascode-bias diodes, each set so that the diode's N lands on the 5 phi_t margin at
+# tt. Every feed's budget is its current in the headroom testbench at tt.
+ICP_FEED = 5.57e-6
+ICN_FEED = 5.42e-6
+ICN_REPLICA_SHARE = 1.05e-6
 NCAS_SINK = 5.1e-6
 NCAS_FEED = 5.2e-6
+
+# every stack's margin as run, at every corner, stays at or above this floor
+MARGIN_FLOOR_PHIT = 4.5
 
 INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL / 2,
                     "400 um2 a side for flicker, i_f near 1.5")
@@ -85,16 +95,26 @@ STACKS = (
 DEVICES = (
     INPUT_PAIR, TAIL_SOURCE, FOLDING_SOURCE, PMOS_CASCODE, MIRROR, NMOS_CASCODE, PFOLD_SINK, PFOLD_CASCODE,
     Device("bias", ("xmbd",), NMOS, 50, 4, 10, 1, REFERENCE, "one tail unit, the reference diode"),
-    Device("bias", ("xmbs2",), NMOS, 25, 4, 5, 1, ICP_FEED,
-           "five fingers of the tail unit, the M3p feed, 18 % over their density at the 0.58 V of icp"),
+    Device("bias", ("xmbp",), PMOS, 264, 2.5, 33, 1, REFERENCE,
+           "33 folding-source fingers at the reference current, for a 7 uA branch"),
+    Device("bias", ("xmrp",), PMOS, 240, 2.5, 30, 1, REPLICA_FOLDING, "30 folding-source fingers, the replica's"),
+    Device("bias", ("xmri",), NMOS, 45, 2, 9, 1, REPLICA_TAIL, "9 input fingers on vin, the replica's"),
+    Device("bias", ("xmrt",), NMOS, 35, 4, 7, 1, REPLICA_TAIL, "7 tail fingers, the replica's"),
+    Device("bias", ("xmrc",), PMOS, 8, 1, 2, 3, REPLICA, "3 M2p units on icp, the replica's cascode"),
+    Device("bias", ("xmrd",), NMOS, 25, 8, 5, 1, REPLICA, "the replica's diode, long against V_DS"),
+    Device("bias", ("xmfp",), NMOS, 10, 8, 2, 8, ICP_FEED - START,
+           "16 fingers on the replica diode's 5, the M3p feed"),
+    Device("bias", ("xmbs2",), NMOS, 2, 8, 1, 1, START, "one long finger from ntail, the replica's start"),
+    Device("bias", ("xmfn",), NMOS, 25, 8, 5, 1, REPLICA, "the replica diode copied for the M3n feed"),
+    Device("bias", ("xmqd",), PMOS, 40, 4, 5, 1, REPLICA, "pmos diode of the M3n feed's replica share"),
+    Device("bias", ("xmbq1",), PMOS, 16, 4, 2, 1, ICN_REPLICA_SHARE * 2 / 3, "replica share of the M3n feed"),
+    Device("bias", ("xmbq2",), PMOS, 8, 4, 1, 1, ICN_REPLICA_SHARE / 3, "replica share of the M3n feed"),
+    Device("bias", ("xmbf",), PMOS, 112, 2.5, 14, 1, ICN_FEED - ICN_REPLICA_SHARE,
+           "14 folding-source fingers, the pfold share of the M3n feed"),
     Device("bias", ("xmbs3",), NMOS, 20, 4, 4, 1, NCAS_SINK,
            "four fingers of the tail unit, the ncas feed, 28 % over their density at 0.83 V"),
     Device("bias", ("xmbr", "xmbt"), PMOS, 104, 2.5, 13, 1, NCAS_SINK,
            "13 fingers of the folding-source unit, the ncas feed's mirror"),
-    Device("bias", ("xmbp",), PMOS, 256, 2.5, 32, 1, REFERENCE,
-           "one folding-source unit at the reference current"),
-    Device("bias", ("xmbq",), PMOS, 144, 2.5, 18, 1, ICN_FEED,
-           "18 fingers of the folding-source unit, the M3n feed"),
     Device("output_stage", ("xm6",), PMOS, 75, 0.2, 15, 1, OUTPUT,
            "short for its threshold, V_SG inside the out1 window"),
     Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, SINK,
@@ -106,8 +126,10 @@ SWITCHES = (
     Device("folded_cascode", ("xmhf",), PMOS, 40, 0.13, 8, 1, 2 * FOLDING + ICP_FEED, "header"),
     Device("folded_cascode", ("xmft",), NMOS, 10, 0.13, 2, 1, TAIL, "tail footer"),
     Device("folded_cascode", ("xmfm",), NMOS, 10, 0.13, 2, 1, 2 * BRANCH + ICN_FEED, "mirror footer"),
-    Device("bias", ("xmfb",), NMOS, 5, 0.13, 1, 1, 2 * REFERENCE + ICP_FEED + NCAS_SINK + NCAS_FEED, "bias footer"),
-    Device("bias", ("xmhb",), PMOS, 12, 0.13, 3, 1, REFERENCE + ICN_FEED + NCAS_SINK + NCAS_FEED, "bias header"),
+    Device("bias", ("xmfb",), NMOS, 8, 0.13, 2, 1, 2 * REFERENCE + REPLICA_TAIL + 2 * REPLICA + ICP_FEED + NCAS_SINK + NCAS_FEED, "bias footer"),
+    Device("bias", ("xmhb",), PMOS, 18, 0.13, 4, 1, REFERENCE + REPLICA_FOLDING + REPLICA + ICN_FEED + NCAS_SINK + NCAS_FEED,
+           "bias header"),
+    Device("bias", ("xmsd",), NMOS, 5, 0.13, 1, 1, REFERENCE, "reference drain switch"),
     Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
     Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
     Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),

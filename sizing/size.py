@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from sizing import acm
-from sizing.design import A, DESIGN_CORNER, DEVICES, MARGIN_PHIT, STACKS, SWITCHES, Device
+from sizing.design import A, DESIGN_CORNER, DEVICES, MARGIN_FLOOR_PHIT, MARGIN_PHIT, STACKS, SWITCHES, Device
 from sizing.devices import load
 from sizing.stacks import SERIES, Stacks
 
@@ -81,6 +81,8 @@ def simulated(folder, corner):
 
 
 def report(tables, stacks, headroom=None, out=sys.stdout):
+    """Print the sizes and the stacks; return every (stack, corner, margin) under the floor as run."""
+    under = []
     print(f"device sizes at {DESIGN_CORNER}, widths and lengths in um", file=out)
     print(f"{'block':15s} {'instances':22s} {'w':>7s} {'l':>5s} {'ng':>4s} {'units':>5s} "
           f"{'I (uA)':>7s} {'i_f':>7s}  reason", file=out)
@@ -123,11 +125,22 @@ def report(tables, stacks, headroom=None, out=sys.stdout):
                 margin = run["vd1"] / phi_t - acm.vdssat(inversion(tables, stack.cascoded, corner), A)
                 line += (f" {predicted:7.3f} {run['vd1']:7.3f} {100 * (predicted / run['vd1'] - 1):+6.1f}%"
                          f" {margin:7.2f}")
+                if not margin >= MARGIN_FLOOR_PHIT:
+                    under.append((stack.name, corner, margin))
             print(line, file=out)
 
     print("", file=out)
     m6 = next(device for device in DEVICES if device.names == ("xm6",))
     tables.vsg_table(m6.width, m6.l, m6.current)
+
+    if headroom is not None:
+        if under:
+            found = ", ".join(f"{name} at {corner} ({margin:.2f})" for name, corner, margin in under)
+            print(f"\nmargin as run under the floor of {MARGIN_FLOOR_PHIT} phi_t: {found}", file=out)
+        else:
+            print(f"\nmargin as run at or above the floor of {MARGIN_FLOOR_PHIT} phi_t in every stack at every corner",
+                  file=out)
+    return under
 
 
 def main(argv=None):
@@ -135,8 +148,9 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--headroom", help="folder of headroom runs, one subfolder a corner, for V_D1 as run")
     args = parser.parse_args(argv)
-    report(load(args.tables), Stacks(args.tables), args.headroom)
+    under = report(load(args.tables), Stacks(args.tables), args.headroom)
+    return 1 if under else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

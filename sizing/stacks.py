@@ -1,5 +1,4 @@
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -7,6 +6,7 @@ import numpy
 from sizing import spice
 from sizing.acm import f
 from sizing.devices import Acm, ExtractionError, extract
+from sizing.unit import Unit
 
 SERIES = (1, 2, 3, 4, 5)
 SOURCE_LEVELS = (0.1, 0.2, 0.3, 0.4)
@@ -16,17 +16,6 @@ FLOOR = 1e-11
 VGS_START = -0.3
 VGS_STEP = 0.005
 ITERATIONS = 50
-
-
-@dataclass(frozen=True)
-class Unit:
-    device: str
-    w: float
-    l: float
-    ng: int
-
-    def line(self, name, drain, gate, source, bulk):
-        return f"{name} {drain} {gate} {source} {bulk} {self.device} w={self.w:g}u l={self.l:g}u ng={self.ng}"
 
 
 def deck(corner, units):
@@ -182,29 +171,3 @@ class Stacks:
                 return updated - foot
             source = updated
         raise ExtractionError(f"V_D1 of {unit} at {corner} did not converge")
-
-
-def main(argv=None):
-    import argparse
-    import time
-
-    from sizing import design
-
-    parser = argparse.ArgumentParser(prog="python3 -m sizing.stacks")
-    parser.add_argument("--out", default="build/tables")
-    parser.add_argument("--corners", default="signoff/corners.limits.toml")
-    args = parser.parse_args(argv)
-
-    began = time.monotonic()
-    summary = build(args.out, spice.corners(args.corners), design.cascode_units(), Path(args.out) / "spice")
-    print(f"{'corner':10s} {'stack':6s} {'N':>2s} {'n':>6s} {'I_sq/nA':>8s} {'V_T0/V':>7s}")
-    for corner, by_unit in summary.items():
-        for unit, parts in by_unit.items():
-            for count, acm in parts["series"].items():
-                print(f"{corner:10s} {unit:6s} {count:>2s} {acm['n']:6.3f} {acm['isq'] * 1e9:8.2f} {acm['vt0']:7.4f}")
-    print(f"stacks written to {args.out} in {time.monotonic() - began:.1f} s")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

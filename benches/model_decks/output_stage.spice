@@ -6,7 +6,7 @@ nonquil model: output_stage at its ports, out1 driven where vout meets its targe
 
 * the stage with its bias and power-down blocks, loaded by the divider and 10 pF
 xpd vdd 0 pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
-xbias vdd 0 ibias ntail nsink pfold cn cp pd_buf pdb bias
+xbias vdd 0 inp ibias ntail nsink pfold cn cp pd_buf pdb bias
 xout stage_vdd stage_vss out1 vout nsink pd_buf pdb output_stage
 xfb vout fb 0 feedback
 vpd pd 0 0
