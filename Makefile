@@ -9,7 +9,7 @@ VALUES := build/signoff/nonquil/spec/values.csv
 DATASHEET_SOURCE ?= extracted first stage
 DATASHEET_RUN ?= signoff run signoff/nonquil.toml of $(shell date -r $(VALUES) +%F 2>/dev/null)
 
-.PHONY: all tables size test layout rules picture plots records sim glitch headroom headroom_mismatch powerdown_paths crossings rc signoff times fingers ci pending characteristics clean
+.PHONY: all tables size test layout rules picture plots records sim glitch headroom headroom_mismatch powerdown_paths crossings rc signoff times fingers diffusion ci pending characteristics clean
 
 all: size
 
@@ -146,7 +146,12 @@ pending:
 fingers:
 	$(PYTHON) layout/fingers.py circuits/folded_cascode.spice build/signoff/folded_cascode/netlists/folded_cascode.spice
 
-ci: test layout rules sim size powerdown_paths signoff times fingers pending
+# the kit replaces a zero as with an isolated finger's junctions and keeps a zero ad, which is
+# harmless only on a dummy whose four terminals share its rail
+diffusion:
+	$(PYTHON) layout/diffusion.py build/signoff/folded_cascode/netlists/folded_cascode.spice
+
+ci: test layout rules sim size powerdown_paths signoff times fingers diffusion pending
 
 # not part of CI; name a CI run with DATASHEET_RUN="signoff run signoff/nonquil.toml, .ci/run of DATE"
 characteristics:

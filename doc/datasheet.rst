@@ -502,7 +502,8 @@ The following was not run, or was run and missed.
   Stretch rows gate nothing.
 - The buffer was not run with the bench current absent in this release. The bias-presence
   detector and its row are not built yet (``signoff/pending``, no_bias_state).
-- The extraction lumps each rail's dummy diffusion on one device (``signoff/pending``,
-  dummy_diffusion).
+- The extraction lumps each rail's dummy diffusion on one device and writes zero areas on the
+  other dummies. ``make diffusion`` fails when a zero ``as`` or ``ad`` lies on a device whose
+  four terminals are not one net.
 - The model's noise spectrum outside 1 kHz to 1 MHz extrapolates fits made inside that band, and
   was not compared with the transistors there.

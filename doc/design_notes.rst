@@ -191,6 +191,11 @@ passed LVS, but those nets float: ``signoff run signoff/folded_cascode.toml`` st
 there. The dummies stay on their rails (568 um2 lumped on vdd and 444 um2 on vss in the present
 drawing).
 
+The kit's subcircuits recompute the junctions of a device whose ``as`` is 1e-50 m2 or less and
+take a zero ``ad`` as it is. ``make diffusion`` reads the netlist that signoff extracted and fails
+when a zero ``as`` or ``ad`` lies on a device whose drain, gate, source and bulk are not all one
+net, and also when the netlist is missing or a MOS device in it cannot be read.
+
 With abstol at the default of 1 pA (a copy of ``signoff/nonquil.toml`` without its options, run
 with ``signoff sim`` on 2026-12-25 on the extracted stage), function, wakeup and supply stopped with
 "timestep too small" at tt and slow_cold within the first microsecond, and settle at tt, each on

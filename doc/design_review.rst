@@ -208,4 +208,4 @@ open. The last column names the testbench or run that covers each finding.
        net of its own floats. abstol is set only in the four transient testbenches that stop
        without it.
      - ``make glitch``, the run at the default abstol in the design notes, and
-       ``signoff/pending`` (dummy_diffusion)
+       ``make diffusion``

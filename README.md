@@ -50,12 +50,13 @@ runs the function testbench at tt (`make sim`), prints the headroom testbench at
 and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
 `signoff run` on every configuration in `signoff/`, prints each testbench's number of runs and
 its summed and longest wall time in those runs (`make times`, from the times of the run folders'
-files), counts the extracted fingers (`make fingers`) and prints `signoff/pending`. `.ci/run`
-installs and runs `make ci` with an empty HOME and prints its wall time. One run in a clean clone
-on 8 cores, on 2026-12-25, took 655 s. Of that, the whole `signoff run signoff/nonquil.toml` took
-about 9 minutes (its rows 357 s, its three faults 158 s) and `signoff run
-signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in Results. Its
-longest testbench was settle, 332 s at fast and 1543 s summed over the five corners.
+files), counts the extracted fingers (`make fingers`), checks that every zero junction area in
+the extracted netlist lies on a rail-tied dummy (`make diffusion`) and prints `signoff/pending`.
+`.ci/run` installs and runs `make ci` with an empty HOME and prints its wall time. One run in a
+clean clone on 8 cores, on 2026-12-25, took 655 s. Of that, the whole `signoff run
+signoff/nonquil.toml` took about 9 minutes (its rows 357 s, its three faults 158 s) and
+`signoff run signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in
+Results. Its longest testbench was settle, 332 s at fast and 1543 s summed over the five corners.
 
 These targets are not part of CI:
 
@@ -130,9 +131,10 @@ through ngspice's transient fallback, as signoff notes and their run logs show. 
 start in power-down, 1 us before release.
 
 The last line of both whole runs is SIGNOFF PASS. The two stretch rows are printed as missed and
-gate nothing. `signoff/pending` holds two rows of the project's own: the no-bias state, which is
-not built yet, and the dummies' lumped diffusion, which the extraction writes (design notes,
-Junction areas of the extracted devices).
+gate nothing. `signoff/pending` holds one row of the project's own, the no-bias state, which is
+not built yet. The extraction lumps each rail's diffusion on one dummy and writes zero areas on
+the others (design notes, Junction areas of the extracted devices), and `make diffusion` fails
+when a zero area lies on any other device.
 
 Three circuit faults are planted, and `signoff run` checks that each one makes its row fail.
 
