@@ -13,8 +13,9 @@ rpd pdsource pd 1k
 
 xdut vdd 0 vin vout ibias pd nonquil
 
-* a 0.15 mV band on 0.9 V needs reltol well under 1e-4. With the extracted stage the run stops
-* with 'timestep too small' at the default abstol of 1 pA, so currents converge to 100 pA.
+* a 0.15 mV band on 0.9 V needs reltol well under 1e-4. With pd high the well current of the
+* 256 extracted M1p fingers jumps by about 40 pA from one time point to the next, and the run
+* stops with 'timestep too small' at the default abstol of 1 pA, so currents converge to 100 pA.
 .options method=gear reltol=1e-6 vntol=1e-7 abstol=1e-10
 
 .control

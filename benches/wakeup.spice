@@ -11,8 +11,9 @@ rpd pdsource pd 1k
 
 xdut vdd 0 vin vout ibias pd nonquil
 
-* with the extracted stage this transient stops with 'timestep too small' at the default abstol
-* of 1 pA, so currents converge to 100 pA, a ten-thousandth of the power-down limit
+* with pd high the well current of the 256 extracted M1p fingers, gates held at vdd, jumps by
+* about 40 pA from one time point to the next, and the run stops with 'timestep too small' at the
+* default abstol of 1 pA. 100 pA is a ten-thousandth of the power-down limit.
 .options method=gear reltol=1e-5 abstol=1e-10
 
 .control
