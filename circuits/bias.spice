@@ -38,22 +38,30 @@ xmrc2 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
 xmrc3 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
 * replica diode, 8 um long and with 0.14 V across its source resistor, since the sinks that it
 * drives sit 0.1 to 0.4 V higher and this kit's nmos gains 3 % a 100 mV of V_DS even when long
-xmrd drep drep srd vss sg13_lv_nmos w=25u l=8u ng=5
+xmsr drep pdb drd vss sg13_lv_nmos w=2u l=0.13u
+xmrd drd drep srd vss sg13_lv_nmos w=25u l=8u ng=5
 xrd srd srcb vss rhigh w=1u l=56u b=0
+* power-down clamps of the replica. Its diode and the pmos diode of the M3n feed are gate lines
+* like any other, and the diode has a drain switch like the reference's. Its tail node goes to
+* srcb, not vss, since the tail fingers would otherwise pass about 0.3 uA backwards from srcb
+* at zero V_GS when fast and hot.
+xmcr drep pd_buf vss vss sg13_lv_nmos w=1u l=0.13u
+xmct trep pd_buf srcb vss sg13_lv_nmos w=1u l=0.13u
+xmcq dq pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* M3p feed, 16 fingers on the replica diode's 5 with a source resistor of 5 to 16 less 4 %, for
-* 5 phi_t at tt. One long finger from ntail starts the replica, whose cascode is off while icp
-* sits at vdd.
+* M3p feed, 13 fingers on the replica diode's 5 with a source resistor of 5 to 13, and one tail
+* finger from ntail (1.2 uA, a fifth of the feed) that starts the replica, whose cascode is off
+* while icp sits at vdd. A start finger of 2 um by 8 um (0.23 uA) took icp 2 us to fall far
+* enough at slow_cold, and the wake-up 3.2 us.
 xmfp1 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
 xmfp2 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
 xmfp3 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
 xmfp4 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
 xmfp5 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
 xmfp6 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
-xmfp7 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
-xmfp8 icp drep sfp vss sg13_lv_nmos w=10u l=8u ng=2
-xrfp sfp srcb vss rhigh w=1u l=17.8u b=0
-xmbs2 icp ntail srcb vss sg13_lv_nmos w=2u l=8u
+xmfpodd icp drep sfp vss sg13_lv_nmos w=5u l=8u
+xrfp sfp srcb vss rhigh w=1u l=21.5u b=0
+xmbs2 icp ntail srcb vss sg13_lv_nmos w=5u l=4u
 
 * ncas diode, N = 4 series tail fingers on 5.2 uA (k = 1.92), the 5 phi_t margin. Its feed is a
 * branch of its own, not cascoded, so that the bias holds no state without current; four tail
@@ -68,6 +76,11 @@ xmb34 s3b3 ncas srcb vss sg13_lv_nmos w=5u l=4u
 
 * footer at the tail footer's current density, 47 uA, so that srcb and the tail's source match
 xmfb srcb pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* srcb bleeder. In power-down every device on srcb is off, and srcb, held only by leakage, made
+* the powerdown testbench take 15,000 Newton iterations in 8 us at the kit's default abstol
+* against 3,900 before the drain switch. The diode holds srcb near 0.28 V there and carries
+* nothing at its 4 mV in operation.
+xmsb srcb srcb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * pmos reference under a minimum-length header at the folding header's current density, so that
 * both drops match within 0.15 mV. 33 folding-source fingers at 10 uA: a 32-finger unit then gives

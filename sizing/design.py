@@ -56,11 +56,11 @@ OUTPUT = SINK + DIVIDER
 REPLICA_FOLDING = 30 / 32 * FOLDING / 4
 REPLICA_TAIL = 7 / 10 * REFERENCE
 REPLICA = REPLICA_FOLDING - REPLICA_TAIL
-START = 0.23e-6
+START = 1.18e-6
 
 # feeds of the cascode-bias diodes, each set so that the diode's N lands on the 5 phi_t margin at
 # tt. Every feed's budget is its current in the headroom testbench at tt.
-ICP_FEED = 5.57e-6
+ICP_FEED = 5.6e-6
 ICN_FEED = 5.42e-6
 ICN_REPLICA_SHARE = 1.05e-6
 NCAS_SINK = 5.1e-6
@@ -102,9 +102,10 @@ DEVICES = (
     Device("bias", ("xmrt",), NMOS, 35, 4, 7, 1, REPLICA_TAIL, "7 tail fingers, the replica's"),
     Device("bias", ("xmrc",), PMOS, 8, 1, 2, 3, REPLICA, "3 M2p units on icp, the replica's cascode"),
     Device("bias", ("xmrd",), NMOS, 25, 8, 5, 1, REPLICA, "the replica's diode, long against V_DS"),
-    Device("bias", ("xmfp",), NMOS, 10, 8, 2, 8, ICP_FEED - START,
-           "16 fingers on the replica diode's 5, the M3p feed"),
-    Device("bias", ("xmbs2",), NMOS, 2, 8, 1, 1, START, "one long finger from ntail, the replica's start"),
+    Device("bias", ("xmfp",), NMOS, 10, 8, 2, 6, (ICP_FEED - START) * 12 / 13,
+           "13 fingers on the replica diode's 5, the M3p feed"),
+    Device("bias", ("xmfpodd",), NMOS, 5, 8, 1, 1, (ICP_FEED - START) / 13, "the 13th finger"),
+    Device("bias", ("xmbs2",), NMOS, 5, 4, 1, 1, START, "one tail finger from ntail, the replica's start"),
     Device("bias", ("xmfn",), NMOS, 25, 8, 5, 1, REPLICA, "the replica diode copied for the M3n feed"),
     Device("bias", ("xmqd",), PMOS, 40, 4, 5, 1, REPLICA, "pmos diode of the M3n feed's replica share"),
     Device("bias", ("xmbq1",), PMOS, 16, 4, 2, 1, ICN_REPLICA_SHARE * 2 / 3, "replica share of the M3n feed"),
@@ -126,10 +127,15 @@ SWITCHES = (
     Device("folded_cascode", ("xmhf",), PMOS, 40, 0.13, 8, 1, 2 * FOLDING + ICP_FEED, "header"),
     Device("folded_cascode", ("xmft",), NMOS, 10, 0.13, 2, 1, TAIL, "tail footer"),
     Device("folded_cascode", ("xmfm",), NMOS, 10, 0.13, 2, 1, 2 * BRANCH + ICN_FEED, "mirror footer"),
-    Device("bias", ("xmfb",), NMOS, 8, 0.13, 2, 1, 2 * REFERENCE + REPLICA_TAIL + 2 * REPLICA + ICP_FEED + NCAS_SINK + NCAS_FEED, "bias footer"),
-    Device("bias", ("xmhb",), PMOS, 18, 0.13, 4, 1, REFERENCE + REPLICA_FOLDING + REPLICA + ICN_FEED + NCAS_SINK + NCAS_FEED,
-           "bias header"),
+    Device("bias", ("xmfb",), NMOS, 8, 0.13, 2, 1,
+           2 * REFERENCE + REPLICA_TAIL + 2 * REPLICA + ICP_FEED + NCAS_SINK + NCAS_FEED, "bias footer"),
+    Device("bias", ("xmhb",), PMOS, 18, 0.13, 4, 1,
+           REFERENCE + REPLICA_FOLDING + REPLICA + ICN_FEED + NCAS_SINK + NCAS_FEED, "bias header"),
     Device("bias", ("xmsd",), NMOS, 5, 0.13, 1, 1, REFERENCE, "reference drain switch"),
+    Device("bias", ("xmsr",), NMOS, 2, 0.13, 1, 1, REPLICA, "replica diode drain switch"),
+    Device("bias", ("xmsb",), NMOS, 1, 0.13, 1, 1, 0, "srcb bleeder"),
+    Device("bias", ("xmcr", "xmct"), NMOS, 1, 0.13, 1, 1, 0, "replica clamps"),
+    Device("bias", ("xmcq",), PMOS, 1, 0.13, 1, 1, 0, "replica clamp"),
     Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
     Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
     Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
