@@ -57,7 +57,7 @@ Block diagram
                  |                                    |
            +-----v------+                      +------v------+
            |    bias    |<--- gate lines ------| power_down  |---- parks vout
-           +--+---+---+-+                      +------+------+
+    vin -->+--+---+---+-+                      +------+------+
       ntail   |   |   |  pfold, icn, icp              |
            +--v---v---v--------+   out1   +-----------v------+
     vin -->| folded_cascode    |--------->| output_stage     |--+--> vout
@@ -70,8 +70,9 @@ Block diagram
 Block           Contents
 ==============  =================================================================================
 bias            NMOS reference on ``ibias`` behind a transmission gate, mirrors to the tail and the
-                output sink, the PMOS diode for the folding sources, and the feeds of the two
-                cascode-bias diodes
+                output sink, the PMOS diode for the folding sources, a replica of half the
+                folded cascode on ``vin`` that feeds the two cascode-bias diodes, and the bias
+                block's own cascode-bias stack
 folded_cascode  Input pair and tail, PMOS folding sources M1p and cascodes M2p, NMOS mirror M1n
                 with its output-side cascode M2n, the cascode-bias diodes M3p and M3n, and the
                 stage's power-down switches (drawn)
@@ -106,7 +107,7 @@ fast_hot   ff       1.08     125               bcs
 .. include:: characteristics.rst
 
 Beside the specification's 70 dB, the configuration holds a goal of 73 dB DC gain at every
-corner. The whole ``signoff run signoff/nonquil.toml`` on 2026-12-25 met it with 74.3 dB at
+corner. The whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 met it with 73.7 dB at
 fast_hot (extracted).
 
 The noise row is the input-referred noise integrated from 1 kHz to 1 MHz, from ``.noise`` on the
@@ -186,12 +187,26 @@ The ``ibias`` switch is a transmission gate whose PMOS has its well on ``ibias``
 conducts over the whole range of ``ntail`` (0.15 V at fast_hot to 0.32 V at slow_cold).
 
 The power-down current is the sum of the vdd and ``ibias`` pin currents, taken from a transient
-with ``pd`` high. In the whole ``signoff run signoff/nonquil.toml`` on 2026-12-25 it was
-0.917 uA at the fast corner at 125 C (extracted), against the specification's 1 uA. The
-transient testbenches of the extracted stage need a current tolerance (abstol) of 100 pA, a
-ten-thousandth of that limit, which each of them sets itself. ``make powerdown_paths`` runs the
-schematic at the fast corner at 125 C, prints the current of each path where it leaves vdd or
-the ``ibias`` pin, and fails when the named paths carry less than 90 % of the total.
+with ``pd`` high. In the whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 it was
+0.596 uA at the fast corner at 125 C (extracted), against the specification's 1 uA.
+``make powerdown_paths`` runs the schematic at the fast corner at 125 C, prints the current of
+each path where it leaves vdd or the ``ibias`` pin, and fails when the named paths carry less
+than 90 % of the total or the total exceeds 0.8 uA, which leaves room for a first stage of twice
+the current. In power-down the reference diode and the replica's diode are cut off at their
+drains, so that every sink on their common source sits at a negative V_GS.
+
+Simulation notes. A transient that holds ``pd`` high needs a current tolerance (abstol) of
+100 pA, a ten-thousandth of the power-down limit, with the extracted first stage. Its 256 M1p
+fingers then sit with their gates at their well's potential, and their well current jumps by
+about 40 pA from one time point to the next while the whole supply draws a few nA, so that
+ngspice stops with "timestep too small" at the default abstol of 1 pA. It names the first
+source branch that it checks (the bench's vbench or vibias, or vdd), not the M1p fingers. The
+function, settle, wakeup and supply testbenches therefore set abstol themselves. Found in the
+function testbench at the five corners without abstol (2026-12-26): it stopped within 100 ns at
+tt, slow_cold and fast and crawled at slow. No change of the power-down circuit was found that
+runs clean without raising the power-down current past the limit (design notes, Current
+tolerance in power-down). The powerdown testbench runs at the default abstol, but takes about
+three times the Newton iterations that it took before the drain switches.
 
 On release, the bias lines charge from the bias current, Cc recovers its charge through the first
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
@@ -226,45 +241,58 @@ Design for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 2 and 3). The 
 and its cascode M2 are M parallel unit devices. The cascode gate comes from M3, which is N series
 units of the same unit, diode-connected, with its source at M1's source and fed I_D2/k. The sizer
 solves the method's design equation with A = 20 and a margin of 5 thermal voltages above the
-V_DSsat of M1 at tt, and each stack is then swept in ngspice as built, which sets N. The bias
-block's pfold sink is cascoded the same way. Its M3 is fed from a branch of its own, so that
-every bias current follows the bench current forward and the bias has no state without current.
-The icp sink has no cascode, because icp sits 0.41 V above vss at slow, under V_D1 of such a
-cascode plus its V_DSsat.
+V_DSsat of M1 at tt, and each stack is then swept in ngspice as built, which sets N.
+
+Each M3 is fed a current that follows the branch that its stack biases. The cascode branch is
+the folding current less half the tail, so it moves 4.6 times as much as either, and a fixed
+feed left the PMOS stack 4.0 thermal voltages at the hot corners. The bias block holds a replica
+of half the stage at about a quarter of its currents: 30 folding-source fingers on pfold, 9
+input fingers on vin, 7 tail fingers on ntail and 3 cascode units on icp, so that each of its
+V_DS lies within 3 mV of the stage's own. Its diode feeds the M3p stack through a mirror of 16
+to 5 fingers, 8 um long and with source resistors of 0.14 V, because icp moves 0.35 V over the
+corners. The M3n feed takes a fifth from the replica and four fifths from 14 folding-source
+fingers on pfold, since the NMOS stack needs about 18 % more k hot than cold. The bias block's
+pfold sink is cascoded the same way. Its M3 is fed from a branch of its own, so that every bias
+current follows the bench current forward and the bias has no state without current. The icp
+sink has no cascode, because icp sits 0.41 V above vss at slow, under V_D1 of such a cascode
+plus its V_DSsat.
 
 =====  ==  ====  =  ================================  ====================
 Stack  M   k     N  Cascode unit (W/L in um)          M1
 =====  ==  ====  =  ================================  ====================
-PMOS   12  1.42  4  8/1 in two fingers (M2p)          M1p, i_f near 2
-NMOS   16  1.45  4  8/4 (M2n)                         M1n, i_f near 4
+PMOS   12  1.25  4  8/1 in two fingers (M2p)          M1p, i_f near 2
+NMOS   16  1.29  4  8/4 (M2n)                         M1n, i_f near 4
 bias   10  1.92  4  5/4, one finger of the tail unit  pfold sink, i_f near 4
 =====  ==  ====  =  ================================  ====================
 
 The sizing report of ``make size`` sets the predicted drain voltage V_D1 of each stack beside the
 one simulated by the headroom testbench, which runs on the schematic at each corner. The
 prediction takes the swept stacks with the branch currents, the foot voltage and the V_DS of M2
-from the same headroom run. Every stack lies within 2.3 % at every corner. The last columns give
+from the same headroom run. Every stack lies within 2.5 % at every corner. The last columns give
 the margin that the run's V_D1 leaves above V_DSsat of M1, in thermal voltages. It is 5 or more
-at tt, and on the PMOS stack it falls to 4.0 at the hot corners, where the M3p feed carries 6 %
-less and the PMOS branch 20 % more than at tt (schematic, ``make size`` on 2026-12-25).
+at tt and 4.62 or more at every corner, and ``make size`` fails when one falls under 4.5
+(schematic, ``make size`` on 2026-12-26).
 
 =========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
 Corner     PMOS pred.  PMOS sim.  Error  Margin   NMOS pred.  NMOS sim.  Error  Margin   bias pred.  bias sim.  Error  Margin
            (V)         (V)        (%)    (phi_t)  (V)         (V)        (%)    (phi_t)  (V)         (V)        (%)    (phi_t)
 =========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
-tt         0.226       0.227      -0.7   5.18     0.242       0.244      -0.9   5.38     0.246       0.248      -0.6   5.41
-slow       0.252       0.257      -1.9   3.97     0.315       0.318      -0.9   5.11     0.312       0.316      -1.2   4.94
-slow_cold  0.194       0.194      +0.1   5.80     0.195       0.194      +0.4   5.44     0.195       0.193      +1.0   5.29
-fast       0.208       0.210      -0.9   6.64     0.202       0.203      -0.2   5.98     0.213       0.211      +0.8   6.28
-fast_hot   0.253       0.259      -2.3   4.08     0.318       0.323      -1.5   5.32     0.317       0.322      -1.6   5.20
+tt         0.224       0.225      -0.6   5.11     0.238       0.240      -0.9   5.38     0.246       0.248      -0.6   5.42
+slow       0.275       0.281      -2.1   4.68     0.314       0.317      -0.9   5.23     0.313       0.317      -1.2   4.95
+slow_cold  0.186       0.185      +0.2   5.41     0.190       0.190      +0.3   5.37     0.196       0.194      +1.0   5.31
+fast       0.187       0.188      -0.6   5.60     0.197       0.198      -0.2   5.86     0.213       0.211      +0.8   6.28
+fast_hot   0.271       0.277      -2.4   4.62     0.316       0.321      -1.5   5.41     0.317       0.322      -1.6   5.21
 =========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
 
 The headroom testbench also prints how far the V_DS of each cascoded and cascode device lies
-above the V_DSsat that the kit's model reports. Every margin is 52 mV or more at both input
-levels (0.6 V and 0.5 V), except M2n at slow, which keeps 25 mV with 0.6 V input and 55 mV with
-0.5 V input (schematic, ``make size`` on 2026-12-25). M2n still works at 5.1 thermal voltages of
-V_DS there, and the DC gain at slow is 75.4 dB. The design notes (The method at 5 phi_t) give the
-attempts to widen the out1 window.
+above the V_DSsat that the kit's model reports. With 0.6 V input the least are M2n at slow
+(29 mV) and M2p at fast_hot (57 mV). With 0.5 V input, the lower end of the settle testbench's
+step, M2p keeps 20 mV at fast_hot and M2n 54 mV at slow. Every other margin is 84 mV or more
+(schematic, headroom testbench on 2026-12-26). M2n still works at about 5 thermal voltages of
+V_DS at slow.
+The DC gain at fast_hot is 73.7 dB, within 0.7 dB of the project's 73 dB goal, because it follows
+the PMOS stack's margin there (whole signoff run on 2026-12-26, extracted first stage; design notes,
+Cascode-bias feeds that follow the branch).
 
 Crossings
 ---------
@@ -408,7 +436,7 @@ below sets them beside the transistors. The testbench runs the transistor ``.noi
 point of the whole buffer itself, for comparison only, and prints the noise error, which is the
 model_noise row, and the transistors' vout - 1.5 vin. The transistors' sigma is that of 30
 fixed-seed mismatch samples of the offset testbench. Every column comes from the whole ``signoff
-run signoff/nonquil.toml`` on 2026-12-25 (model from block runs with the extracted first stage,
+run signoff/nonquil.toml`` on 2026-12-26 (model from block runs with the extracted first stage,
 transistors extracted): the model testbench at each corner, and the offset_sigma row's samples.
 
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
@@ -417,19 +445,21 @@ Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Offset    
            (uVrms)      (uVrms)                          (mV)         model (mV)  30 samples
                                                                                   (mV)
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
-tt         11.880       11.957       0.057  0.0669       0.0668       1.018       0.934
-slow       16.118       16.217       0.053  1.4079       1.4075       1.024       0.938
-slow_cold  10.025       10.082       0.049  -1.0190      -1.0189      1.015       0.934
-fast       9.212        9.292        0.075  -0.2408      -0.2408      1.014       0.933
-fast_hot   15.178       15.284       0.060  2.6493       2.6480       1.023       0.940
+tt         11.867       11.962       0.069  0.0781       0.0781       1.016       0.766
+slow       16.101       16.202       0.054  1.4208       1.4204       1.022       0.766
+slow_cold  10.032       10.122       0.078  -0.9683      -0.9682      1.014       0.770
+fast       9.205        9.316        0.104  -0.2289      -0.2290      1.012       0.766
+fast_hot   15.179       15.296       0.066  2.6410       2.6396       1.021       0.768
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
 
-The mean offsets agree within 1.3 uV at every corner. The model's sigma lies 8 to 9 % over the
-samples at every corner. Thirty samples estimate a sigma only within about 13 % (one standard
-error), and the five corners share their seeds, so they are not five separate checks. In the same
-run the noise fits leave an rms error of 0.209, 0.361, 0.104, 0.135 and 0.391 % for the first
-stage and 2.2, 3.76, 1.5, 1.6 and 3.93 % for the output stage at tt, slow, slow_cold, fast and
-fast_hot, as the model testbench prints them.
+The mean offsets agree within 1.4 uV at every corner. With 29 degrees of freedom the true sigma
+lies between 0.83 and 1.28 times the samples' own with 90 % confidence, 0.63 to 0.98 mV here, and
+the model's sigma lies 3 to 4 % above that interval at every corner. The five corners share their
+seeds, so they are not five separate checks. In the run before the replica feeds (2026-12-25)
+the samples gave 0.93 to 0.94 mV and the model lay inside the interval. In the same run the noise
+fits leave an rms error of 0.371, 0.573, 0.338, 0.309 and 0.652 % for the first
+stage and 2.68, 4.03, 2.12, 2.21 and 4.36 % for the output stage at tt, slow,
+slow_cold, fast and fast_hot, as the model testbench prints them.
 
 The loop and the settling of the model are not fitted to the transistors either, and they depart
 from them. The next table sets the same run's model beside its openloop, loop and settle
@@ -441,17 +471,17 @@ Corner     DC gain,  DC gain,  Phase      Phase      Settling,   Settling,
            (dB)      (dB)      model      loop       model (ns)  settle
                                (deg)      (deg)                  (ns)
 =========  ========  ========  =========  =========  ==========  ==========
-tt         90.44     90.39     82.4       73.6       198         273
-slow       75.62     75.43     86.3       80.6       302         394
-slow_cold  88.20     88.25     87.9       78.7       247         272
-fast       96.69     96.60     76.5       65.7       146         204
-fast_hot   74.62     74.25     77.3       70.1       161         355
+tt         91.10     91.05     81.4       73.2       200         318
+slow       75.83     75.65     85.4       79.9       303         412
+slow_cold  88.92     88.97     87.2       78.7       254         373
+fast       97.70     97.60     75.5       65.7       146         295
+fast_hot   74.00     73.66     76.5       69.6       158         332
 =========  ========  ========  =========  =========  ==========  ==========
 
-The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.37 dB
-above it at fast_hot. Its phase margin reads 5.7 to 10.8 degrees above the loop testbench's,
+The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.34 dB
+above it at fast_hot. Its phase margin reads 5.5 to 9.8 degrees above the loop testbench's,
 because the folding and mirror nodes add more lag than the one pole p3 gives, and its settling
-comes 9 to 55 % under the transistors'.
+comes 26 to 52 % under the transistors'.
 
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
@@ -478,9 +508,11 @@ V_D1 over mismatch
 ------------------
 
 ``make headroom_mismatch`` ran the headroom testbench over 30 fixed-seed mismatch samples at tt
-on the schematic on 2026-12-25. V_D1 of the PMOS stack averages 0.228 V with a sigma of 0.64 % and
-a largest deviation of 1.6 %, V_D1 of the NMOS stack 0.244 V with 0.39 % and 0.75 %, and V_D1 of
-the bias block's stack 0.247 V with 0.51 % and 1.3 %. The cascode bias paper measured a sigma of
+on the schematic on 2026-12-26. V_D1 of the PMOS stack averages 0.225 V with a sigma of 1.5 % and
+a largest deviation of 3.5 %, V_D1 of the NMOS stack 0.240 V with 0.55 % and 1.6 %, and V_D1 of
+the bias block's stack 0.248 V with 0.73 % and 1.5 %. The PMOS stack's spread is more than twice
+that with the fixed feeds (0.64 % on 2026-12-25), since its feed now carries the mismatch of the
+replica, the difference of two currents four times its own. The cascode bias paper measured a sigma of
 2.58 % and a largest deviation under 8 % over 10 samples (Section 5, Figures 9 and 10), on a
 0.35 um process with single devices, where each stack here is built of several unit devices.
 
@@ -497,8 +529,8 @@ The following was not run, or was run and missed.
   stage).
 - Mismatch was run for the offset row, with 30 fixed-seed samples at each corner, and for V_D1
   with 30 samples at tt. No larger mismatch run was made.
-- Two stretch rows were missed in the whole run on 2026-12-25 (extracted). noise_stretch gave
-  16.22 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.4 dB at slow against 40 dB.
+- Two stretch rows were missed in the whole run on 2026-12-26 (extracted). noise_stretch gave
+  16.20 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.2 dB at slow against 40 dB.
   Stretch rows gate nothing.
 - The buffer was not run with the bench current absent in this release. The bias-presence
   detector and its row are not built yet (``signoff/pending``, no_bias_state).

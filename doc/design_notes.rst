@@ -469,3 +469,153 @@ fs_bcs_cold      fs           bcs       1.08     -40       0.8996 met        88.
 
 The run before the 5 phi_t margin (same day, 4 phi_t, extracted first stage) gave a worst DC gain
 of 76.0 dB, a worst phase margin of 67.9 degrees and a worst settling of 419 ns.
+
+Cascode-bias feeds that follow the branch
+-----------------------------------------
+
+The method's margin held at tt but fell to 4.0 phi_t on the PMOS stack at slow and fast_hot and
+rose to 6.6 at fast. Each M3 stack was fed by a fixed mirror of the bench current (five tail
+fingers into icp, 18 folding-source fingers into icn), while the branch that the stack biases is
+the folding current less half the tail, so an error of a few percent in the pfold line reaches
+the branch about 4.6 times larger. k, the branch over the feed, ran from 1.03 at fast to 1.70 at
+slow. Every figure below is from the headroom testbench and ``make size`` (schematic) and the
+openloop testbench (extracted first stage) at the five corners on 2026-12-26, unless it names
+another run.
+
+The feeds now come from a replica of one half of the stage in the bias block: 30 folding-source
+fingers on pfold, 9 input fingers on vin, 7 tail fingers on ntail and 3 M2p units on icp, so that
+the replica's diode carries the cascode branch scaled by about a quarter, with every V_DS within
+3 mV of the stage's own. Five attempts led there:
+
+- A replica of a whole folding-source unit, 15 tail fingers of half width and a 3 um mirror
+  carried 3.7 uA where a quarter of the branch is 2.6 uA. The half-width fingers carried 15 %
+  under their share, and the bias header and footer, which now carried the replica too, dropped
+  3 mV more than the stage's, so the stage's tail ran 13 % and its folding sources 9 % over the
+  reference. The replica now uses whole fingers only (30 to 7, the stage's 128 to 30 within
+  0.5 %), and the header (18 um) and footer (8 um) are back at the stage's current density.
+- With the replica within 5 to 10 % of a quarter of the branch at every corner, the 3 um mirror
+  into icp still moved k from 0.91 (fast) to 1.18 (slow), because icp moves 0.35 V over the
+  corners against the diode's 0.15 to 0.3 V, and this kit's NMOS gains 5 % of current a 100 mV of
+  V_DS at 3 um and 3 % at 8 or 16 um. The mirror is now 8 um long.
+- Fed by the replica alone, the NMOS stack needs 18 % more k hot than cold, which a feed that
+  follows the branch does not give: set for 4.9 phi_t at slow_cold it kept 5.8 at slow, where M2n
+  then had no margin left (0 mV, M2n at the edge of triode). The M3n feed now takes four fifths
+  from 14 folding-source fingers on pfold, which fall against the branch when hot, and a fifth
+  from the replica. The NMOS stack keeps 5.2 to 5.9 phi_t and M2n 29 mV at slow.
+- With the PMOS stack set to 5.3 phi_t at tt it kept 4.74 at slow and 4.83 at fast_hot, but the
+  DC gain at fast_hot fell to 72.4 dB, under the project's 73 dB goal, since M2p kept 48 mV there
+  against 75 mV at 4.1 phi_t. The output stage could not win it back: M6 of 65 um (out1 19 mV
+  lower) gave 72.4 dB at fast_hot, since the first stage gained 1.1 dB and M6 lost 1.1 dB, and
+  73.3 dB at slow; M6 at 0.3 um long gave 72.1 to 72.2 dB; 10 % more current in M7 gave 72.5 dB;
+  M6 of 100 um gave 71.0 dB. M6 has only about 0.17 V of V_SD at 1.08 V, so the output stage's
+  gain (about 10 dB) is set by its saturation more than by its size. The whole gain at fast_hot
+  follows the PMOS stack's margin there, about 2.1 dB a phi_t (72.4 dB at 4.84, 73.2 dB at 4.50,
+  73.9 dB at 4.16).
+- The 8 um mirror still gave 7.5 % more feed at fast_hot than at slow against the replica, since
+  the diode sits at 0.14 V and icp at 0.49 V at fast_hot. The two hot corners need the opposite:
+  with a feed in one fixed ratio to the replica (a test with an ideal current-controlled source,
+  not kept) the margin at fast_hot lies 0.3 phi_t under slow's. The diode and the sinks now have
+  rhigh source resistors of 0.14 V, which cut the difference to 4 %.
+
+- The replica's cascode is off while icp sits at vdd, so a small fixed sink on ntail starts it.
+  With a finger of 2 um by 8 um (0.23 uA) icp took 2 us to fall far enough at slow_cold, and the
+  wake-up there took 3.2 us against 2.0 us with the fixed feeds. One tail finger (1.2 uA, a fifth
+  of the M3p feed) brought it to 2.3 us, and the fixed share, which falls against the branch
+  when hot, took the PMOS stack at fast_hot from 4.76 to 4.62 phi_t and the DC gain there from
+  73.3 to 73.6 dB.
+
+A pfold diode of 33 fingers in place of 32 takes the branch from 8.4 to 7 uA at tt. With the ideal
+feed it gave 73.5 dB at fast_hot at 4.68 phi_t, against 73.1 dB at 4.56 phi_t with 32 fingers, and
+the phase margin at fast stayed at 65.8 degrees (loop testbench, extracted first stage), so the
+design now uses it. The note on the bias block's own cascode had found the same diode 2 degrees
+short at fast with the fixed feeds.
+A 34-finger diode gave 74.9 dB at fast_hot but 63.3 degrees at fast and needs a larger feed
+ratio, and was not kept.
+
+The sizing report now gives every stack's margin as run at every corner and fails under 4.5 phi_t.
+The design as built:
+
+=========  =========  ===========  =========  ==========  ===========  =============  =========  ===========
+Corner     PMOS k     PMOS margin  NMOS k     NMOS margin bias margin  DC gain (dB)   M2p (mV)   M2n (mV)
+=========  =========  ===========  =========  ==========  ===========  =============  =========  ===========
+tt         1.25       5.11         1.29       5.38        5.42         91.1           225        283
+slow       1.35       4.68         1.48       5.23        4.95         75.6           149        29
+slow_cold  1.20       5.41         1.18       5.37        5.31         89.0           356        168
+fast       1.16       5.60         1.11       5.86        6.28         97.6           253        502
+fast_hot   1.34       4.62         1.46       5.41        5.21         73.7           57         123
+=========  =========  ===========  =========  ==========  ===========  =============  =========  ===========
+
+The k and margin columns are from ``make size`` and its headroom runs (schematic), and the DC
+gain from the whole ``signoff run signoff/nonquil.toml`` (extracted first stage), both on
+2026-12-26. Before the replica (fixed feeds, the same testbenches on 2026-12-25): PMOS margin 5.18, 3.97,
+5.80, 6.64 and 4.08 in the same order of corners, DC gain 74.25 dB at fast_hot and M2p 75 mV
+there, M2n 25 mV at slow. The M2p and M2n columns are V_DS less the model's ``vdss`` on the out1
+side with 0.6 V input. The 73 dB goal holds by 0.7 dB at fast_hot, and no lever outside the drawn
+stage was found to widen it further. The wider cascodes and the lower inversion level of M1 that
+would win the window back belong to the redrawn, doubled stage.
+
+Power-down current through the reference diode
+----------------------------------------------
+
+``make powerdown_paths`` gave 0.918 uA at fast and 125 C, 0.355 uA of it entering through the
+pfold and icp clamps. Device currents read from the same testbench showed where it left: the
+bias footer carried 10 nA, while the reference diode carried 0.46 uA backwards from srcb, which
+had risen to 52 mV, into ntail and its clamp to vss. The long lv NMOS has a V_T0 of 0.12 V at
+fast_hot, so a tail unit passes about 0.3 uA at zero V_GS, and the diode, whose gate sits on its
+own drain, is always at zero V_GS once srcb rises above ntail. Three changes were tried on the
+schematic at fast and 125 C:
+
+- ntail clamped to srcb in place of vss, with nsink's clamp removed: 0.692 uA. Every sink on srcb
+  then sits at zero V_GS, and their leakage, not the footer, sets the current.
+- The same with two footers in series: 0.689 uA, for the same reason.
+- A minimum-length switch in the reference diode's drain, open in power-down, with both clamps
+  kept at vss: 0.510 uA. srcb rises to 0.6 V, every sink sees a V_GS of -0.6 V, and the pfold
+  and icp clamps carry 30 nA and 1 nA.
+
+The design keeps the drain switch. With the replica feeds added, ``make powerdown_paths`` gave
+0.565 uA. The replica brought two gate lines of its own (its diode, drep, and the PMOS diode of
+the M3n feed, dq) and a node that floats in power-down (its tail, with frep). Clamping drep to
+vss opened the same backward path through the replica's diode (0.15 uA), and clamping the
+replica's tail to vss opened one through its tail fingers (0.40 uA), so the replica's diode has
+a drain switch like the reference's and its tail is clamped to srcb, where the tail fingers have
+no V_DS.
+
+With every device on srcb off, srcb is held only by leakage, and the powerdown testbench took
+15,000 Newton iterations for its first 8 us at tt and 125 C against 3,900 before the drain
+switch (ngspice's own count). A minimum NMOS diode from srcb to vss holds srcb near 0.28 V in
+power-down and carries nothing at its 4 mV in operation: 11,100 iterations, and 0.598 uA from
+``make powerdown_paths``, which fails over 0.8 uA. Without the diode the figure was 0.543 uA
+with 18,900 iterations. The output header (0.158 uA) and the ibias gate (0.138 uA) are now the
+largest paths.
+
+Current tolerance in power-down
+-------------------------------
+
+The transient testbenches stop at the default abstol because of the extracted M1p fingers, not
+the dummies or the ``ibias`` pin, as was thought when abstol was first set (Transients stopped
+on the extracted stage, above). With ``pd`` high, pfold is held a few microvolts below vdd, so
+each of the 256 M1p fingers has its gate at its well's potential. Their well current then jumps
+by about 40 pA from one time point to the next, while the whole supply draws a few nA. Newton
+iteration cannot settle the supply currents to 1 pA, and ngspice stops with "timestep too
+small" on the first source branch that it checks (vbench, vibias or vdd). The same devices as
+eight 32-finger instances run clean, and so does a reproducer of 256 fingers whose gate is held
+by an ideal source in place of the clamp. These runs were made on the design before the replica
+feeds, with the function testbench from 0 to 1.5 us.
+
+- Wider pfold clamps (4 and 20 um) stop at 2.8 ns.
+- pfold pulled to vss in power-down runs clean at all five corners, but turns M1p on behind its
+  open header, and the power-down current rose to 1.66 uA at the fast corner at 125 C (1.72 uA
+  with the replica feeds).
+- A follower that holds pfold 0.3 V below vdd stops at fast, and with a second one on icp it
+  runs at tt but draws 0.98 uA.
+- A clamp that holds ``ibias`` at vdd in power-down still stops (vibias, 18 ns), since the bench
+  mirror's triode already holds the pin 3.8 uV below its supply.
+
+The four transient testbenches therefore keep abstol at 100 pA, a ten-thousandth of the
+power-down limit. At 10 pA function stopped at fast and ran past 300 s at tt, and at 30 pA it
+took 170 s for 1.5 us at fast. A copy of function with the bench current at 7 uA stopped at
+86 ns at tt without abstol, and ran in 18 s at fast_hot, where a run of 30 minutes was not
+reproduced.
+With the replica feeds, function and supply without abstol stopped at tt (167 ns) and slow_cold
+(176 ns), and wakeup at tt (2.7 ns), on vibias or vbench, while fast_hot ran clean
+(``signoff sim`` runs with abstol removed from the generated decks, 2026-12-26).

@@ -8,7 +8,9 @@ the plan was changed before design began. R10 to R13 come from the review of the
 R17 from the review of the plan for the layout, crossings and model, and R18 to R24 from the
 review of the built specification (both configurations at SIGNOFF PASS), in which the drawn
 stage was also extracted with wire resistance and the buffer was run with the bench current
-open. The last column names the testbench or run that covers each finding.
+open. R31 to R36 come from the review of the plan for the second release, of which this table
+holds the findings that the cascode-bias feeds and the power-down budget answer. The last
+column names the testbench or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +208,43 @@ open. The last column names the testbench or run that covers each finding.
        dummy cannot be drawn with its own diffusion, because the extraction writes a net's
        whole diffusion on the first device whose source and drain share it, and a dummy on a
        net of its own floats. abstol is set only in the four transient testbenches that stop
-       without it.
+       without it, and its cause is the extracted M1p fingers' well current in power-down, not
+       the dummies (design notes, Current tolerance in power-down).
      - ``make glitch``, the run at the default abstol in the design notes, and
        ``make diffusion``
+   * - R31
+     - Power-down current was 0.815 uA at fast and 125 C. A first stage of twice the current
+       doubles its own paths (fold header, folding wells, icn well, out1 clamp) and the M3p feed's
+       path, which takes the buffer past the 1 uA limit.
+     - moderate
+     - Every path is booked by the power-down paths testbench, which now fails over 0.8 uA, and
+       the largest path is cut (R36). 0.598 uA at fast and 125 C on the schematic.
+     - powerdown row, and ``make powerdown_paths`` in CI
+   * - R34
+     - k followed the bias distribution, not the cascode branch, which is the folding current
+       less half the tail: k ran from 1.03 (fast) to 1.70 (slow) and the PMOS stack's margin
+       from 6.64 to 3.97 phi_t.
+     - moderate
+     - The M3p feed and a fifth of the M3n feed come from a replica of half the stage in the
+       bias block, mirrored through long, degenerated mirrors. The rest of the M3n feed comes
+       from pfold, because the NMOS stack needs more k hot than cold. Every stack keeps 4.62
+       phi_t or more at every corner, and the sizing report fails under 4.5 phi_t.
+     - ``make size`` in CI, and the dc_gain goal of 73 dB
+   * - R35
+     - The 'tool:' row dummy_diffusion named no fault of the command and no check of the
+       project's own: every zero area lies on a dummy whose four terminals share one rail.
+     - moderate
+     - The row is gone. ``make diffusion`` fails when a zero ``as`` or ``ad`` of the extracted
+       netlist lies on any other device. abstol's reason is stated as the runs show it: the
+       well current of the 256 M1p fingers in power-down, which no change of the power-down
+       circuit removed without raising its current past the limit.
+     - ``make diffusion`` in CI and its tests
+   * - R36
+     - Of 0.918 uA of power-down current at fast and 125 C, 0.355 uA entered through the pfold
+       and icp clamps into the bias block's sinks.
+     - moderate
+     - The current left through the reference diode, run backwards into ntail's clamp, not
+       through the footer (10 nA). A switch in the reference diode's drain (and in the replica
+       diode's) opens in power-down,
+       so every sink on srcb sits at a negative V_GS: the two clamps now carry 44 and 9 nA.
+     - ``make powerdown_paths`` and the powerdown row

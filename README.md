@@ -12,7 +12,8 @@ diode-connected transistor of N series unit devices against cascode devices of M
 units, sized by the ACM cascode bias method (P. Aguirre and F. Silveira, "Bias Circuit Design
 for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 2 and 3) with A = 20 and a margin
 of 5 thermal voltages. That holds for both stacks of the first stage and for the bias block's
-own cascode on the pfold sink. `sizing/acm.py` solves the method's design equation,
+own cascode on the pfold sink. The feeds of the first stage's cascode-bias diodes follow the
+cascode branch through a replica of half the stage in the bias block. `sizing/acm.py` solves the method's design equation,
 `sizing/design.py` holds every size and budget, and `sizing/size.py` prints them with the
 solved stacks from gm/ID tables made in ngspice.
 
@@ -21,7 +22,7 @@ solved stacks from gm/ID tables made in ngspice.
               |                                    |
         +-----v------+                      +------v------+
         |    bias    |<--- gate lines ------| power_down  |---- parks vout
-        +--+---+---+-+                      +------+------+
+vin --> +--+---+---+-+                      +------+------+
    ntail   |   |   |  pfold, icn, icp              |
         +--v---v---v--------+   out1   +-----------v------+
  vin -->| folded_cascode    |--------->| output_stage     |--+--> vout
@@ -47,7 +48,9 @@ make ci
 `make ci` runs the tests (`make test`, pytest, after the gm/ID tables are built), draws
 folded_cascode (`make layout`) and measures two of the kit's rules on its GDS (`make rules`),
 runs the function testbench at tt (`make sim`), prints the headroom testbench at every corner
-and the sizing report (`make size`), prints the power-down paths (`make powerdown_paths`), runs
+and the sizing report (`make size`, which fails when a stack's margin falls under 4.5 thermal
+voltages at any corner), prints the power-down paths (`make powerdown_paths`, which fails over
+0.8 uA), runs
 `signoff run` on every configuration in `signoff/`, prints each testbench's number of runs and
 its summed and longest wall time in those runs (`make times`, from the times of the run folders'
 files), counts the extracted fingers (`make fingers`), checks that every zero junction area in
@@ -91,7 +94,8 @@ is under 90 %.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nonquil.toml` on 2026-12-25, with
+The figures below come from the whole `signoff run signoff/nonquil.toml` on 2026-12-26 (`make
+signoff`), with
 the extracted first stage (capacitance only) and the other blocks as schematics. Each row is
 judged at the five locked corners (tt, slow, slow_cold, fast, fast_hot), and the worst corner is
 named. signoff's own table marks these figures as schematic, since four blocks stay schematics.
@@ -102,31 +106,34 @@ source and run, the main plots, and the model's records.
 | --- | --- | --- | --- | --- | --- | --- |
 | function_tt, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9001 V | tt | extracted first stage | met |
 | function, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9026 V | fast_hot | extracted first stage | met |
-| noise, 1 kHz to 1 MHz | at most 20 uVrms | 11.96 uVrms | 16.22 uVrms | slow | extracted first stage | met |
-| noise_stretch | at most 12 uVrms | 11.96 uVrms | 16.22 uVrms | slow | extracted first stage | missed (stretch) |
-| dc_gain | at least 70 dB | 90.4 dB | 74.3 dB | fast_hot | extracted first stage | met |
-| phase_margin | at least 55 deg | 73.6 deg | 65.7 deg | fast | extracted first stage | met |
-| gain_margin | at least 10 dB | 25.3 dB | 22.2 dB | slow_cold | extracted first stage | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 273 ns | 394 ns | slow | extracted first stage | met |
-| wakeup | at most 5 us | 1.57 us | 1.98 us | slow_cold | extracted first stage | met |
-| offset_sigma, 30 samples | at most 3 mV | 0.93 mV | 0.94 mV | fast_hot | extracted first stage | met |
-| supply_current (tt only) | at most 0.8 mA | 0.500 mA | 0.500 mA | tt | extracted first stage | met |
-| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.917 uA | fast, 125 C | extracted first stage | met |
-| psrr_stretch, 100 kHz | at least 40 dB | 36.2 dB | 31.4 dB | slow | extracted first stage | missed (stretch) |
-| model_noise | at most 1 dB | 0.057 dB | 0.075 dB | fast | model against the extracted first stage | met |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 11.96 uVrms | 16.20 uVrms | slow | extracted first stage | met |
+| noise_stretch | at most 12 uVrms | 11.96 uVrms | 16.20 uVrms | slow | extracted first stage | missed (stretch) |
+| dc_gain | at least 70 dB | 91.1 dB | 73.7 dB | fast_hot | extracted first stage | met |
+| phase_margin | at least 55 deg | 73.2 deg | 65.7 deg | fast | extracted first stage | met |
+| gain_margin | at least 10 dB | 25.7 dB | 23.0 dB | slow_cold | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 318 ns | 412 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 1.86 us | 2.28 us | slow_cold | extracted first stage | met |
+| offset_sigma, 30 samples | at most 3 mV | 0.77 mV | 0.77 mV | slow_cold | extracted first stage | met |
+| supply_current (tt only) | at most 0.8 mA | 0.503 mA | 0.503 mA | tt | extracted first stage | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.596 uA | fast, 125 C | extracted first stage | met |
+| psrr_stretch, 100 kHz | at least 40 dB | 35.9 dB | 31.2 dB | slow | extracted first stage | missed (stretch) |
+| model_noise | at most 1 dB | 0.069 dB | 0.104 dB | fast | model against the extracted first stage | met |
 
 Both configurations also hold the design's own goal of 73 dB DC gain at every corner, above the
 specification's 70 dB, so that the gain window cannot shrink unseen. The same day's `signoff run
 signoff/folded_cascode.toml` ends SIGNOFF PASS. The crossings of the specification's ranges, run
 once outside CI with `make crossings`, are in the design notes (Crossings). The sizing report
-(`make size`, schematic) predicts each stack's V_D1 within 2.3 % of the headroom testbench's at
-every corner, and the headroom testbench gives every cascoded and cascode device 52 mV or more
-above the V_DSsat of the kit's model except M2n at slow, which keeps 25 mV (design notes, The
-method at 5 phi_t).
+(`make size`, schematic) predicts each stack's V_D1 within 2.5 % of the headroom testbench's at
+every corner, gives each stack's margin as run (5.1 phi_t or more at tt, 4.62 or more at every
+corner) and fails under 4.5 phi_t. The headroom testbench gives every cascoded and cascode device
+57 mV or more above the V_DSsat of the kit's model except M2n at slow, which keeps 29 mV (design
+notes, Cascode-bias feeds that follow the branch). The M3 feeds follow the cascode branch
+through a replica of half the stage in the bias block, so that k stays within 1.16 to 1.35 on
+the PMOS stack, against 1.03 to 1.70 with fixed feeds.
 
 Against the first stage's schematic, the extraction costs the loop 4.6 degrees of phase margin
 at fast, mostly from about 347 fF of wiring on each folding node. In this run the settle testbench
-at fast and slow_cold and the wakeup testbench at slow_cold found their operating point only
+at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point only
 through ngspice's transient fallback, as signoff notes and their run logs show. Both testbenches
 start in power-down, 1 us before release.
 
@@ -176,24 +183,28 @@ point of the whole buffer for comparison only. Three figures are predictions of 
   side's threshold and current mismatch to the input through the pair's own gm, and adds the
   rppd divider's ratio mismatch. It is compared with the offset_sigma row's 30 fixed-seed samples.
 
-| Corner | Noise, model (uVrms) | Noise, transistors (uVrms) | Error (dB) | Mean offset, model (mV) | Mean offset, transistors (mV) | Sigma, model (mV) | Sigma, 30 samples (mV) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 11.880 | 11.957 | 0.057 | 0.0669 | 0.0668 | 1.018 | 0.934 |
-| slow | 16.118 | 16.217 | 0.053 | 1.4079 | 1.4075 | 1.024 | 0.938 |
-| slow_cold | 10.025 | 10.082 | 0.049 | -1.0190 | -1.0189 | 1.015 | 0.934 |
-| fast | 9.212 | 9.292 | 0.075 | -0.2408 | -0.2408 | 1.014 | 0.933 |
-| fast_hot | 15.178 | 15.284 | 0.060 | 2.6493 | 2.6480 | 1.023 | 0.940 |
+| Corner | Noise, model (uVrms) | Noise, transistors (uVrms) | Error (dB) | Mean offset, model (mV) | Mean offset, transistors (mV) | Sigma, model (mV) | Sigma, 30 samples (mV) | 90 % interval of sigma from the samples (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 11.867 | 11.962 | 0.069 | 0.0781 | 0.0781 | 1.016 | 0.766 | 0.633 to 0.981 |
+| slow | 16.101 | 16.202 | 0.054 | 1.4208 | 1.4204 | 1.022 | 0.766 | 0.632 to 0.980 |
+| slow_cold | 10.032 | 10.122 | 0.078 | -0.9683 | -0.9682 | 1.014 | 0.770 | 0.635 to 0.985 |
+| fast | 9.205 | 9.316 | 0.104 | -0.2289 | -0.2290 | 1.012 | 0.766 | 0.633 to 0.981 |
+| fast_hot | 15.179 | 15.296 | 0.066 | 2.6410 | 2.6396 | 1.021 | 0.768 | 0.634 to 0.982 |
 
-Every column comes from the whole `signoff run signoff/nonquil.toml` on 2026-12-25, with the
+Every column comes from the whole `signoff run signoff/nonquil.toml` on 2026-12-26, with the
 extracted first stage: the model testbench at each corner, and the offset testbench's 30
-fixed-seed samples for the last column (the offset_sigma row in Results). The mean offsets agree
-within 1.3 uV at every corner. The model's sigma lies 8 to 9 % over the samples at every corner.
-Thirty samples estimate a sigma only within about 13 % (one standard error), and the five corners
-share their seeds, so they are not five separate checks. An earlier run of the same testbenches,
-before the stacks and the bias block were resized for the 5 phi_t margin, put the model 11 to
-12 % under its samples (1.14 to 1.17 mV). The noise fits of the same
-run leave an rms error under 0.4 % for the first stage and 1.5 to 3.9 % for the output stage
-(datasheet, Model).
+fixed-seed samples for the sigma (the offset_sigma row in Results). The mean offsets agree
+within 1.4 uV at every corner. Thirty samples bound a sigma only loosely: with 29 degrees of
+freedom, the true sigma lies between 0.83 and 1.28 times the samples' own with 90 % confidence
+(chi-square quantiles 17.71 and 42.56). The last column gives that interval. The model's sigma
+(1.01 to 1.02 mV) lies 3 to 4 % above its upper end at every corner in this run, and the five
+corners share their seeds, so they are not five separate checks. In the run before the replica
+feeds (2026-12-25, same testbenches and seeds) the samples gave 0.93 to 0.94 mV, an interval of
+0.77 to 1.20 mV, and the model's 1.01 to 1.02 mV lay inside it. The two runs together suggest
+that the model's sigma runs high by something like 10 to 30 %, which errs on the safe side
+against the 3 mV limit, and 30 samples cannot say more. The noise fits of the same run leave an
+rms error under 0.7 % for the first stage and 2.1 to 4.4 % for the output stage (datasheet,
+Model).
 
 `make records` runs the model testbench at the five corners and writes the model's records to
 `build/model`: the noise spectrum of each term from 10 Hz to 10 MHz, settling against output step
