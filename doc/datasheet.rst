@@ -206,7 +206,10 @@ function testbench at the five corners without abstol (2026-12-26): it stopped w
 tt, slow_cold and fast and crawled at slow. No change of the power-down circuit was found that
 runs clean without raising the power-down current past the limit (design notes, Current
 tolerance in power-down). The powerdown testbench runs at the default abstol, but takes about
-three times the Newton iterations that it took before the drain switches.
+three times the Newton iterations that it took before the drain switches in its first 8 us, and
+at ss with 1.32 V and 125 C it took 1111 s for 22 us (``make crossings`` on 2026-12-26), because
+the nodes that float in power-down drift into states that Newton settles slowly. A transient
+that holds ``pd`` high for long should therefore set abstol to 100 pA as well.
 
 On release, the bias lines charge from the bias current, Cc recovers its charge through the first
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
@@ -221,16 +224,16 @@ output from the pulse's end until it stays within 0.9 mV of its final value agai
 =========  ==================  ==============
 Corner     Lowest vout (V)     Recovery (us)
 =========  ==================  ==============
-tt         0.074               1.23
-slow       0.244               0.95
-slow_cold  0.205               1.15
-fast       0.056               1.36
-fast_hot   0.126               1.06
+tt         0.073               1.63
+slow       0.246               1.51
+slow_cold  0.206               1.29
+fast       0.055               1.53
+fast_hot   0.126               1.40
 =========  ==================  ==============
 
-Extracted first stage, ``make glitch`` on 2026-12-25. Any pulse on ``pd``, however short, must
-therefore be treated as a power-down followed by a wake-up, and ``pd`` must be kept free of
-glitches while the ADC samples ``vout``. No shortest pulse is needed for a clean restart: after
+Extracted first stage, ``make glitch`` on 2026-12-26 (with two jobs in place of five). Any
+pulse on ``pd``, however short, must therefore be treated as a power-down followed by a
+wake-up, and ``pd`` must be kept free of glitches while the ADC samples ``vout``. No shortest pulse is needed for a clean restart: after
 a 20 ns pulse the output recovers faster than after a full power-down.
 
 Cascode bias
@@ -298,27 +301,29 @@ Crossings
 ---------
 
 Beside the five corners, the function, openloop, loop, noise, settle, wakeup and powerdown
-testbenches were run once outside CI with ``make crossings`` on 2026-12-25, on the extracted first
-stage. The 15 crossings put ss and ff transistors against the opposite passives at 1.08 V and both
+testbenches were run once outside CI with ``make crossings`` on 2026-12-26 (six jobs in place of
+three), on the extracted first stage. The 15 crossings put ss and ff transistors against the opposite passives at 1.08 V and both
 temperature ends, tt transistors against each passive corner, ss transistors with wcs passives at
 1.32 V and 125 C, and the skewed sf and fs transistors against both passive corners at 1.08 V and
 both temperature ends. Every binding row holds at every crossing. The powerdown row keeps its own
 125 C, so each cold crossing repeats its hot twin's figure. The kit has no sf or fs corner for its
 diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
-full table is in the design notes, section Crossings.
+full table is in the design notes, section Crossings. The powerdown testbench, which sets no
+abstol, took 1111 s at ss_wcs_hot_high against 83 to 199 s at the five corners of CI (simulation
+notes, above).
 
 ==================  ==================  ===========  ==============================
 Figure              Limit               Worst        Crossing
 ==================  ==================  ===========  ==============================
 vout                0.8955 to 0.9045 V  0.8990 V     ss_bcs_cold
-vout                0.8955 to 0.9045 V  0.9027 V     ff_wcs_hot
-DC gain             at least 70 dB      74.5 dB      ff_wcs_hot
-Phase margin        at least 55 deg     66.1 deg     fs_bcs_cold
-Gain margin         at least 10 dB      21.8 dB      sf_wcs_cold
-Noise               at most 20 uVrms    16.08 uVrms  ss_wcs_hot_high and sf_wcs_hot
+vout                0.8955 to 0.9045 V  0.9026 V     ff_wcs_hot
+DC gain             at least 70 dB      74.0 dB      ff_wcs_hot
+Phase margin        at least 55 deg     66.0 deg     fs_bcs_cold
+Gain margin         at least 10 dB      22.6 dB      sf_wcs_cold
+Noise               at most 20 uVrms    16.07 uVrms  sf_wcs_hot
 Settling            at most 1000 ns     409 ns       fs_wcs_hot
-Wake-up             at most 5 us        1.92 us      ss_bcs_cold
-Power-down current  at most 1 uA        0.870 uA     ff_wcs_hot and cold
+Wake-up             at most 5 us        2.20 us      ss_bcs_cold
+Power-down current  at most 1 uA        0.545 uA     ff_wcs_hot and cold
 ==================  ==================  ===========  ==============================
 
 Layout
@@ -390,7 +395,7 @@ The wiring on the folding nodes costs the loop 4.6 degrees of phase margin at fa
 schematic, and the loop testbench gives 65.7 degrees there with the extracted stage in the whole
 run. With the wire resistance extracted as well (``make rc``), the phase margin moves by less than
 a degree (design notes, Wire resistance of the drawn stage). In the whole run the settle
-testbench at fast and slow_cold and the wakeup testbench at slow_cold found their operating point
+testbench at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point
 only through ngspice's transient fallback, which signoff notes.
 
 Model
@@ -486,19 +491,19 @@ comes 26 to 52 % under the transistors'.
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
 settling against output step size from 1 mV to 200 mV, and the gain error over the corners. The
-figures below come from ``make records`` on 2026-12-25 (model, with the extracted first stage).
+figures below come from ``make records`` on 2026-12-26 (model, with the extracted first stage).
 Up to about 40 mV of output step at tt and 63 mV at slow the loop stays linear, and
-settling does not depend on the step (173 ns at tt, 292 ns at slow). At 200 mV slewing takes
-88 ns at tt. The gain error is set by the loop gain, and is largest at fast_hot.
+settling does not depend on the step (168 ns at tt, 289 ns at slow). At 200 mV slewing takes
+98 ns at tt. The gain error is set by the loop gain, and is largest at fast_hot.
 
 =========  ======  ================  ===============  ===============
 Corner     Gain    Ratio error (%)   Loop error (%)   Gain error (%)
 =========  ======  ================  ===============  ===============
-tt         1.4999  0.00005           -0.0045          -0.0045
-slow       1.4996  0.00005           -0.0248          -0.0248
-slow_cold  1.4999  0.00005           -0.0058          -0.0058
-fast       1.5000  0.00005           -0.0022          -0.0021
-fast_hot   1.4996  0.00005           -0.0278          -0.0278
+tt         1.4999  0.00005           -0.0042          -0.0041
+slow       1.4996  0.00005           -0.0242          -0.0242
+slow_cold  1.4999  0.00005           -0.0054          -0.0053
+fast       1.5000  0.00005           -0.0020          -0.0019
+fast_hot   1.4996  0.00005           -0.0299          -0.0299
 =========  ======  ================  ===============  ===============
 
 The design notes (The model against its blocks) give the faults that the model showed on the

@@ -431,6 +431,10 @@ The wider rails added about 240 fF of wiring (2753 fF against 2511 fF in the dra
 5 phi_t stacks, 2793 fF with them), and the capacitance-only phase margin at fast_hot fell from
 67.6 to 67.1 degrees in that drawing.
 
+With the replica feeds (``make rc`` on 2026-12-26, 3429 wire resistors) the shift is -0.12
+degrees at tt (73.03 against 73.15) and -0.13 at fast_hot (69.46 against 69.59), and the DC gain
+at fast_hot reads 73.59 dB with wire resistance against 73.66 dB without.
+
 Crossings
 ---------
 
@@ -443,29 +447,39 @@ row holds at every crossing, and so does the project's 73 dB goal. The worst DC 
 diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
 first run of that day printed two values of vout at ss_bcs_cold, because the function testbench
 ran its transient twice (once for its ``.tran`` line and once for ``run``), and the table script
-refused them. The testbench now runs the transient once, and the whole table below is from the
-second run.
+refused them. The testbench now runs the transient once. The table of that second run was
+replaced by the run below.
 
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
 crossing         transistors  passives  vdd (V)  temp (C)  vout (V)          dc gain (dB)  phase margin (deg)  gain margin (dB)  noise (uVrms)  settling (ns)  wake-up (us)  power-down current (uA)
                                                            0.8955 to 0.9045  min 70        min 55              min 10            max 20         max 1000       max 5         max 1
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
-ss_bcs_hot       ss           bcs       1.08     125       0.9014 met        74.6 met      70.8 met            32.0 met          15.88 met      349 met        1.47 met      0.137 met
-ss_bcs_cold      ss           bcs       1.08     -40       0.8990 met        87.7 met      67.9 met            25.5 met          9.81 met       196 met        1.92 met      0.137 met
-ff_wcs_hot       ff           wcs       1.08     125       0.9027 met        74.5 met      80.4 met            29.0 met          15.62 met      395 met        1.35 met      0.870 met
-ff_wcs_cold      ff           wcs       1.08     -40       0.8997 met        88.7 met      76.6 met            22.9 met          9.69 met       259 met        1.64 met      0.870 met
-tt_wcs           tt           wcs       1.2      25        0.9001 met        90.6 met      78.7 met            23.9 met          12.11 met      282 met        1.58 met      0.337 met
-tt_bcs           tt           bcs       1.2      25        0.9001 met        90.2 met      67.7 met            26.8 met          11.81 met      252 met        1.54 met      0.337 met
-ss_wcs_hot_high  ss           wcs       1.32     125       0.9015 met        87.6 met      79.6 met            26.9 met          16.08 met      369 met        1.48 met      0.147 met
-sf_wcs_hot       sf           wcs       1.08     125       0.9017 met        75.3 met      81.0 met            29.2 met          16.08 met      391 met        1.42 met      0.328 met
-sf_wcs_cold      sf           wcs       1.08     -40       0.8992 met        88.4 met      78.6 met            21.8 met          9.98 met       265 met        1.80 met      0.328 met
-sf_bcs_hot       sf           bcs       1.08     125       0.9017 met        74.9 met      70.8 met            31.5 met          15.75 met      349 met        1.35 met      0.328 met
-sf_bcs_cold      sf           bcs       1.08     -40       0.8992 met        87.9 met      68.0 met            25.1 met          9.71 met       197 met        1.74 met      0.328 met
-fs_wcs_hot       fs           wcs       1.08     125       0.9022 met        75.6 met      79.9 met            29.6 met          15.79 met      409 met        1.50 met      0.412 met
-fs_wcs_cold      fs           wcs       1.08     -40       0.8996 met        88.6 met      76.7 met            23.4 met          9.79 met       266 met        1.82 met      0.412 met
-fs_bcs_hot       fs           bcs       1.08     125       0.9022 met        75.1 met      69.8 met            31.9 met          15.44 met      368 met        1.42 met      0.412 met
-fs_bcs_cold      fs           bcs       1.08     -40       0.8996 met        88.0 met      66.1 met            26.4 met          9.51 met       209 met        1.76 met      0.412 met
+ss_bcs_hot       ss           bcs       1.08     125       0.9014 met        74.9 met      70.1 met            32.0 met          15.89 met      347 met        1.81 met      0.087 met
+ss_bcs_cold      ss           bcs       1.08     -40       0.8990 met        88.4 met      67.9 met            26.0 met          9.87 met       333 met        2.20 met      0.087 met
+ff_wcs_hot       ff           wcs       1.08     125       0.9026 met        74.0 met      79.8 met            28.9 met          15.61 met      394 met        1.50 met      0.545 met
+ff_wcs_cold      ff           wcs       1.08     -40       0.8997 met        89.7 met      76.8 met            23.5 met          9.71 met       352 met        1.97 met      0.545 met
+tt_wcs           tt           wcs       1.2      25        0.9001 met        91.3 met      78.4 met            24.5 met          12.10 met      339 met        1.87 met      0.194 met
+tt_bcs           tt           bcs       1.2      25        0.9001 met        90.8 met      67.3 met            27.0 met          11.82 met      298 met        1.83 met      0.194 met
+ss_wcs_hot_high  ss           wcs       1.32     125       0.9015 met        87.6 met      78.9 met            27.1 met          16.05 met      377 met        1.71 met      0.103 met
+sf_wcs_hot       sf           wcs       1.08     125       0.9017 met        74.8 met      80.3 met            29.1 met          16.07 met      402 met        1.59 met      0.261 met
+sf_wcs_cold      sf           wcs       1.08     -40       0.8992 met        89.2 met      78.8 met            22.6 met          10.02 met      362 met        2.08 met      0.261 met
+sf_bcs_hot       sf           bcs       1.08     125       0.9017 met        74.4 met      70.3 met            31.4 met          15.76 met      339 met        1.64 met      0.261 met
+sf_bcs_cold      sf           bcs       1.08     -40       0.8992 met        88.6 met      68.1 met            25.6 met          9.76 met       324 met        2.00 met      0.261 met
+fs_wcs_hot       fs           wcs       1.08     125       0.9022 met        75.9 met      79.2 met            29.5 met          15.77 met      409 met        1.68 met      0.175 met
+fs_wcs_cold      fs           wcs       1.08     -40       0.8996 met        89.5 met      76.7 met            23.9 met          9.81 met       364 met        2.19 met      0.175 met
+fs_bcs_hot       fs           bcs       1.08     125       0.9022 met        75.3 met      69.2 met            31.8 met          15.44 met      346 met        1.67 met      0.175 met
+fs_bcs_cold      fs           bcs       1.08     -40       0.8996 met        89.0 met      66.0 met            26.6 met          9.55 met       331 met        2.04 met      0.175 met
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
+
+The table above is from ``make crossings`` on 2026-12-26 (six jobs in place of three) on the
+design with the replica feeds. Every binding row and the 73 dB goal hold at every crossing. The
+worst DC gain is 74.0 dB (ff with wcs at 125 C), the worst phase margin 66.0 degrees (fs with bcs
+at -40 C), the worst settling 409 ns (fs with wcs at 125 C) and the worst wake-up 2.20 us (ss
+with bcs at -40 C). The same run before the replica feeds (2026-12-25, the figures that this note
+gave first) had a worst DC gain of 74.5 dB, phase margin of 66.1 degrees, settling of 409 ns and
+wake-up of 1.92 us. The powerdown testbench took 1111 s at ss_wcs_hot_high, where its Newton
+iterations grow as the floating nodes of the power-down state drift: 11,800 in the first 5 us and
+86,800 in the first 10 us.
 
 The run before the 5 phi_t margin (same day, 4 phi_t, extracted first stage) gave a worst DC gain
 of 76.0 dB, a worst phase margin of 67.9 degrees and a worst settling of 419 ns.

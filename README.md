@@ -13,9 +13,9 @@ units, sized by the ACM cascode bias method (P. Aguirre and F. Silveira, "Bias C
 for Low-Voltage Cascode Transistors", SBCCI 2006, Sections 2 and 3) with A = 20 and a margin
 of 5 thermal voltages. That holds for both stacks of the first stage and for the bias block's
 own cascode on the pfold sink. The feeds of the first stage's cascode-bias diodes follow the
-cascode branch through a replica of half the stage in the bias block. `sizing/acm.py` solves the method's design equation,
-`sizing/design.py` holds every size and budget, and `sizing/size.py` prints them with the
-solved stacks from gm/ID tables made in ngspice.
+cascode branch through a replica of half the stage in the bias block. `sizing/acm.py` solves
+the method's design equation, `sizing/design.py` holds every size and budget, and
+`sizing/size.py` prints them with the solved stacks from gm/ID tables made in ngspice.
 
 ```
             ibias (10 uA)                          pd
@@ -287,9 +287,9 @@ ng, and `make fingers` runs it in CI after the sign-off runs.
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
 | `benches/` | ngspice testbenches, one per figure (and the glitch testbench behind the datasheet's shortest pd pulse), the script that times them (`times.py`), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
 | `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
-| `sizing/` | gm/ID table generation, ACM parameter extraction, the cascode-bias solver, every size and budget (`design.py`), the sizing report and the V_D1 spread over mismatch |
+| `sizing/` | gm/ID table generation, ACM parameter extraction, the sweep of the series stacks (`stacks.py`, run by `stack_sweep.py`), the cascode-bias solver, every size and budget (`design.py`), the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
-| `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, its rail drop solver (`drops.py`) and centroid check (`centroids.py`, `matching.py`), the script that renders it to `doc/folded_cascode.png`, `rules.py`, which measures two of the kit's rules on a GDS, `fingers.py`, which counts the extracted fingers, and `make rc`'s configuration and comparison (`rc.toml`, `rc.py`) |
+| `layout/` | The gdstk script that draws folded_cascode from the kit's PCells into `build/gds/folded_cascode.gds`, its rail drop solver (`drops.py`) and centroid check (`centroids.py`, `matching.py`), the script that renders it to `doc/folded_cascode.png`, `rules.py`, which measures two of the kit's rules on a GDS, `fingers.py`, which counts the extracted fingers, `diffusion.py`, which checks the extracted junction areas, and `make rc`'s configuration and comparison (`rc.toml`, `rc.py`) |
 | `crossings/` | The configuration of the crossings outside CI and the script that tables their results |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet, its generated table of characteristics and the scripts that make it and the plots, the plots, the design review table and the design notes |
