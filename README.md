@@ -56,10 +56,10 @@ its summed and longest wall time in those runs (`make times`, from the times of 
 files), counts the extracted fingers (`make fingers`), checks that every zero junction area in
 the extracted netlist lies on a rail-tied dummy (`make diffusion`) and prints `signoff/pending`.
 `.ci/run` installs and runs `make ci` with an empty HOME and prints its wall time. One run in a
-clean clone on 8 cores, on 2026-12-25, took 655 s. Of that, the whole `signoff run
-signoff/nonquil.toml` took about 9 minutes (its rows 357 s, its three faults 158 s) and
+clean clone on 8 cores, on 2026-12-26, took 694 s. Of that, the whole `signoff run
+signoff/nonquil.toml` took about 9 minutes (its rows 448 s, its three faults 133 s) and
 `signoff run signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in
-Results. Its longest testbench was settle, 332 s at fast and 1543 s summed over the five corners.
+Results. Its longest testbench was settle, 264 s at fast and 1245 s summed over the five corners.
 
 These targets are not part of CI:
 
