@@ -28,8 +28,9 @@ xmbka10 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 * replica of one half of the folded cascode near a quarter of its currents, so that the M3
 * feeds follow the cascode branch, the folding current less half the tail, which moves 4.6 times
 * as much as either. 30 folding-source fingers against 7 tail fingers (the stage's 128 to 30
-* within 0.5 %), 9 input fingers on vin, 3 cascode units on icp, and every V_DS within 3 mV of the
-* stage's own. Half-width tail fingers carried 15 % under their share, so only whole ones are used.
+* within 0.5 %), 9 input fingers on vin and 3 cascode units on icp, its folding and tail nodes
+* within 3 mV of the stage's own. Half-width tail fingers carried 15 % under their share, so only
+* whole ones are used.
 xmrp frep pfold vddb vdd sg13_lv_pmos w=240u l=2.5u ng=30
 xmri frep vin trep vss sg13_lv_nmos w=45u l=2u ng=9
 xmrt trep ntail srcb vss sg13_lv_nmos w=35u l=4u ng=7

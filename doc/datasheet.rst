@@ -249,15 +249,16 @@ V_DSsat of M1 at tt, and each stack is then swept in ngspice as built, which set
 Each M3 is fed a current that follows the branch that its stack biases. The cascode branch is
 the folding current less half the tail, so it moves 4.6 times as much as either, and a fixed
 feed left the PMOS stack 4.0 thermal voltages at the hot corners. The bias block holds a replica
-of half the stage at about a quarter of its currents: 30 folding-source fingers on pfold, 9
-input fingers on vin, 7 tail fingers on ntail and 3 cascode units on icp, so that each of its
-V_DS lies within 3 mV of the stage's own. Its diode feeds the M3p stack through a mirror of 16
-to 5 fingers, 8 um long and with source resistors of 0.14 V, because icp moves 0.35 V over the
-corners. The M3n feed takes a fifth from the replica and four fifths from 14 folding-source
-fingers on pfold, since the NMOS stack needs about 18 % more k hot than cold. The bias block's
-pfold sink is cascoded the same way. Its M3 is fed from a branch of its own, so that every bias
-current follows the bench current forward and the bias has no state without current. The icp
-sink has no cascode, because icp sits 0.41 V above vss at slow, under V_D1 of such a cascode
+of half the stage at about a quarter of its currents: 30 folding-source fingers on pfold, 9 input
+fingers on vin, 7 tail fingers on ntail and 3 cascode units on icp, so that its folding and tail
+nodes lie within 3 mV of the stage's own (headroom testbench, schematic). Its diode feeds the M3p
+stack through a mirror of 13 to 5 fingers, 8 um long and with source resistors of 0.14 V, because
+icp moves 0.35 V over the corners, and one tail finger on ntail (1.2 uA, a fifth of the feed)
+starts the replica. The M3n feed takes a fifth from the replica and four fifths from 14
+folding-source fingers on pfold, since the NMOS stack needs about 18 % more k hot than cold. The
+bias block's pfold sink is cascoded the same way. Its M3 is fed from a branch of its own, so that
+every bias current follows the bench current forward and the bias has no state without current. The
+icp sink has no cascode, because icp sits 0.41 V above vss at slow, under V_D1 of such a cascode
 plus its V_DSsat.
 
 =====  ==  ====  =  ================================  ====================

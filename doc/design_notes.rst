@@ -498,8 +498,8 @@ another run.
 
 The feeds now come from a replica of one half of the stage in the bias block: 30 folding-source
 fingers on pfold, 9 input fingers on vin, 7 tail fingers on ntail and 3 M2p units on icp, so that
-the replica's diode carries the cascode branch scaled by about a quarter, with every V_DS within
-3 mV of the stage's own. Five attempts led there:
+the replica's diode carries the cascode branch scaled by about a quarter, with its folding and
+tail nodes within 3 mV of the stage's own. Five attempts led there:
 
 - A replica of a whole folding-source unit, 15 tail fingers of half width and a 3 um mirror
   carried 3.7 uA where a quarter of the branch is 2.6 uA. The half-width fingers carried 15 %

@@ -41,7 +41,7 @@ class Stack:
         return Unit(self.cascode.device, self.cascode.w, self.cascode.l, self.cascode.ng)
 
 
-# budgets: first stage 80 uA, output stage 380 uA, bias 57 uA
+# budgets: first stage 80 uA, output stage 380 uA, bias 37 uA from vdd besides the bench current
 REFERENCE = 10e-6
 TAIL = 60e-6
 # each folding-source unit gives 9.25 uA at its 0.22 V drain against 33 reference fingers at 10 uA
