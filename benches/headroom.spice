@@ -42,9 +42,9 @@ let foot_pmos_v = v(vdd) - v(xdut.xamp.xfc.vdd_fold)
 let foot_nmos_v = v(xdut.xamp.xfc.foot_mir)
 let diode_pmos_ua = 1e6 * @n.xdut.xamp.xfc.xm3p1.nsg13_lv_pmos[ids]
 let diode_nmos_ua = 1e6 * @n.xdut.xamp.xfc.xm3n1.nsg13_lv_nmos[ids]
-let m2pa_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa12.nsg13_lv_pmos[ids])
-let branch_pmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids])
-let branch_nmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n9.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n10.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n11.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n12.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n13.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n14.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n15.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n16.nsg13_lv_nmos[ids])
+let m2pa_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa12.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa13.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa14.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa15.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa16.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa17.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa18.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa19.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa20.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa21.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa22.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa23.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pa24.nsg13_lv_pmos[ids])
+let branch_pmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb9.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb10.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb11.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb12.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb13.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb14.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb15.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb16.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb17.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb18.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb19.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb20.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb21.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb22.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb23.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm2pb24.nsg13_lv_pmos[ids])
+let branch_nmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n8.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n9.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n10.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n11.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n12.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n13.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n14.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n15.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n16.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n17.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n18.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n19.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n20.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n21.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n22.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n23.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n24.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n25.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n26.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n27.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n28.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n29.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n30.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n31.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xm2n32.nsg13_lv_nmos[ids])
 print vd1_pmos_v vd1_nmos_v foot_pmos_v foot_nmos_v
 print diode_pmos_ua diode_nmos_ua m2pa_ua branch_pmos_ua branch_nmos_ua
 
@@ -61,9 +61,9 @@ let mbs2_margin_mv = 1e3 * (vds_mbs2_v - @n.xdut.xamp.xbias.xmbs2.nsg13_lv_nmos[
 print vd1_bias_v foot_bias_v vds_mbka_v vds_mbs2_v diode_bias_ua branch_bias_ua
 print mbs1_margin_mv mbka_margin_mv mbs2_margin_mv
 
-* the replica of the cascode branch at a quarter scale, which feeds both M3 stacks
+* the replica of the cascode branch at an eighth of its scale, which feeds both M3 stacks
 let replica_ua = 1e6 * @n.xdut.xamp.xbias.xmrd.nsg13_lv_nmos[ids]
-let replica_ratio = 4 * replica_ua / branch_pmos_ua
+let replica_ratio = 8 * replica_ua / branch_pmos_ua
 let k_pmos = branch_pmos_ua / diode_pmos_ua
 let k_nmos = branch_nmos_ua / diode_nmos_ua
 let foot_vddb_v = v(vdd) - v(xdut.xamp.xbias.vddb)

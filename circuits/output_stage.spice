@@ -1,20 +1,24 @@
 * pmos common-source output stage with Miller RC compensation
 .subckt output_stage vdd vss out1 vout nsink pd_buf pdb
-* header, under 10 mV at 380 uA
-xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
+* header, under 6 mV at 435 uA when fast and hot, since M6 is at the edge of saturation there
+xmh6 src6 pd_buf vdd vdd sg13_lv_pmos w=150u l=0.13u ng=30
 * M6 short for its threshold, V_SG of 0.57 V at slow and 0.47 V at fast_hot, which centers
 * out1 between the two stacks at 1.08 V and 125 C, 5 um fingers
 xm6 vout out1 src6 vdd sg13_lv_pmos w=75u l=0.2u ng=15
-* sink, half the reference length to keep its gate load down, 28 units of W/L
-xm7 vout nsink src7 vss sg13_lv_nmos w=700u l=2u ng=140
+* sink, half the reference length to keep its gate load down, 18 units of W/L. The divider
+* takes 200 uA of M6's 380 uA.
+xm7 vout nsink src7 vss sg13_lv_nmos w=450u l=2u ng=90
 * footer, minimum length for its threshold when fast and hot
 xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* Rz of 2.1 kOhm puts its zero below crossover, where it offsets the folding and mirror poles.
-* Cc is 10 pF in two units with the bottom plate on vout.
-xrz out1 nz vss rppd w=2u l=16.2u b=0
+* Rz of 1.05 kOhm puts its zero below crossover, where it offsets the folding and mirror poles.
+* Cc is 20 pF in four units with the bottom plate on vout, twice the 10 pF of a first stage
+* at half the current, so that the crossover stays put.
+xrz out1 nz vss rppd w=2u l=8.1u b=0
 xcc1 nz vout cap_cmim w=57.7u l=57.7u
 xcc2 nz vout cap_cmim w=57.7u l=57.7u
+xcc3 nz vout cap_cmim w=57.7u l=57.7u
+xcc4 nz vout cap_cmim w=57.7u l=57.7u
 
 * estimated wire loads
 xcw_vo vout vss cparasitic c=50f

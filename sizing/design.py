@@ -41,19 +41,19 @@ class Stack:
         return Unit(self.cascode.device, self.cascode.w, self.cascode.l, self.cascode.ng)
 
 
-# budgets: first stage 80 uA, output stage 380 uA, bias 37 uA from vdd besides the bench current
+# budgets: first stage 160 uA, output stage 380 uA, bias 37 uA from vdd besides the bench current
 REFERENCE = 10e-6
-TAIL = 60e-6
+TAIL = 120e-6
 # each folding-source unit gives 9.25 uA at its 0.22 V drain against 33 reference fingers at 10 uA
 # (headroom, tt)
-FOLDING = 37.0e-6
+FOLDING = 74.0e-6
 BRANCH = FOLDING - TAIL / 2
-SINK = 28 * REFERENCE
-DIVIDER = 100e-6
+SINK = 18 * REFERENCE
+DIVIDER = 200e-6
 OUTPUT = SINK + DIVIDER
 
-# the replica of half the stage at 30 of its 128 folding fingers and 7 of its 30 tail fingers
-REPLICA_FOLDING = 30 / 32 * FOLDING / 4
+# the replica of half the stage at 30 of its 256 folding fingers and 7 of its 60 tail fingers
+REPLICA_FOLDING = 30 / 32 * FOLDING / 8
 REPLICA_TAIL = 7 / 10 * REFERENCE
 REPLICA = REPLICA_FOLDING - REPLICA_TAIL
 START = 1.18e-6
@@ -69,17 +69,17 @@ NCAS_FEED = 5.2e-6
 # every stack's margin as run, at every corner, stays at or above this floor
 MARGIN_FLOOR_PHIT = 4.5
 
-INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 10, TAIL / 2,
-                    "400 um2 a side for flicker, i_f near 1.5")
-TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 50, 4, 10, 6, TAIL,
-                     "six reference units, long so the current holds at 0.45 V drain")
-FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32, 4, FOLDING,
-                        "2560 um2 a side for flicker, i_f near 2 for headroom")
-PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 12, BRANCH,
+INPUT_PAIR = Device("folded_cascode", ("xmia", "xmib"), NMOS, 20, 2, 4, 20, TAIL / 2,
+                    "800 um2 a side for flicker, i_f near 1.5")
+TAIL_SOURCE = Device("folded_cascode", ("xmt",), NMOS, 50, 4, 10, 12, TAIL,
+                     "twelve reference units, long so the current holds at 0.45 V drain")
+FOLDING_SOURCE = Device("folded_cascode", ("xm1pa", "xm1pb"), PMOS, 256, 2.5, 32, 8, FOLDING,
+                        "5120 um2 a side for flicker, i_f near 2 for headroom")
+PMOS_CASCODE = Device("folded_cascode", ("xm2pa", "xm2pb"), PMOS, 8, 1, 2, 24, BRANCH,
                       "weak inversion for a low V_DSsat")
-MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 4, BRANCH,
+MIRROR = Device("folded_cascode", ("xm1na", "xm1nb"), NMOS, 9, 3, 2, 8, BRANCH,
                 "i_f near 4, a lower V_D1 while the plain diode keeps its V_DS when fast and hot")
-NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 8, 4, 1, 16, BRANCH,
+NMOS_CASCODE = Device("folded_cascode", ("xm2n",), NMOS, 8, 4, 1, 32, BRANCH,
                       "output side only, long for gm/gds, the input side is a plain diode")
 PFOLD_SINK = Device("bias", ("xmbs1",), NMOS, 50, 4, 10, 1, REFERENCE,
                     "one tail unit at the reference current")
@@ -118,15 +118,15 @@ DEVICES = (
            "13 fingers of the folding-source unit, the ncas feed's mirror"),
     Device("output_stage", ("xm6",), PMOS, 75, 0.2, 15, 1, OUTPUT,
            "short for its threshold, V_SG inside the out1 window"),
-    Device("output_stage", ("xm7",), NMOS, 700, 2, 140, 1, SINK,
-           "28 reference units of W/L at half their length, for a lighter gate load"),
+    Device("output_stage", ("xm7",), NMOS, 450, 2, 90, 1, SINK,
+           "18 reference units of W/L at half their length, for a lighter gate load"),
 )
 
 # minimum-length switches, sized by their drop and their leakage
 SWITCHES = (
-    Device("folded_cascode", ("xmhf",), PMOS, 40, 0.13, 8, 1, 2 * FOLDING + ICP_FEED, "header"),
-    Device("folded_cascode", ("xmft",), NMOS, 10, 0.13, 2, 1, TAIL, "tail footer"),
-    Device("folded_cascode", ("xmfm",), NMOS, 10, 0.13, 2, 1, 2 * BRANCH + ICN_FEED, "mirror footer"),
+    Device("folded_cascode", ("xmhf",), PMOS, 80, 0.13, 16, 1, 2 * FOLDING + ICP_FEED, "header"),
+    Device("folded_cascode", ("xmft",), NMOS, 20, 0.13, 4, 1, TAIL, "tail footer"),
+    Device("folded_cascode", ("xmfm",), NMOS, 20, 0.13, 4, 1, 2 * BRANCH + ICN_FEED, "mirror footer"),
     Device("bias", ("xmfb",), NMOS, 8, 0.13, 2, 1,
            2 * REFERENCE + REPLICA_TAIL + 2 * REPLICA + ICP_FEED + NCAS_SINK + NCAS_FEED, "bias footer"),
     Device("bias", ("xmhb",), PMOS, 18, 0.13, 4, 1,
@@ -138,7 +138,7 @@ SWITCHES = (
     Device("bias", ("xmcq",), PMOS, 1, 0.13, 1, 1, 0, "replica clamp"),
     Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
     Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
-    Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
+    Device("output_stage", ("xmh6",), PMOS, 150, 0.13, 30, 1, OUTPUT, "M6 header"),
     Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, SINK, "M7 footer"),
     Device("power_down", ("xmi1p",), PMOS, 0.5, 0.13, 1, 1, 0, "pd inverter"),
     Device("power_down", ("xmi1n",), NMOS, 0.3, 0.13, 1, 1, 0, "pd inverter"),

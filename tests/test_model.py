@@ -311,7 +311,7 @@ def test_the_kit_and_the_schematic_give_the_coefficients():
     assert kit.mos_mismatch("sg13_lv_nmos") == (0.0039, 0.005)
     assert kit.mos_mismatch("sg13_lv_pmos") == (0.0022, 0.0033)
     assert kit.rppd_mismatch() == (1.5, 0.01, 0.01)
-    assert kit.divider_units() == (2.0, approx(22.8), 1, 2)
+    assert kit.divider_units() == (4.0, approx(22.8), 1, 2)
 
 
 def test_offset_sigma_of_the_valid_set(valid):
@@ -356,11 +356,13 @@ def rppd_samples(folder, seed, units):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {models / 'osdi' / 'r3_cmc.osdi'}\n")
     lines = ["rppd mismatch samples", f".lib {models / 'models' / 'cornerRES.lib'} res_typ_mismatch", ".temp 25",
              f".options seed={seed}", "vtop top 0 1"]
+    w, l, _, _ = kit.divider_units()
+    size = f"w={w:g}u l={l:g}u"
     for index in range(units):
-        lines += [f"i{index} 0 n{index} 1u", f"xr{index} n{index} 0 0 rppd w=2u l=22.8u b=0",
-                  f"xf{index} top fb{index} 0 rppd w=2u l=22.8u b=0",
-                  f"xga{index} fb{index} mid{index} 0 rppd w=2u l=22.8u b=0",
-                  f"xgb{index} mid{index} 0 0 rppd w=2u l=22.8u b=0"]
+        lines += [f"i{index} 0 n{index} 1u", f"xr{index} n{index} 0 0 rppd {size} b=0",
+                  f"xf{index} top fb{index} 0 rppd {size} b=0",
+                  f"xga{index} fb{index} mid{index} 0 rppd {size} b=0",
+                  f"xgb{index} mid{index} 0 0 rppd {size} b=0"]
     lines += [".control", "set wr_singlescale", "op",
               "wrdata units.txt " + " ".join(f"v(n{index})" for index in range(units)),
               "wrdata ratios.txt " + " ".join(f"v(fb{index})" for index in range(units)), ".endc", ".end"]
@@ -387,10 +389,11 @@ def test_rppd_mismatch_agrees_with_the_kit_monte_carlo(tmp_path):
         resistance.append(found[0])
         ratio.append(found[1])
     resistance, ratio = np.concatenate(resistance), np.concatenate(ratio)
-    assert 2900 < resistance.mean() < 3100
+    assert 1450 < resistance.mean() < 1550
 
     # 1000 samples estimate a sigma within 2.2 % (one sigma)
-    unit = nonquil.rppd_unit_sigma(2, 22.8, *kit.rppd_mismatch())
+    w, l, _, _ = kit.divider_units()
+    unit = nonquil.rppd_unit_sigma(w, l, *kit.rppd_mismatch())
     assert resistance.std(ddof=1) / resistance.mean() == approx(unit, rel=0.08)
     assert ratio.mean() == approx(2 / 3, abs=1e-4)
     assert ratio.std(ddof=1) == approx(nonquil.ratio_sigma(unit, 1, 2), rel=0.08)

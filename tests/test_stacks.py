@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from sizing import acm, size
+from sizing.design import NMOS_CASCODE, PMOS_CASCODE
 from sizing.devices import ExtractionError, load
 from sizing.stacks import DRAIN_LEVELS, SERIES, SOURCE_LEVELS, Stacks, piecewise, source_key
 
@@ -67,8 +68,8 @@ def test_missing_stacks_fail(tmp_path):
 def test_simulated_reads_a_headroom_record():
     found = size.simulated(CASES / "headroom", "tt")
     assert found["nmos"]["vd1"] == pytest.approx(0.24513599)
-    assert found["nmos"]["unit"] == pytest.approx(16.874929e-6 / 16)
-    assert found["pmos"]["unit"] == pytest.approx(8.4373809e-6 / 12)
+    assert found["nmos"]["unit"] == pytest.approx(16.874929e-6 / NMOS_CASCODE.units)
+    assert found["pmos"]["unit"] == pytest.approx(8.4373809e-6 / PMOS_CASCODE.units)
     assert found["pmos"]["diode"] == pytest.approx(9.0452553e-6)
     assert found["pmos"]["foot"] == pytest.approx(4.4937619e-3)
     assert found["nmos"]["drain"] == pytest.approx(0.39006212)
