@@ -11,14 +11,13 @@ xm7 vout nsink src7 vss sg13_lv_nmos w=450u l=2u ng=90
 * footer, minimum length for its threshold when fast and hot
 xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* Rz of 1.05 kOhm puts its zero below crossover, where it offsets the folding and mirror poles.
-* Cc is 20 pF in four units with the bottom plate on vout, twice the 10 pF of a first stage
-* at half the current, so that the crossover stays put.
-xrz out1 nz vss rppd w=2u l=8.1u b=0
+* Rz of 2.1 kOhm puts its zero below crossover, where it offsets the folding and mirror poles.
+* Cc is 10 pF in two units with the bottom plate on vout. It stays at 10 pF as gm1 doubles,
+* so the crossover doubles too: supply rejection at 100 kHz is the loop gain there, and 10 pF
+* leaves 59.7 degrees at fast, where the phase margin is least.
+xrz out1 nz vss rppd w=2u l=16.2u b=0
 xcc1 nz vout cap_cmim w=57.7u l=57.7u
 xcc2 nz vout cap_cmim w=57.7u l=57.7u
-xcc3 nz vout cap_cmim w=57.7u l=57.7u
-xcc4 nz vout cap_cmim w=57.7u l=57.7u
 
 * estimated wire loads
 xcw_vo vout vss cparasitic c=50f
