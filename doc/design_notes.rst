@@ -633,3 +633,70 @@ reproduced.
 With the replica feeds, function and supply without abstol stopped at tt (167 ns) and slow_cold
 (176 ns), and wakeup at tt (2.7 ns), on vibias or vbench, while fast_hot ran clean
 (``signoff sim`` runs with abstol removed from the generated decks, 2026-12-26).
+
+The doubled first stage
+-----------------------
+
+Noise of 12 uVrms at every corner needs the input noise power roughly halved, since the divider,
+the folding sources and the input pair each carried about a third of it (16.2 uVrms at slow).
+Every device of the first stage was doubled at its inversion level: 20 input units a side, 12
+tail units, 8 M1p units, 24 M2p units and 8 M1n units a side, and 32 M2n units, with the footers
+and the header twice as wide. The M3 stacks and their feeds are unchanged, since each M2 unit
+carries the same current as before. The divider is three units of 1.5 kOhm (200 uA at 0.9 V),
+and M7 carries 180 uA in place of 280 uA, so M6 stays at 380 uA. In the schematic (headroom,
+openloop and noise testbenches at the five corners, 2026-12-26) every stack voltage lies within
+2 mV of the stage at half the current, and the noise at slow fell from 16.2 to 11.6 uVrms.
+
+DC gain at fast_hot fell from 73.66 to 72.98 dB, under the 73 dB goal. The first stage's gain
+was unchanged (64.0 dB to out1), and the output stage lost 0.8 dB to the heavier divider. At
+fast_hot M6 sits below its saturation voltage (V_SD 0.169 V against 0.239 V), so its output
+conductance (0.86 mS) is about four times the divider's. Each lever on the output stage moves
+out1, and with it the first stage's gain at fast_hot, the other way:
+
+=====================================  ==================  ===========  ============
+Change (schematic, fast_hot)           DC gain (dB)        out1 (dB)    M2p (mV)
+=====================================  ==================  ===========  ============
+As doubled                             72.98               64.0         58
+M7 at 14 units (M6 at 340 uA)          72.68               63.0         43
+M7 at 22 units                         72.98                            72
+M6 of 60 um                            72.58               65.4         89
+M6 of 95 um by 0.25 um                 72.87               63.4         48
+M6 header of 150 um                    73.12               63.8
+=====================================  ==================  ===========  ============
+
+The header of 150 um, which gives M6 about 3 mV more V_SD, was kept. It adds about 0.08 uA of
+power-down current at the fast corner at 125 C.
+
+Supply rejection at 100 kHz
+---------------------------
+
+Supply rejection at 100 kHz is the loop gain there, because Cc holds out1 to vout and M6's
+source moves with vdd. At slow the loop crosses over about 2.2 times lower than at fast, mostly
+because gm of the input pair per unit current falls as 1/T from -40 to 125 C. 40 dB at slow
+thus needs a crossover near 25 MHz at fast, where p2, the feedback pole and the mirror pole take
+the phase margin under 55 degrees. Three attempts were made on the schematic with the doubled
+stage (loop and psrr testbenches at the five corners, 2026-12-26):
+
+1. Cc made smaller with gm1 doubled, Rz scaled to keep the zero. Rz was swept at 10 pF (12 to
+   19 um of rppd) and at 7.5 pF (16 to 27 um) for the most phase margin at fast.
+
+   =========  ===================  ===============  ================
+   Cc (pF)    psrr at slow (dB)    worst psrr (dB)  PM at fast (deg)
+   =========  ===================  ===============  ================
+   20         31.1                 31.1             68.5
+   15         33.3                 33.3             66.9
+   10         36.2                 36.2             59.7
+   7.5        38.2                 38.2             49.3
+   =========  ===================  ===============  ================
+
+2. Cc into the folding node fold_p (indirect compensation), so that out1 is no longer held to
+   vout. At 20 pF it gave 33.9 dB at slow but 47.7 degrees and 8 dB of gain margin at fast,
+   since fold_p carries the folding pole. Into mir_out the loop was unstable.
+3. More M6 current for a higher p2, with Cc at 10 pF: M7 at 22 and 26 units raised the phase
+   margin at fast by 0.9 and 1.5 degrees, but the supply current to 0.63 and 0.66 mA at tt, and
+   the rejection at slow fell to 36.1 and 35.9 dB, since M6's output conductance grows with its
+   current.
+
+The row stays printed as missed. Cc is kept at 10 pF with Rz at 2.1 kOhm, the largest crossover
+that keeps the phase margin above 55 degrees at every corner with a few degrees to spare for the
+extracted stage and the crossings: 36.2 dB at slow and 59.7 degrees at fast in the schematic.
