@@ -658,10 +658,10 @@ Change (schematic, fast_hot)           DC gain (dB)        out1 (dB)    M2p (mV)
 =====================================  ==================  ===========  ============
 As doubled                             72.98               64.0         58
 M7 at 14 units (M6 at 340 uA)          72.68               63.0         43
-M7 at 22 units                         72.98                            72
+M7 at 22 units                         72.98               64.7         72
 M6 of 60 um                            72.58               65.4         89
 M6 of 95 um by 0.25 um                 72.87               63.4         48
-M6 header of 150 um                    73.12               63.8
+M6 header of 150 um                    73.12               63.8         54
 =====================================  ==================  ===========  ============
 
 The header of 150 um, which gives M6 about 3 mV more V_SD, was kept. It adds about 0.08 uA of
