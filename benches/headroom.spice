@@ -48,6 +48,11 @@ let branch_nmos_ua = 1e6 * (@n.xdut.xamp.xfc.xm2n1.nsg13_lv_nmos[ids] + @n.xdut.
 print vd1_pmos_v vd1_nmos_v foot_pmos_v foot_nmos_v
 print diode_pmos_ua diode_nmos_ua m2pa_ua branch_pmos_ua branch_nmos_ua
 
+* the tail and folding currents, for the drawn stage's rails
+let tail_ua = 1e6 * (@n.xdut.xamp.xfc.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt2.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt3.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt4.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt5.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt6.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt7.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt8.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt9.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt10.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt11.nsg13_lv_nmos[ids] + @n.xdut.xamp.xfc.xmt12.nsg13_lv_nmos[ids])
+let fold_ua = 1e6 * (@n.xdut.xamp.xfc.xm1pa1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pa8.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb1.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb2.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb3.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb4.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb5.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb6.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb7.nsg13_lv_pmos[ids] + @n.xdut.xamp.xfc.xm1pb8.nsg13_lv_pmos[ids])
+print tail_ua fold_ua
+
 * the bias block's own stack, the pfold sink, and the uncascoded icp sink
 let vd1_bias_v = v(xdut.xamp.xbias.dbs1) - v(xdut.xamp.xbias.srcb)
 let foot_bias_v = v(xdut.xamp.xbias.srcb)
