@@ -119,14 +119,14 @@ crossings: layout
 
 # not part of CI; openloop and loop with the drawn first stage's wire resistance, beside the
 # capacitance-only runs of the same corners
-RC_CORNERS := tt,fast_hot
+RC_CORNERS := tt,fast,fast_hot
 rc: layout
 	@rm -rf build/rc && mkdir -p build/rc
 	@signoff sim layout/rc.toml openloop loop --corner $(RC_CORNERS) --samples 0 -j 2 --out build/rc/rc \
 		> build/rc/rc.log || { cat build/rc/rc.log; echo "rc: signoff sim with wire resistance failed" >&2; exit 1; }
 	@signoff sim signoff/nonquil.toml openloop loop --corner $(RC_CORNERS) --samples 0 -j 2 --out build/rc/c \
 		> build/rc/c.log || { cat build/rc/c.log; echo "rc: signoff sim with capacitance only failed" >&2; exit 1; }
-	@$(PYTHON) layout/rc.py build/rc/rc/spec/values.csv build/rc/c/spec/values.csv build/rc/rc/spec/loop/tt/cells.spice
+	@$(PYTHON) layout/rc.py $(RC_CORNERS) build/rc/rc/spec/values.csv build/rc/c/spec/values.csv build/rc/rc/spec/loop/tt/cells.spice
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \

@@ -3,7 +3,6 @@ import math
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "fast_hot")
 ROWS = ("dc_gain", "phase_margin")
 
 # the phase margin with wire resistance lies within this much of the capacitance-only one (deg)
@@ -14,7 +13,7 @@ class RunError(Exception):
     pass
 
 
-def read_values(path):
+def read_values(path, corners):
     """Value of each row at each corner from a values.csv that signoff sim leaves."""
     path = Path(path)
     try:
@@ -32,7 +31,7 @@ def read_values(path):
         if not math.isfinite(value):
             raise RunError(f"{path}, line {number}: {line['value']} is not a number")
         values[key] = value
-    missing = [f"{row} at {corner}" for row in ROWS for corner in CORNERS if (row, corner) not in values]
+    missing = [f"{row} at {corner}" for row in ROWS for corner in corners if (row, corner) not in values]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")
     return values
@@ -56,10 +55,10 @@ def wire_resistors(path, subckt="folded_cascode"):
     return count
 
 
-def compare(rc, c):
+def compare(rc, c, corners):
     """Lines of the table, and the corners whose phase margins lie too far apart."""
     lines, far = [], []
-    for corner in CORNERS:
+    for corner in corners:
         shift = rc["phase_margin", corner] - c["phase_margin", corner]
         lines.append(f"{corner:<9} {rc['dc_gain', corner]:>10.2f} {c['dc_gain', corner]:>10.2f} "
                      f"{rc['phase_margin', corner]:>9.2f} {c['phase_margin', corner]:>9.2f} {shift:>+8.2f}")
@@ -69,11 +68,16 @@ def compare(rc, c):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: rc.py RC_VALUES C_VALUES RC_NETLIST", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: rc.py CORNER[,CORNER...] RC_VALUES C_VALUES RC_NETLIST", file=sys.stderr)
         return 2
+    corners = [corner for corner in arguments[0].split(",") if corner]
+    if not corners:
+        print("cannot compare: no corner is named")
+        return 2
+    arguments = arguments[1:]
     try:
-        rc, c = read_values(arguments[0]), read_values(arguments[1])
+        rc, c = read_values(arguments[0], corners), read_values(arguments[1], corners)
         resistors = wire_resistors(arguments[2])
     except RunError as error:
         print(f"cannot compare: {error}")
@@ -81,7 +85,7 @@ def main(arguments):
     if not resistors:
         print(f"cannot compare: {arguments[2]} holds no wire resistor in folded_cascode")
         return 2
-    lines, far = compare(rc, c)
+    lines, far = compare(rc, c, corners)
     print(f"folded_cascode with {resistors} wire resistors")
     print(f"{'corner':<9} {'gain rc':>10} {'gain c':>10} {'pm rc':>9} {'pm c':>9} {'pm shift':>8}")
     print(f"{'':<9} {'(dB)':>10} {'(dB)':>10} {'(deg)':>9} {'(deg)':>9} {'(deg)':>8}")
@@ -90,7 +94,7 @@ def main(arguments):
         print(f"phase margin with wire resistance more than {MARGIN_LIMIT:g} degree from the "
               f"capacitance-only one at {' '.join(far)}")
         return 1
-    print(f"phase margin with wire resistance within {MARGIN_LIMIT:g} degree at {' '.join(CORNERS)}")
+    print(f"phase margin with wire resistance within {MARGIN_LIMIT:g} degree at {' '.join(corners)}")
     return 0
 
 

@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def run(rc, c="rc_capacitance.csv", netlist="rc_netlist.spice"):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rc.py"), str(CASES / rc), str(CASES / c),
-                             str(CASES / netlist)], capture_output=True, text=True)
+def run(rc, c="rc_capacitance.csv", netlist="rc_netlist.spice", corners="tt,fast_hot"):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rc.py"), corners, str(CASES / rc),
+                             str(CASES / c), str(CASES / netlist)], capture_output=True, text=True)
     assert "Traceback" not in result.stderr, result.stderr
     return result.returncode, result.stdout
 
@@ -39,4 +39,13 @@ def test_a_margin_more_than_a_degree_away_fails_in_either_order(rc, c):
 ])
 def test_a_missing_or_garbled_run_cannot_be_compared(rc, netlist, message):
     code, out = run(rc, netlist=netlist)
+    assert code == 2 and "cannot compare" in out and message in out
+
+
+@pytest.mark.parametrize("corners, message", [
+    ("tt,fast,fast_hot", "no dc_gain at fast, phase_margin at fast"),
+    (",", "no corner is named"),
+])
+def test_a_corner_named_but_not_run_cannot_be_compared(corners, message):
+    code, out = run("rc_with_wires.csv", corners=corners)
     assert code == 2 and "cannot compare" in out and message in out
