@@ -155,7 +155,7 @@ into ``build/plots/``.
 
 .. figure:: folded_cascode.png
 
-   The drawn first stage, 152 um by 176 um. Drawn layout, rendered from
+   The drawn first stage, 243 um by 196 um. Drawn layout, rendered from
    ``build/gds/folded_cascode.gds`` by ``layout/render.py`` with ``make picture``, which
    ``make plots`` runs as well.
 
@@ -330,8 +330,8 @@ Power-down current  at most 1 uA        0.545 uA     ff_wcs_hot and cold
 Layout
 ------
 
-folded_cascode is drawn by ``layout/folded_cascode.py`` from the kit's PCells and is 152.0 um by
-176.1 um inside its prBoundary, which encloses every shape, the n-well included (the last plot
+folded_cascode is drawn by ``layout/folded_cascode.py`` from the kit's PCells and is 242.6 um by
+195.8 um inside its prBoundary, which encloses every shape, the n-well included (the last plot
 above). The NMOS rows sit over the substrate at the bottom and the PMOS rows above them in one
 n-well. Each row has a dummy at each end. After every two rows a tie row runs under a wide Metal2
 rail, so no device lies more than one row from a substrate or n-well tie. The source, drain and
@@ -341,15 +341,15 @@ side. The header and both footers sit at the channel's end of their rows.
 ===================  =========================  =============================================
 Rows, bottom to top  Units                      Placement
 ===================  =========================  =============================================
-tail                 6, two a row               tail footer at the west end of the last row
-input pair           10 a side in two rows      ABBA over BAAB
-M1n                  4 a side in one row        ABBAABBA, mirror footer at the west end
-M2n and M3n          16 M2n, 4 M3n              M3n in the middle of the M2n row, same
+tail                 12, four a row             tail footer at the west end of the last row
+input pair           20 a side in four rows     ABBA over BAAB
+M1n                  8 a side in one row        ABBA repeated, mirror footer at the west end
+M2n and M3n          32 M2n, 4 M3n              M3n in the middle of the M2n row, same
                                                 orientation
-M2p and M3p          12 a side, 4 M3p           ABBA mirrored about the four M3p in the
+M2p and M3p          24 a side, 4 M3p           ABBA mirrored about the four M3p in the
                                                 middle, header at the west end
-M1p                  4 a side, one 32-finger    ABBAABBA from row to row
-                     unit a row
+M1p                  8 a side, two 32-finger    ABBAABBA from row to row
+                     units of one side a row
 ===================  =========================  =============================================
 
 The block is placed with bias and power_down to its west, the output stage to its east, and vin
@@ -368,36 +368,37 @@ out1                                   east    a 0.5 um Metal3 line through the 
 inp, inn                               south   their trunks, run down to the bottom edge
 =====================================  ======  ================================================
 
-Every net that carries a bias current is a 1.5 um Metal2 rail in each row where a device draws
-from it, and every change of layer is a via array. At the largest current that each net carries
-at any of the five corners, no net drops more than 0.83 mV (``make layout``, design notes, Rail
-drops). ``make layout`` stops without a GDS when a pin misses its edge, when a net drops 1 mV or
-more, or when a matched set does not share its centroid within 5 nm in the written GDS, read
-back with the klayout module and grouped by the nets that each transistor's gate and stripes
-reach.
+Every net that carries a bias current is a Metal2 rail in each row where a device draws from it,
+1.5 um wide or 0.8 um for the cascode branch (mir_in, mir_out and out1), and every change of layer
+is a via array. At the largest current that each net carries at any of the five corners, no net
+drops more than 0.85 mV (``make layout``, design notes, Rail drops). ``make layout`` stops
+without a GDS when a pin misses its edge, when a net drops 1 mV or more, or when a matched set
+does not share its centroid within 5 nm in the written GDS, read back with the klayout module and
+grouped by the nets that each transistor's gate and stripes reach.
 
 The checks below come from ``signoff run signoff/folded_cascode.toml``, ``make rules`` and
-``make fingers`` on 2026-12-25. That configuration judges the drawn stage alone, with the other
+``make fingers`` on 2026-12-26. That configuration judges the drawn stage alone, with the other
 blocks as schematics, and ended SIGNOFF PASS.
 
 =================================  ================================================================
 Check                              Result
 =================================  ================================================================
 DRC, the kit's KLayout deck        no violation
-LVS, Magic and netgen              93 devices and 11 ports match
+LVS, Magic and netgen              175 devices and 11 ports match
 Fingers (``make fingers``)         every finger of the 21 device groups in the extracted netlist
-LU.b and wide-metal spacing        pass, N+ at most 9.2 um from a tie, Metal2 0.3 um beside its
+LU.b and wide-metal spacing        pass, N+ at most 9.5 um from a tie, Metal2 0.3 um beside its
 (``make rules``)                   wide rails
-Extraction, capacitance only       2793 fF of wiring, about 347 fF on each folding node
-dc_gain                            74.3 dB at fast_hot, 96.6 dB at fast (extracted)
+Extraction, capacitance only       5443 fF of wiring, about 710 fF on each folding node
+dc_gain                            73.1 dB at fast_hot, 96.0 dB at fast (extracted)
 =================================  ================================================================
 
-The wiring on the folding nodes costs the loop 4.6 degrees of phase margin at fast against the
-schematic, and the loop testbench gives 65.7 degrees there with the extracted stage in the whole
-run. With the wire resistance extracted as well (``make rc``), the phase margin moves by less than
-a degree (design notes, Wire resistance of the drawn stage). In the whole run the settle
-testbench at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point
-only through ngspice's transient fallback, which signoff notes.
+The wiring on the folding nodes costs the loop 4.1 degrees of phase margin at fast against the
+schematic, where the loop testbench gives 64.4 degrees with the extracted stage (``signoff sim``
+of openloop, loop and noise at the five corners on 2026-12-26, other blocks as schematics). With
+the wire resistance extracted as well (``make rc``), the phase margin moves by less than a degree
+(design notes, Wire resistance of the drawn stage). In the whole run the settle testbench at tt,
+fast and slow_cold and the wakeup testbench at slow_cold found their operating point only through
+ngspice's transient fallback, which signoff notes.
 
 Model
 -----
@@ -531,8 +532,8 @@ The following was not run, or was run and missed.
   transient. The noise figures come from ``.noise``.
 - The skewed sf and fs corners were run only in the crossings, once outside CI.
 - CI extracts the first stage with capacitance only. Its wire resistance was simulated once,
-  outside CI, with ``make rc`` at tt and fast_hot (design notes, Wire resistance of the drawn
-  stage).
+  outside CI, with ``make rc`` at tt, fast and fast_hot (design notes, Wire resistance of the
+  drawn stage).
 - Mismatch was run for the offset row, with 30 fixed-seed samples at each corner, and for V_D1
   with 30 samples at tt. No larger mismatch run was made.
 - Two stretch rows were missed in the whole run on 2026-12-26 (extracted). noise_stretch gave

@@ -372,68 +372,70 @@ With wire resistance extracted, the first drawing of the stage dropped 10.8 mV o
 carried the whole folding current along one 0.3 um Metal2 track and a single via, against 4.35 mV
 across the header alone (R19). The header now sits at the west end of its row, next to the
 channel, and the footers sit at the west end of theirs. Every net that carries a bias current is
-drawn 1.5 um wide in each row where a device draws from it, its trunk in the channel is as wide
-or wider, and each change of layer is an array that fills the overlap (three Via1 cuts down each
-stripe under a 1.5 um rail, up to twelve Via2 cuts from rail to trunk).
+drawn as a rail in each row where a device draws from it, 1.5 um wide, or 0.8 um for mir_in,
+mir_out and out1, which carry the cascode branch. Its trunk in the channel is as wide or wider,
+and each change of layer is an array that fills the overlap (three Via1 cuts down each stripe
+under a 1.5 um rail, up to twelve Via2 cuts from rail to trunk). The doubled stage needed the
+0.8 um branch rails and 2 um trunks for srct and tail: with 0.3 um branch tracks mir_in dropped
+1.73 mV, and with 1.5 um trunks tail dropped 0.92 mV.
 
 ``layout/drops.py`` solves each net's drawn wires and cuts as a resistor network. Its resistances
 come from the typical block of the kit's Magic extraction table (``ihp-sg13g2-extract.tech``
 under ``libs.tech/magic``): Metal1 0.110 Ohm a square, Metal2 and Metal3 0.088 Ohm a square,
 9 Ohm a Via1 or Via2 cut. Each stripe draws its share of its unit's current at its first via,
-from the largest current of each over the five corners in the schematic's headroom testbench
-(tail 71 uA, cascode branches 12 uA, M3p and M3n 6.4 uA), and the Metal1 inside the kit's cells
-is left out. The drop of a net is the largest difference of potential between the points where current enters or leaves
-it, its pin included. ``make layout`` prints the table and stops at 1 mV or more. On 2026-12-25:
+and the Metal1 inside the kit's cells is left out. The currents are the largest of each over the
+five corners in the schematic's headroom testbench, all at fast_hot and rounded up: tail 139.5 uA
+(tail_ua), cascode branches 18.2 uA (branch_nmos_ua), M3p 6.7 uA and M3n 6.2 uA (diode_pmos_ua
+and diode_nmos_ua). The drop of a net is the largest difference of potential between the points
+where current enters or leaves it, its pin included. ``make layout`` prints the table and stops at
+1 mV or more. On 2026-12-26, for the doubled stage:
 
 ===========  ============  ==============  ===============  =========
 net          current (uA)  track (um)      trunk (um)       drop (mV)
 ===========  ============  ==============  ===============  =========
-vdd_fold     101.4         1.5             2.0              0.442
-vdd          101.4         1.5             3.0 (the rail)   0.285
-vss          101.4         1.5             3.0 (the rail)   0.247
-srct         71.0          1.5             1.5              0.485
-tail         71.0          1.5             1.5              0.421
-fold_n       47.5          1.5             1.5              0.394
-fold_p       47.5          1.5             1.5              0.390
-foot_mir     30.4          1.5             1.5              0.183
-mir_in       12.0          0.3             0.3              0.833
-out1         12.0          0.3             0.3 (east)       0.738
-mir_out      12.0          0.3             0.3              0.724
-icp          6.4           0.3             0.3              0.308
-icn          6.4           0.3             0.3              0.279
-s3n1 to 3    6.4           0.3             none             0.133
-s3p1 to 3    6.4           0.3             none             0.093
+tail         139.5         1.5             2.0              0.845
+vdd_fold     182.6         1.5             2.0              0.831
+srct         139.5         1.5             2.0              0.826
+fold_n       87.9          1.5             1.5              0.806
+fold_p       87.9          1.5             1.5              0.799
+mir_in       18.2          0.8             0.8              0.616
+mir_out      18.2          0.8             0.8              0.551
+out1         18.2          0.8             0.8 (east)       0.545
+vss          182.1         1.5             3.0 (the rail)   0.503
+vdd          182.6         1.5             3.0 (the rail)   0.488
+icp          6.7           0.3             0.3              0.419
+icn          6.2           0.3             0.3              0.357
+foot_mir     42.6          1.5             1.5              0.298
+s3n1 to 3    6.2           0.3             none             0.129
+s3p1 to 3    6.7           0.3             none             0.098
 ===========  ============  ==============  ===============  =========
 
-The same script was also run once with other counts (M1n 6 a side, M2n 21 with an M3n stack of
-5, M2p 14 a side with an M3p stack of 4, a header of 50 um in 10 fingers) and a schematic to
-match, which was not kept. Its layout passed the kit's DRC, LVS and ``make rules``, every matched
-set shared its centroid, and the largest drop was 0.656 mV on mir_in.
+The M1p rows hold two units of one side each, in ABBA order from row to row. Rows of one unit of
+each side put both folding tracks side by side along every M1p row, which coupled 277 fF between
+fold_n and fold_p against 118 fF with rows of one side, and took 1.2 degrees of phase margin at
+fast (63.0 against 64.3 degrees, extracted stage, in drawings otherwise alike).
 
 Wire resistance of the drawn stage
 ----------------------------------
 
-``make rc`` runs the openloop and loop testbenches at tt and fast_hot with ``parasitics = "rc"``
-on the drawn stage (``layout/rc.toml``, which includes ``signoff/nonquil.toml``) and again with
-capacitance only, and fails when the phase margins lie more than a degree apart. Its output on
-2026-12-25 for the 5 phi_t design, with 3428 wire resistors in the extracted stage and the other
-blocks as schematics:
+``make rc`` runs the openloop and loop testbenches at tt, fast and fast_hot with
+``parasitics = "rc"`` on the drawn stage (``layout/rc.toml``, which includes
+``signoff/nonquil.toml``) and again with capacitance only, and fails when the phase margins lie
+more than a degree apart. Fast and fast_hot are the corners where the phase margin is least. Its
+output on 2026-12-26 for the doubled stage, with 5826 wire resistors in the extracted stage and
+the other blocks as schematics:
 
 ========  ============  ===========  ==================  =================  =============
 corner    gain rc (dB)  gain c (dB)  phase margin rc     phase margin c     shift (deg)
                                      (deg)               (deg)
 ========  ============  ===========  ==================  =================  =============
-tt        90.44         90.39        73.45               73.55              -0.10
-fast_hot  74.22         74.25        69.95               70.07              -0.12
+tt        89.77         89.60        68.45               68.94              -0.49
+fast      96.24         95.98        63.64               64.36              -0.72
+fast_hot  73.04         73.12        63.40               63.73              -0.33
 ========  ============  ===========  ==================  =================  =============
 
-The wider rails added about 240 fF of wiring (2753 fF against 2511 fF in the drawing before the
-5 phi_t stacks, 2793 fF with them), and the capacitance-only phase margin at fast_hot fell from
-67.6 to 67.1 degrees in that drawing.
-
-With the replica feeds (``make rc`` on 2026-12-26, 3429 wire resistors) the shift is -0.12
-degrees at tt (73.03 against 73.15) and -0.13 at fast_hot (69.46 against 69.59), and the DC gain
-at fast_hot reads 73.59 dB with wire resistance against 73.66 dB without.
+The DC gain at fast_hot is 73.04 dB with wire resistance, 0.04 dB above the design's goal of
+73 dB, which the capacitance-only run holds by 0.12 dB.
 
 Crossings
 ---------

@@ -15,22 +15,24 @@ OUTPUT = Path("build/gds/folded_cascode.gds")
 UNITS = {
     "input": ("nmos", 20, 2, 4),
     "tail": ("nmos", 50, 4, 10),
-    "footer": ("nmos", 10, 0.13, 2),
+    "footer": ("nmos", 20, 0.13, 4),
     "m1n": ("nmos", 9, 3, 2),
     "m2n": ("nmos", 8, 4, 1),
-    "header": ("pmos", 40, 0.13, 8),
+    "header": ("pmos", 80, 0.13, 16),
     "m1p": ("pmos", 256, 2.5, 32),
     "m2p": ("pmos", 8, 1, 2),
 }
 
 # unit counts, a side for the matched pairs; M3 stacks use the M2 unit
-COUNTS = {"input": 10, "tail": 6, "m1p": 4, "m2p": 12, "m3p": 4, "m1n": 4, "m2n": 16, "m3n": 4}
+COUNTS = {"input": 20, "tail": 12, "m1p": 8, "m2p": 24, "m3p": 4, "m1n": 8, "m2n": 32, "m3n": 4}
 
-# branch currents (uA), the largest over the five corners in the headroom testbench (schematic)
-CURRENTS = {"tail": 71.0, "branch": 12.0, "m3p": 6.4, "m3n": 6.4}
+# branch currents (uA), the largest over the five corners in the headroom testbench (schematic),
+# rounded up: tail_ua, branch_nmos_ua, diode_pmos_ua and diode_nmos_ua, all at fast_hot
+CURRENTS = {"tail": 139.5, "branch": 18.2, "m3p": 6.7, "m3n": 6.2}
 
-INPUT_ROWS = 2
-TAIL_PER_ROW = 2
+INPUT_ROWS = 4
+TAIL_PER_ROW = 4
+M1P_PER_ROW = 2
 ROWS_PER_TIE = 2
 
 RAIL = {"nmos": "vss", "pmos": "vdd"}
@@ -40,9 +42,11 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 EDGES = {"ntail": "west", "pfold": "west", "icn": "west", "icp": "west", "pd_buf": "west", "pdb": "west",
          "out1": "east", "inp": "south", "inn": "south"}
 
-# nets that carry a bias current are drawn as rails wherever a device draws from them
-WIDE_NETS = {"vdd", "vss", "vdd_fold", "srct", "tail", "foot_mir", "fold_n", "fold_p"}
-TRUNK_WIDTHS = {"vdd_fold": 2.0, "srct": 1.5, "tail": 1.5, "foot_mir": 1.5, "fold_n": 1.5, "fold_p": 1.5}
+# nets that carry a bias current are drawn as rails of these widths wherever a device draws from them
+WIDE_NETS = {"vdd": 1.5, "vss": 1.5, "vdd_fold": 1.5, "srct": 1.5, "tail": 1.5, "foot_mir": 1.5, "fold_n": 1.5,
+             "fold_p": 1.5, "mir_in": 0.8, "mir_out": 0.8, "out1": 0.8}
+TRUNK_WIDTHS = {"vdd_fold": 2.0, "srct": 2.0, "tail": 2.0, "foot_mir": 1.5, "fold_n": 1.5, "fold_p": 1.5,
+                "mir_in": 0.8, "mir_out": 0.8, "out1": 0.8}
 DROP_LIMIT = 1e-3
 
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
@@ -54,7 +58,7 @@ GRID = 0.005
 CONT_SIZE, CONT_PITCH = 0.16, 0.36
 VIA_SIZE, VIA_PITCH, VIA_MARGIN = 0.19, 0.5, 0.05
 PAD = 0.29
-TRACK, TRACK_PITCH, TRACK_SPACE, WIDE = 0.3, 0.6, 0.3, 1.5
+TRACK, TRACK_PITCH, TRACK_SPACE = 0.3, 0.6, 0.3
 TRUNK_SPACE = 0.5
 GATE_Y, TRACK_BOTTOM = -0.35, 0.3
 DEVICE_GAP, ROW_GAP = 0.6, 0.8
@@ -243,9 +247,13 @@ def arrays():
     rows["input"] = [[slot("input", *pair[s], current["input"], side=s, group="input")
                       for s in abba_over_baab(r, columns)] for r in range(INPUT_ROWS)]
 
-    # folding sources, one unit a row
+    # folding sources, one side a row in ABBA order from row to row, one unit a row where the
+    # count a side leaves no such order
+    # a row of both sides would run the two folding tracks side by side along it and couple them
     fold = {"A": ("fold_n", "pfold", "vdd_fold"), "B": ("fold_p", "pfold", "vdd_fold")}
-    rows["m1p"] = [[slot("m1p", *fold[s], current["m1p"], side=s, group="m1p")] for s in abba(COUNTS["m1p"])]
+    per_row = M1P_PER_ROW if COUNTS["m1p"] % (2 * M1P_PER_ROW) == 0 else 1
+    rows["m1p"] = [[slot("m1p", *fold[s], current["m1p"], side=s, group="m1p") for _ in range(per_row)]
+                   for s in abba(COUNTS["m1p"] // per_row)]
 
     # pmos cascodes, M3p between their halves
     cascode = {"A": ("mir_in", "icp", "fold_n"), "B": ("out1", "icp", "fold_p")}
@@ -293,7 +301,7 @@ def row_nets(row):
 def track_width(net, row):
     """A rail where a device draws current from the net, a plain track elsewhere."""
     used = any(not item["dummy"] and net in item["nets"][::2] for item in row[0] + row[1])
-    return WIDE if net in WIDE_NETS and used else TRACK
+    return WIDE_NETS[net] if net in WIDE_NETS and used else TRACK
 
 
 def row_offset(row):
@@ -535,8 +543,9 @@ def build():
             layout.wire(net, 2, trunk_x[net] - half, y0, max(xs) + 0.15, y1)
             layout.via_array(net, 2, trunk_x[net] - half, y0, trunk_x[net] + half, y1)
         elif EDGES.get(net) == "east":
-            layout.wire(net, 2, min(xs) - 0.15, y0, east_x + TRACK / 2, y1)
-            layout.via_array(net, 2, east_x - TRACK / 2, y0, east_x + TRACK / 2, y1)
+            half = TRUNK_WIDTHS.get(net, TRACK) / 2
+            layout.wire(net, 2, min(xs) - 0.15, y0, east_x + half, y1)
+            layout.via_array(net, 2, east_x - half, y0, east_x + half, y1)
             low, high = reach.get(net, (ty, ty))
             reach[net] = (min(low, y0), max(high, y1))
         else:
@@ -563,8 +572,9 @@ def build():
         low, high = reach[net]
         ey = snap(sum(gap_span) / 2)
         low, high = min(low, ey - EXIT_WIDTH / 2), max(high, ey + EXIT_WIDTH / 2)
-        layout.wire(net, 3, east_x - TRACK / 2, low, east_x + TRACK / 2, high)
-        layout.wire(net, 3, east_x - TRACK / 2, ey - EXIT_WIDTH / 2, width, ey + EXIT_WIDTH / 2, pin=True)
+        half = TRUNK_WIDTHS.get(net, TRACK) / 2
+        layout.wire(net, 3, east_x - half, low, east_x + half, high)
+        layout.wire(net, 3, east_x - half, ey - EXIT_WIDTH / 2, width, ey + EXIT_WIDTH / 2, pin=True)
         layout.pin(net, width - PIN_LENGTH, ey - EXIT_WIDTH / 2, width, ey + EXIT_WIDTH / 2)
 
     missing = [net for net in names if net not in reach and net not in RAIL.values()]

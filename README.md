@@ -72,7 +72,7 @@ These targets are not part of CI:
 | `make characteristics` | `doc/characteristics.py` on the values of the last whole `signoff run signoff/nonquil.toml`, which writes `doc/characteristics.rst` |
 | `make picture` | the layout and its picture `doc/folded_cascode.png` |
 | `make glitch` | a 20 ns pulse on pd with the buffer settled, at the five corners: the pulse width, the lowest vout and the time to settle within 0.9 mV again (the datasheet's shortest pd pulse) |
-| `make rc` | openloop and loop at tt and fast_hot with the drawn stage's wire resistance (`layout/rc.toml`) and with capacitance only, side by side; it fails when the phase margins lie more than a degree apart (about 80 s on 2 cores) |
+| `make rc` | openloop and loop at tt, fast and fast_hot with the drawn stage's wire resistance (`layout/rc.toml`) and with capacitance only, side by side; it fails when the phase margins lie more than a degree apart (about 6 minutes on 2 cores) |
 
 The PNGs and `doc/characteristics.rst` are generated and committed, and CI does not remake them.
 
@@ -131,11 +131,12 @@ notes, Cascode-bias feeds that follow the branch). The M3 feeds follow the casco
 through a replica of half the stage in the bias block, so that k stays within 1.16 to 1.35 on
 the PMOS stack, against 1.03 to 1.70 with fixed feeds.
 
-Against the first stage's schematic, the extraction costs the loop 4.6 degrees of phase margin
-at fast, mostly from about 347 fF of wiring on each folding node. In this run the settle testbench
-at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point only
-through ngspice's transient fallback, as signoff notes and their run logs show. Both testbenches
-start in power-down, 1 us before release.
+Against the first stage's schematic, the extraction of the doubled stage costs the loop 4.1
+degrees of phase margin at fast (64.4 against 68.5 degrees in `signoff sim` runs of the loop
+testbench on 2026-12-26), mostly from about 710 fF of wiring on each folding node. In the whole
+run the settle testbench at tt, fast and slow_cold and the wakeup testbench at slow_cold found
+their operating point only through ngspice's transient fallback, as signoff notes and their run
+logs show. Both testbenches start in power-down, 1 us before release.
 
 The last line of both whole runs is SIGNOFF PASS. The two stretch rows are printed as missed and
 gate nothing. `signoff/pending` holds one row of the project's own, the no-bias state, which is
@@ -214,8 +215,8 @@ beside the spread that the cascode bias paper measured. The datasheet gives both
 
 ## Layout
 
-folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 152.0 um by
-176.1 um inside its prBoundary (189/0), which encloses every shape, the n-well included. The NMOS
+folded_cascode is drawn by `layout/folded_cascode.py` from the kit's PCells and is 242.6 um by
+195.8 um inside its prBoundary (189/0), which encloses every shape, the n-well included. The NMOS
 rows sit over the substrate at the bottom and the PMOS rows above them in one n-well, with a gap
 of 7 um between the two regions. Every row has a dummy at each end, and the rows are centred on
 one axis. After every two rows a tie row runs under a wide Metal2 rail, so no device lies more
@@ -223,22 +224,23 @@ than one row from a substrate or n-well tie. The source, drain and gate tracks o
 Metal2 over it and join Metal3 trunks in a channel on the west side. The header and both footers
 sit at the channel's end of their rows. The unit sizes and counts are taken from the script's
 `UNITS` and `COUNTS` tables, and any even count a side, any N from 2 to 6 and any M2n count from
-16 to 32 can be drawn.
+16 to 32 can be drawn. M1p takes two units a row when its count a side is a multiple of four, and
+one a row otherwise.
 
 | Rows, bottom to top | Units | Placement |
 | --- | --- | --- |
-| tail | 6, two a row | tail footer at the west end of the last row |
-| input pair | 10 a side in two rows | ABBA over BAAB |
-| M1n | 4 a side in one row | ABBAABBA, mirror footer at the west end |
-| M2n and M3n | 16 M2n, 4 M3n | M3n in the middle of the M2n row, same orientation, with a dummy in the middle when both counts are odd |
-| M2p and M3p | 12 a side, 4 M3p | ABBA mirrored about the four M3p in the middle, header at the west end |
-| M1p | 4 a side, one 32-finger unit a row | ABBAABBA from row to row |
+| tail | 12, four a row | tail footer at the west end of the last row |
+| input pair | 20 a side in four rows | ABBA over BAAB |
+| M1n | 8 a side in one row | ABBA repeated, mirror footer at the west end |
+| M2n and M3n | 32 M2n, 4 M3n | M3n in the middle of the M2n row, same orientation, with a dummy in the middle when both counts are odd |
+| M2p and M3p | 24 a side, 4 M3p | ABBA mirrored about the four M3p in the middle, header at the west end |
+| M1p | 8 a side, two 32-finger units of one side a row | ABBAABBA from row to row |
 
-Every net that carries a bias current (vdd, vss, vdd_fold, srct, tail, foot_mir, fold_n and
-fold_p) is a 1.5 um Metal2 rail in each row where a device draws from it, its trunk is 1.5 um
-wide (2 um for vdd_fold), and every change of layer is a via array. The drop of each net at the
-largest current that it carries at any of the five corners is 0.83 mV at most (design notes,
-Rail drops).
+Every net that carries a bias current is a Metal2 rail in each row where a device draws from it:
+1.5 um for vdd, vss, vdd_fold, srct, tail, foot_mir, fold_n and fold_p, and 0.8 um for the
+cascode branch's mir_in, mir_out and out1. Their trunks are as wide, and 2 um for vdd_fold, srct
+and tail. Every change of layer is a via array. The drop of each net at the largest current that
+it carries at any of the five corners is 0.85 mV at most (design notes, Rail drops).
 
 The floorplan puts bias and power_down to the west, the output stage to the east, and vin and
 the feedback divider to the south. Each port is a pin shape on Metal3 (30/2) under its label
@@ -268,14 +270,14 @@ the feedback divider to the south. Each port is a pin shape on Metal3 (30/2) und
 | Check | Result |
 | --- | --- |
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 93 devices and 11 ports match |
+| LVS, Magic and netgen | 175 devices and 11 ports match |
 | Fingers, `make fingers` | every finger of the 21 device groups in the extracted netlist |
-| LU.b and wide-metal spacing, `make rules` | pass, N+ at most 9.2 um from a tie, Metal2 0.3 um beside its wide rails |
-| Extraction, capacitance only | 2793 fF of wiring, about 347 fF on each folding node |
-| dc_gain | 74.3 dB at fast_hot, 96.6 dB at fast |
+| LU.b and wide-metal spacing, `make rules` | pass, N+ at most 9.5 um from a tie, Metal2 0.3 um beside its wide rails |
+| Extraction, capacitance only | 5443 fF of wiring, about 710 fF on each folding node |
+| dc_gain | 73.1 dB at fast_hot, 96.0 dB at fast |
 | Layout faults | `tests/faults/input_drain_crossed.patch` ties one input unit's drain to the other side, and `make layout` stops; `tests/faults/footer_gate_crossed.patch` gives the tail footer the gate ntail, and lvs fails |
 
-LVS merges parallel devices within 1 %, so it would pass one missing finger of a 128-finger
+LVS merges parallel devices within 1 %, so it would pass one missing finger of a 256-finger
 group. `layout/fingers.py` counts the fingers of every group (model, gate, bulk, both ends, finger
 width and length) in the netlist that signoff extracts, against the schematic's instances times
 ng, and `make fingers` runs it in CI after the sign-off runs.
