@@ -11,13 +11,14 @@ xm7 vout nsink src7 vss sg13_lv_nmos w=450u l=2u ng=90
 * footer, minimum length for its threshold when fast and hot
 xmf7 src7 pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* Rz of 2.1 kOhm puts its zero below crossover, where it offsets the folding and mirror poles.
-* Cc is 10 pF in two units with the bottom plate on vout. It stays at 10 pF as gm1 doubles,
-* so the crossover doubles too: supply rejection at 100 kHz is the loop gain there, and 10 pF
-* leaves 59.7 degrees at fast, where the phase margin is least.
-xrz out1 nz vss rppd w=2u l=16.2u b=0
-xcc1 nz vout cap_cmim w=57.7u l=57.7u
-xcc2 nz vout cap_cmim w=57.7u l=57.7u
+* Rz of 2.2 kOhm puts its zero below crossover, where it offsets the folding and mirror poles.
+* Cc is 12.5 pF in three units with the bottom plate on vout. It grew less than gm1 so that the
+* crossover rose: supply rejection at 100 kHz is the loop gain there. 10 pF left the extracted
+* stage 55.3 degrees at fast, where the phase margin is least.
+xrz out1 nz vss rppd w=2u l=17u b=0
+xcc1 nz vout cap_cmim w=52.67u l=52.67u
+xcc2 nz vout cap_cmim w=52.67u l=52.67u
+xcc3 nz vout cap_cmim w=52.67u l=52.67u
 
 * estimated wire loads
 xcw_vo vout vss cparasitic c=50f
