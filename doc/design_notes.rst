@@ -699,6 +699,20 @@ stage (loop and psrr testbenches at the five corners, 2026-12-26):
    the rejection at slow fell to 36.1 and 35.9 dB, since M6's output conductance grows with its
    current.
 
-The row stays printed as missed. Cc is kept at 10 pF with Rz at 2.1 kOhm, the largest crossover
-that keeps the phase margin above 55 degrees at every corner with a few degrees to spare for the
-extracted stage and the crossings: 36.2 dB at slow and 59.7 degrees at fast in the schematic.
+The drawn stage costs about 4 degrees at fast through the wiring of the folding nodes (about
+700 fF each), so the choice was made on the extracted first stage (loop and psrr testbenches at
+the five corners, 2026-12-26):
+
+=========  ==========  ===================  ================  ================
+Cc (pF)    Rz (kOhm)   psrr at slow (dB)    PM at fast (deg)  least PM (deg)
+=========  ==========  ===================  ================  ================
+10         2.1         36.0                 55.3              55.3
+11         2.2         35.3                 59.2              59.2
+12.5       1.7         34.4                 60.2              59.4
+12.5       2.2         34.4                 63.6              63.6
+15         1.4         33.1                 62.4              61.2
+=========  ==========  ===================  ================  ================
+
+The row stays printed as missed. Cc is 12.5 pF with Rz at 2.2 kOhm, which leaves 8.6 degrees
+above the limit at fast for the wiring's resistance, the crossings and mismatch, and gains 3.3 dB
+of rejection at slow over the 20 pF that keeps the crossover where it was.
