@@ -109,6 +109,29 @@ def average(time, value, start, stop):
     return float(trapezoid(samples, points) / (stop - start))
 
 
+def steady_average(time, value, start, stop, within):
+    """Average from start to stop, once the averages of its two halves differ by no more than within."""
+    middle = (start + stop) / 2
+    first, second = average(time, value, start, middle), average(time, value, middle, stop)
+    if abs(second - first) > within:
+        raise NotEstablished(f"the average moves from {first:.5g} to {second:.5g} between the halves of {start:.4g} to "
+                             f"{stop:.4g} s, by more than {within:.3g}, so it has not settled")
+    return (first + second) / 2
+
+
+def check_steady(time, value, start, stop, band):
+    """The value stays within band of its value at stop from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s does not lie in the run")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise MeasureError(f"only {inside.sum()} samples between {start:.4g} and {stop:.4g} s")
+    moved = float(np.abs(value[inside] - value_at(time, value, stop)).max())
+    if moved > band:
+        raise NotEstablished(f"the output moves {moved * 1e3:.4g} mV between {start:.4g} and {stop:.4g} s, more than "
+                             f"{band * 1e3:.4g} mV, so it had not settled")
+
+
 def settling_time(time, value, start, stop, band, quiet=0.2):
     """Time from start until value stays within band of its value at stop.
 

@@ -4,13 +4,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_step, check_window, contributors,
-                     glitch_recovery, margins, middlebrook, instances, overshoot, parallel_units, read_table,
-                     settling_time, step_edges, step_pair, step_settling, value_at, wakeup_time)
+from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_step, check_steady, check_window,
+                     contributors, glitch_recovery, margins, middlebrook, instances, overshoot, parallel_units, read_table,
+                     settling_time, steady_average, step_edges, step_pair, step_settling, value_at, wakeup_time)
 
 SHOWN_CONTRIBUTORS = 8
 GAIN = 1.5
 SMALL_INPUT_STEP = 6.667e-3
+SETTLE_BAND = 0.15e-3
+
+# a wake-up at the 5 us limit must still leave the last 20 % of the run inside the band
+WAKEUP_LEAST_RUN = 6.25e-6
+
+# the halves of a current's window may differ by 1 % of its row's limit
+SUPPLY_DRIFT = 8e-6
+POWERDOWN_DRIFT = 10e-9
 
 
 def noise(folder):
@@ -57,10 +65,13 @@ def settle(folder):
     small_up, small_down = step_pair(time, source, source.min(), source.min() + SMALL_INPUT_STEP, after=down)
     stop = small_up - lead
 
+    # an operating point that had not settled shows as a drift before the first step
+    check_steady(time, output, up / 2, up - lead, SETTLE_BAND)
+
     _, _, rising_step, falling_step = step_edges(time, source, output, stop)
     print(f"rising_step_mv = {rising_step * 1e3:.5g}")
     print(f"falling_step_mv = {falling_step * 1e3:.5g}")
-    rising, falling = step_settling(time, source, output, band=0.15e-3, expected=0.15, stop=stop)
+    rising, falling = step_settling(time, source, output, band=SETTLE_BAND, expected=0.15, stop=stop)
     print(f"rising_ns = {rising * 1e9:.4g}")
     print(f"falling_ns = {falling * 1e9:.4g}")
     print(f"settle_ns = {max(rising, falling) * 1e9:.4g}")
@@ -90,7 +101,8 @@ def wakeup(folder):
     table = read_table(folder / "wakeup.dat", rows=100)
     time, output = table.real("time"), table.real("v(vout)")
     print(f"final_v = {output[-1]:.6g}")
-    settled = wakeup_time(time, table.real("v(pd)"), table.real("v(vdd)"), output, band=0.9e-3, least_run=10e-6)
+    settled = wakeup_time(time, table.real("v(pd)"), table.real("v(vdd)"), output, band=0.9e-3,
+                          least_run=WAKEUP_LEAST_RUN)
     print(f"wakeup_us = {settled * 1e6:.4g}")
 
 
@@ -111,7 +123,7 @@ def supply(folder):
     final = average(time, table.real("v(vout)"), start, stop)
     print(f"vout_v = {final:.6g}")
     check_window(final, LIVE_WINDOW)
-    print(f"idd_ma = {-average(time, table.real('i(vdd)'), start, stop) * 1e3:.5g}")
+    print(f"idd_ma = {-steady_average(time, table.real('i(vdd)'), start, stop, SUPPLY_DRIFT) * 1e3:.5g}")
 
 
 def powerdown_window(table):
@@ -131,7 +143,8 @@ def powerdown(folder):
     print(f"vout_v = {average(time, table.real('v(vout)'), start, stop):.4g}")
     print(f"vdd_ua = {supply_current * 1e6:.4g}")
     print(f"ibias_ua = {pin_current * 1e6:.4g}")
-    print(f"ipd_ua = {(supply_current + pin_current) * 1e6:.4g}")
+    total = steady_average(time, table.real("i(vibias)") - table.real("i(vdd)"), start, stop, POWERDOWN_DRIFT)
+    print(f"ipd_ua = {total * 1e6:.4g}")
 
 
 def pmos(path, value):

@@ -1,4 +1,4 @@
-nonquil supply: vdd current after wake-up, bench bias excluded
+nonquil supply: vdd current from the released operating point, bench bias excluded
 
 .include $ROOT/circuits/nonquil.spice
 .include $ROOT/benches/bench.spice
@@ -6,21 +6,18 @@ nonquil supply: vdd current after wake-up, bench bias excluded
 * input and power-down
 vsource source 0 0.6
 rsource source vin 10k
-vpd pdsource 0 pulse({vdd} 0 1u 2n 2n 1 2)
-rpd pdsource pd 1k
+vpd pd 0 0
 
 xdut vdd 0 vin vout ibias pd nonquil
 
-* with pd high the well current of the 256 extracted M1p fingers, gates held at vdd, jumps by
-* about 40 pA from one time point to the next, and the run stops with 'timestep too small' at the
-* default abstol of 1 pA. 100 pA is a ten-thousandth of the power-down limit.
-.options method=gear reltol=1e-4 abstol=1e-10
+.options method=gear reltol=1e-4
 
+* the current is taken from a transient, since a failed operating point passes on silently
 .control
 set wr_vecnames
 set wr_singlescale
 save v(vout) i(vdd)
-tran 10n 21u
+tran 10n 3u
 wrdata supply.dat v(vout) i(vdd)
 .endc
 .end

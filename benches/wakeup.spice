@@ -20,7 +20,7 @@ xdut vdd 0 vin vout ibias pd nonquil
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(vdd) v(vout)
-tran 1n 12u 0 2n
+tran 1n 7.5u 0 2n
 wrdata wakeup.dat v(pd) v(vdd) v(vout)
 .endc
 .end

@@ -494,14 +494,14 @@ def test_noise_post_prints_total_and_contributors(tmp_path, monkeypatch, capsys)
 
 # post scripts on whole runs
 
-SETTLE_EDGES = [(10e-6, 0.15), (20e-6, -0.15), (30e-6, 1.5 * 6.667e-3), (35e-6, -1.5 * 6.667e-3)]
+SETTLE_EDGES = [(1e-6, 0.15), (3e-6, -0.15), (5e-6, 1.5 * 6.667e-3), (7e-6, -1.5 * 6.667e-3)]
 
 
-def settle_run(responses, stop=40e-6, points=80001, low=0.75):
-    """What the settle deck writes: 100 mV input steps at 10 and 20 us, 6.667 mV steps at 30 and 35 us."""
+def settle_run(responses, stop=9e-6, points=18001, low=0.75):
+    """What the settle deck writes: 100 mV input steps at 1 and 3 us, 6.667 mV steps at 5 and 7 us."""
     time = np.linspace(0, stop, points)
     small = 6.667e-3
-    source = np.interp(time, [0, 10e-6, 10.002e-6, 20e-6, 20.002e-6, 30e-6, 30.002e-6, 35e-6, 35.002e-6, stop],
+    source = np.interp(time, [0, 1e-6, 1.002e-6, 3e-6, 3.002e-6, 5e-6, 5.002e-6, 7e-6, 7.002e-6, stop],
                        [0.5, 0.5, 0.6, 0.6, 0.5, 0.5, 0.5 + small, 0.5 + small, 0.5, 0.5])
     output = np.full_like(time, low)
     for (edge, size), response in zip(SETTLE_EDGES, responses):
@@ -520,9 +520,37 @@ def test_settle_post_gives_the_later_edge(tmp_path, monkeypatch, capsys):
     assert figures["rising_step_mv"] == pytest.approx(150, abs=0.01) and figures["falling_step_mv"] == pytest.approx(150, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(figures["falling_ns"])
     assert figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
+    assert figures["rising_ns"] + 1 == pytest.approx(40 * math.log(1000), rel=0.02)
     assert figures["small_rising_step_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["small_falling_step_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["small_rising_ns"] + 1 == pytest.approx(30 * math.log(1000), rel=0.03)
+    assert figures["small_falling_ns"] + 1 == pytest.approx(30 * math.log(1000), rel=0.03)
     assert all(figures[name] == 0 for name in figures if name.endswith("overshoot_pct"))
+
+
+def test_settle_post_times_the_small_steps_apart(tmp_path, monkeypatch, capsys):
+    write_settle(tmp_path, *settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(60e-9)]))
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["small_rising_ns"] + 1 == pytest.approx(30 * math.log(1000), rel=0.03)
+    assert figures["small_falling_ns"] + 1 == pytest.approx(60 * math.log(1000), rel=0.03)
+    assert figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
+
+
+def test_settle_post_gives_no_figure_for_an_output_still_moving_before_the_first_step(tmp_path, monkeypatch, capsys):
+    time, source, output = settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(30e-9)])
+    output = output + 1e-3 * np.exp(-time / 500e-9)
+    write_settle(tmp_path, time, source, output)
+    code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and not figures and "had not settled" in out
+
+
+def test_settle_post_takes_an_output_settled_before_the_first_step(tmp_path, monkeypatch, capsys):
+    time, source, output = settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(30e-9)])
+    output = output + 1e-3 * np.exp(-time / 40e-9)
+    write_settle(tmp_path, time, source, output)
+    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and figures["settle_ns"] + 1 == pytest.approx(90 * math.log(1000), rel=0.02)
 
 
 @pytest.mark.parametrize("rise_tau, fall_tau", [(90e-9, 40e-9), (40e-9, 90e-9)], ids=["rising_later", "falling_later"])
@@ -539,13 +567,13 @@ def test_settle_post_reports_the_later_edge_in_either_order(rise_tau, fall_tau, 
 
 
 def test_settle_post_ignores_the_small_steps_in_the_settling_time(tmp_path, monkeypatch, capsys):
-    time, source, output = two_steps(40e-9, 90e-9)
+    write_settle(tmp_path, *settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(30e-9)]))
+    _, quick, _ = run_post("settle", tmp_path, monkeypatch, capsys)
     write_settle(tmp_path, *settle_run([exponential(40e-9), exponential(90e-9), exponential(2e-6), exponential(2e-6)]))
-    code, figures, _ = run_post("settle", tmp_path, monkeypatch, capsys)
-    plain = measure.step_settling(time, source, output, 0.15e-3, 0.15)
-    assert code == 0
-    assert figures["rising_ns"] == pytest.approx(plain[0] * 1e9, rel=1e-3)
-    assert figures["falling_ns"] == pytest.approx(plain[1] * 1e9, rel=1e-3)
+    code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "no figure" in out
+    for name in ("rising_ns", "falling_ns", "settle_ns", "rising_step_mv", "falling_step_mv"):
+        assert figures[name] == quick[name], name
 
 
 @pytest.mark.parametrize("zetas", [(0.3, 0.6, 0.45, 0.8), (0.6, 0.3, 0.8, 0.45)])
@@ -566,7 +594,7 @@ def test_settle_post_without_the_small_steps_gives_no_figure(tmp_path, monkeypat
 
 def test_settle_post_refuses_a_small_step_of_the_wrong_size(tmp_path, monkeypatch, capsys):
     time, source, output = settle_run([exponential(40e-9), exponential(90e-9), exponential(30e-9), exponential(30e-9)])
-    output = output + 0.01 * np.clip(time - 30e-6, 0, None) / 5e-6 * (time < 35e-6)
+    output = output + 0.01 * np.clip(time - 5e-6, 0, None) / 2e-6 * (time < 7e-6)
     write_settle(tmp_path, time, source, output)
     code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
     assert code == 0 and "settle_ns" in figures and "no figure" in out
@@ -576,6 +604,13 @@ def test_settle_post_refuses_a_small_step_of_the_wrong_size(tmp_path, monkeypatc
 def test_settle_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, capsys):
     time, source, _ = settle_run([exponential(40e-9)] * 4)
     write_settle(tmp_path, time, source, np.zeros_like(time))
+    code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "settle_ns" not in figures and "no figure" in out
+
+
+def test_settle_post_gives_no_figure_for_an_inverted_output(tmp_path, monkeypatch, capsys):
+    time, source, output = settle_run([exponential(40e-9)] * 4)
+    write_settle(tmp_path, time, source, 1.5 - output)
     code, figures, out = run_post("settle", tmp_path, monkeypatch, capsys)
     assert code == 0 and "settle_ns" not in figures and "no figure" in out
 
@@ -596,6 +631,16 @@ def test_wakeup_post(tmp_path, monkeypatch, capsys):
     assert figures["wakeup_us"] == pytest.approx((1e-9 + 300e-9 * math.log(1000)) * 1e6, rel=0.01)
 
 
+@pytest.mark.parametrize("stop, given", [(7.5e-6, True), (7e-6, False)])
+def test_wakeup_post_needs_the_run_that_a_wakeup_at_the_limit_needs(stop, given, tmp_path, monkeypatch, capsys):
+    time, pd, vdd, output = wakeup_run(300e-9, stop=stop, points=int(stop / 0.5e-9) + 1)
+    write_table(tmp_path / "wakeup.dat", ["time", "v(pd)", "v(vdd)", "v(vout)"], [time, pd, vdd, output])
+    code, figures, out = run_post("wakeup", tmp_path, monkeypatch, capsys)
+    assert code == 0 and ("wakeup_us" in figures) == given
+    if not given:
+        assert "less than 6.25 us" in out
+
+
 def test_wakeup_post_gives_no_figure_when_the_bias_never_starts(tmp_path, monkeypatch, capsys):
     time, pd, vdd, _ = wakeup_run(300e-9)
     write_table(tmp_path / "wakeup.dat", ["time", "v(pd)", "v(vdd)", "v(vout)"], [time, pd, vdd, np.full_like(time, 1e-4)])
@@ -605,15 +650,28 @@ def test_wakeup_post_gives_no_figure_when_the_bias_never_starts(tmp_path, monkey
 
 @pytest.mark.parametrize("output", [0.9, 0.907])
 def test_supply_post_averages_the_end_of_the_run(output, tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 21e-6, 2101)
-    current = -np.where(time > 5e-6, 0.5e-3, 2e-6) - 0.1e-3 * np.sin(2 * math.pi * 1e6 * time)
+    time = np.linspace(0, 3e-6, 301)
+    current = -np.where(time > 0.5e-6, 0.5e-3, 0.25e-3) - 0.1e-3 * np.sin(2 * math.pi * 1e6 * time)
     write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.full_like(time, output), current])
     code, figures, _ = run_post("supply", tmp_path, monkeypatch, capsys)
     assert code == 0 and figures["idd_ma"] == pytest.approx(0.5, rel=1e-3)
 
 
+@pytest.mark.parametrize("drift, given", [(-7e-6, True), (9e-6, False), (-9e-6, False)])
+def test_supply_post_gives_no_figure_for_a_drifting_current(drift, given, tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 3e-6, 301)
+    current = -(0.5e-3 + drift * (time - 2e-6) / 1e-6)
+    write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.full_like(time, 0.9), current])
+    code, figures, out = run_post("supply", tmp_path, monkeypatch, capsys)
+    assert code == 0 and ("idd_ma" in figures) == given
+    if given:
+        assert figures["idd_ma"] == pytest.approx(0.5, rel=1e-4)
+    else:
+        assert "has not settled" in out
+
+
 def test_supply_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 21e-6, 2101)
+    time = np.linspace(0, 3e-6, 301)
     write_table(tmp_path / "supply.dat", ["time", "v(vout)", "i(vdd)"], [time, np.zeros_like(time), np.full_like(time, -2e-6)])
     code, figures, _ = run_post("supply", tmp_path, monkeypatch, capsys)
     assert code == 0 and "idd_ma" not in figures
@@ -621,7 +679,7 @@ def test_supply_post_gives_no_figure_for_a_dead_output(tmp_path, monkeypatch, ca
 
 def powerdown_table(path, pd_level, vdd_current, pin_current, devices=None):
     devices = devices or {}
-    time = np.linspace(0, 22e-6, 2201)
+    time = np.linspace(0, 7e-6, 701)
     names = ["time", "v(pd)", "v(vdd)", "v(vout)", "i(vdd)", "i(vibias)", *devices]
     columns = [time, np.full_like(time, pd_level), np.full_like(time, 1.2), np.zeros_like(time),
                np.full_like(time, -vdd_current), np.full_like(time, pin_current)]
@@ -635,6 +693,21 @@ def test_powerdown_post_adds_supply_and_pin(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert figures["ipd_ua"] == pytest.approx(0.35)
     assert figures["vdd_ua"] == pytest.approx(0.3) and figures["ibias_ua"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("drift, given", [(9e-9, True), (-9e-9, True), (11e-9, False), (-11e-9, False)])
+def test_powerdown_post_gives_no_figure_for_a_drifting_current(drift, given, tmp_path, monkeypatch, capsys):
+    path = powerdown_table(tmp_path / "powerdown.dat", 1.2, 0.3e-6, 0.05e-6)
+    table = measure.read_table(path)
+    time = table.real("time")
+    write_table(path, table.names, [table.real(name) for name in table.names[:4]]
+                + [-(0.3e-6 + drift * (time - 6e-6) / 1e-6), table.real("i(vibias)")])
+    code, figures, out = run_post("powerdown", tmp_path, monkeypatch, capsys)
+    assert code == 0 and ("ipd_ua" in figures) == given
+    if given:
+        assert figures["ipd_ua"] == pytest.approx(0.35, rel=1e-4)
+    else:
+        assert "has not settled" in out
 
 
 def test_powerdown_post_gives_no_figure_with_pd_low(tmp_path, monkeypatch, capsys):
