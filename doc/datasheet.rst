@@ -195,27 +195,37 @@ than 90 % of the total or the total exceeds 0.8 uA, which leaves room for a firs
 the current. In power-down the reference diode and the replica's diode are cut off at their
 drains, so that every sink on their common source sits at a negative V_GS.
 
-Simulation notes. A transient that holds ``pd`` high needs a current tolerance (abstol) of
-100 pA, a ten-thousandth of the power-down limit, with the extracted first stage. Its 256 M1p
-fingers then sit with their gates at their well's potential, and their well current jumps by
-about 40 pA from one time point to the next while the whole supply draws a few nA, so that
-ngspice stops with "timestep too small" at the default abstol of 1 pA. It names the first
-source branch that it checks (the bench's vbench or vibias, or vdd), not the M1p fingers. The
-function, settle, wakeup and supply testbenches therefore set abstol themselves. Found in the
-function testbench at the five corners without abstol (2026-12-26): it stopped within 100 ns at
-tt, slow_cold and fast and crawled at slow. No change of the power-down circuit was found that
+Simulation notes. The function, settle and supply testbenches start from the operating point
+with ``pd`` low and run at the default abstol. They last 2, 9 and 3 us. The settle testbench
+steps its input every 2 us, because 1 us after a 150 mV step the output still lies up to 25 uV
+from its final value (slow), which shifts the 0.15 mV band. The wakeup and powerdown
+testbenches move ``pd`` 1 us after the start and last 7.5 and 7 us. The supply and power-down
+currents are averages over the last 2 us, given only when the two halves of that window differ
+by at most 1 % of the row's limit (design notes, Time budget of the testbenches).
+
+A transient that holds ``pd`` high needs a current tolerance (abstol) of 100 pA, a
+ten-thousandth of the power-down limit, with the extracted first stage. Its 256 M1p fingers then
+sit with their gates at their well's potential, and their well current jumps by about 40 pA from
+one time point to the next while the whole supply draws a few nA, so that ngspice stops with
+"timestep too small" at the default abstol of 1 pA. It names the first source branch that it
+checks (the bench's vbench or vibias, or vdd), not the M1p fingers. The wakeup testbench, which
+holds ``pd`` high for its first microsecond, therefore sets abstol itself. When the function
+testbench still began in power-down, it stopped without abstol within 100 ns at tt, slow_cold
+and fast and crawled at slow (2026-12-26). No change of the power-down circuit was found that
 runs clean without raising the power-down current past the limit (design notes, Current
 tolerance in power-down). The powerdown testbench runs at the default abstol, but takes about
 three times the Newton iterations that it took before the drain switches in its first 8 us, and
-at ss with 1.32 V and 125 C it took 1111 s for 22 us (``make crossings`` on 2026-12-26), because
-the nodes that float in power-down drift into states that Newton settles slowly. A transient
-that holds ``pd`` high for long should therefore set abstol to 100 pA as well.
+at ss with 1.32 V and 125 C it took 1111 s when it still lasted 22 us (``make crossings`` on
+2026-12-26), because the nodes that float in power-down drift into states that Newton settles
+slowly. A transient that holds ``pd`` high for long should therefore set abstol to 100 pA as
+well.
 
 On release, the bias lines charge from the bias current, Cc recovers its charge through the first
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
-staying within 0.9 mV of its final value, in a run of 10 us or more whose final value lies in the
-function window. Its worst case in the same run was 1.98 us at slow_cold (extracted), against
-5 us.
+staying within 0.9 mV of its final value, in a run of 6.25 us or more after release whose final
+value lies in the function window, so that a wake-up at the 5 us limit still leaves the last
+20 % of the run inside the band. Its worst case in the same run was 1.98 us at slow_cold
+(extracted), against 5 us.
 
 The ``pd`` pin has no filter, so a short pulse on it already disturbs the output. The glitch
 testbench (``make glitch``) puts a 20 ns pulse on ``pd`` with the buffer settled and times the
@@ -310,8 +320,8 @@ both temperature ends. Every binding row holds at every crossing. The powerdown 
 125 C, so each cold crossing repeats its hot twin's figure. The kit has no sf or fs corner for its
 diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
 full table is in the design notes, section Crossings. The powerdown testbench, which sets no
-abstol, took 1111 s at ss_wcs_hot_high against 83 to 199 s at the five corners of CI (simulation
-notes, above).
+abstol, took 1111 s at ss_wcs_hot_high against 83 to 199 s at the five corners of CI, when it
+still lasted 22 us (simulation notes, above).
 
 ==================  ==================  ===========  ==============================
 Figure              Limit               Worst        Crossing
@@ -397,7 +407,9 @@ schematic, and the loop testbench gives 65.7 degrees there with the extracted st
 run. With the wire resistance extracted as well (``make rc``), the phase margin moves by less than
 a degree (design notes, Wire resistance of the drawn stage). In the whole run the settle
 testbench at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point
-only through ngspice's transient fallback, which signoff notes.
+only through ngspice's transient fallback, which signoff notes. Settle then still started in
+power-down. It now starts from the operating point with ``pd`` low, which dynamic gmin stepping
+finds at all five corners.
 
 Model
 -----

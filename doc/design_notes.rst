@@ -165,8 +165,10 @@ stopped when the extracted junction areas were left out, and also with abstol ra
 to 100 pA. The buffer's
 configuration now sets abstol to 100 pA for every testbench, a ten-thousandth of the power-down
 limit. Function then gave 0.8998 V at tt and 0.9011 V at slow on the extracted stage. Since a
-later run at the default abstol (Junction areas of the extracted devices, below), only the four
-transient testbenches that stop without it set abstol, each in its own deck.
+later run at the default abstol (Junction areas of the extracted devices, below), only the
+transient testbenches that stop without it set abstol, each in its own deck, and since the
+transients start from the released operating point that is the wakeup testbench alone (Time
+budget of the testbenches, below).
 
 Junction areas of the extracted devices
 ---------------------------------------
@@ -200,8 +202,8 @@ With abstol at the default of 1 pA (a copy of ``signoff/nonquil.toml`` without i
 with ``signoff sim`` on 2026-12-25 on the extracted stage), function, wakeup and supply stopped with
 "timestep too small" at tt and slow_cold within the first microsecond, and settle at tt, each on
 the bench's vbench or vibias branch. Noise, openloop, loop, psrr, offset, powerdown, glitch and
-model ran at all five corners with the same figures as before. abstol of 100 pA is now set in the
-four transient testbenches that need it, and no longer for every testbench.
+model ran at all five corners with the same figures as before. abstol of 100 pA was then set in the
+four transient testbenches that needed it, and no longer for every testbench.
 
 Overshoot of the large step
 ---------------------------
@@ -625,11 +627,73 @@ feeds, with the function testbench from 0 to 1.5 us.
 - A clamp that holds ``ibias`` at vdd in power-down still stops (vibias, 18 ns), since the bench
   mirror's triode already holds the pin 3.8 uV below its supply.
 
-The four transient testbenches therefore keep abstol at 100 pA, a ten-thousandth of the
-power-down limit. At 10 pA function stopped at fast and ran past 300 s at tt, and at 30 pA it
-took 170 s for 1.5 us at fast. A copy of function with the bench current at 7 uA stopped at
-86 ns at tt without abstol, and ran in 18 s at fast_hot, where a run of 30 minutes was not
-reproduced.
+The four transient testbenches therefore kept abstol at 100 pA, a ten-thousandth of the
+power-down limit, until function, settle and supply were moved to the released operating point
+(Time budget of the testbenches, below). At 10 pA function stopped at fast and ran past 300 s
+at tt, and at 30 pA it took 170 s for 1.5 us at fast. A copy of function with the bench current
+at 7 uA stopped at 86 ns at tt without abstol, and ran in 18 s at fast_hot, where a run of 30
+minutes was not reproduced.
 With the replica feeds, function and supply without abstol stopped at tt (167 ns) and slow_cold
 (176 ns), and wakeup at tt (2.7 ns), on vibias or vbench, while fast_hot ran clean
 (``signoff sim`` runs with abstol removed from the generated decks, 2026-12-26).
+
+Time budget of the testbenches
+------------------------------
+
+The first stage is to grow to about twice its extracted devices, and testbench time grows with
+that count, while CI must stay under 30 minutes on 8 cores. In the last CI run settle alone took
+1353 core-seconds over the five corners (284 s at fast), for 40 us at 1 ns steps that began with
+a wake-up. The function, settle and supply testbenches now start from the operating point with
+``pd`` low (the released operating point), and the wakeup and powerdown testbenches move ``pd``
+1 us after the start and end when their measurement has what it needs.
+
+The settle testbench was first cut to steps 1 us apart (5 us), and it read short. One
+microsecond after a 150 mV step the output still lay 7 to 25 uV from its final value (25 uV at
+slow), and the tail fell about tenfold in the next 0.5 us. That moves the centre of the 0.15 mV
+band, so falling_ns read 363.5 ns at slow against 397.9 ns in the 40 us run and settle_ns 395.6
+against 411.7 ns. The 10 mV steps, whose band is 10 uV, started on that tail, and
+small_rising_ns read 208 ns at slow against 394 ns. The 40 us runs, measured again with each
+final value taken 1 and 1.5 us after its edge, gave settling times up to 31 ns and 3.8 ns short,
+and within 0.2 ns of their own at 2 us. The steps are therefore 2 us apart, and the run lasts
+9 us.
+
+The function rows read "after wake-up". The released operating point is taken as that state,
+because at all five corners the function testbench's vout from it equals the wakeup
+testbench's final value after a real release to the five printed digits. The wakeup testbench
+still requires its final value to lie in the function window, so the path through power-down
+stays covered. The function deck gives no figure when vout moves by more than 0.09 mV over its
+last microsecond.
+
+The supply and powerdown figures are averages over the last 2 us, and each is given only when
+the averages of the two halves differ by at most 1 % of its row's limit (8 uA and 10 nA). At
+fast and 125 C the power-down current fell by 0.2 nA between the halves. The run folders of
+``make crossings`` from 2026-12-26 show that at the ss crossings the current still falls slowly
+over the same window after the ``pd`` edge, with halves 2.4 nA apart and a figure about 10 nA
+above the one at 22 us, which errs high. The wakeup testbench ends 6.5 us after release, since
+a wake-up at the 5 us limit needs 6.25 us for the last 20 % of the run to lie inside the band.
+
+The function, settle and supply testbenches ran clean at the default abstol at all five corners,
+and dynamic gmin stepping found each operating point. The wakeup testbench keeps abstol at
+100 pA because it holds ``pd`` high for its first microsecond (Current tolerance in power-down,
+above). Its operating point at slow_cold is found only by ngspice's transient fallback, which
+took 12 s of the run's 74 s in a separate ngspice run of the same deck.
+
+===========  =======================  =======================  ===========  ===========  ===========  ===========
+Testbench    Run before               Run now                  Longest      Longest      Sum over     Sum over
+                                                               before (s)   now (s)      corners      corners
+                                                                                         before (s)   now (s)
+===========  =======================  =======================  ===========  ===========  ===========  ===========
+settle       40 us after wake-up      9 us, steps 2 us apart   286          60           1355         288
+wakeup       12 us, release at 1 us   7.5 us, release at 1 us  85           74           262          200
+function     21 us after wake-up      2 us                     23           7            104          25
+supply       21 us after wake-up      3 us                     18           5            tt only      tt only
+powerdown    22 us, pd at 2 us        7 us, pd at 1 us         183          21           one run      one run
+===========  =======================  =======================  ===========  ===========  ===========  ===========
+
+The times are wall seconds on the extracted first stage, from ``signoff sim`` with two jobs on
+2026-12-26 on a shared host. The longest runs were settle at fast before and at fast_hot now,
+wakeup at slow_cold and function and supply at tt. Every figure moved only as far as the shorter
+runs explain. settle_ns is unchanged at all five corners, the other settling times move by 0.4 ns
+or less, the overshoots by 0.02 points and the folding nodes' least levels by 0.12 mV. Function,
+supply and wake-up are unchanged to their printed digits, and the power-down current reads
+0.5966 uA against 0.5963 uA.

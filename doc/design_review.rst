@@ -69,8 +69,9 @@ column names the testbench or run that covers each finding.
      - Taking the last sample as final lets a dead buffer (vout stuck at 0 V) pass wake-up and
        settling in about 0 us, and a creeping output pass in a short run.
      - serious
-     - The final value must lie in the function window and the wake-up run lasts 10 us after
-       release. Settling first checks that the output step is 150 mV within 1 %.
+     - The final value must lie in the function window and the wake-up run lasts 6.25 us or
+       more after release, so that a wake-up at the 5 us limit still leaves the last 20 % of the
+       run inside the band. Settling first checks that the output step is 150 mV within 1 %.
      - wakeup and settling rows, the measurement tests with a dead and a short record, and the
        planted fault that exchanges the ibias gate's gates and so leaves the bias off
    * - R7
@@ -207,9 +208,9 @@ column names the testbench or run that covers each finding.
      - The glitch testbench gives the dip and recovery of a 20 ns pulse for the datasheet. A
        dummy cannot be drawn with its own diffusion, because the extraction writes a net's
        whole diffusion on the first device whose source and drain share it, and a dummy on a
-       net of its own floats. abstol is set only in the four transient testbenches that stop
-       without it, and its cause is the extracted M1p fingers' well current in power-down, not
-       the dummies (design notes, Current tolerance in power-down).
+       net of its own floats. abstol is set only in the transient testbenches that stop without
+       it, now the wakeup testbench alone, and its cause is the extracted M1p fingers' well
+       current in power-down, not the dummies (design notes, Current tolerance in power-down).
      - ``make glitch``, the run at the default abstol in the design notes, and
        ``make diffusion``
    * - R31

@@ -60,6 +60,9 @@ clean clone on 8 cores, on 2026-12-26, took 694 s. Of that, the whole `signoff r
 signoff/nonquil.toml` took about 9 minutes (its rows 448 s, its three faults 133 s) and
 `signoff run signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in
 Results. Its longest testbench was settle, 264 s at fast and 1245 s summed over the five corners.
+Settle has since been cut from 40 us to 9 us, and the other transients run from the released
+operating point or end when their measurement has what it needs (design notes, Time budget of
+the testbenches).
 
 These targets are not part of CI:
 
@@ -134,8 +137,10 @@ the PMOS stack, against 1.03 to 1.70 with fixed feeds.
 Against the first stage's schematic, the extraction costs the loop 4.6 degrees of phase margin
 at fast, mostly from about 347 fF of wiring on each folding node. In this run the settle testbench
 at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point only
-through ngspice's transient fallback, as signoff notes and their run logs show. Both testbenches
-start in power-down, 1 us before release.
+through ngspice's transient fallback, as signoff notes and their run logs show, and both started
+in power-down. The function, settle and supply testbenches now start from the operating point
+with pd low, which dynamic gmin stepping finds at all five corners. The wakeup testbench still
+starts in power-down, 1 us before release, and needs the fallback at slow_cold.
 
 The last line of both whole runs is SIGNOFF PASS. The two stretch rows are printed as missed and
 gate nothing. `signoff/pending` holds one row of the project's own, the no-bias state, which is
