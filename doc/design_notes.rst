@@ -697,3 +697,8 @@ runs explain. settle_ns is unchanged at all five corners, the other settling tim
 or less, the overshoots by 0.02 points and the folding nodes' least levels by 0.12 mV. Function,
 supply and wake-up are unchanged to their printed digits, and the power-down current reads
 0.5966 uA against 0.5963 uA.
+
+The whole ``signoff run signoff/nonquil.toml`` with two jobs on 2026-12-26 ended SIGNOFF PASS,
+and its three faults failed their rows. Its testbenches took 1331 core-seconds against 2823 in
+the last CI run, and every value matched that run's except the power-down current (0.5966
+against 0.5963 uA). The offset testbench (560 core-seconds) and settle (284) are now the largest.
