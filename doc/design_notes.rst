@@ -424,20 +424,21 @@ Wire resistance of the drawn stage
 ``parasitics = "rc"`` on the drawn stage (``layout/rc.toml``, which includes
 ``signoff/nonquil.toml``) and again with capacitance only, and fails when the phase margins lie
 more than a degree apart. Fast and fast_hot are the corners where the phase margin is least. Its
-output on 2026-12-26 for the doubled stage, with 5826 wire resistors in the extracted stage and
-the other blocks as schematics:
+output on 2026-12-26 for the doubled stage with Cc at 12.5 pF, with 5826 wire resistors in the
+extracted stage and the other blocks as schematics:
 
 ========  ============  ===========  ==================  =================  =============
 corner    gain rc (dB)  gain c (dB)  phase margin rc     phase margin c     shift (deg)
                                      (deg)               (deg)
 ========  ============  ===========  ==================  =================  =============
-tt        89.77         89.60        68.45               68.94              -0.49
-fast      96.24         95.98        63.64               64.36              -0.72
-fast_hot  73.04         73.12        63.40               63.73              -0.33
+tt        89.77         89.60        68.99               69.29              -0.30
+fast      96.24         95.98        63.28               63.55              -0.27
+fast_hot  73.03         73.12        65.61               66.20              -0.59
 ========  ============  ===========  ==================  =================  =============
 
-The DC gain at fast_hot is 73.04 dB with wire resistance, 0.04 dB above the design's goal of
-73 dB, which the capacitance-only run holds by 0.12 dB.
+The DC gain at fast_hot is 73.03 dB with wire resistance, 0.03 dB above the design's goal of
+73 dB, which the capacitance-only run holds by 0.12 dB. The same run with Cc at 20 pF, before
+the compensation was chosen, gave shifts of -0.49, -0.72 and -0.33 degrees.
 
 Crossings
 ---------
