@@ -8,8 +8,9 @@ the plan was changed before design began. R10 to R13 come from the review of the
 R17 from the review of the plan for the layout, crossings and model, and R18 to R24 from the
 review of the built specification (both configurations at SIGNOFF PASS), in which the drawn
 stage was also extracted with wire resistance and the buffer was run with the bench current
-open. R31 to R36 come from the review of the plan for the second release, of which this table
-holds the findings that the cascode-bias feeds and the power-down budget answer. The last
+open. R27 to R36 come from the review of the plan for the second release, of which this table
+holds the findings that the cascode-bias feeds, the power-down budget, the stretch rows, the
+no-bias state and the testbench time answer. The last
 column names the testbench or run that covers each finding.
 
 .. list-table::
@@ -213,6 +214,26 @@ column names the testbench or run that covers each finding.
        current in power-down, not the dummies (design notes, Current tolerance in power-down).
      - ``make glitch``, the run at the default abstol in the design notes, and
        ``make diffusion``
+   * - R27
+     - 40 dB of supply rejection at 100 kHz at slow needs a crossover near 10 MHz there and about
+       25 MHz at fast, where p2, the feedback pole and the mirror pole leave under 55 degrees.
+     - serious
+     - The first stage doubled with Cc at 12.5 pF in place of 20 pF, so the crossover rose by
+       about 1.6 times and the phase margin at fast is 63.6 degrees on the extracted stage. Three
+       recorded attempts (a smaller Cc, Cc into the folding node, more M6 current) reached at
+       most 38.2 dB at slow with the phase margin under the limit at fast, so psrr_stretch
+       stays printed as missed (design notes, Supply rejection at 100 kHz).
+     - phase_margin row at fast, psrr_stretch printed, ``make rc`` at tt, fast and fast_hot
+   * - R30
+     - CI time grows with the extracted devices. Settle alone took 1353 core-seconds over the
+       five corners, for 40 us that began with a wake-up, and the first stage was to double.
+     - moderate
+     - The function, settle and supply testbenches start from the released operating point,
+       the wakeup and powerdown testbenches end when their measurement has what it needs, and
+       CI prints each testbench's time (``make times``). Settle's steps are 2 us apart, not 1 us,
+       since 1 us after a 150 mV step the output still lay up to 25 uV from its final value
+       (design notes, Time budget of the testbenches).
+     - CI wall time, printed by ``.ci/run``
    * - R31
      - Power-down current was 0.815 uA at fast and 125 C. A first stage of twice the current
        doubles its own paths (fold header, folding wells, icn well, out1 clamp) and the M3p feed's
