@@ -201,15 +201,53 @@ def overshoot(time, value, before, stop, rising):
     return max(0.0, float(beyond.max())) / abs(size) * 100
 
 
-def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2, parked=0.05):
-    """From pd falling through vdd/2 to the output staying within band of its final value."""
-    release = crossing(time, pd - vdd / 2, 0.0, False)
+def start_time(time, output, release, band, least_run, window=FUNCTION_WINDOW, quiet=0.2, parked=0.05):
+    """From release, with the output parked, to the output staying within band of its final value."""
     if value_at(time, output, release) > parked:
-        raise NotEstablished(f"the output is {value_at(time, output, release):.4g} V at release, so it was not parked in power-down")
+        raise NotEstablished(f"the output is {value_at(time, output, release):.4g} V at release, so it was not parked")
     if time[-1] - release < least_run:
         raise NotEstablished(f"the run lasts {(time[-1] - release) * 1e6:.3g} us after release, less than {least_run * 1e6:.3g} us")
     check_window(output[-1], window)
     return settling_time(time, output, release, time[-1], band, quiet)
+
+
+def wakeup_time(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2, parked=0.05):
+    """From pd falling through vdd/2 to the output staying within band of its final value."""
+    release = crossing(time, pd - vdd / 2, 0.0, False)
+    return start_time(time, output, release, band, least_run, window, quiet, parked)
+
+
+def late_bias_time(time, pd, vdd, arrive, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2, parked=0.05):
+    """The highest output between pd's release and the bias current's arrival, and the time from that arrival to
+    the output staying within band of its final value.
+
+    arrive steps from 0 to 1 as the bench current is switched on, and must do so after pd falls through vdd/2.
+    """
+    release = crossing(time, pd - vdd / 2, 0.0, False)
+    arrival = crossing(time, arrive, 0.5, True)
+    if arrival <= release:
+        raise NotEstablished(f"the bias current arrives at {arrival * 1e6:.4g} us, not after pd's release at {release * 1e6:.4g} us")
+    waiting = (time >= release) & (time <= arrival)
+    highest = float(np.max(output[waiting])) if waiting.any() else value_at(time, output, arrival)
+    return highest, start_time(time, output, arrival, band, least_run, window, quiet, parked)
+
+
+def held_state(time, pd, vdd, output, supply, span=1e-6, drift=0.1e-6):
+    """The highest output after pd's release, and the supply current averaged over the run's last span.
+
+    The supply current of the last span must lie within drift of the span before it, or the state has not
+    settled.
+    """
+    release = crossing(time, pd - vdd / 2, 0.0, False)
+    stop = time[-1]
+    if stop - release < 2 * span:
+        raise NotEstablished(f"the run lasts {(stop - release) * 1e6:.3g} us after release, less than {2 * span * 1e6:.3g} us")
+    current = average(time, supply, stop - span, stop)
+    before = average(time, supply, stop - 2 * span, stop - span)
+    if abs(current - before) > drift:
+        raise NotEstablished(f"the supply current moves from {before * 1e6:.4g} to {current * 1e6:.4g} uA over the last two "
+                             f"spans of {span * 1e6:.3g} us, so it has not settled")
+    return float(np.max(output[time >= release])), current
 
 
 def glitch_recovery(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2):

@@ -5,8 +5,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (LIVE_WINDOW, MeasureError, NotEstablished, average, check_step, check_window, contributors,
-                     glitch_recovery, margins, middlebrook, instances, overshoot, parallel_units, read_table,
-                     settling_time, step_edges, step_pair, step_settling, value_at, wakeup_time)
+                     glitch_recovery, held_state, late_bias_time, margins, middlebrook, instances, overshoot,
+                     parallel_units, read_table, settling_time, step_edges, step_pair, step_settling, value_at,
+                     wakeup_time)
 
 SHOWN_CONTRIBUTORS = 8
 GAIN = 1.5
@@ -94,6 +95,23 @@ def wakeup(folder):
     print(f"wakeup_us = {settled * 1e6:.4g}")
 
 
+def no_bias(folder):
+    table = read_table(folder / "no_bias.dat", rows=100)
+    highest, supply_current = held_state(table.real("time"), table.real("v(pd)"), table.real("v(vdd)"), table.real("v(vout)"),
+                                         -table.real("i(vdd)"))
+    print(f"vout_mv = {highest * 1e3:.4g}")
+    print(f"idd_ua = {supply_current * 1e6:.4g}")
+
+
+def late_bias(folder):
+    table = read_table(folder / "late_bias.dat", rows=100)
+    time, pd, vdd, arrive, output = (table.real(name) for name in ("time", "v(pd)", "v(vdd)", "v(arrive)", "v(vout)"))
+    print(f"final_v = {output[-1]:.6g}")
+    waiting, settled = late_bias_time(time, pd, vdd, arrive, output, band=0.9e-3, least_run=10e-6)
+    print(f"waiting_v = {waiting:.4g}")
+    print(f"late_bias_us = {settled * 1e6:.4g}")
+
+
 def glitch(folder):
     table = read_table(folder / "glitch.dat", rows=100)
     time, output = table.real("time"), table.real("v(vout)")
@@ -148,6 +166,8 @@ POWERDOWN_PATHS = {
     "fold_header": [(pmos("xfc.xmhf", "ids"), 1)],
     "bias_header": [(pmos("xbias.xmhb", "ids"), 1)],
     "inverters": [(pmos("xpd.xmi1p", "ids"), 1), (pmos("xpd.xmi2p", "ids"), 1)],
+    "hold_inverters": [(pmos("xpd.xmh1p", "ids"), 1), (pmos("xpd.xmh2p", "ids"), 1)],
+    "nobias_pullups": [(pmos("xbias.xmdp3", "ids"), 1), (pmos("xpd.xmhpd", "ids"), 1)],
     "icn_source_wells": [(pmos(f"xbias.{name}", "ibe"), -1) for name in ("xmbq1", "xmbq2", "xmbf")],
     "replica_wells": [(pmos(f"xbias.{name}", "ibe"), -1) for name in ("xmrp", "xmqd")],
     "m6_well": [(pmos("xout.xm6", "ibe"), -1)],
@@ -179,8 +199,8 @@ def powerdown_paths(folder):
     print(f"named_share_pct = {share * 100:.4g}")
 
 
-BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "glitch": glitch, "supply": supply, "powerdown": powerdown,
-           "powerdown_paths": powerdown_paths}
+BENCHES = {"noise": noise, "loop": loop, "settle": settle, "wakeup": wakeup, "no_bias": no_bias, "late_bias": late_bias,
+           "glitch": glitch, "supply": supply, "powerdown": powerdown, "powerdown_paths": powerdown_paths}
 
 
 def main(arguments):

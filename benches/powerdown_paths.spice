@@ -22,6 +22,7 @@ save v(pd) v(vdd) v(vout) i(vdd) i(vibias)
 save @n.xdut.xamp.xpd.xmcpf.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmccp.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmco1.nsg13_lv_pmos[ids]
 save @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]
 save @n.xdut.xamp.xpd.xmi1p.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmi2p.nsg13_lv_pmos[ids]
+save @n.xdut.xamp.xpd.xmh1p.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmh2p.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmdp3.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmhpd.nsg13_lv_pmos[ids]
 save @n.xdut.xamp.xbias.xmbq1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbq2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbf.nsg13_lv_pmos[ibe]
 save @n.xdut.xamp.xbias.xmrp.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmqd.nsg13_lv_pmos[ibe] @n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]
 save @n.xdut.xamp.xfc.xm1pa1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa4.nsg13_lv_pmos[ibe]
@@ -35,6 +36,7 @@ wrdata powerdown_paths.dat v(pd) v(vdd) v(vout) i(vdd) i(vibias)
 + @n.xdut.xamp.xpd.xmcpf.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmccp.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmco1.nsg13_lv_pmos[ids]
 + @n.xdut.xamp.xout.xmh6.nsg13_lv_pmos[ids] @n.xdut.xamp.xfc.xmhf.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmhb.nsg13_lv_pmos[ids]
 + @n.xdut.xamp.xpd.xmi1p.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmi2p.nsg13_lv_pmos[ids]
++ @n.xdut.xamp.xpd.xmh1p.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmh2p.nsg13_lv_pmos[ids] @n.xdut.xamp.xbias.xmdp3.nsg13_lv_pmos[ids] @n.xdut.xamp.xpd.xmhpd.nsg13_lv_pmos[ids]
 + @n.xdut.xamp.xbias.xmbq1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbq2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmbf.nsg13_lv_pmos[ibe]
 + @n.xdut.xamp.xbias.xmrp.nsg13_lv_pmos[ibe] @n.xdut.xamp.xbias.xmqd.nsg13_lv_pmos[ibe] @n.xdut.xamp.xout.xm6.nsg13_lv_pmos[ibe]
 + @n.xdut.xamp.xfc.xm1pa1.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa2.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa3.nsg13_lv_pmos[ibe] @n.xdut.xamp.xfc.xm1pa4.nsg13_lv_pmos[ibe]

@@ -1,7 +1,8 @@
 * bias distribution from the bench current
-.subckt bias vdd vss vin ibias ntail nsink pfold icn icp pd_buf pdb
+.subckt bias vdd vss vin ibias ntail nsink pfold icn icp pd_buf pdb hold holdb nobias
 * ibias gate, opened in power-down. A transmission gate, so that it conducts over the whole
-* range of ntail; the pmos well rides on ibias.
+* range of ntail; the pmos well rides on ibias. It, the reference's drain switch and the srcb
+* footer take pd alone, never hold, since the detector waits for the current that they pass.
 xmsin ntail pdb ibias vss sg13_lv_nmos w=2u l=0.13u
 xmsip ntail pd_buf ibias ibias sg13_lv_pmos w=10u l=0.13u ng=2
 
@@ -10,6 +11,15 @@ xmsip ntail pd_buf ibias ibias sg13_lv_pmos w=10u l=0.13u ng=2
 * sink on srcb would leak at zero V_GS, which passes about 0.3 uA a unit when fast and hot.
 xmsd ntail pdb dbd vss sg13_lv_nmos w=5u l=0.13u
 xmbd dbd ntail srcb vss sg13_lv_nmos w=50u l=4u ng=10
+
+* bias-presence detector, one finger of the reference on the same srcb (1 uA at 10 uA) against
+* a weak pull-up of three minimum-width pmos 4 um long in series, so that nobias falls at 1.7 to
+* 6.4 uA in the pin over the corners. The pull-up needs no pd gate, since the mirror is off
+* whenever ntail is clamped.
+xmdm nobias ntail srcb vss sg13_lv_nmos w=5u l=4u
+xmdp1 nobias vss dpu1 vdd sg13_lv_pmos w=0.15u l=4u
+xmdp2 dpu1 vss dpu2 vdd sg13_lv_pmos w=0.15u l=4u
+xmdp3 dpu2 vss vdd vdd sg13_lv_pmos w=0.15u l=4u
 
 * pfold sink, cascoded because pfold sits 0.4 V above ntail; the cascode is ten tail fingers
 * in parallel, biased from ncas
@@ -39,16 +49,16 @@ xmrc2 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
 xmrc3 drep icp frep vdd sg13_lv_pmos w=8u l=1u ng=2
 * replica diode, 8 um long and with 0.14 V across its source resistor, since the sinks that it
 * drives sit 0.1 to 0.4 V higher and this kit's nmos gains 3 % a 100 mV of V_DS even when long
-xmsr drep pdb drd vss sg13_lv_nmos w=2u l=0.13u
+xmsr drep holdb drd vss sg13_lv_nmos w=2u l=0.13u
 xmrd drd drep srd vss sg13_lv_nmos w=25u l=8u ng=5
 xrd srd srcb vss rhigh w=1u l=56u b=0
 * power-down clamps of the replica. Its diode and the pmos diode of the M3n feed are gate lines
 * like any other, and the diode has a drain switch like the reference's. Its tail node goes to
 * srcb, not vss, since the tail fingers would otherwise pass about 0.3 uA backwards from srcb
 * at zero V_GS when fast and hot.
-xmcr drep pd_buf vss vss sg13_lv_nmos w=1u l=0.13u
-xmct trep pd_buf srcb vss sg13_lv_nmos w=1u l=0.13u
-xmcq dq pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmcr drep hold vss vss sg13_lv_nmos w=1u l=0.13u
+xmct trep hold srcb vss sg13_lv_nmos w=1u l=0.13u
+xmcq dq holdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * M3p feed, 13 fingers on the replica diode's 5 with a source resistor of 5 to 13, and one tail
 * finger from ntail (1.2 uA, a fifth of the feed) that starts the replica, whose cascode is off
@@ -87,7 +97,7 @@ xmsb srcb srcb vss vss sg13_lv_nmos w=1u l=0.13u
 * both drops match within 0.15 mV. 33 folding-source fingers at 10 uA: a 32-finger unit then gives
 * 9.25 uA at the stage's V_D1, which takes the branch from 8.4 to 7 uA for more DC gain at
 * fast_hot, where the method's margin leaves M2p only 55 mV.
-xmhb vddb pd_buf vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
+xmhb vddb hold vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
 xmbp pfold pfold vddb vdd sg13_lv_pmos w=264u l=2.5u ng=33
 
 * M3n feed, a fifth from the replica diode through a pmos mirror and the rest from 14

@@ -27,6 +27,10 @@ PARAMETERS = {
     "powerdown_current": ("Power-down current", "vdd and ibias pins together, pd high", 3),
     "psrr_stretch": ("Supply rejection", "100 kHz", 1),
     "model_noise": ("Model noise error", "integrated input noise, model against transistors", 2),
+    "no_bias_vout": ("Output voltage without bias", "ibias pin open, highest after release of pd", 3),
+    "no_bias_supply": ("Supply current without bias", "ibias pin open, pd low", 3),
+    "late_bias": ("Start on late bias", "bench current arriving 2 us after release of pd, to vout within "
+                  "0.1 % of final", 2),
 }
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -45,14 +49,12 @@ def read_config(path, root):
     """The configuration's name, its corners, rows and benches along its includes, and the file of its rows."""
     top = load_toml(path)
     name = top.get("name", Path(path).stem)
-    corners, rows, benches, limits = [], {}, set(), None
+    corners, files, benches = [], [], set()
     table, here, seen = top, path, {Path(path).resolve()}
     while True:
         corners += [corner["name"] for corner in table.get("corner", [])]
         benches |= {bench["name"] for bench in table.get("bench", [])}
-        for row in table.get("spec", []):
-            rows[row["name"]] = row
-            limits = limits or here
+        files.append((here, table.get("spec", [])))
         if "include" not in table:
             break
         here = table["include"]
@@ -62,6 +64,12 @@ def read_config(path, root):
         seen.add(included.resolve())
         table = load_toml(included)
 
+    # the specification's rows first, then the project's own
+    rows, limits = {}, None
+    for here, found in reversed(files):
+        for row in found:
+            rows[row["name"]] = row
+            limits = limits or here
     if not rows:
         raise InputError(f"{path} has no rows")
     if TYPICAL not in corners:

@@ -58,6 +58,9 @@ REPLICA_TAIL = 7 / 10 * REFERENCE
 REPLICA = REPLICA_FOLDING - REPLICA_TAIL
 START = 1.18e-6
 
+# a tenth of the reference in the bias-presence detector
+DETECTOR = REFERENCE / 10
+
 # feeds of the cascode-bias diodes, each set so that the diode's N lands on the 5 phi_t margin at
 # tt. Every feed's budget is its current in the headroom testbench at tt.
 ICP_FEED = 5.6e-6
@@ -138,6 +141,9 @@ SWITCHES = (
     Device("bias", ("xmcq",), PMOS, 1, 0.13, 1, 1, 0, "replica clamp"),
     Device("bias", ("xmsin",), NMOS, 2, 0.13, 1, 1, REFERENCE, "ibias gate"),
     Device("bias", ("xmsip",), PMOS, 10, 0.13, 2, 1, REFERENCE, "ibias gate"),
+    Device("bias", ("xmdm",), NMOS, 5, 4, 1, 1, DETECTOR, "one reference finger, the bias-presence detector"),
+    Device("bias", ("xmdp",), PMOS, 0.15, 4, 1, 3, 0,
+           "detector pull-up, three in series, nobias falls at 1.7 to 6.4 uA in the pin"),
     Device("output_stage", ("xmh6",), PMOS, 100, 0.13, 20, 1, OUTPUT, "M6 header"),
     Device("output_stage", ("xmf7",), NMOS, 40, 0.13, 8, 1, SINK, "M7 footer"),
     Device("power_down", ("xmi1p",), PMOS, 0.5, 0.13, 1, 1, 0, "pd inverter"),
@@ -147,6 +153,11 @@ SWITCHES = (
     Device("power_down", ("xmcnt", "xmcns", "xmccn"), NMOS, 1, 0.13, 1, 1, 0, "gate-line clamps"),
     Device("power_down", ("xmcpf", "xmccp", "xmco1"), PMOS, 1, 0.13, 1, 1, 0, "gate-line clamps"),
     Device("power_down", ("xmcvo",), NMOS, 2, 0.13, 1, 1, 0, "output park"),
+    Device("power_down", ("xmhpd",), PMOS, 0.5, 0.13, 1, 1, 0, "pd pull-up of nobias"),
+    Device("power_down", ("xmh1p",), PMOS, 0.5, 0.13, 1, 1, 0, "hold inverter"),
+    Device("power_down", ("xmh1n",), NMOS, 0.3, 0.13, 1, 1, 0, "hold inverter"),
+    Device("power_down", ("xmh2p",), PMOS, 1, 0.13, 1, 1, 0, "hold buffer"),
+    Device("power_down", ("xmh2n",), NMOS, 0.5, 0.13, 1, 1, 0, "hold buffer"),
 )
 
 

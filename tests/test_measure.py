@@ -271,6 +271,95 @@ def test_wakeup_that_is_still_moving_gives_no_figure():
         measure.wakeup_time(time, pd, vdd, output, 0.9e-3, 10e-6)
 
 
+def late_bias_run(tau, final=0.9, stop=12.6e-6, release=0.5e-6, arrival=2.5e-6, points=25201, vdd=1.2, waiting=0.0):
+    time = np.linspace(0, stop, points)
+    pd = np.interp(time, [0, release, release + 2e-9, stop], [vdd, vdd, 0, 0])
+    arrive = np.interp(time, [0, arrival, arrival + 2e-9, stop], [0, 0, 1, 1])
+    output = final * (1 - np.exp(-np.clip(time - arrival - 1e-9, 0, None) / tau))
+    if waiting:
+        output = output + waiting * np.exp(-((time - release - 0.5e-6) / 50e-9) ** 2)
+    return time, pd, np.full_like(time, vdd), arrive, output
+
+
+def test_late_bias_time_of_an_exponential():
+    time, pd, vdd, arrive, output = late_bias_run(200e-9)
+    highest, found = measure.late_bias_time(time, pd, vdd, arrive, output, 0.9e-3, 10e-6)
+    assert found == pytest.approx(1e-9 + 200e-9 * math.log(0.9 / 0.9e-3), rel=0.01)
+    assert highest == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["early", "late"])
+def test_late_bias_picks_the_highest_output_while_waiting(order):
+    time, pd, vdd, arrive, output = late_bias_run(200e-9)
+    first, second = (0.9e-6, 2.0e-6) if order == "early" else (2.0e-6, 0.9e-6)
+    output = output + 0.03 * np.exp(-((time - first) / 50e-9) ** 2) + 0.01 * np.exp(-((time - second) / 50e-9) ** 2)
+    highest, _ = measure.late_bias_time(time, pd, vdd, arrive, output, 0.9e-3, 10e-6)
+    assert highest == pytest.approx(0.03, rel=1e-3)
+
+
+def test_late_bias_before_release_gives_no_figure():
+    time, pd, vdd, arrive, output = late_bias_run(200e-9, release=3e-6)
+    with pytest.raises(NotEstablished):
+        measure.late_bias_time(time, pd, vdd, arrive, output, 0.9e-3, 10e-6)
+
+
+def test_late_bias_that_never_arrives_gives_no_figure():
+    time, pd, vdd, _, output = late_bias_run(200e-9)
+    with pytest.raises(NotEstablished):
+        measure.late_bias_time(time, pd, vdd, np.zeros_like(time), output, 0.9e-3, 10e-6)
+
+
+def test_late_bias_with_the_output_up_at_arrival_gives_no_figure():
+    time, pd, vdd, arrive, output = late_bias_run(200e-9)
+    output = np.where(time < 2.6e-6, 0.9, output)
+    with pytest.raises(NotEstablished):
+        measure.late_bias_time(time, pd, vdd, arrive, output, 0.9e-3, 10e-6)
+
+
+@pytest.mark.parametrize("case", [{"stop": 12e-6, "points": 24001}, {"final": 0.0}, {"final": 0.95}])
+def test_late_bias_short_or_outside_the_window_gives_no_figure(case):
+    time, pd, vdd, arrive, output = late_bias_run(200e-9, **case)
+    with pytest.raises(NotEstablished):
+        measure.late_bias_time(time, pd, vdd, arrive, output, 0.9e-3, 10e-6)
+
+
+def no_bias_run(stop=6e-6, release=1e-6, points=6001, vdd=1.2, current=2e-6, drift=0.0):
+    time = np.linspace(0, stop, points)
+    pd = np.interp(time, [0, release, release + 2e-9, stop], [vdd, vdd, 0, 0])
+    supply = current + drift * (time - stop) / 1e-6 + 0.5e-6 * np.sin(2 * math.pi * 1e6 * time)
+    return time, pd, np.full_like(time, vdd), np.zeros_like(time), supply
+
+
+def test_held_state_gives_the_settled_supply_current():
+    time, pd, vdd, output, supply = no_bias_run()
+    highest, current = measure.held_state(time, pd, vdd, output, supply)
+    assert current == pytest.approx(2e-6, rel=1e-3) and highest == 0.0
+
+
+@pytest.mark.parametrize("order", ["early", "late"])
+def test_held_state_picks_the_highest_output_after_release(order):
+    time, pd, vdd, output, supply = no_bias_run()
+    first, second = (1.5e-6, 5.5e-6) if order == "early" else (5.5e-6, 1.5e-6)
+    output = 0.04 * np.exp(-((time - first) / 50e-9) ** 2) + 0.02 * np.exp(-((time - second) / 50e-9) ** 2)
+    # a higher output before release is power-down's, not the held state's
+    output = output + np.where(time < 0.9e-6, 0.5, 0.0)
+    highest, _ = measure.held_state(time, pd, vdd, output, supply)
+    assert highest == pytest.approx(0.04, rel=1e-3)
+
+
+def test_held_state_with_a_drifting_current_gives_no_figure():
+    time, pd, vdd, output, supply = no_bias_run(drift=0.2e-6)
+    with pytest.raises(NotEstablished):
+        measure.held_state(time, pd, vdd, output, supply)
+
+
+@pytest.mark.parametrize("case", [{"stop": 2.5e-6, "points": 2501}, {"release": 7e-6}])
+def test_held_state_in_a_short_run_or_without_release_gives_no_figure(case):
+    time, pd, vdd, output, supply = no_bias_run(**case)
+    with pytest.raises(NotEstablished):
+        measure.held_state(time, pd, vdd, output, supply)
+
+
 def glitch_run(pulse=20e-9, dip=0.7, tau=300e-9, stop=15e-6, start=3e-6, points=30001, vdd=1.2):
     time = np.linspace(0, stop, points)
     release = start + pulse
@@ -603,6 +692,45 @@ def test_wakeup_post_gives_no_figure_when_the_bias_never_starts(tmp_path, monkey
     assert code == 0 and "wakeup_us" not in figures and "function window" in out
 
 
+def test_late_bias_post(tmp_path, monkeypatch, capsys):
+    time, pd, vdd, arrive, output = late_bias_run(300e-9, waiting=0.02)
+    write_table(tmp_path / "late_bias.dat", ["time", "v(pd)", "v(vdd)", "v(arrive)", "v(vout)", "i(vibias)"],
+                [time, pd, vdd, arrive, output, np.where(arrive > 0.5, 10e-6, 0.0)])
+    code, figures, _ = run_post("late_bias", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["late_bias_us"] == pytest.approx((1e-9 + 300e-9 * math.log(1000)) * 1e6, rel=0.01)
+    assert figures["waiting_v"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_late_bias_post_gives_no_figure_when_the_bias_is_blocked(tmp_path, monkeypatch, capsys):
+    time, pd, vdd, arrive, _ = late_bias_run(300e-9)
+    write_table(tmp_path / "late_bias.dat", ["time", "v(pd)", "v(vdd)", "v(arrive)", "v(vout)", "i(vibias)"],
+                [time, pd, vdd, arrive, np.full_like(time, 1e-4), np.zeros_like(time)])
+    code, figures, out = run_post("late_bias", tmp_path, monkeypatch, capsys)
+    assert code == 0 and "late_bias_us" not in figures and "function window" in out
+
+
+def test_no_bias_post(tmp_path, monkeypatch, capsys):
+    time, pd, vdd, output, supply = no_bias_run(current=2.4e-6)
+    output = output + 0.01 * np.exp(-((time - 3e-6) / 50e-9) ** 2)
+    write_table(tmp_path / "no_bias.dat", ["time", "v(pd)", "v(vdd)", "v(vout)", "i(vdd)"], [time, pd, vdd, output, -supply])
+    code, figures, _ = run_post("no_bias", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx(2.4, rel=1e-3) and figures["vout_mv"] == pytest.approx(10, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["no_bias", "late_bias"])
+@pytest.mark.parametrize("case", ["absent.dat", "garbled.dat", "empty.dat", "missing_column"])
+def test_bias_posts_fail_on_a_missing_or_garbled_table(bench, case, tmp_path, monkeypatch, capsys):
+    if case == "missing_column":
+        time, pd, vdd, output, supply = no_bias_run()
+        write_table(tmp_path / f"{bench}.dat", ["time", "v(pd)", "v(vout)"], [time, pd, output])
+    elif (CASES / case).exists():
+        (tmp_path / f"{bench}.dat").write_bytes((CASES / case).read_bytes())
+    code, figures, _ = run_post(bench, tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+
+
 @pytest.mark.parametrize("output", [0.9, 0.907])
 def test_supply_post_averages_the_end_of_the_run(output, tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 21e-6, 2101)
@@ -648,8 +776,8 @@ def test_decks_of_rows_probe_no_device():
     config = tomllib.loads((root / "signoff" / "nonquil.toml").read_text())
     limits = tomllib.loads((root / config["include"]).read_text())
     decks = {bench["name"]: bench["deck"] for bench in config["bench"] if "deck" in bench}
-    used = {row["figure"].split(".")[0] for row in limits["spec"]}
-    assert "powerdown" in used and used <= set(decks) | {"model"}
+    used = {row["figure"].split(".")[0] for row in limits["spec"] + config.get("spec", [])}
+    assert {"powerdown", "no_bias", "late_bias"} <= used and used <= set(decks) | {"model"}
     for name in sorted(used & set(decks)):
         assert "@" not in (root / decks[name]).read_text(), name
 

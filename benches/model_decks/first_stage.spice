@@ -5,9 +5,9 @@ nonquil model: folded_cascode at its ports, out1 held at the level that the outp
 .include @ROOT@/benches/bench.spice
 
 * the stage with its bias and power-down blocks, vout parked at its target
-xpd vdd 0 pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
-xbias vdd 0 inp ibias ntail nsink pfold cn cp pd_buf pdb bias
-xfc vdd 0 inp inn out1 ntail pfold cn cp pd_buf pdb folded_cascode
+xpd vdd 0 pd nobias pd_buf pdb hold holdb ntail nsink pfold cn cp out1 vout power_down
+xbias vdd 0 inp ibias ntail nsink pfold cn cp pd_buf pdb hold holdb nobias bias
+xfc vdd 0 inp inn out1 ntail pfold cn cp hold holdb folded_cascode
 vpd pd 0 0
 vvout vout 0 @VOUT@
 

@@ -5,9 +5,9 @@ nonquil model: output_stage at its ports, out1 driven where vout meets its targe
 .include @ROOT@/benches/bench.spice
 
 * the stage with its bias and power-down blocks, loaded by the divider and 10 pF
-xpd vdd 0 pd pd_buf pdb ntail nsink pfold cn cp out1 vout power_down
-xbias vdd 0 inp ibias ntail nsink pfold cn cp pd_buf pdb bias
-xout stage_vdd stage_vss out1 vout nsink pd_buf pdb output_stage
+xpd vdd 0 pd nobias pd_buf pdb hold holdb ntail nsink pfold cn cp out1 vout power_down
+xbias vdd 0 inp ibias ntail nsink pfold cn cp pd_buf pdb hold holdb nobias bias
+xout stage_vdd stage_vss out1 vout nsink hold holdb output_stage
 xfb vout fb 0 feedback
 vpd pd 0 0
 vstage_vdd stage_vdd 0 {vdd}
@@ -15,7 +15,7 @@ vstage_vss stage_vss 0 0
 
 * the cascode bias stacks in folded_cascode carry part of the bias block's current, so the first
 * stage stays in, with its inputs at the reference and its own out1 held apart
-xfc vdd 0 inp inn first_out ntail pfold cn cp pd_buf pdb folded_cascode
+xfc vdd 0 inp inn first_out ntail pfold cn cp hold holdb folded_cascode
 vinp inp 0 @VIN@
 vinn inn 0 @VIN@
 vfirst_out first_out 0 {vdd/2}
