@@ -24,11 +24,13 @@ xdut vdd 0 vin vout ibias pd nonquil
 * abstol as in the wakeup testbench, for the M1p well current while the buffer is held
 .options method=gear reltol=1e-5 abstol=1e-10
 
+* the transient starts from power-up with pd high (uic), as in the wakeup testbench, whose
+* power-down operating point left the transient stalled for 30 minutes at slow
 .control
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(vdd) v(arrive) v(vout) i(vibias)
-tran 1n 12.6u 0 2n
+tran 1n 12.6u 0 2n uic
 wrdata late_bias.dat v(pd) v(vdd) v(arrive) v(vout) i(vibias)
 .endc
 .end

@@ -17,11 +17,13 @@ xdut vdd 0 vin vout ibias pd nonquil
 * same abstol as the other transients that start in power-down
 .options method=gear reltol=1e-4 abstol=1e-10
 
+* the transient starts from power-up with pd high (uic), as in the wakeup testbench, whose
+* power-down operating point left the transient stalled for 30 minutes at slow
 .control
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(vdd) v(vout) i(vdd)
-tran 10n 6u
+tran 10n 6u uic
 wrdata no_bias.dat v(pd) v(vdd) v(vout) i(vdd)
 .endc
 .end

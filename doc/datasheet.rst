@@ -204,7 +204,7 @@ currents are averages over the last 2 us, given only when the two halves of that
 by at most 1 % of the row's limit (design notes, Time budget of the testbenches).
 
 A transient that holds ``pd`` high needs a current tolerance (abstol) of 100 pA, a
-ten-thousandth of the power-down limit, with the extracted first stage. Its 256 M1p fingers then
+ten-thousandth of the power-down limit, with the extracted first stage. Its 512 M1p fingers then
 sit with their gates at their well's potential, and their well current jumps by about 40 pA from
 one time point to the next while the whole supply draws a few nA, so that ngspice stops with
 "timestep too small" at the default abstol of 1 pA. It names the first source branch that it
