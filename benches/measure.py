@@ -233,21 +233,22 @@ def late_bias_time(time, pd, vdd, arrive, output, band, least_run, window=FUNCTI
 
 
 def held_state(time, pd, vdd, output, supply, span=1e-6, drift=0.1e-6):
-    """The highest output after pd's release, and the supply current averaged over the run's last span.
+    """The highest output over a run with pd low throughout, and the supply current averaged over its last span.
 
     The supply current of the last span must lie within drift of the span before it, or the state has not
     settled.
     """
-    release = crossing(time, pd - vdd / 2, 0.0, False)
+    if np.any(pd > vdd / 2):
+        raise NotEstablished("pd is not low over the whole run")
     stop = time[-1]
-    if stop - release < 2 * span:
-        raise NotEstablished(f"the run lasts {(stop - release) * 1e6:.3g} us after release, less than {2 * span * 1e6:.3g} us")
+    if stop - time[0] < 2 * span:
+        raise NotEstablished(f"the run lasts {(stop - time[0]) * 1e6:.3g} us, less than {2 * span * 1e6:.3g} us")
     current = average(time, supply, stop - span, stop)
     before = average(time, supply, stop - 2 * span, stop - span)
     if abs(current - before) > drift:
         raise NotEstablished(f"the supply current moves from {before * 1e6:.4g} to {current * 1e6:.4g} uA over the last two "
                              f"spans of {span * 1e6:.3g} us, so it has not settled")
-    return float(np.max(output[time >= release])), current
+    return float(np.max(output)), current
 
 
 def glitch_recovery(time, pd, vdd, output, band, least_run, window=FUNCTION_WINDOW, quiet=0.2):

@@ -1,4 +1,4 @@
-nonquil no_bias: the ibias pin left open, pd released
+nonquil no_bias: the ibias pin left open, pd low from the start
 
 .include $ROOT/circuits/nonquil.spice
 
@@ -8,7 +8,7 @@ cload vout 0 10p
 * input and power-down, with nothing on ibias
 vsource source 0 0.6
 rsource source vin 10k
-vpd pdsource 0 pulse({vdd} 0 1u 2n 2n 1 2)
+vpd pdsource 0 0
 rpd pdsource pd 1k
 
 xdut vdd 0 vin vout ibias pd nonquil
@@ -21,7 +21,7 @@ xdut vdd 0 vin vout ibias pd nonquil
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(vdd) v(vout) i(vdd)
-tran 10n 6u
+tran 10n 5u
 wrdata no_bias.dat v(pd) v(vdd) v(vout) i(vdd)
 .endc
 .end

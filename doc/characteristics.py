@@ -27,7 +27,7 @@ PARAMETERS = {
     "powerdown_current": ("Power-down current", "vdd and ibias pins together, pd high", 3),
     "psrr_stretch": ("Supply rejection", "100 kHz", 1),
     "model_noise": ("Model noise error", "integrated input noise, model against transistors", 2),
-    "no_bias_vout": ("Output voltage without bias", "ibias pin open, highest after release of pd", 3),
+    "no_bias_vout": ("Output voltage without bias", "ibias pin open, pd low, highest over the run", 4),
     "no_bias_supply": ("Supply current without bias", "ibias pin open, pd low", 3),
     "late_bias": ("Start on late bias", "bench current arriving 2 us after release of pd, to vout within "
                   "0.1 % of final", 2),

@@ -5,7 +5,8 @@ Nonquil is a low-noise reference buffer hard macro for IHP SG13G2. It takes a 0.
 ``vin`` and drives 0.9 V at ``vout`` into the 10 pF sampling network of a housekeeping ADC, with a
 gain of 1.5 set by an rppd divider. Its integrated input noise from 1 kHz to 1 MHz is held under
 20 uVrms. The buffer runs on sg13_lv devices from 1.08 to 1.32 V and from -40 to 125 C, takes a
-10 uA bias current from the chip, and has a power-down pin that parks the output at vss.
+10 uA bias current from the chip, and has a power-down pin that parks the output at vss. The
+same state holds while the bias current is absent.
 
 The amplifier is a two-stage Miller design. An NMOS-input folded cascode with PMOS folding drives
 a PMOS common-source stage, which is compensated by Cc of 10 pF in series with Rz of 2.1 kOhm.
@@ -71,15 +72,15 @@ Block           Contents
 ==============  =================================================================================
 bias            NMOS reference on ``ibias`` behind a transmission gate, mirrors to the tail and the
                 output sink, the PMOS diode for the folding sources, a replica of half the
-                folded cascode on ``vin`` that feeds the two cascode-bias diodes, and the bias
-                block's own cascode-bias stack
+                folded cascode on ``vin`` that feeds the two cascode-bias diodes, the bias
+                block's own cascode-bias stack, and the bias-presence detector
 folded_cascode  Input pair and tail, PMOS folding sources M1p and cascodes M2p, NMOS mirror M1n
                 with its output-side cascode M2n, the cascode-bias diodes M3p and M3n, and the
                 stage's power-down switches (drawn)
 output_stage    PMOS common-source device M6 with its header, NMOS sink M7 with its footer, and
                 Cc in series with Rz
-power_down      Inverters that make ``pd_buf`` and ``pdb`` from the pin, the gate-line clamps and
-                the switch that parks ``vout``
+power_down      Inverters that make ``pd_buf`` and ``pdb`` from the pin and ``hold`` and ``holdb``
+                from the detector, the gate-line clamps and the switch that parks ``vout``
 feedback        Rf and Rg of three equal rppd units
 ==============  =================================================================================
 
@@ -168,27 +169,36 @@ is broken by a minimum-length series switch. The gate lines are clamped to their
 ``vout`` is pulled to vss. The reference stays applied to ``vin``, so an input device can conduct
 while its tail is off.
 
-==========================================  ==================================================
-Path                                        Opened or held by
-==========================================  ==================================================
-Input pair and tail                         tail footer (xmft)
-Folding sources M1p and the M3p stack       header (xmhf)
-NMOS mirror M1n and the M3n stack           mirror footer (xmfm)
-Bias mirrors                                bias footer (xmfb) and bias header (xmhb)
-``ibias`` pin                               transmission gate (xmsin, xmsip)
-Output device M6                            header (xmh6)
-Output sink M7                              footer (xmf7)
-Gate lines ``ntail``, ``nsink``, ``icn``    clamps to vss (xmcnt, xmcns, xmccn)
-Gate lines ``pfold``, ``icp``, ``out1``     clamps to vdd (xmcpf, xmccp, xmco1)
-``vout``                                    output park to vss (xmcvo)
-==========================================  ==================================================
+Two sets of lines drive these switches. ``pd_buf`` and ``pdb`` follow the pin alone and drive
+the path of the bias current. ``hold`` and ``holdb``, the internal power-down, are asserted by
+``pd`` or by the absence of the bias current (No-bias state, below) and drive every other switch.
+
+==========================================  ==================================================  =====
+Path                                        Opened or held by                                   Line
+==========================================  ==================================================  =====
+``ibias`` pin                               transmission gate (xmsin, xmsip)                    pd
+Reference diode                             drain switch (xmsd)                                 pd
+Bias mirrors, to vss                        bias footer (xmfb)                                  pd
+Gate lines ``ntail``, ``nsink``             clamps to vss (xmcnt, xmcns)                        pd
+Input pair and tail                         tail footer (xmft)                                  hold
+Folding sources M1p and the M3p stack       header (xmhf)                                       hold
+NMOS mirror M1n and the M3n stack           mirror footer (xmfm)                                hold
+Bias mirrors, from vdd                      bias header (xmhb)                                  hold
+Replica diode                               drain switch (xmsr)                                 hold
+Replica nodes ``drep``, ``trep``, ``dq``    clamps (xmcr, xmct, xmcq)                           hold
+Output device M6                            header (xmh6)                                       hold
+Output sink M7                              footer (xmf7)                                       hold
+Gate line ``icn``                           clamp to vss (xmccn)                                hold
+Gate lines ``pfold``, ``icp``, ``out1``     clamps to vdd (xmcpf, xmccp, xmco1)                 hold
+``vout``                                    output park to vss (xmcvo)                          hold
+==========================================  ==================================================  =====
 
 The ``ibias`` switch is a transmission gate whose PMOS has its well on ``ibias``, so that it
 conducts over the whole range of ``ntail`` (0.15 V at fast_hot to 0.32 V at slow_cold).
 
 The power-down current is the sum of the vdd and ``ibias`` pin currents, taken from a transient
 with ``pd`` high. In the whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 it was
-0.596 uA at the fast corner at 125 C (extracted), against the specification's 1 uA.
+0.610 uA at the fast corner at 125 C (extracted), against the specification's 1 uA.
 ``make powerdown_paths`` runs the schematic at the fast corner at 125 C, prints the current of
 each path where it leaves vdd or the ``ibias`` pin, and fails when the named paths carry less
 than 90 % of the total or the total exceeds 0.8 uA, which leaves room for a first stage of twice
@@ -201,7 +211,8 @@ fingers then sit with their gates at their well's potential, and their well curr
 about 40 pA from one time point to the next while the whole supply draws a few nA, so that
 ngspice stops with "timestep too small" at the default abstol of 1 pA. It names the first
 source branch that it checks (the bench's vbench or vibias, or vdd), not the M1p fingers. The
-function, settle, wakeup and supply testbenches therefore set abstol themselves. Found in the
+function, settle, wakeup and supply testbenches therefore set abstol themselves, and so do the
+no_bias and late_bias testbenches, which hold pfold at vdd in the same way. Found in the
 function testbench at the five corners without abstol (2026-12-26): it stopped within 100 ns at
 tt, slow_cold and fast and crawled at slow. No change of the power-down circuit was found that
 runs clean without raising the power-down current past the limit (design notes, Current
@@ -214,8 +225,9 @@ that holds ``pd`` high for long should therefore set abstol to 100 pA as well.
 On release, the bias lines charge from the bias current, Cc recovers its charge through the first
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
 staying within 0.9 mV of its final value, in a run of 10 us or more whose final value lies in the
-function window. Its worst case in the same run was 1.98 us at slow_cold (extracted), against
-5 us.
+function window. Its worst case in the same run was 2.28 us at slow_cold (extracted), against
+5 us. Without bias the buffer stays held after release, and starts in the same way once the
+current arrives (No-bias state, below).
 
 The ``pd`` pin has no filter, so a short pulse on it already disturbs the output. The glitch
 testbench (``make glitch``) puts a 20 ns pulse on ``pd`` with the buffer settled and times the
@@ -224,17 +236,115 @@ output from the pulse's end until it stays within 0.9 mV of its final value agai
 =========  ==================  ==============
 Corner     Lowest vout (V)     Recovery (us)
 =========  ==================  ==============
-tt         0.073               1.63
-slow       0.246               1.51
-slow_cold  0.206               1.29
-fast       0.055               1.53
-fast_hot   0.126               1.40
+tt         -0.003              1.79
+slow       0.003               1.65
+slow_cold  -0.004              2.11
+fast       -0.003              1.83
+fast_hot   0.001               1.49
 =========  ==================  ==============
 
-Extracted first stage, ``make glitch`` on 2026-12-26 (with two jobs in place of five). Any
-pulse on ``pd``, however short, must therefore be treated as a power-down followed by a
-wake-up, and ``pd`` must be kept free of glitches while the ADC samples ``vout``. No shortest pulse is needed for a clean restart: after
-a 20 ns pulse the output recovers faster than after a full power-down.
+Extracted first stage, the glitch testbench with ``signoff sim`` and two jobs in place of the
+five of ``make glitch``, on 2026-12-26. The pulse's clamp pulls ``ntail`` below the detector's
+threshold, so ``hold`` stays asserted after the pulse until the bias current has charged
+``ntail`` again, and the output is parked fully and wakes up as after a power-down. In the same
+testbench on the schematic, ``ntail`` fell from 0.25 V to 0 V during the pulse at tt and ``hold``
+fell 0.18 us after its end (0.21 us at slow_cold). Before the
+detector the output fell only to 0.055 to 0.246 V and recovered in 1.29 to 1.63 us. Any pulse on
+``pd``, however short, must therefore be treated as a power-down followed by a wake-up, and
+``pd`` must be kept free of glitches while the ADC samples ``vout``. No shortest pulse is needed
+for a clean restart: after a 20 ns pulse the output recovers faster than after a full
+power-down at every corner.
+
+No-bias state
+-------------
+
+Without the bias current (the ``ibias`` pin open, or the chip's bias generator not yet started)
+the buffer holds ``vout`` at vss and draws a few microamperes, as in power-down, whatever the
+level of ``pd``. Once the current arrives the buffer starts as it does on release from
+power-down.
+
+The bias block senses the current in the pin with one finger of the reference diode, a tenth of
+it (1 uA at 10 uA), on the reference's own source node, against a weak pull-up of three
+minimum-width PMOS 4 um long in series. Its output ``nobias`` stays high until the current in
+the pin passes the threshold given below. The power-down block pulls ``nobias`` high in
+power-down as well, and two inverters make ``holdb`` and ``hold`` from it.
+
+=================  ===================================  ==========================================
+Signal             High when                            Drives
+=================  ===================================  ==========================================
+``pd_buf``         ``pd`` is high                       the path of the bias current (above)
+``pdb``            ``pd`` is low                        the path of the bias current (above)
+``nobias``         ``pd`` is high, or the pin carries   the hold inverters
+                   less than the threshold
+``hold``           ``nobias`` is high                   every other header and clamp, the park
+``holdb``          ``nobias`` is low                    every other footer and clamp
+=================  ===================================  ==========================================
+
+The detector waits for the current that the ``ibias`` path passes, so nothing on that path
+follows ``hold``: the transmission gate, the reference diode's drain switch, the bias footer and
+the clamps of ``ntail`` and ``nsink`` take ``pd`` alone. Because ``nsink`` joins ``ntail``
+through one rppd square, a clamp on either would short the reference diode. A planted fault
+drives the transmission gate from ``hold``, and the late_bias row then fails at every corner,
+since the buffer never leaves the no-bias state.
+
+The threshold is the pin current at which ``hold`` falls in a DC sweep of the current from 0 to
+12 uA with ``pd`` low (bias_threshold testbench). Over the corners it follows the pull-up's
+current, which grows with vdd and falls with temperature. The two voltage columns give
+``nobias`` with the pin open and at 10 uA.
+
+=========  ==============  ===================  ===================
+Corner     Threshold (uA)  nobias, open (V)     nobias, 10 uA (V)
+=========  ==============  ===================  ===================
+tt         3.64            1.199                0.033
+slow       1.69            1.053                0.021
+slow_cold  3.13            1.080                0.022
+fast       6.37            1.320                0.085
+fast_hot   2.01            0.972                0.029
+=========  ==============  ===================  ===================
+
+Extracted first stage, ``signoff sim signoff/nonquil.toml bias_threshold`` on 2026-12-26. At
+fast_hot the mirror's leakage at zero V_GS pulls ``nobias`` to 0.97 V with the pin open, which
+the first inverter still reads as high.
+
+Three rows of the project's own judge the state and the release from it at every corner.
+
+==============  =======================================================  ========  ======
+Row             Figure                                                   Limit     Unit
+==============  =======================================================  ========  ======
+no_bias_vout    highest ``vout`` with the pin open and ``pd`` low        50        mV
+no_bias_supply  vdd current with the pin open and ``pd`` low             5         uA
+late_bias       arrival of the bench current 2 us after the release of   5         us
+                ``pd`` to ``vout`` within 0.9 mV of its final value
+==============  =======================================================  ========  ======
+
+The no_bias testbench holds ``pd`` low with nothing connected to ``ibias``, starts from the
+operating point and runs for 5 us. Its ``vout`` figure is the highest over the run, and its
+current is the average over the last microsecond, with no figure when that moves by more than
+0.1 uA from the microsecond before. On the schematic of the design before the detector the same
+testbench gave ``vout`` of 0.57 to 1.19 V and 59 to 161 uA over the corners. The late_bias
+testbench releases ``pd`` at 0.5 us without current, switches on the reference current of the
+bench mirror at 2.5 us and times ``vout`` from there as the wake-up row does, in a run of 10 us
+or more after the arrival whose final value lies in the function window.
+
+=========  =============  ===================  ================
+Corner     vout (uV)      no_bias_supply (uA)  late_bias (us)
+=========  =============  ===================  ================
+tt         0.19           0.031                1.90
+slow       7.0            0.535                1.79
+slow_cold  0.006          0.0004               2.30
+fast       0.14           0.011                1.94
+fast_hot   69             2.29                 1.52
+=========  =============  ===================  ================
+
+Extracted first stage. no_bias comes from ``signoff sim signoff/nonquil.toml no_bias`` and
+late_bias from the whole ``signoff run signoff/nonquil.toml``, both on 2026-12-26. At fast_hot
+the no-bias current is about four times the power-down current there (0.56 uA), because the
+bias footer stays on without bias and the sinks on its source node leak at zero V_GS from the
+clamped ``pfold`` and ``icp`` lines (design notes, Output without bias current). In the wakeup
+testbench run on the schematic with ``hold`` saved, ``hold`` falls once at each corner, 0.10 to
+0.27 us after the release of ``pd``. The threshold has no hysteresis (a sweep down gave the same
+current on the schematic), and a bias current that ramps slowly through it, or stops near it,
+was not simulated.
 
 Cascode bias
 ------------
@@ -393,11 +503,12 @@ dc_gain                            74.3 dB at fast_hot, 96.6 dB at fast (extract
 =================================  ================================================================
 
 The wiring on the folding nodes costs the loop 4.6 degrees of phase margin at fast against the
-schematic, and the loop testbench gives 65.7 degrees there with the extracted stage in the whole
+schematic, and the loop testbench gives 65.6 degrees there with the extracted stage in the whole
 run. With the wire resistance extracted as well (``make rc``), the phase margin moves by less than
-a degree (design notes, Wire resistance of the drawn stage). In the whole run the settle
-testbench at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point
-only through ngspice's transient fallback, which signoff notes.
+a degree (design notes, Wire resistance of the drawn stage). In the whole run the function
+testbench at slow_cold, the settle testbench at fast and slow_cold, and the wakeup and late_bias
+testbenches at fast and slow_cold found their operating point only through ngspice's transient
+fallback, which signoff notes.
 
 Model
 -----
@@ -451,21 +562,24 @@ Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Offset    
            (uVrms)      (uVrms)                          (mV)         model (mV)  30 samples
                                                                                   (mV)
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
-tt         11.867       11.962       0.069  0.0781       0.0781       1.016       0.766
-slow       16.101       16.202       0.054  1.4208       1.4204       1.022       0.766
-slow_cold  10.032       10.122       0.078  -0.9683      -0.9682      1.014       0.770
-fast       9.205        9.316        0.104  -0.2289      -0.2290      1.012       0.766
-fast_hot   15.179       15.296       0.066  2.6410       2.6396       1.021       0.768
+tt         11.862       11.957       0.069  0.0807       0.0806       1.016       1.261
+slow       16.097       16.198       0.054  1.4214       1.4209       1.022       1.277
+slow_cold  10.027       10.118       0.078  -0.9627      -0.9627      1.014       1.249
+fast       9.198        9.310        0.104  -0.2240      -0.2242      1.012       1.249
+fast_hot   15.174       15.291       0.066  2.6407       2.6393       1.021       1.275
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
 
 The mean offsets agree within 1.4 uV at every corner. With 29 degrees of freedom the true sigma
-lies between 0.83 and 1.28 times the samples' own with 90 % confidence, 0.63 to 0.98 mV here, and
-the model's sigma lies 3 to 4 % above that interval at every corner. The five corners share their
-seeds, so they are not five separate checks. In the run before the replica feeds (2026-12-25)
-the samples gave 0.93 to 0.94 mV and the model lay inside the interval. In the same run the noise
-fits leave an rms error of 0.371, 0.573, 0.338, 0.309 and 0.652 % for the first
-stage and 2.68, 4.03, 2.12, 2.21 and 4.36 % for the output stage at tt, slow,
-slow_cold, fast and fast_hot, as the model testbench prints them.
+lies between 0.83 and 1.28 times the samples' own with 90 % confidence, 1.03 to 1.63 mV here, and
+the model's sigma lies 1.6 to 3.0 % below that interval. The five corners share their seeds, so
+they are not five separate checks. The samples moved from 0.77 mV to 1.25 to 1.28 mV when the
+bias-presence detector was added, while the model's sigma and the mean offsets moved by under
+0.1 % and 6 uV: the added devices changed which draws of the fixed seeds fall on the first
+stage's devices (design notes, Offset samples redrawn by the detector). In
+the run before the replica feeds (2026-12-25) the samples gave 0.93 to 0.94 mV and the model lay
+inside the interval. In the same run the noise fits leave an rms error of 0.371, 0.573, 0.338,
+0.310 and 0.652 % for the first stage and 2.71, 4.08, 2.14, 2.25 and 4.41 % for the output stage
+at tt, slow, slow_cold, fast and fast_hot, as the model testbench prints them.
 
 The loop and the settling of the model are not fitted to the transistors either, and they depart
 from them. The next table sets the same run's model beside its openloop, loop and settle
@@ -477,17 +591,17 @@ Corner     DC gain,  DC gain,  Phase      Phase      Settling,   Settling,
            (dB)      (dB)      model      loop       model (ns)  settle
                                (deg)      (deg)                  (ns)
 =========  ========  ========  =========  =========  ==========  ==========
-tt         91.10     91.05     81.4       73.2       200         318
-slow       75.83     75.65     85.4       79.9       303         412
-slow_cold  88.92     88.97     87.2       78.7       254         373
-fast       97.70     97.60     75.5       65.7       146         295
-fast_hot   74.00     73.66     76.5       69.6       158         332
+tt         91.12     91.07     81.3       73.1       200         319
+slow       75.84     75.65     85.4       79.9       303         412
+slow_cold  88.95     88.99     87.1       78.7       254         374
+fast       97.75     97.65     75.4       65.6       146         297
+fast_hot   74.01     73.66     76.5       69.6       158         333
 =========  ========  ========  =========  =========  ==========  ==========
 
-The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.34 dB
+The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.35 dB
 above it at fast_hot. Its phase margin reads 5.5 to 9.8 degrees above the loop testbench's,
 because the folding and mirror nodes add more lag than the one pole p3 gives, and its settling
-comes 26 to 52 % under the transistors'.
+comes 26 to 53 % under the transistors'.
 
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
@@ -538,8 +652,12 @@ The following was not run, or was run and missed.
 - Two stretch rows were missed in the whole run on 2026-12-26 (extracted). noise_stretch gave
   16.20 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.2 dB at slow against 40 dB.
   Stretch rows gate nothing.
-- The buffer was not run with the bench current absent in this release. The bias-presence
-  detector and its row are not built yet (``signoff/pending``, no_bias_state).
+- The bias current was run absent, and switched on at once 2 us after the release of ``pd``.
+  A current that ramps slowly through the detector's threshold or stops near it was not run,
+  nor were the no-bias testbenches at the crossings.
+- The plots, ``make records``, ``make crossings``, ``make rc`` and ``make headroom_mismatch``
+  were not run again after the bias-presence detector was added, so their figures come from the
+  design before it.
 - The extraction lumps each rail's dummy diffusion on one device and writes zero areas on the
   other dummies. ``make diffusion`` fails when a zero ``as`` or ``ad`` lies on a device whose
   four terminals are not one net.

@@ -633,3 +633,58 @@ reproduced.
 With the replica feeds, function and supply without abstol stopped at tt (167 ns) and slow_cold
 (176 ns), and wakeup at tt (2.7 ns), on vibias or vbench, while fast_hot ran clean
 (``signoff sim`` runs with abstol removed from the generated decks, 2026-12-26).
+
+Output without bias current
+---------------------------
+
+With the ``ibias`` pin open and ``pd`` low, ``vout`` rose to 1.19 V at tt and 1.07 V at
+fast_hot, with 134 and 161 uA drawn from vdd, and to 0.57 V at slow_cold (R22). These figures
+come from the no_bias testbench run on 2026-12-26 with ngspice on the schematic of the design
+before the detector. Nothing charges ``ntail`` then, so every mirror on it is off, and the
+output device drives the divider unopposed, since the divider takes 132 uA at 1.19 V.
+
+The fix is the bias-presence detector and the internal power-down ``hold`` (datasheet, No-bias
+state). The ibias path must stay on ``pd`` alone (R28), and that path includes the clamps of
+``ntail`` and of ``nsink``, which joins ``ntail`` through one rppd square. The first pull-up,
+two minimum-width PMOS 8 um long in series, let ``hold`` fall at 1.2 to 4.7 uA in the pin over
+the corners and at 2.7 uA at tt, a quarter of the bench current where half was aimed (DC sweeps
+of the pin current on the schematic). Three such PMOS 4 um long give 1.7 to 6.4 uA and 3.6 uA
+at tt. A shorter stack would move the fast corner, where the pull-up is strongest, too close to
+10 uA, and the sizing tables hold no length between 4 and 8 um.
+
+With the pin open the no_bias testbench gives 0.07 mV or less at ``vout`` and 2.3 uA or less
+from vdd at every corner (extracted first stage, ``signoff sim``). At fast_hot the current runs,
+by the device currents of a schematic run, into the clamped ``pfold`` (0.70 uA) and ``icp``
+(0.64 uA) lines, through the ``dq`` clamp (0.22 uA) and the output header (0.15 uA), and 2.04 uA
+of it leaves through the bias footer. The footer must stay on without bias, so the sinks on its
+source node leak at zero V_GS. The detector's own branch carries 0.09 uA there.
+
+A nor gate that stalled the power-down transient
+------------------------------------------------
+
+``hold`` was first made by a nor of ``pd_buf`` and ``nobias`` and an inverter. With it the
+powerdown testbench at fast and 125 C had not finished after signoff's 30 minutes
+(``signoff sim`` on 2026-12-26, extracted first stage), while it finished at the other corners.
+The same deck run alone reached 14 us in 80 s and 14.5 us in 217 s, and had not reached 16 us
+after 15 minutes. Without the detector it ran the whole 22 us in 170 s. Every node of the bias
+and power-down blocks had settled by 14 us. With ``pd`` high both PMOS of the nor are off, and
+their common node floated at 1.27 V, held by leakage alone.
+
+The nor was replaced by a PMOS that pulls ``nobias`` high in power-down and two inverters,
+which leave no node between two off devices. The same deck then ran 22 us in 69 s, and the
+powerdown testbench at fast and 125 C took 69 s in the whole ``signoff run``. The power-down
+current rose from 0.596 to 0.610 uA, and ``make powerdown_paths`` gives 0.611 uA, of which the
+hold inverters carry 0.013 uA and the two pull-ups of ``nobias`` 0.001 uA.
+
+Offset samples redrawn by the detector
+--------------------------------------
+
+In the whole ``signoff run signoff/nonquil.toml`` with the detector, the offset_sigma row's 30
+samples gave 1.25 to 1.28 mV against 0.77 mV before, at every corner. The model's sigma moved by
+under 0.1 % and the mean offsets by under 6 uV, so the circuit did not change the offset's
+sources. The sample values themselves are unrelated between the two runs (sample 2 at tt gave
+0.687 mV before and -0.500 mV after). The deck of that sample with the bias, power-down and top
+blocks of the design before the detector gives 0.687 mV again, so the new devices changed which
+mismatch draws of the fixed seed fall on the first stage's devices. The model's 1.01 to 1.02 mV
+lay 3 to 4 % above the 90 % interval of the earlier samples and lies 1.6 to 3.0 % below that of
+these (datasheet, Model), and the row's 3 mV limit holds.

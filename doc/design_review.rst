@@ -8,9 +8,9 @@ the plan was changed before design began. R10 to R13 come from the review of the
 R17 from the review of the plan for the layout, crossings and model, and R18 to R24 from the
 review of the built specification (both configurations at SIGNOFF PASS), in which the drawn
 stage was also extracted with wire resistance and the buffer was run with the bench current
-open. R31 to R36 come from the review of the plan for the second release, of which this table
-holds the findings that the cascode-bias feeds and the power-down budget answer. The last
-column names the testbench or run that covers each finding.
+open. R28 and R31 to R36 come from the review of the plan for the second release, of which this
+table holds the findings that the cascode-bias feeds, the power-down budget and the no-bias
+state answer. The last column names the testbench or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +189,11 @@ column names the testbench or run that covers each finding.
    * - R22
      - With the bench current absent vout rose to 1.19 V at tt with 134 uA drawn.
      - moderate (beyond the specification)
-     - A bias-presence detector and the project's row with ibias open, in the next step.
-     - not built yet, listed in ``signoff/pending`` as no_bias_state
+     - A bias-presence detector in the bias block holds the internal power-down, hold, until the
+       pin carries 1.7 to 6.4 uA over the corners. With the pin open vout stays at 0.07 mV or
+       less and vdd draws 2.3 uA or less at every corner (extracted first stage).
+     - no_bias_vout and no_bias_supply rows at every corner, and the late_bias row for the
+       release
    * - R23
      - The documents claimed more than their runs showed (this table's opening, the transient
        fallback at slow_cold, the output stage's noise fit error, the method paper's sections,
@@ -212,6 +215,17 @@ column names the testbench or run that covers each finding.
        the dummies (design notes, Current tolerance in power-down).
      - ``make glitch``, the run at the default abstol in the design notes, and
        ``make diffusion``
+   * - R28
+     - A detector that asserts the internal power-down would open the ibias gate and the
+       reference's footer, and so block the current that it waits for: with 10 uA applied and
+       pd released, the pin rose to the bench mirror's compliance and vout stayed at 0 V at
+       every corner.
+     - serious
+     - The ibias gate, the reference diode's drain switch, the bias footer and the clamps of
+       ntail and nsink follow pd alone, nsink because it joins ntail through one rppd square.
+       hold drives every other footer, header and clamp and the vout park.
+     - late_bias row at every corner, with a planted fault that drives the ibias gate from
+       hold and makes it fail; the wakeup and function rows
    * - R31
      - Power-down current was 0.815 uA at fast and 125 C. A first stage of twice the current
        doubles its own paths (fold header, folding wells, icn well, out1 clamp) and the M3p feed's

@@ -323,9 +323,9 @@ def test_late_bias_short_or_outside_the_window_gives_no_figure(case):
         measure.late_bias_time(time, pd, vdd, arrive, output, 0.9e-3, 10e-6)
 
 
-def no_bias_run(stop=6e-6, release=1e-6, points=6001, vdd=1.2, current=2e-6, drift=0.0):
+def no_bias_run(stop=5e-6, points=5001, vdd=1.2, current=2e-6, drift=0.0, pd_high_until=0.0):
     time = np.linspace(0, stop, points)
-    pd = np.interp(time, [0, release, release + 2e-9, stop], [vdd, vdd, 0, 0])
+    pd = np.where(time < pd_high_until, vdd, 0.0)
     supply = current + drift * (time - stop) / 1e-6 + 0.5e-6 * np.sin(2 * math.pi * 1e6 * time)
     return time, pd, np.full_like(time, vdd), np.zeros_like(time), supply
 
@@ -337,12 +337,10 @@ def test_held_state_gives_the_settled_supply_current():
 
 
 @pytest.mark.parametrize("order", ["early", "late"])
-def test_held_state_picks_the_highest_output_after_release(order):
+def test_held_state_picks_the_highest_output(order):
     time, pd, vdd, output, supply = no_bias_run()
-    first, second = (1.5e-6, 5.5e-6) if order == "early" else (5.5e-6, 1.5e-6)
+    first, second = (0.5e-6, 4.5e-6) if order == "early" else (4.5e-6, 0.5e-6)
     output = 0.04 * np.exp(-((time - first) / 50e-9) ** 2) + 0.02 * np.exp(-((time - second) / 50e-9) ** 2)
-    # a higher output before release is power-down's, not the held state's
-    output = output + np.where(time < 0.9e-6, 0.5, 0.0)
     highest, _ = measure.held_state(time, pd, vdd, output, supply)
     assert highest == pytest.approx(0.04, rel=1e-3)
 
@@ -353,8 +351,8 @@ def test_held_state_with_a_drifting_current_gives_no_figure():
         measure.held_state(time, pd, vdd, output, supply)
 
 
-@pytest.mark.parametrize("case", [{"stop": 2.5e-6, "points": 2501}, {"release": 7e-6}])
-def test_held_state_in_a_short_run_or_without_release_gives_no_figure(case):
+@pytest.mark.parametrize("case", [{"stop": 1.5e-6, "points": 1501}, {"pd_high_until": 1e-6}])
+def test_held_state_in_a_short_run_or_with_pd_high_gives_no_figure(case):
     time, pd, vdd, output, supply = no_bias_run(**case)
     with pytest.raises(NotEstablished):
         measure.held_state(time, pd, vdd, output, supply)

@@ -4,7 +4,8 @@ Nonquil is a low-noise reference buffer hard macro for IHP SG13G2. It takes a 0.
 at `vin` and drives 0.9 V at `vout` into the 10 pF sampling network of a housekeeping ADC, with
 a gain of 1.5 set by an rppd divider. Its integrated input noise from 1 kHz to 1 MHz is held
 under 20 uVrms. It runs on sg13_lv devices from 1.08 to 1.32 V and -40 to 125 C, takes a 10 uA
-bias current from the chip, and has a power-down pin that parks the output at vss.
+bias current from the chip, and has a power-down pin that parks the output at vss. A
+bias-presence detector holds the same state while the bias current is absent.
 
 The amplifier is a two-stage Miller design. An NMOS-input folded cascode with PMOS folding
 drives a PMOS common-source stage compensated by Cc and Rz. Every cascode gate is set by a single
@@ -60,6 +61,10 @@ clean clone on 8 cores, on 2026-12-26, took 694 s. Of that, the whole `signoff r
 signoff/nonquil.toml` took about 9 minutes (its rows 448 s, its three faults 133 s) and
 `signoff run signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in
 Results. Its longest testbench was settle, 264 s at fast and 1245 s summed over the five corners.
+That run came before the no-bias testbenches. In a whole `signoff run signoff/nonquil.toml -j 2`
+on 2026-12-26, on a machine shared with other jobs, late_bias took 318 s summed over the five
+corners and no_bias 56 s, and the four faults together 377 s of wall time. No clean-clone CI run
+was made with them.
 
 These targets are not part of CI:
 
@@ -94,8 +99,7 @@ is under 90 %.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nonquil.toml` on 2026-12-26 (`make
-signoff`), with
+The figures below come from the whole `signoff run signoff/nonquil.toml` on 2026-12-26, with
 the extracted first stage (capacitance only) and the other blocks as schematics. Each row is
 judged at the five locked corners (tt, slow, slow_cold, fast, fast_hot), and the worst corner is
 named. signoff's own table marks these figures as schematic, since four blocks stay schematics.
@@ -109,15 +113,18 @@ source and run, the main plots, and the model's records.
 | noise, 1 kHz to 1 MHz | at most 20 uVrms | 11.96 uVrms | 16.20 uVrms | slow | extracted first stage | met |
 | noise_stretch | at most 12 uVrms | 11.96 uVrms | 16.20 uVrms | slow | extracted first stage | missed (stretch) |
 | dc_gain | at least 70 dB | 91.1 dB | 73.7 dB | fast_hot | extracted first stage | met |
-| phase_margin | at least 55 deg | 73.2 deg | 65.7 deg | fast | extracted first stage | met |
+| phase_margin | at least 55 deg | 73.1 deg | 65.6 deg | fast | extracted first stage | met |
 | gain_margin | at least 10 dB | 25.7 dB | 23.0 dB | slow_cold | extracted first stage | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 318 ns | 412 ns | slow | extracted first stage | met |
-| wakeup | at most 5 us | 1.86 us | 2.28 us | slow_cold | extracted first stage | met |
-| offset_sigma, 30 samples | at most 3 mV | 0.77 mV | 0.77 mV | slow_cold | extracted first stage | met |
-| supply_current (tt only) | at most 0.8 mA | 0.503 mA | 0.503 mA | tt | extracted first stage | met |
-| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.596 uA | fast, 125 C | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 319 ns | 412 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 1.87 us | 2.28 us | slow_cold | extracted first stage | met |
+| offset_sigma, 30 samples | at most 3 mV | 1.26 mV | 1.28 mV | slow | extracted first stage | met |
+| supply_current (tt only) | at most 0.8 mA | 0.504 mA | 0.504 mA | tt | extracted first stage | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.610 uA | fast, 125 C | extracted first stage | met |
 | psrr_stretch, 100 kHz | at least 40 dB | 35.9 dB | 31.2 dB | slow | extracted first stage | missed (stretch) |
 | model_noise | at most 1 dB | 0.069 dB | 0.104 dB | fast | model against the extracted first stage | met |
+| no_bias_vout (project) | at most 50 mV | 0.0002 mV | 0.069 mV | fast_hot | extracted first stage | met |
+| no_bias_supply (project) | at most 5 uA | 0.031 uA | 2.29 uA | fast_hot | extracted first stage | met |
+| late_bias (project) | at most 5 us | 1.90 us | 2.30 us | slow_cold | extracted first stage | met |
 
 Both configurations also hold the design's own goal of 73 dB DC gain at every corner, above the
 specification's 70 dB, so that the gain window cannot shrink unseen. The same day's `signoff run
@@ -132,24 +139,24 @@ through a replica of half the stage in the bias block, so that k stays within 1.
 the PMOS stack, against 1.03 to 1.70 with fixed feeds.
 
 Against the first stage's schematic, the extraction costs the loop 4.6 degrees of phase margin
-at fast, mostly from about 347 fF of wiring on each folding node. In this run the settle testbench
-at tt, fast and slow_cold and the wakeup testbench at slow_cold found their operating point only
-through ngspice's transient fallback, as signoff notes and their run logs show. Both testbenches
-start in power-down, 1 us before release.
+at fast, mostly from about 347 fF of wiring on each folding node. In this run the function
+testbench at slow_cold, the settle testbench at fast and slow_cold, and the wakeup and late_bias
+testbenches at fast and slow_cold found their operating point only through ngspice's transient
+fallback, as signoff notes and their run logs show. All four start in power-down.
 
 The last line of both whole runs is SIGNOFF PASS. The two stretch rows are printed as missed and
-gate nothing. `signoff/pending` holds one row of the project's own, the no-bias state, which is
-not built yet. The extraction lumps each rail's diffusion on one dummy and writes zero areas on
-the others (design notes, Junction areas of the extracted devices), and `make diffusion` fails
-when a zero area lies on any other device.
+gate nothing. `signoff/pending` is empty. The extraction lumps each rail's diffusion on one
+dummy and writes zero areas on the others (design notes, Junction areas of the extracted
+devices), and `make diffusion` fails when a zero area lies on any other device.
 
-Three circuit faults are planted, and `signoff run` checks that each one makes its row fail.
+Four circuit faults are planted, and `signoff run` checks that each one makes its row fail.
 
 | Fault | Slip | Row that must fail |
 | --- | --- | --- |
 | `tests/faults/divider_exchanged.patch` | Rf and Rg exchanged, so the gain is 3 | function_tt |
 | `tests/faults/bias_gate_exchanged.patch` | the gates of the ibias transmission gate exchanged, so the bias never starts after release | wakeup |
 | `tests/faults/divider_unit_long.patch` | the divider units drawn 228 um long for 22.8 um, so the divider term of the model's noise grows tenfold in power | noise |
+| `tests/faults/bias_gate_on_hold.patch` | the ibias transmission gate driven by hold, the internal power-down, in place of pd, so it blocks the current that the bias-presence detector waits for | late_bias |
 
 The buffer contains no synthesised logic, so the specification's logic testbench, reset test,
 slack rows and logic fault do not apply.
@@ -185,11 +192,11 @@ point of the whole buffer for comparison only. Three figures are predictions of 
 
 | Corner | Noise, model (uVrms) | Noise, transistors (uVrms) | Error (dB) | Mean offset, model (mV) | Mean offset, transistors (mV) | Sigma, model (mV) | Sigma, 30 samples (mV) | 90 % interval of sigma from the samples (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 11.867 | 11.962 | 0.069 | 0.0781 | 0.0781 | 1.016 | 0.766 | 0.633 to 0.981 |
-| slow | 16.101 | 16.202 | 0.054 | 1.4208 | 1.4204 | 1.022 | 0.766 | 0.632 to 0.980 |
-| slow_cold | 10.032 | 10.122 | 0.078 | -0.9683 | -0.9682 | 1.014 | 0.770 | 0.635 to 0.985 |
-| fast | 9.205 | 9.316 | 0.104 | -0.2289 | -0.2290 | 1.012 | 0.766 | 0.633 to 0.981 |
-| fast_hot | 15.179 | 15.296 | 0.066 | 2.6410 | 2.6396 | 1.021 | 0.768 | 0.634 to 0.982 |
+| tt | 11.862 | 11.957 | 0.069 | 0.0807 | 0.0806 | 1.016 | 1.261 | 1.041 to 1.614 |
+| slow | 16.097 | 16.198 | 0.054 | 1.4214 | 1.4209 | 1.022 | 1.277 | 1.054 to 1.634 |
+| slow_cold | 10.027 | 10.118 | 0.078 | -0.9627 | -0.9627 | 1.014 | 1.249 | 1.031 to 1.598 |
+| fast | 9.198 | 9.310 | 0.104 | -0.2240 | -0.2242 | 1.012 | 1.249 | 1.031 to 1.598 |
+| fast_hot | 15.174 | 15.291 | 0.066 | 2.6407 | 2.6393 | 1.021 | 1.275 | 1.052 to 1.631 |
 
 Every column comes from the whole `signoff run signoff/nonquil.toml` on 2026-12-26, with the
 extracted first stage: the model testbench at each corner, and the offset testbench's 30
@@ -197,14 +204,15 @@ fixed-seed samples for the sigma (the offset_sigma row in Results). The mean off
 within 1.4 uV at every corner. Thirty samples bound a sigma only loosely: with 29 degrees of
 freedom, the true sigma lies between 0.83 and 1.28 times the samples' own with 90 % confidence
 (chi-square quantiles 17.71 and 42.56). The last column gives that interval. The model's sigma
-(1.01 to 1.02 mV) lies 3 to 4 % above its upper end at every corner in this run, and the five
-corners share their seeds, so they are not five separate checks. In the run before the replica
-feeds (2026-12-25, same testbenches and seeds) the samples gave 0.93 to 0.94 mV, an interval of
-0.77 to 1.20 mV, and the model's 1.01 to 1.02 mV lay inside it. The two runs together suggest
-that the model's sigma runs high by something like 10 to 30 %, which errs on the safe side
-against the 3 mV limit, and 30 samples cannot say more. The noise fits of the same run leave an
-rms error under 0.7 % for the first stage and 2.1 to 4.4 % for the output stage (datasheet,
-Model).
+(1.01 to 1.02 mV) lies 1.6 to 3.0 % below its lower end at every corner in this run, and the five
+corners share their seeds, so they are not five separate checks. With the same seeds the samples
+gave 0.93 to 0.94 mV before the replica feeds (2026-12-25) and 0.77 mV before the bias-presence
+detector (2026-12-26), when the model lay inside the interval and 3 to 4 % above it. Each change
+of the netlist moves which mismatch draws fall on the first stage's devices (design notes, Offset
+samples redrawn by the detector), so the three runs are three draws of 30 samples, one of them
+below the model and one above it, and 30 samples cannot place the model's error closer than
+that. The noise fits of the same run leave an rms error under 0.7 % for the first stage and 2.1
+to 4.5 % for the output stage (datasheet, Model).
 
 `make records` runs the model testbench at the five corners and writes the model's records to
 `build/model`: the noise spectrum of each term from 10 Hz to 10 MHz, settling against output step
@@ -285,7 +293,7 @@ ng, and `make fingers` runs it in CI after the sign-off runs.
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
-| `benches/` | ngspice testbenches, one per figure (and the glitch testbench behind the datasheet's shortest pd pulse), the script that times them (`times.py`), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
+| `benches/` | ngspice testbenches, one per figure (and the glitch and bias_threshold testbenches behind the datasheet's shortest pd pulse and the bias-presence detector's threshold), the script that times them (`times.py`), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
 | `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the sweep of the series stacks (`stacks.py`, run by `stack_sweep.py`), the cascode-bias solver, every size and budget (`design.py`), the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
