@@ -1,4 +1,4 @@
-nonquil no_bias: the ibias pin left open, pd released
+nonquil no_bias: the ibias pin left open, pd low from the start
 
 .include $ROOT/circuits/nonquil.spice
 
@@ -8,7 +8,7 @@ cload vout 0 10p
 * input and power-down, with nothing on ibias
 vsource source 0 0.6
 rsource source vin 10k
-vpd pdsource 0 pulse({vdd} 0 1u 2n 2n 1 2)
+vpd pdsource 0 0
 rpd pdsource pd 1k
 
 xdut vdd 0 vin vout ibias pd nonquil
@@ -17,13 +17,11 @@ xdut vdd 0 vin vout ibias pd nonquil
 * same abstol as the other transients that start in power-down
 .options method=gear reltol=1e-4 abstol=1e-10
 
-* the transient starts from power-up with pd high (uic), as in the wakeup testbench, whose
-* power-down operating point left the transient stalled for 30 minutes at slow
 .control
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(vdd) v(vout) i(vdd)
-tran 10n 6u uic
+tran 10n 5u
 wrdata no_bias.dat v(pd) v(vdd) v(vout) i(vdd)
 .endc
 .end

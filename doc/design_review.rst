@@ -191,8 +191,11 @@ column names the testbench or run that covers each finding.
    * - R22
      - With the bench current absent vout rose to 1.19 V at tt with 134 uA drawn.
      - moderate (beyond the specification)
-     - A bias-presence detector and the project's row with ibias open, in the next step.
-     - not built yet, listed in ``signoff/pending`` as no_bias_state
+     - A bias-presence detector in the bias block holds the internal power-down, hold, until the
+       pin carries 1.7 to 6.4 uA over the corners. With the pin open vout stays at 0.07 mV or
+       less and vdd draws 2.3 uA or less at every corner (extracted first stage).
+     - no_bias_vout and no_bias_supply rows at every corner, and the late_bias row for the
+       release
    * - R23
      - The documents claimed more than their runs showed (this table's opening, the transient
        fallback at slow_cold, the output stage's noise fit error, the method paper's sections,
@@ -224,6 +227,17 @@ column names the testbench or run that covers each finding.
        most 38.2 dB at slow with the phase margin under the limit at fast, so psrr_stretch
        stays printed as missed (design notes, Supply rejection at 100 kHz).
      - phase_margin row at fast, psrr_stretch printed, ``make rc`` at tt, fast and fast_hot
+   * - R28
+     - A detector that asserts the internal power-down would open the ibias gate and the
+       reference's footer, and so block the current that it waits for: with 10 uA applied and
+       pd released, the pin rose to the bench mirror's compliance and vout stayed at 0 V at
+       every corner.
+     - serious
+     - The ibias gate, the reference diode's drain switch, the bias footer and the clamps of
+       ntail and nsink follow pd alone, nsink because it joins ntail through one rppd square.
+       hold drives every other footer, header and clamp and the vout park.
+     - late_bias row at every corner, with a planted fault that drives the ibias gate from
+       hold and makes it fail; the wakeup and function rows
    * - R30
      - CI time grows with the extracted devices. Settle alone took 1353 core-seconds over the
        five corners, for 40 us that began with a wake-up, and the first stage was to double.
