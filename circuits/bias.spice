@@ -35,9 +35,9 @@ xmbka8 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 xmbka9 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 xmbka10 pfold ncas dbs1 vss sg13_lv_nmos w=5u l=4u
 
-* replica of one half of the folded cascode near a quarter of its currents, so that the M3
+* replica of one half of the folded cascode near an eighth of its currents, so that the M3
 * feeds follow the cascode branch, the folding current less half the tail, which moves 4.6 times
-* as much as either. 30 folding-source fingers against 7 tail fingers (the stage's 128 to 30
+* as much as either. 30 folding-source fingers against 7 tail fingers (the stage's 256 to 60
 * within 0.5 %), 9 input fingers on vin and 3 cascode units on icp, its folding and tail nodes
 * within 3 mV of the stage's own. Half-width tail fingers carried 15 % under their share, so only
 * whole ones are used.
@@ -95,7 +95,7 @@ xmsb srcb srcb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * pmos reference under a minimum-length header at the folding header's current density, so that
 * both drops match within 0.15 mV. 33 folding-source fingers at 10 uA: a 32-finger unit then gives
-* 9.25 uA at the stage's V_D1, which takes the branch from 8.4 to 7 uA for more DC gain at
+* 9.25 uA at the stage's V_D1, which takes the branch from 16.8 to 14 uA for more DC gain at
 * fast_hot, where the method's margin leaves M2p only 55 mV.
 xmhb vddb hold vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
 xmbp pfold pfold vddb vdd sg13_lv_pmos w=264u l=2.5u ng=33
