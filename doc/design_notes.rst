@@ -841,3 +841,17 @@ blocks of the design before the detector gives 0.687 mV again, so the new device
 mismatch draws of the fixed seed fall on the first stage's devices. The model's 1.01 to 1.02 mV
 lay 3 to 4 % above the 90 % interval of the earlier samples and lies 1.6 to 3.0 % below that of
 these (datasheet, Model), and the row's 3 mV limit holds.
+
+Wake-up from the power-down operating point
+-------------------------------------------
+
+With the doubled stage and the detector, the wakeup testbench at slow found its power-down
+operating point by dynamic gmin stepping and then stalled: signoff stopped it after 30 minutes,
+and a copy of the deck had not reached 0.9 us (still in power-down) after 5 minutes. In the same
+operating point the mirror nodes of the first stage float near 0.9 V and the tail near 0.75 V.
+The cause inside ngspice was not found. From power-up with ``pd`` high (``uic``) the same
+deck ran in 97 s and gave 2.87 us. The wakeup and late_bias testbenches therefore start from
+power-up. At the other corners their figures then run 0 to 70 ns longer than from the operating
+point (wakeup, extracted first stage, 2026-12-26), and the late_bias testbench took 959 s summed
+over the five corners against 1782 s. The no_bias testbench starts from the operating point with
+``pd`` low, since from power-up a design without the detector drifts slowly enough to pass it.
