@@ -854,4 +854,5 @@ deck ran in 97 s and gave 2.87 us. The wakeup and late_bias testbenches therefor
 power-up. At the other corners their figures then run 0 to 70 ns longer than from the operating
 point (wakeup, extracted first stage, 2026-12-26), and the late_bias testbench took 959 s summed
 over the five corners against 1782 s. The no_bias testbench starts from the operating point with
-``pd`` low, since from power-up a design without the detector drifts slowly enough to pass it.
+``pd`` low, since a design without the detector, released from power-down, drifted slowly enough
+to pass it.
