@@ -369,7 +369,7 @@ V_DSsat of M1 at tt, and each stack is then swept in ngspice as built, which set
 Each M3 is fed a current that follows the branch that its stack biases. The cascode branch is
 the folding current less half the tail, so it moves 4.6 times as much as either, and a fixed
 feed left the PMOS stack 4.0 thermal voltages at the hot corners. The bias block holds a replica
-of half the stage at about a quarter of its currents: 30 folding-source fingers on pfold, 9 input
+of half the stage at about an eighth of its currents: 30 folding-source fingers on pfold, 9 input
 fingers on vin, 7 tail fingers on ntail and 3 cascode units on icp, so that its folding and tail
 nodes lie within 3 mV of the stage's own (headroom testbench, schematic). Its diode feeds the M3p
 stack through a mirror of 13 to 5 fingers, 8 um long and with source resistors of 0.14 V, because
@@ -384,8 +384,8 @@ plus its V_DSsat.
 =====  ==  ====  =  ================================  ====================
 Stack  M   k     N  Cascode unit (W/L in um)          M1
 =====  ==  ====  =  ================================  ====================
-PMOS   12  1.25  4  8/1 in two fingers (M2p)          M1p, i_f near 2
-NMOS   16  1.29  4  8/4 (M2n)                         M1n, i_f near 4
+PMOS   24  2.50  4  8/1 in two fingers (M2p)          M1p, i_f near 2
+NMOS   32  2.58  4  8/4 (M2n)                         M1n, i_f near 4
 bias   10  1.92  4  5/4, one finger of the tail unit  pfold sink, i_f near 4
 =====  ==  ====  =  ================================  ====================
 
@@ -394,24 +394,24 @@ one simulated by the headroom testbench, which runs on the schematic at each cor
 prediction takes the swept stacks with the branch currents, the foot voltage and the V_DS of M2
 from the same headroom run. Every stack lies within 2.5 % at every corner. The last columns give
 the margin that the run's V_D1 leaves above V_DSsat of M1, in thermal voltages. It is 5 or more
-at tt and 4.62 or more at every corner, and ``make size`` fails when one falls under 4.5
+at tt and 4.60 or more at every corner, and ``make size`` fails when one falls under 4.5
 (schematic, ``make size`` on 2026-12-26).
 
 =========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
 Corner     PMOS pred.  PMOS sim.  Error  Margin   NMOS pred.  NMOS sim.  Error  Margin   bias pred.  bias sim.  Error  Margin
            (V)         (V)        (%)    (phi_t)  (V)         (V)        (%)    (phi_t)  (V)         (V)        (%)    (phi_t)
 =========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
-tt         0.224       0.225      -0.6   5.11     0.238       0.240      -0.9   5.38     0.246       0.248      -0.6   5.42
-slow       0.275       0.281      -2.1   4.68     0.314       0.317      -0.9   5.23     0.313       0.317      -1.2   4.95
-slow_cold  0.186       0.185      +0.2   5.41     0.190       0.190      +0.3   5.37     0.196       0.194      +1.0   5.31
-fast       0.187       0.188      -0.6   5.60     0.197       0.198      -0.2   5.86     0.213       0.211      +0.8   6.28
-fast_hot   0.271       0.277      -2.4   4.62     0.316       0.321      -1.5   5.41     0.317       0.322      -1.6   5.21
+tt         0.223       0.224      -0.6   5.09     0.238       0.240      -0.9   5.36     0.246       0.248      -0.6   5.42
+slow       0.274       0.280      -2.1   4.66     0.313       0.316      -1.0   5.21     0.313       0.317      -1.2   4.95
+slow_cold  0.185       0.185      +0.2   5.39     0.190       0.189      +0.3   5.34     0.196       0.194      +1.0   5.31
+fast       0.187       0.188      -0.6   5.58     0.197       0.197      -0.2   5.85     0.213       0.211      +0.8   6.28
+fast_hot   0.270       0.277      -2.4   4.60     0.316       0.320      -1.5   5.40     0.317       0.322      -1.6   5.21
 =========  ==========  =========  =====  =======  ==========  =========  =====  =======  ==========  =========  =====  =======
 
 The headroom testbench also prints how far the V_DS of each cascoded and cascode device lies
 above the V_DSsat that the kit's model reports. With 0.6 V input the least are M2n at slow
-(29 mV) and M2p at fast_hot (57 mV). With 0.5 V input, the lower end of the settle testbench's
-step, M2p keeps 20 mV at fast_hot and M2n 54 mV at slow. Every other margin is 84 mV or more
+(36 mV) and M2p at fast_hot (54 mV). With 0.5 V input, the lower end of the settle testbench's
+step, M2p keeps 14 mV at fast_hot and M2n 64 mV at slow. Every other margin is 84 mV or more
 (schematic, headroom testbench on 2026-12-26). M2n still works at about 5 thermal voltages of
 V_DS at slow.
 The DC gain at fast_hot is 73.7 dB, within 0.7 dB of the project's 73 dB goal, because it follows
