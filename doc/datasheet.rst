@@ -248,12 +248,11 @@ five of ``make glitch``, on 2026-12-26. The pulse's clamp pulls ``ntail`` below 
 threshold, so ``hold`` stays asserted after the pulse until the bias current has charged
 ``ntail`` again, and the output is parked fully and wakes up as after a power-down. In the same
 testbench on the schematic, ``ntail`` fell from 0.25 V to 0 V during the pulse at tt and ``hold``
-fell 0.18 us after its end (0.21 us at slow_cold). Before the
-detector the output fell only to 0.055 to 0.246 V and recovered in 1.29 to 1.63 us. Any pulse on
-``pd``, however short, must therefore be treated as a power-down followed by a wake-up, and
-``pd`` must be kept free of glitches while the ADC samples ``vout``. No shortest pulse is needed
-for a clean restart: after a 20 ns pulse the output recovers faster than after a full
-power-down at every corner.
+fell 0.18 us after its end (0.21 us at slow_cold). Before the detector the output fell only to
+0.055 to 0.246 V and recovered in 1.29 to 1.63 us. Any pulse on ``pd``, however short, must
+therefore be treated as a power-down followed by a wake-up, and ``pd`` must be kept free of
+glitches while the ADC samples ``vout``. No shortest pulse is needed for a clean restart: after
+a 20 ns pulse the output recovers faster than after a full power-down at every corner.
 
 No-bias state
 -------------
@@ -336,8 +335,7 @@ fast       0.14           0.011                1.94
 fast_hot   69             2.29                 1.52
 =========  =============  ===================  ================
 
-Extracted first stage. no_bias comes from ``signoff sim signoff/nonquil.toml no_bias`` and
-late_bias from the whole ``signoff run signoff/nonquil.toml``, both on 2026-12-26. At fast_hot
+Extracted first stage, whole ``signoff run signoff/nonquil.toml`` on 2026-12-26. At fast_hot
 the no-bias current is about four times the power-down current there (0.56 uA), because the
 bias footer stays on without bias and the sinks on its source node leak at zero V_GS from the
 clamped ``pfold`` and ``icp`` lines (design notes, Output without bias current). In the wakeup

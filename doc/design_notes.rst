@@ -653,7 +653,7 @@ at tt. A shorter stack would move the fast corner, where the pull-up is stronges
 10 uA, and the sizing tables hold no length between 4 and 8 um.
 
 With the pin open the no_bias testbench gives 0.07 mV or less at ``vout`` and 2.3 uA or less
-from vdd at every corner (extracted first stage, ``signoff sim``). At fast_hot the current runs,
+from vdd at every corner (extracted first stage, whole ``signoff run``). At fast_hot the current runs,
 by the device currents of a schematic run, into the clamped ``pfold`` (0.70 uA) and ``icp``
 (0.64 uA) lines, through the ``dq`` clamp (0.22 uA) and the output header (0.15 uA), and 2.04 uA
 of it leaves through the bias footer. The footer must stay on without bias, so the sinks on its

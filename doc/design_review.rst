@@ -217,15 +217,15 @@ state answer. The last column names the testbench or run that covers each findin
        ``make diffusion``
    * - R28
      - A detector that asserts the internal power-down would open the ibias gate and the
-       reference's footer, and so block the current that it waits for: with 10 uA applied and
+       reference's footer, and so block the current that it waits for. With 10 uA applied and
        pd released, the pin rose to the bench mirror's compliance and vout stayed at 0 V at
        every corner.
      - serious
      - The ibias gate, the reference diode's drain switch, the bias footer and the clamps of
        ntail and nsink follow pd alone, nsink because it joins ntail through one rppd square.
        hold drives every other footer, header and clamp and the vout park.
-     - late_bias row at every corner, with a planted fault that drives the ibias gate from
-       hold and makes it fail; the wakeup and function rows
+     - late_bias row at every corner and its planted fault, which drives the ibias gate from
+       hold, and the wakeup and function rows
    * - R31
      - Power-down current was 0.815 uA at fast and 125 C. A first stage of twice the current
        doubles its own paths (fold header, folding wells, icn well, out1 clamp) and the M3p feed's

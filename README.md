@@ -63,7 +63,7 @@ signoff/nonquil.toml` took about 9 minutes (its rows 448 s, its three faults 133
 Results. Its longest testbench was settle, 264 s at fast and 1245 s summed over the five corners.
 That run came before the no-bias testbenches. In a whole `signoff run signoff/nonquil.toml -j 2`
 on 2026-12-26, on a machine shared with other jobs, late_bias took 318 s summed over the five
-corners and no_bias 56 s, and the four faults together 377 s of wall time. No clean-clone CI run
+corners and no_bias 69 s, and the four faults together 362 s of wall time. No clean-clone CI run
 was made with them.
 
 These targets are not part of CI:
