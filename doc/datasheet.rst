@@ -9,8 +9,8 @@ gain of 1.5 set by an rppd divider. Its integrated input noise from 1 kHz to 1 M
 same state holds while the bias current is absent.
 
 The amplifier is a two-stage Miller design. An NMOS-input folded cascode with PMOS folding drives
-a PMOS common-source stage, which is compensated by Cc of 10 pF in series with Rz of 2.1 kOhm.
-The divider is made of three equal 3 kOhm rppd units, one for Rf and two in series for Rg, and
+a PMOS common-source stage, which is compensated by Cc of 12.5 pF in series with Rz of 2.2 kOhm.
+The divider is made of three equal 1.5 kOhm rppd units, one for Rf and two in series for Rg, and
 closes the loop with a feedback factor of 2/3. Each cascode gate is set by one diode-connected
 transistor of N series unit devices, sized by the ACM cascode bias method.
 
@@ -108,8 +108,9 @@ fast_hot   ff       1.08     125               bcs
 .. include:: characteristics.rst
 
 Beside the specification's 70 dB, the configuration holds a goal of 73 dB DC gain at every
-corner. The whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 met it with 73.7 dB at
-fast_hot (extracted).
+corner. The whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 met it with 73.1 dB at
+fast_hot (extracted). The stretch noise row is held at every corner by a goal of 12 uVrms, which
+the same run met with 11.53 uVrms at slow.
 
 The noise row is the input-referred noise integrated from 1 kHz to 1 MHz, from ``.noise`` on the
 whole buffer: the noise at ``vout`` divided by the gain from the source. The source drives ``vin``
@@ -198,7 +199,7 @@ conducts over the whole range of ``ntail`` (0.15 V at fast_hot to 0.32 V at slow
 
 The power-down current is the sum of the vdd and ``ibias`` pin currents, taken from a transient
 with ``pd`` high. In the whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 it was
-0.610 uA at the fast corner at 125 C (extracted), against the specification's 1 uA.
+0.711 uA at the fast corner at 125 C (extracted), against the specification's 1 uA.
 ``make powerdown_paths`` runs the schematic at the fast corner at 125 C, prints the current of
 each path where it leaves vdd or the ``ibias`` pin, and fails when the named paths carry less
 than 90 % of the total or the total exceeds 0.8 uA, which leaves room for a first stage of twice
@@ -235,7 +236,7 @@ On release, the bias lines charge from the bias current, Cc recovers its charge 
 stage, and the output rises from 0 V. Wake-up is timed from ``pd`` crossing vdd/2 to ``vout``
 staying within 0.9 mV of its final value, in a run of 6.25 us or more after release whose final
 value lies in the function window, so that a wake-up at the 5 us limit still leaves the last
-20 % of the run inside the band. Its worst case in the same run was 1.98 us at slow_cold
+20 % of the run inside the band. Its worst case in the same run was 3.46 us at slow_cold
 (extracted), against 5 us. Without bias the buffer stays held after release, and starts in the
 same way once the current arrives (No-bias state, below).
 
@@ -570,24 +571,21 @@ Corner     Noise,       Noise,       Error  Offset mean  Offset mean  Offset    
            (uVrms)      (uVrms)                          (mV)         model (mV)  30 samples
                                                                                   (mV)
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
-tt         11.862       11.957       0.069  0.0807       0.0806       1.016       1.261
-slow       16.097       16.198       0.054  1.4214       1.4209       1.022       1.277
-slow_cold  10.027       10.118       0.078  -0.9627      -0.9627      1.014       1.249
-fast       9.198        9.310        0.104  -0.2240      -0.2242      1.012       1.249
-fast_hot   15.174       15.291       0.066  2.6407       2.6393       1.021       1.275
+tt         8.400        8.577        0.181  0.0673       0.0672       0.693       0.613
+slow       11.372       11.532       0.121  1.4137       1.4133       0.697       0.610
+slow_cold  7.137        7.318        0.217  -0.9942      -0.9941      0.691       0.612
+fast       6.521        6.737        0.283  -0.2342      -0.2343      0.690       0.616
+fast_hot   10.749       10.950       0.160  2.6509       2.6498       0.696       0.612
 =========  ===========  ===========  =====  ===========  ===========  ==========  ============
 
-The mean offsets agree within 1.4 uV at every corner. With 29 degrees of freedom the true sigma
-lies between 0.83 and 1.28 times the samples' own with 90 % confidence, 1.03 to 1.63 mV here, and
-the model's sigma lies 1.6 to 3.0 % below that interval. The five corners share their seeds, so
-they are not five separate checks. The samples moved from 0.77 mV to 1.25 to 1.28 mV when the
-bias-presence detector was added, while the model's sigma and the mean offsets moved by under
-0.1 % and 6 uV: the added devices changed which draws of the fixed seeds fall on the first
-stage's devices (design notes, Offset samples redrawn by the detector). In
-the run before the replica feeds (2026-12-25) the samples gave 0.93 to 0.94 mV and the model lay
-inside the interval. In the same run the noise fits leave an rms error of 0.371, 0.573, 0.338,
-0.310 and 0.652 % for the first stage and 2.71, 4.08, 2.14, 2.25 and 4.41 % for the output stage
-at tt, slow, slow_cold, fast and fast_hot, as the model testbench prints them.
+The mean offsets agree within 1.1 uV at every corner. With 29 degrees of freedom the true sigma
+lies between 0.83 and 1.28 times the samples' own with 90 % confidence, 0.50 to 0.79 mV here, and
+the model's sigma lies inside that interval at every corner. The five corners share their seeds,
+so they are not five separate checks. Each change of the netlist moves which draws of the fixed
+seeds fall on the first stage's devices (design notes, Offset samples redrawn by the detector).
+In the same run the noise fits leave an rms error of 0.606, 0.824, 0.520, 0.527 and 0.954 % for
+the first stage and 2.26, 3.46, 1.70, 1.89 and 3.75 % for the output stage at tt, slow,
+slow_cold, fast and fast_hot, as the model testbench prints them.
 
 The loop and the settling of the model are not fitted to the transistors either, and they depart
 from them. The next table sets the same run's model beside its openloop, loop and settle
@@ -599,17 +597,17 @@ Corner     DC gain,  DC gain,  Phase      Phase      Settling,   Settling,
            (dB)      (dB)      model      loop       model (ns)  settle
                                (deg)      (deg)                  (ns)
 =========  ========  ========  =========  =========  ==========  ==========
-tt         91.12     91.07     81.3       73.1       200         319
-slow       75.84     75.65     85.4       79.9       303         412
-slow_cold  88.95     88.99     87.1       78.7       254         374
-fast       97.75     97.65     75.4       65.6       146         297
-fast_hot   74.01     73.66     76.5       69.6       158         333
+tt         89.64     89.62     75.7       69.2       173         326
+slow       75.59     75.43     87.2       76.6       253         393
+slow_cold  87.95     88.00     73.4       71.5       210         343
+fast       96.07     96.02     67.7       63.5       128         301
+fast_hot   73.39     73.12     77.9       66.2       144         343
 =========  ========  ========  =========  =========  ==========  ==========
 
-The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.35 dB
-above it at fast_hot. Its phase margin reads 5.5 to 9.8 degrees above the loop testbench's,
+The model's DC gain lies within 0.2 dB of the openloop testbench's at four corners and 0.27 dB
+above it at fast_hot. Its phase margin reads 1.9 to 11.7 degrees above the loop testbench's,
 because the folding and mirror nodes add more lag than the one pole p3 gives, and its settling
-comes 26 to 53 % under the transistors'.
+comes 36 to 58 % under the transistors'.
 
 The model also gives the records that CI does not simulate. ``make records`` writes the noise
 density of each term from 10 Hz to 10 MHz (outside 1 kHz to 1 MHz the fits are extrapolated),
@@ -657,15 +655,15 @@ The following was not run, or was run and missed.
   drawn stage).
 - Mismatch was run for the offset row, with 30 fixed-seed samples at each corner, and for V_D1
   with 30 samples at tt. No larger mismatch run was made.
-- Two stretch rows were missed in the whole run on 2026-12-26 (extracted). noise_stretch gave
-  16.20 uVrms at slow against 12 uVrms, and psrr_stretch gave 31.2 dB at slow against 40 dB.
-  Stretch rows gate nothing.
+- One stretch row was missed in the whole run on 2026-12-26 (extracted). psrr_stretch gave
+  34.4 dB at slow against 40 dB, after three recorded attempts (design notes, Supply rejection
+  at 100 kHz). noise_stretch was met with 11.53 uVrms at slow and is held by a goal.
 - The bias current was run absent, and switched on at once 2 us after the release of ``pd``.
   A current that ramps slowly through the detector's threshold or stops near it was not run,
   nor were the no-bias testbenches at the crossings.
-- The plots, ``make records``, ``make crossings``, ``make rc`` and ``make headroom_mismatch``
-  were not run again after the bias-presence detector was added, so their figures come from the
-  design before it.
+- The plots, ``make records``, ``make crossings``, ``make glitch`` and ``make headroom_mismatch``
+  were not run again on the doubled first stage, so their figures come from the stage at half
+  its current. ``make rc`` was run on the doubled stage with Cc at 12.5 pF.
 - The extraction lumps each rail's dummy diffusion on one device and writes zero areas on the
   other dummies. ``make diffusion`` fails when a zero ``as`` or ``ad`` lies on a device whose
   four terminals are not one net.

@@ -109,33 +109,39 @@ source and run, the main plots, and the model's records.
 | --- | --- | --- | --- | --- | --- | --- |
 | function_tt, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9001 V | tt | extracted first stage | met |
 | function, vout | 0.8955 to 0.9045 V | 0.9001 V | 0.9026 V | fast_hot | extracted first stage | met |
-| noise, 1 kHz to 1 MHz | at most 20 uVrms | 11.96 uVrms | 16.20 uVrms | slow | extracted first stage | met |
-| noise_stretch | at most 12 uVrms | 11.96 uVrms | 16.20 uVrms | slow | extracted first stage | missed (stretch) |
-| dc_gain | at least 70 dB | 91.1 dB | 73.7 dB | fast_hot | extracted first stage | met |
-| phase_margin | at least 55 deg | 73.1 deg | 65.6 deg | fast | extracted first stage | met |
-| gain_margin | at least 10 dB | 25.7 dB | 23.0 dB | slow_cold | extracted first stage | met |
-| settling, 100 mV step to 0.1 % | at most 1000 ns | 319 ns | 412 ns | slow | extracted first stage | met |
-| wakeup | at most 5 us | 1.87 us | 2.28 us | slow_cold | extracted first stage | met |
-| offset_sigma, 30 samples | at most 3 mV | 1.26 mV | 1.28 mV | slow | extracted first stage | met |
-| supply_current (tt only) | at most 0.8 mA | 0.504 mA | 0.504 mA | tt | extracted first stage | met |
-| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.610 uA | fast, 125 C | extracted first stage | met |
-| psrr_stretch, 100 kHz | at least 40 dB | 35.9 dB | 31.2 dB | slow | extracted first stage | missed (stretch) |
-| model_noise | at most 1 dB | 0.069 dB | 0.104 dB | fast | model against the extracted first stage | met |
-| no_bias_vout (project) | at most 50 mV | 0.0002 mV | 0.069 mV | fast_hot | extracted first stage | met |
-| no_bias_supply (project) | at most 5 uA | 0.031 uA | 2.29 uA | fast_hot | extracted first stage | met |
-| late_bias (project) | at most 5 us | 1.90 us | 2.30 us | slow_cold | extracted first stage | met |
+| noise, 1 kHz to 1 MHz | at most 20 uVrms | 8.58 uVrms | 11.53 uVrms | slow | extracted first stage | met |
+| noise_stretch | at most 12 uVrms | 8.58 uVrms | 11.53 uVrms | slow | extracted first stage | met (stretch, held by a goal) |
+| dc_gain | at least 70 dB | 89.6 dB | 73.1 dB | fast_hot | extracted first stage | met |
+| phase_margin | at least 55 deg | 69.2 deg | 63.5 deg | fast | extracted first stage | met |
+| gain_margin | at least 10 dB | 18.9 dB | 16.1 dB | slow_cold | extracted first stage | met |
+| settling, 100 mV step to 0.1 % | at most 1000 ns | 326 ns | 393 ns | slow | extracted first stage | met |
+| wakeup | at most 5 us | 3.02 us | 3.46 us | slow_cold | extracted first stage | met |
+| offset_sigma, 30 samples | at most 3 mV | 0.613 mV | 0.616 mV | fast | extracted first stage | met |
+| supply_current (tt only) | at most 0.8 mA | 0.587 mA | 0.587 mA | tt | extracted first stage | met |
+| powerdown_current (fast at 125 C only) | at most 1 uA | | 0.711 uA | fast, 125 C | extracted first stage | met |
+| psrr_stretch, 100 kHz | at least 40 dB | 38.6 dB | 34.4 dB | slow | extracted first stage | missed (stretch) |
+| model_noise | at most 1 dB | 0.181 dB | 0.283 dB | fast | model against the extracted first stage | met |
+| no_bias_vout (project) | at most 50 mV | 0.0002 mV | 0.073 mV | fast_hot | extracted first stage | met |
+| no_bias_supply (project) | at most 5 uA | 0.031 uA | 2.39 uA | fast_hot | extracted first stage | met |
+| late_bias (project) | at most 5 us | 3.05 us | 3.47 us | slow_cold | extracted first stage | met |
 
 Both configurations also hold the design's own goal of 73 dB DC gain at every corner, above the
-specification's 70 dB, so that the gain window cannot shrink unseen. The same day's `signoff run
+specification's 70 dB, so that the gain window cannot shrink unseen, and the nonquil configuration
+holds the stretch noise row at every corner with a goal of 12 uVrms. The same day's `signoff run
 signoff/folded_cascode.toml` ends SIGNOFF PASS. The crossings of the specification's ranges, run
-once outside CI with `make crossings`, are in the design notes (Crossings). The sizing report
-(`make size`, schematic) predicts each stack's V_D1 within 2.5 % of the headroom testbench's at
-every corner, gives each stack's margin as run (5.1 phi_t or more at tt, 4.62 or more at every
-corner) and fails under 4.5 phi_t. The headroom testbench gives every cascoded and cascode device
-57 mV or more above the V_DSsat of the kit's model except M2n at slow, which keeps 29 mV (design
-notes, Cascode-bias feeds that follow the branch). The M3 feeds follow the cascode branch
-through a replica of half the stage in the bias block, so that k stays within 1.16 to 1.35 on
-the PMOS stack, against 1.03 to 1.70 with fixed feeds.
+once outside CI with `make crossings`, are in the design notes (Crossings); they were last run on
+the stage at half its current. The sizing report (`make size`, schematic) predicts each stack's
+V_D1 within 2.5 % of the headroom testbench's at every corner, gives each stack's margin as run
+(5.09 phi_t or more at tt, 4.60 or more at every corner) and fails under 4.5 phi_t. The headroom
+testbench gives every cascoded and cascode device 54 mV or more above the V_DSsat of the kit's
+model except M2n at slow, which keeps 36 mV (datasheet, Cascode bias). The M3 feeds follow the
+cascode branch through a replica of half the stage in the bias block.
+
+The first stage runs at twice the current of the first release at the same inversion levels,
+with the divider at 1.5 kOhm units and Cc at 12.5 pF, for the stretch noise row (design notes,
+The doubled first stage). The stretch supply-rejection row stays missed at 34.4 dB at slow after
+three recorded attempts (design notes, Supply rejection at 100 kHz). The DC gain at fast_hot
+holds the 73 dB goal by 0.12 dB, and by 0.03 dB with the wire resistance of `make rc`.
 
 Against the first stage's schematic, the extraction of the doubled stage costs the loop 4.1
 degrees of phase margin at fast (64.4 against 68.5 degrees in `signoff sim` runs of the loop
@@ -192,27 +198,25 @@ point of the whole buffer for comparison only. Three figures are predictions of 
 
 | Corner | Noise, model (uVrms) | Noise, transistors (uVrms) | Error (dB) | Mean offset, model (mV) | Mean offset, transistors (mV) | Sigma, model (mV) | Sigma, 30 samples (mV) | 90 % interval of sigma from the samples (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 11.862 | 11.957 | 0.069 | 0.0807 | 0.0806 | 1.016 | 1.261 | 1.041 to 1.614 |
-| slow | 16.097 | 16.198 | 0.054 | 1.4214 | 1.4209 | 1.022 | 1.277 | 1.054 to 1.634 |
-| slow_cold | 10.027 | 10.118 | 0.078 | -0.9627 | -0.9627 | 1.014 | 1.249 | 1.031 to 1.598 |
-| fast | 9.198 | 9.310 | 0.104 | -0.2240 | -0.2242 | 1.012 | 1.249 | 1.031 to 1.598 |
-| fast_hot | 15.174 | 15.291 | 0.066 | 2.6407 | 2.6393 | 1.021 | 1.275 | 1.052 to 1.631 |
+| tt | 8.400 | 8.577 | 0.181 | 0.0673 | 0.0672 | 0.693 | 0.613 | 0.506 to 0.784 |
+| slow | 11.372 | 11.532 | 0.121 | 1.4137 | 1.4133 | 0.697 | 0.610 | 0.504 to 0.781 |
+| slow_cold | 7.137 | 7.318 | 0.217 | -0.9942 | -0.9941 | 0.691 | 0.612 | 0.506 to 0.784 |
+| fast | 6.521 | 6.737 | 0.283 | -0.2342 | -0.2343 | 0.690 | 0.616 | 0.508 to 0.788 |
+| fast_hot | 10.749 | 10.950 | 0.160 | 2.6509 | 2.6498 | 0.696 | 0.612 | 0.506 to 0.784 |
 
 Every column comes from the whole `signoff run signoff/nonquil.toml` on 2026-12-26, with the
 extracted first stage: the model testbench at each corner, and the offset testbench's 30
 fixed-seed samples for the sigma (the offset_sigma row in Results). The mean offsets agree
-within 1.4 uV at every corner. Thirty samples bound a sigma only loosely: with 29 degrees of
+within 1.1 uV at every corner. Thirty samples bound a sigma only loosely: with 29 degrees of
 freedom, the true sigma lies between 0.83 and 1.28 times the samples' own with 90 % confidence
 (chi-square quantiles 17.71 and 42.56). The last column gives that interval. The model's sigma
-(1.01 to 1.02 mV) lies 1.6 to 3.0 % below its lower end at every corner in this run, and the five
-corners share their seeds, so they are not five separate checks. With the same seeds the samples
-gave 0.93 to 0.94 mV before the replica feeds (2026-12-25) and 0.77 mV before the bias-presence
-detector (2026-12-26), when the model lay inside the interval and 3 to 4 % above it. Each change
-of the netlist moves which mismatch draws fall on the first stage's devices (design notes, Offset
-samples redrawn by the detector), so the three runs are three draws of 30 samples, one of them
-below the model and one above it, and 30 samples cannot place the model's error closer than
-that. The noise fits of the same run leave an rms error under 0.7 % for the first stage and 2.1
-to 4.5 % for the output stage (datasheet, Model).
+(0.69 to 0.70 mV) lies inside it at every corner in this run, 12 to 14 % above the samples' own,
+and the five corners share their seeds, so they are not five separate checks. Each change of the
+netlist moves which mismatch draws fall on the first stage's devices (design notes, Offset
+samples redrawn by the detector), and earlier runs of the stage at half its size put the model
+both below and above the samples' interval, so 30 samples cannot place the model's error closer
+than that. The noise fits of the same run leave an rms error under 1.0 % for the first stage and 1.7
+to 3.8 % for the output stage (datasheet, Model).
 
 `make records` runs the model testbench at the five corners and writes the model's records to
 `build/model`: the noise spectrum of each term from 10 Hz to 10 MHz, settling against output step
