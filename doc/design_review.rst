@@ -142,7 +142,8 @@ column names the testbench or run that covers each finding.
      - The layout fault patches the layout script, and the GDS is drawn again before LVS. The
        fault that moves a model figure sits in the divider, which stays schematic.
      - the faults checks of both configurations (``tests/faults/divider_unit_long.patch`` must
-       fail the noise row)
+       fail the phase_margin row since the divider was halved, and it still moves the model's
+       divider term)
    * - R16
      - Tie rings alone leave the middle NMOS rows 25 to 30 um from a substrate tie.
      - serious

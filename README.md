@@ -161,7 +161,7 @@ Four circuit faults are planted, and `signoff run` checks that each one makes it
 | --- | --- | --- |
 | `tests/faults/divider_exchanged.patch` | Rf and Rg exchanged, so the gain is 3 | function_tt |
 | `tests/faults/bias_gate_exchanged.patch` | the gates of the ibias transmission gate exchanged, so the bias never starts after release | wakeup |
-| `tests/faults/divider_unit_long.patch` | the divider units drawn 228 um long for 22.8 um, so the divider term of the model's noise grows tenfold in power | noise |
+| `tests/faults/divider_unit_long.patch` | the divider units drawn 228 um long for 22.8 um, so Rf parallel Rg grows tenfold and the feedback pole falls near the crossover | phase_margin |
 | `tests/faults/bias_gate_on_hold.patch` | the ibias transmission gate driven by hold, the internal power-down, in place of pd, so it blocks the current that the bias-presence detector waits for | late_bias |
 
 The buffer contains no synthesised logic, so the specification's logic testbench, reset test,
