@@ -11,6 +11,10 @@ rpd pdsource pd 1k
 
 xdut vdd 0 vin vout ibias pd nonquil
 
+* the detector's weak pull-up leaves nobias nearly floating for gmin stepping, which took 381 s on
+* one sample at slow_cold against 11 s with this hint and the same offset to 2 nV
+.nodeset v(xdut.xamp.nobias)=0 v(xdut.xamp.hold)=0 v(xdut.xamp.holdb)={vdd}
+
 * a dead or railed output would give a small spread about a large offset, so it gives no figure
 .control
 op
