@@ -60,7 +60,7 @@ sim: layout
 		status=$$?; head -n 1 build/sim.log; grep "^row function_tt," build/sim.log || status=1; \
 		grep -q "^row function_tt, met" build/sim.log || status=1; exit $$status
 
-# not part of CI; the datasheet's shortest pd pulse, a 20 ns pulse on the settled buffer at the five corners
+# not part of CI; a 20 ns pd pulse on the settled buffer at the five corners (datasheet, Power-down)
 glitch: layout
 	@mkdir -p build
 	@rm -rf build/glitch

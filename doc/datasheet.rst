@@ -242,28 +242,15 @@ same way once the current arrives (No-bias state, below).
 
 The ``pd`` pin has no filter, so a short pulse on it already disturbs the output. The glitch
 testbench (``make glitch``) puts a 20 ns pulse on ``pd`` with the buffer settled and times the
-output from the pulse's end until it stays within 0.9 mV of its final value again.
-
-=========  ==================  ==============
-Corner     Lowest vout (V)     Recovery (us)
-=========  ==================  ==============
-tt         -0.003              1.79
-slow       0.003               1.65
-slow_cold  -0.004              2.11
-fast       -0.003              1.83
-fast_hot   0.001               1.49
-=========  ==================  ==============
-
-Extracted first stage, the glitch testbench with ``signoff sim`` and two jobs in place of the
-five of ``make glitch``, on 2026-12-26. The pulse's clamp pulls ``ntail`` below the detector's
-threshold, so ``hold`` stays asserted after the pulse until the bias current has charged
-``ntail`` again, and the output is parked fully and wakes up as after a power-down. In the same
-testbench on the schematic, ``ntail`` fell from 0.25 V to 0 V during the pulse at tt and ``hold``
-fell 0.18 us after its end (0.21 us at slow_cold). Before the detector the output fell only to
-0.055 to 0.246 V and recovered in 1.29 to 1.63 us. Any pulse on ``pd``, however short, must
-therefore be treated as a power-down followed by a wake-up, and ``pd`` must be kept free of
-glitches while the ADC samples ``vout``. No shortest pulse is needed for a clean restart: after
-a 20 ns pulse the output recovers faster than after a full power-down at every corner.
+output from the pulse's end until it stays within 0.9 mV of its final value again. It has not
+been run on the design as built, so this datasheet gives no figure of the glitch. On the
+schematic of the first stage at half its current, the pulse's clamp pulled ``ntail`` from 0.25 V
+to 0 V at tt, below the detector's threshold, so ``hold`` stayed asserted after the pulse until
+the bias current had charged ``ntail`` again, and the output was parked fully and woke up as
+after a power-down. The design as built has the same clamp and detector, so its recovery from a
+20 ns pulse is expected to come close to a full wake-up, whose worst case is 3.46 us (above).
+Any pulse on ``pd``, however short, must therefore be treated as a power-down followed by a
+wake-up, and ``pd`` must be kept free of glitches while the ADC samples ``vout``.
 
 No-bias state
 -------------
@@ -336,24 +323,19 @@ testbench releases ``pd`` at 0.5 us without current, switches on the reference c
 bench mirror at 2.5 us and times ``vout`` from there as the wake-up row does, in a run of 10 us
 or more after the arrival whose final value lies in the function window.
 
-=========  =============  ===================  ================
-Corner     vout (uV)      no_bias_supply (uA)  late_bias (us)
-=========  =============  ===================  ================
-tt         0.19           0.031                1.90
-slow       7.0            0.535                1.79
-slow_cold  0.006          0.0004               2.30
-fast       0.14           0.011                1.94
-fast_hot   69             2.29                 1.52
-=========  =============  ===================  ================
-
-Extracted first stage, whole ``signoff run signoff/nonquil.toml`` on 2026-12-26. At fast_hot
-the no-bias current is about four times the power-down current there (0.56 uA), because the
-bias footer stays on without bias and the sinks on its source node leak at zero V_GS from the
-clamped ``pfold`` and ``icp`` lines (design notes, Output without bias current). In the wakeup
-testbench run on the schematic with ``hold`` saved, ``hold`` falls once at each corner, 0.10 to
-0.27 us after the release of ``pd``. The threshold has no hysteresis (a sweep down gave the same
-current on the schematic), and a bias current that ramps slowly through it, or stops near it,
-was not simulated.
+The whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 (extracted first stage) gives the
+three rows' least, tt and worst figures in the table of electrical characteristics (Output
+voltage without bias, Supply current without bias and Start on late bias). With the pin open,
+``vout`` stays at 0.073 mV or less and the supply current at 2.39 uA or less, both worst at
+fast_hot. The output settles 2.41 to 3.47 us after the current arrives, 3.05 us at tt and
+3.47 us at slow_cold. At fast_hot the no-bias current is more than three times the power-down
+row's figure of the same run (0.711 uA at fast and 125 C), because the bias footer stays on
+without bias and the sinks on its source node leak at zero V_GS from the clamped ``pfold`` and
+``icp`` lines (design notes, Output without bias current). In the wakeup testbench run with
+``hold`` saved on the schematic of the first stage at half its current, ``hold`` fell once at
+each corner, 0.10 to 0.27 us after the release of ``pd``. The threshold has no hysteresis (a
+sweep down gave the same current on the schematic), and a bias current that ramps slowly through
+it, or stops near it, was not simulated.
 
 Cascode bias
 ------------
@@ -413,24 +395,30 @@ above the V_DSsat that the kit's model reports. With 0.6 V input the least are M
 step, M2p keeps 14 mV at fast_hot and M2n 64 mV at slow. Every other margin is 84 mV or more
 (schematic, headroom testbench on 2026-12-26). M2n still works at about 5 thermal voltages of
 V_DS at slow.
-The DC gain at fast_hot is 73.7 dB, within 0.7 dB of the project's 73 dB goal, because it follows
-the PMOS stack's margin there (whole signoff run on 2026-12-26, extracted first stage; design notes,
-Cascode-bias feeds that follow the branch).
+The DC gain at fast_hot is 73.1 dB, 0.12 dB above the project's 73 dB goal (whole signoff run on
+2026-12-26, extracted first stage). It follows the PMOS stack's margin there and the output
+device M6, which sits below its saturation voltage at 1.08 V and 125 C (design notes, Cascode-bias
+feeds that follow the branch, and The doubled first stage).
 
 Crossings
 ---------
 
-Beside the five corners, the function, openloop, loop, noise, settle, wakeup and powerdown
-testbenches were run once outside CI with ``make crossings`` on 2026-12-26 (six jobs in place of
-three), on the extracted first stage. The 15 crossings put ss and ff transistors against the opposite passives at 1.08 V and both
-temperature ends, tt transistors against each passive corner, ss transistors with wcs passives at
-1.32 V and 125 C, and the skewed sf and fs transistors against both passive corners at 1.08 V and
-both temperature ends. Every binding row holds at every crossing. The powerdown row keeps its own
-125 C, so each cold crossing repeats its hot twin's figure. The kit has no sf or fs corner for its
-diodes, so those crossings take the typical diode models, which no block of the buffer uses. The
-full table is in the design notes, section Crossings. The powerdown testbench, which sets no
-abstol, took 1111 s at ss_wcs_hot_high against 83 to 199 s at the five corners of CI, when it
-still lasted 22 us (simulation notes, above).
+The table below comes from the replica-fed first stage at half its current, before the
+bias-presence detector, and ``make crossings`` has not been run on the design as built. That run
+of ``make crossings``, on 2026-12-26 outside CI (six jobs in place of three, extracted first
+stage), ran the function, openloop, loop, noise, settle, wakeup and powerdown testbenches once
+at each of 15 crossings beside the five corners. The crossings put ss and ff transistors against
+the opposite passives at 1.08 V and both temperature ends, tt transistors against each passive
+corner, ss transistors with wcs passives at 1.32 V and 125 C, and the skewed sf and fs
+transistors against both passive corners at 1.08 V and both temperature ends. Every binding row
+held at every crossing of that run. Its figures do not bound the design as built: the whole run
+of the five corners on 2026-12-26 already gives a wake-up of 3.46 us at slow_cold, above the
+table's worst crossing. The powerdown row keeps its own 125 C, so each cold crossing repeats its
+hot twin's figure. The kit has no sf or fs corner for its diodes, so those crossings take the
+typical diode models, which no block of the buffer uses. The full table is in the design notes,
+section Crossings. The powerdown testbench, which sets no abstol, took 1111 s at ss_wcs_hot_high
+against 83 to 199 s at the five corners of CI, when it still lasted 22 us (simulation notes,
+above).
 
 ==================  ==================  ===========  ==============================
 Figure              Limit               Worst        Crossing
@@ -661,9 +649,10 @@ The following was not run, or was run and missed.
 - The bias current was run absent, and switched on at once 2 us after the release of ``pd``.
   A current that ramps slowly through the detector's threshold or stops near it was not run,
   nor were the no-bias testbenches at the crossings.
-- The plots, ``make records``, ``make crossings``, ``make glitch`` and ``make headroom_mismatch``
-  were not run again on the doubled first stage, so their figures come from the stage at half
-  its current. ``make rc`` was run on the doubled stage with Cc at 12.5 pF.
+- The plots, ``make records``, ``make crossings`` and ``make headroom_mismatch`` were not run
+  again on the doubled first stage, so their figures come from the stage at half its current.
+  ``make glitch`` was not run on it either, and the datasheet gives no glitch figure. ``make rc``
+  was run on the doubled stage with Cc at 12.5 pF.
 - The extraction lumps each rail's dummy diffusion on one device and writes zero areas on the
   other dummies. ``make diffusion`` fails when a zero ``as`` or ``ad`` lies on a device whose
   four terminals are not one net.

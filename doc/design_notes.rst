@@ -443,9 +443,13 @@ the compensation was chosen, gave shifts of -0.49, -0.72 and -0.33 degrees.
 Crossings
 ---------
 
+Every run below is of the first stage at half its current, before the bias-presence detector;
+``make crossings`` has not been run on the design as built, whose five corners already give a
+wake-up of 3.46 us at slow_cold (whole signoff run on 2026-12-26).
+
 ``make crossings`` ran on 2026-12-25 (the same command with eight jobs in place of three) on the
 5 phi_t design, with the extracted first stage and the other blocks as schematics. Every binding
-row holds at every crossing, and so does the project's 73 dB goal. The worst DC gain is 74.5 dB
+row held at every crossing, and so did the project's 73 dB goal. The worst DC gain was 74.5 dB
 (ff transistors with wcs passives at 125 C), the worst phase margin 66.1 degrees (fs with bcs at
 -40 C) and the worst settling 409 ns (fs with wcs at 125 C). The powerdown row keeps its own
 125 C, so each cold crossing repeats its hot twin's figure. The kit has no sf or fs corner for its
@@ -477,14 +481,15 @@ fs_bcs_cold      fs           bcs       1.08     -40       0.8996 met        89.
 ===============  ===========  ========  =======  ========  ================  ============  ==================  ================  =============  =============  ============  =======================
 
 The table above is from ``make crossings`` on 2026-12-26 (six jobs in place of three) on the
-design with the replica feeds. Every binding row and the 73 dB goal hold at every crossing. The
-worst DC gain is 74.0 dB (ff with wcs at 125 C), the worst phase margin 66.0 degrees (fs with bcs
-at -40 C), the worst settling 409 ns (fs with wcs at 125 C) and the worst wake-up 2.20 us (ss
-with bcs at -40 C). The same run before the replica feeds (2026-12-25, the figures that this note
-gave first) had a worst DC gain of 74.5 dB, phase margin of 66.1 degrees, settling of 409 ns and
-wake-up of 1.92 us. The powerdown testbench took 1111 s at ss_wcs_hot_high, where its Newton
-iterations grow as the floating nodes of the power-down state drift: 11,800 in the first 5 us and
-86,800 in the first 10 us.
+replica-fed first stage at half its current, before the bias-presence detector. Every binding
+row and the 73 dB goal held at every crossing of that run. The worst DC gain is 74.0 dB (ff with
+wcs at 125 C), the worst phase margin 66.0 degrees (fs with bcs at -40 C), the worst settling
+409 ns (fs with wcs at 125 C) and the worst wake-up 2.20 us (ss with bcs at -40 C). The same run
+before the replica feeds (2026-12-25, the figures that this note gave first) had a worst DC gain
+of 74.5 dB, phase margin of 66.1 degrees, settling of 409 ns and wake-up of 1.92 us. The
+powerdown testbench took 1111 s at ss_wcs_hot_high, where its Newton iterations grow as the
+floating nodes of the power-down state drift: 11,800 in the first 5 us and 86,800 in the first
+10 us.
 
 The run before the 5 phi_t margin (same day, 4 phi_t, extracted first stage) gave a worst DC gain
 of 76.0 dB, a worst phase margin of 67.9 degrees and a worst settling of 419 ns.
@@ -805,12 +810,13 @@ of the pin current on the schematic). Three such PMOS 4 um long give 1.7 to 6.4 
 at tt. A shorter stack would move the fast corner, where the pull-up is strongest, too close to
 10 uA, and the sizing tables hold no length between 4 and 8 um.
 
-With the pin open the no_bias testbench gives 0.07 mV or less at ``vout`` and 2.3 uA or less
-from vdd at every corner (extracted first stage, whole ``signoff run``). At fast_hot the current runs,
-by the device currents of a schematic run, into the clamped ``pfold`` (0.70 uA) and ``icp``
-(0.64 uA) lines, through the ``dq`` clamp (0.22 uA) and the output header (0.15 uA), and 2.04 uA
-of it leaves through the bias footer. The footer must stay on without bias, so the sinks on its
-source node leak at zero V_GS. The detector's own branch carries 0.09 uA there.
+With the pin open the no_bias testbench gives 0.073 mV or less at ``vout`` and 2.39 uA or less
+from vdd at every corner (extracted first stage, whole ``signoff run`` on 2026-12-26). At
+fast_hot the current ran, by the device currents of a schematic run of the first stage at half
+its current, into the clamped ``pfold`` (0.70 uA) and ``icp`` (0.64 uA) lines, through the
+``dq`` clamp (0.22 uA) and the output header (0.15 uA), and 2.04 uA of it left through the
+bias footer. The footer must stay on without bias, so the sinks on its source node leak at zero
+V_GS. The detector's own branch carries 0.09 uA there.
 
 A nor gate that stalled the power-down transient
 ------------------------------------------------

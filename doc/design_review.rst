@@ -210,12 +210,13 @@ column names the testbench or run that covers each finding.
        abstol of 100 pA stood for every deck because the extraction lumped each rail's diffusion
        on one dummy.
      - moderate
-     - The glitch testbench gives the dip and recovery of a 20 ns pulse for the datasheet. A
-       dummy cannot be drawn with its own diffusion, because the extraction writes a net's
-       whole diffusion on the first device whose source and drain share it, and a dummy on a
-       net of its own floats. abstol is set only in the transient testbenches that stop without
-       it, now the wakeup testbench alone, and its cause is the extracted M1p fingers' well
-       current in power-down, not the dummies (design notes, Current tolerance in power-down).
+     - The glitch testbench times the dip and recovery of a 20 ns pulse, and the datasheet
+       treats any pulse on pd as a power-down followed by a wake-up. A dummy cannot be drawn
+       with its own diffusion, because the extraction writes a net's whole diffusion on the
+       first device whose source and drain share it, and a dummy on a net of its own floats.
+       abstol is set only in the transient testbenches that stop without it, now the wakeup
+       testbench alone, and its cause is the extracted M1p fingers' well current in power-down,
+       not the dummies (design notes, Current tolerance in power-down).
      - ``make glitch``, the run at the default abstol in the design notes, and
        ``make diffusion``
    * - R27

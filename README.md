@@ -75,7 +75,7 @@ These targets are not part of CI:
 | `make plots` | the testbenches behind the datasheet's plots, `make records` and `make picture`, then `doc/plots.py`, which redraws every PNG in `doc/` |
 | `make characteristics` | `doc/characteristics.py` on the values of the last whole `signoff run signoff/nonquil.toml`, which writes `doc/characteristics.rst` |
 | `make picture` | the layout and its picture `doc/folded_cascode.png` |
-| `make glitch` | a 20 ns pulse on pd with the buffer settled, at the five corners: the pulse width, the lowest vout and the time to settle within 0.9 mV again (the datasheet's shortest pd pulse) |
+| `make glitch` | a 20 ns pulse on pd with the buffer settled, at the five corners: the pulse width, the lowest vout and the time to settle within 0.9 mV again (datasheet, Power-down; not run on the design as built) |
 | `make rc` | openloop and loop at tt, fast and fast_hot with the drawn stage's wire resistance (`layout/rc.toml`) and with capacitance only, side by side; it fails when the phase margins lie more than a degree apart (about 6 minutes on 2 cores) |
 
 The PNGs and `doc/characteristics.rst` are generated and committed, and CI does not remake them.
@@ -298,7 +298,7 @@ ng, and `make fingers` runs it in CI after the sign-off runs.
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One hand-written subcircuit per block (bias, folded_cascode, output_stage, power_down, feedback) and the two levels above them in `nonquil.spice` |
-| `benches/` | ngspice testbenches, one per figure (and the glitch and bias_threshold testbenches behind the datasheet's shortest pd pulse and the bias-presence detector's threshold), the script that times them (`times.py`), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
+| `benches/` | ngspice testbenches, one per figure (and the glitch and bias_threshold testbenches behind the datasheet's account of a short pd pulse and the bias-presence detector's threshold), the script that times them (`times.py`), the supply, bench bias and load that they all include (`bench.spice`), the Python measurements that they call, and the model's testbench with its decks in `model_decks/` |
 | `model/` | The Python model of the buffer, its parameter file reader, the kit's mismatch coefficients, and the records script |
 | `sizing/` | gm/ID table generation, ACM parameter extraction, the sweep of the series stacks (`stacks.py`, run by `stack_sweep.py`), the cascode-bias solver, every size and budget (`design.py`), the sizing report and the V_D1 spread over mismatch |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
