@@ -323,13 +323,11 @@ testbench releases ``pd`` at 0.5 us without current, switches on the reference c
 bench mirror at 2.5 us and times ``vout`` from there as the wake-up row does, in a run of 10 us
 or more after the arrival whose final value lies in the function window.
 
-The whole ``signoff run signoff/nonquil.toml`` on 2026-12-26 (extracted first stage) gives the
-three rows' least, tt and worst figures in the table of electrical characteristics (Output
-voltage without bias, Supply current without bias and Start on late bias). With the pin open,
-``vout`` stays at 0.073 mV or less and the supply current at 2.39 uA or less, both worst at
-fast_hot. The output settles 2.41 to 3.47 us after the current arrives, 3.05 us at tt and
-3.47 us at slow_cold. At fast_hot the no-bias current is more than three times the power-down
-row's figure of the same run (0.711 uA at fast and 125 C), because the bias footer stays on
+The table of electrical characteristics gives the three rows' figures from the whole
+``signoff run signoff/nonquil.toml`` on 2026-12-26 (extracted first stage: Output voltage without
+bias, Supply current without bias and Start on late bias). The first two are worst at fast_hot and the
+late start at slow_cold. At fast_hot the no-bias current, 2.39 uA, is more than three times the
+power-down row's 0.711 uA of the same run (fast at 125 C), because the bias footer stays on
 without bias and the sinks on its source node leak at zero V_GS from the clamped ``pfold`` and
 ``icp`` lines (design notes, Output without bias current). In the wakeup testbench run with
 ``hold`` saved on the schematic of the first stage at half its current, ``hold`` fell once at
@@ -395,30 +393,29 @@ above the V_DSsat that the kit's model reports. With 0.6 V input the least are M
 step, M2p keeps 14 mV at fast_hot and M2n 64 mV at slow. Every other margin is 84 mV or more
 (schematic, headroom testbench on 2026-12-26). M2n still works at about 5 thermal voltages of
 V_DS at slow.
-The DC gain at fast_hot is 73.1 dB, 0.12 dB above the project's 73 dB goal (whole signoff run on
-2026-12-26, extracted first stage). It follows the PMOS stack's margin there and the output
-device M6, which sits below its saturation voltage at 1.08 V and 125 C (design notes, Cascode-bias
-feeds that follow the branch, and The doubled first stage).
+The DC gain at fast_hot, where the project's 73 dB goal holds by the least (Electrical
+characteristics, above), follows the PMOS stack's margin there and the output device M6, which
+sits below its saturation voltage at 1.08 V and 125 C (design notes, Cascode-bias feeds that
+follow the branch, and The doubled first stage).
 
 Crossings
 ---------
 
 The table below comes from the replica-fed first stage at half its current, before the
-bias-presence detector, and ``make crossings`` has not been run on the design as built. That run
-of ``make crossings``, on 2026-12-26 outside CI (six jobs in place of three, extracted first
-stage), ran the function, openloop, loop, noise, settle, wakeup and powerdown testbenches once
-at each of 15 crossings beside the five corners. The crossings put ss and ff transistors against
-the opposite passives at 1.08 V and both temperature ends, tt transistors against each passive
-corner, ss transistors with wcs passives at 1.32 V and 125 C, and the skewed sf and fs
-transistors against both passive corners at 1.08 V and both temperature ends. Every binding row
-held at every crossing of that run. Its figures do not bound the design as built: the whole run
-of the five corners on 2026-12-26 already gives a wake-up of 3.46 us at slow_cold, above the
-table's worst crossing. The powerdown row keeps its own 125 C, so each cold crossing repeats its
-hot twin's figure. The kit has no sf or fs corner for its diodes, so those crossings take the
-typical diode models, which no block of the buffer uses. The full table is in the design notes,
-section Crossings. The powerdown testbench, which sets no abstol, took 1111 s at ss_wcs_hot_high
-against 83 to 199 s at the five corners of CI, when it still lasted 22 us (simulation notes,
-above).
+bias-presence detector, and ``make crossings`` has not been run on the design as built. That
+run, on 2026-12-26 outside CI (six jobs in place of three, extracted first stage), took the
+function, openloop, loop, noise, settle, wakeup and powerdown testbenches once to each of 15
+crossings beside the five corners. The crossings put ss and ff transistors against the opposite
+passives at 1.08 V and both temperature ends, tt transistors against each passive corner, ss
+transistors with wcs passives at 1.32 V and 125 C, and the skewed sf and fs transistors against
+both passive corners at 1.08 V and both temperature ends. Every binding row held at every
+crossing of that run. Its figures do not bound the design as built: the whole run of the five
+corners on 2026-12-26 already gives a wake-up of 3.46 us at slow_cold, above the table's worst
+crossing. The powerdown row keeps its own 125 C, so each cold crossing repeats its hot twin's
+figure. The kit has no sf or fs corner for its diodes, so those crossings take the typical diode
+models, which no block of the buffer uses. The full table is in the design notes, section
+Crossings. The powerdown testbench, which sets no abstol, took 1111 s at ss_wcs_hot_high against
+83 to 199 s at the five corners of CI, when it still lasted 22 us (simulation notes, above).
 
 ==================  ==================  ===========  ==============================
 Figure              Limit               Worst        Crossing

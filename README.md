@@ -57,13 +57,12 @@ its summed and longest wall time in those runs (`make times`, from the times of 
 files), counts the extracted fingers (`make fingers`), checks that every zero junction area in
 the extracted netlist lies on a rail-tied dummy (`make diffusion`) and prints `signoff/pending`.
 `.ci/run` installs and runs `make ci` with an empty HOME and prints its wall time. One run in a
-clean clone on 8 cores, on 2026-12-26, took 694 s. Of that, the whole `signoff run
-signoff/nonquil.toml` took about 9 minutes (its rows 448 s, its three faults 133 s) and
-`signoff run signoff/folded_cascode.toml` about 25 s, and its values matched the whole run in
-Results. Its longest testbench was settle, 264 s at fast and 1245 s summed over the five corners.
-Settle has since been cut from 40 us to 9 us, and the other transients run from the released
-operating point or end when their measurement has what it needs (design notes, Time budget of
-the testbenches). The no_bias and late_bias testbenches came later.
+clean clone on 8 cores, on 2026-12-26, took 2852 s, past the 30 minutes that CI aims at. Of that,
+the whole `signoff run signoff/nonquil.toml` took 876 s for its rows and 1767 s for its four
+faults, and `signoff run signoff/folded_cascode.toml` about 50 s. The faults' time is set by the
+planted fault that drives the ibias gate from hold: the buffer then stays held, and each of its
+five late_bias runs, 12.6 us long, took 369 to 993 s (times of the run folders' files). Of the
+rows, no_bias took 424 s at tt, and offset 1368 s summed over its 150 samples.
 
 These targets are not part of CI:
 
